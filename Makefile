@@ -1,0 +1,37 @@
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python3
+GUVORA := env PYTHONPATH=. $(PY) -m guvora
+STEP := sh .ci/step
+CELL ?=
+
+.PHONY: lib cell views check test signoff
+
+$(VENV)/installed: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+lib: $(VENV)/installed
+	$(GUVORA) cell $$($(GUVORA) cells)
+	$(GUVORA) lib
+
+cell: $(VENV)/installed
+	@test -n "$(CELL)" || { echo "make cell: give CELL=NAME" >&2; exit 2; }
+	$(GUVORA) cell $(CELL)
+	$(GUVORA) lib
+
+views: lib
+	mkdir -p views
+	cp build/views/* views/
+
+test: $(VENV)/installed
+	$(PY) -m pytest -q tests
+
+signoff:
+	signoff run signoff/guvora.toml
+
+check: $(VENV)/installed
+	@$(STEP) tests $(MAKE) --no-print-directory test
+	@$(STEP) lib $(MAKE) --no-print-directory lib
+	@$(STEP) signoff $(MAKE) --no-print-directory signoff

@@ -1,0 +1,10 @@
+FILL static supply current
+XFILL VDD VSS FILL
+VSUPPLY VDD 0 {vdd}
+VGROUND VSS 0 0
+.control
+op
+let supply_pa = abs(i(VSUPPLY)) * 1e12
+echo "supply_pa = $&supply_pa"
+.endc
+.end

@@ -1,0 +1,143 @@
+Design review findings
+======================
+
+The table below lists every finding made when the plan was reviewed, with its severity, the fix the project carries and what covers that fix today.
+A finding is covered by a named test or signoff check that runs, or else by its open item in signoff/pending, or it is marked not built yet with the part that will cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A strike on DFFR_X1 at 0.25 T was judged at 1.25 T, after the edge at T had reloaded D, so no strike could count as an upset.
+       The TMR rows failed a correct design, and no slave latch was struck while holding.
+     - high
+     - Strikes at 0.25 T and 0.75 T with D held at the stored value, judged at 0.95 T.
+       A copy counts as flipped when its struck node crosses VDD/2 within 1 ns, and a unit case expects DFFR_X1 to upset at 500 fC.
+     - Not built yet. The strike benches tmr_seu and dffr_seu and the cell DFFR_X1 are not drawn.
+       Pending: ``guvora:spec:tmr_hold``, ``guvora:spec:tmr_strikes_count``, ``guvora:spec:tmr_scrub``, ``stretch:spec:dffr_qcrit``.
+   * - 2
+     - With copy B's clock cut and tied low, B takes D from its filtered vote about one filter delay late, so a late capture check misses the fault.
+       Left floating, the gate-only net stops ngspice, and a crash is not a catch.
+     - high
+     - The fault patch ties B's clock-buffer input to VSS in layout and schematic.
+       tmr_capture counts a copy as missed when its slave output crosses VDD/2 more than 0.5 tfilt_ps after the median copy.
+     - Fault ``tmr_clock_cut`` is listed in signoff/guvora.toml with ``fails = "spec:tmr_capture"``.
+       Pending: ``guvora:faults:tmr_clock_cut``, ``guvora:spec:tmr_capture``.
+   * - 3
+     - A 500 fC strike on the single voter or the shared filter output holds it past VDD/2 for 660 ps (typ) to 850 ps (slow).
+       This is longer than the filter and reaches all three slaves, and no row struck these nodes.
+     - high
+     - Each copy has its own voter and filter, which drive only its own slave, and a fourth voter drives Q.
+       The locked row tmr_shared strikes the output voter and the Q driver and requires every copy to hold.
+     - Pending: ``guvora:spec:tmr_shared``.
+   * - 4
+     - The editable install in .venv pointed ``guvora`` at the original tree, so a patched copy drew the clean cell and the layout faults went uncaught.
+     - high
+     - The Makefile runs ``env PYTHONPATH=. .venv/bin/python3 -m guvora``, and .venv holds only klayout, PyYAML and pytest.
+     - ``tests/test_copy.py::test_copy_runs_its_own_code`` edits the package in a copy of the project and finds the edit in the schematic that the copy's ``make lib`` writes.
+   * - 5
+     - With ThickGateOx and NWell drawn exactly on the 0.48 um site, FILL fails TGO.f (0.86 um) and NW.a (0.62 um), and the ties at the cell edge fail TGO.a.
+     - medium
+     - NWell and pSD extend 0.24 um past the sides. ThickGateOx and DigiBnd extend 0.27 um at the sides and 0.42 um above and below.
+       The planned 0.24 um oxide side was flagged by the kit's DRC deck on FILL and INV_X1, because TGO.a asks 0.27 um over the ties (SG13G2 Layout Rules, section 5.7).
+     - Signoff drc and abutment pass on FILL and INV_X1.
+       ``tests/test_template.py`` refuses an oxide side of 0.265 um.
+   * - 6
+     - c4m-flexcell 0.4.7 draws only minimum or maximum widths, one length for both polarities and no ties in logic cells, with the 0.62 um well rules.
+       No sized width can be drawn, and LVS against the sized schematic fails on every device.
+     - high
+     - Every cell is drawn with klayout.db (guvora/layout.py, guvora/cells/).
+       The README gives the reason.
+     - Signoff lvs of INV_X1 against its sized schematic passes (2 devices, 4 ports).
+   * - 7
+     - ``guvora lib`` wrote views/ in place. Without a ``[[rebuilt]]`` entry the comparison is N/A, and with views/ on both sides signoff stops.
+     - medium
+     - ``guvora lib`` writes build/views, ``make views`` copies them to views/, and ``[[rebuilt]]`` compares ``views/*`` with ``build/views/*``.
+     - Signoff rebuilt check passes on views/guvora.lef.
+   * - 8
+     - ``guvora lut build MN33 MP33`` wrote one file on one grid, so a PMOS lookup at L = 0.40 um read NMOS data or failed, and Session named no corner.
+     - medium
+     - One table file per device and corner, a corner argument on Session and lookup, and sizes compared on the 5 nm grid.
+     - Not built yet. The sizing framework (device map and look-up tables) will cover it.
+   * - 9
+     - A series node without a contact carries no label, and Activ joined through the channel merges each drain with a supply.
+       The copy spacing then skips regions or joins copies.
+     - medium
+     - Regions are Activ less GatPoly, each takes its copy from the extraction's device cross-reference, and an unassigned region fails the measurement.
+     - Not built yet. Pending: ``guvora:spec:tmr_spacing``.
+   * - 10
+     - The plan's steps add up to 50 minutes on 8 cores and about 98 minutes on 2, and each layout fault rebuilt the whole library.
+     - high
+     - The budget is two cores, and a fault builds one cell with ``make cell``.
+     - .ci/run prints each step's wall and CPU time.
+       doc/budget.rst gives each step's count times the measured cost of one run, and the two-core time as CPU time divided by two.
+   * - 11
+     - Bisection of 12 steps on every flip-flop node at two corners (about 4,200 runs) and 5 by 5 constraint tables (about 7,200 more) exceed the plan's 16 minutes by 2 to 8 times.
+     - high
+     - 8 bisection steps from a bracket around the node's C·VDD, critical charge in CI for the DFFR_X1 latch nodes only, the whole map as a separate study, 3 by 3 constraint tables and a scalar pulse width.
+     - Not built yet. The benches and characterisation come later, and doc/budget.rst will count them as they arrive.
+   * - 12
+     - 500 fC on an X1 output with four loads stays past VDD/2 for 818 ps (typ) and 1052 ps (slow) at the rated lengths, and a 600 ps filter passes it.
+     - high
+     - The filter width is 1100 ps (typ) and 1600 ps (slow) in the locked limits.
+       The stretch row tfilt_set_margin reports the margin on the extracted INV_X1.
+     - Pending: ``guvora:spec:tfilt_block``, ``guvora:spec:tfilt_pass``, ``stretch:spec:tfilt_set_margin``.
+   * - 13
+     - Every device was sized at the drawn minimum (0.45 um NMOS, 0.40 um PMOS), but the 3.3 V rating holds only from 0.6 um and 0.5 um (SG13G2 Process Specification, sections 2.4 and 2.5).
+     - high
+     - The template carries rated_length 0.60 um (NMOS) and 0.50 um (PMOS) beside the drawn minimum, and the cells use it by default.
+     - ``tests/test_template.py`` holds that the loader refuses a shorter rated length.
+       The INV_X1 schematic uses l=0.6u and l=0.5u, and signoff lvs compares the sizes.
+   * - L1
+     - A spec miss in the sizing loop could cost a cell its layout.
+     - low
+     - ``guvora loop`` writes its best result and exits with status 1 on misses.
+     - Not built yet. The sizing framework will cover it.
+   * - L2
+     - On narrow devices 1% is less than one 5 nm step, so the sizing cycles until the counter runs out.
+     - low
+     - The sizing tolerance is the larger of 1% and one 5 nm step.
+     - Not built yet. The sizing framework will cover it.
+   * - L3
+     - The model headers give neither W and L limits nor voltage ratings.
+     - low
+     - W and L limits are read from the kit's sg13g2_tech.json, and ratings come from the SG13G2 Process Specification.
+     - guvora/kit.py reads the limits, and ``tests/test_generator.py`` refuses a width below the device minimum.
+   * - L4
+     - A strike chosen from the node's level alone can inject charge that no diffusion on the node collects.
+     - low
+     - Strike polarity follows the diffusions on the node as well as its level.
+     - Not built yet. The strike benches will cover it.
+   * - L5
+     - A TMR clock high phase shorter than the voter and filter delay can lose a capture.
+     - low
+     - The high phase enters the Liberty minimum pulse width of TMRDFFR_X1.
+     - Not built yet. The TMRDFFR_X1 characterisation will cover it.
+
+Cases from the second review
+----------------------------
+
+This case was found by reading the plan and has not been simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - TMRDFFR_X1 (typ) holds a 1 with CLK low, and RESET_B is low for 800 ps. The slaves clear and the voters fall, but each feedback filter blocks pulses under about 990 ps, so its output stays 1 and the holding slaves return to 1 on release.
+       A bench shared by both flip-flops that pulses RESET_B only with CLK high would publish a width a few hundred ps long that the cell ignores.
+     - high
+     - Spec row tmr_reset (figure tmr_reset.lost, max 0) measures the RESET_B minimum pulse width with CLK low and with CLK high, and requires every copy's filter output to reach 0 before release.
+       The Liberty file publishes the larger width.
+     - Not built yet. Pending: ``guvora:spec:tmr_reset``.

@@ -1,0 +1,5 @@
+import sys
+
+from guvora.cli import main
+
+sys.exit(main())

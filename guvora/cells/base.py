@@ -1,0 +1,104 @@
+"""What every cell generator shares: the spec file, the frame of the template."""
+
+from pathlib import Path
+
+import yaml
+
+from guvora import ROOT, Error, kit, template
+from guvora.layout import Canvas
+from guvora.rules import GRID, RULES
+
+BUILD = Path("build")
+
+
+def read_spec(path, cell):
+    path = Path(path)
+    try:
+        data = yaml.safe_load(path.read_text())
+    except OSError as error:
+        raise Error(f"{cell}: cannot read the spec {path}: {error.strerror}") from None
+    except yaml.YAMLError as error:
+        mark = getattr(error, "problem_mark", None)
+        raise Error(f"{cell}: spec {path} is not valid YAML" + (f" at line {mark.line + 1}" if mark else "")) from None
+    if not isinstance(data, dict):
+        raise Error(f"{cell}: spec {path} does not hold a table")
+    if data.get("cell") != cell:
+        raise Error(f"{cell}: spec {path} is for {data.get('cell')!r}")
+    return data
+
+
+def width_nm(value, where, device):
+    """A device width from a spec, in nm, on the grid and within the kit's limits."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise Error(f"{where} is {value!r}, not a width in um")
+    width = round(value * 1000)
+    if abs(width - value * 1000) > 1e-6 or width % GRID:
+        raise Error(f"{where} = {value} um is off the {GRID} nm grid")
+    bounds = kit.limits(device)
+    if width < bounds["minW"]:
+        raise Error(f"{where} = {value} um is below the {device} minimum of {bounds['minW'] / 1000} um")
+    if width > bounds["maxW"]:
+        raise Error(f"{where} = {value} um is above the {device} maximum of {bounds['maxW'] / 1000} um")
+    return width
+
+
+class CellGenerator:
+    """One cell family. Subclasses draw the devices; the frame is common."""
+
+    pins = {}
+    lef_class = "CORE"
+
+    def __init__(self, name, spec=None, layout_template=None):
+        self.name = name
+        self.template = layout_template or template.load()
+        self.spec_path = Path(spec) if spec else ROOT / "specs" / f"{name.lower()}.yaml"
+        self.sites = None
+
+    # outputs
+    def gds_path(self, build=BUILD):
+        return Path(build) / "gds" / f"{self.name}.gds"
+
+    def netlist_path(self, build=BUILD):
+        return Path(build) / "spice" / f"{self.name}.spice"
+
+    def size_circuit(self, spec=None):
+        raise NotImplementedError
+
+    def generate_netlist(self, path=None):
+        raise NotImplementedError
+
+    def generate_layout(self, path=None):
+        raise NotImplementedError
+
+    @property
+    def width(self):
+        return self.sites * self.template.site_width
+
+    def frame(self):
+        """A canvas holding rails, ties, wells, implants, oxide, marker and boundary."""
+        t, width, height = self.template, self.width, self.template.height
+        canvas = Canvas(self.name)
+        canvas.box("prBoundary", 0, 0, width, height)
+        half_rail, half_tie = t.rail_width // 2, t.tie_height // 2
+
+        # rails
+        canvas.pin("VSS", 0, -half_rail, width, half_rail, at=(width // 2, 0))
+        canvas.pin("VDD", 0, height - half_rail, width, height + half_rail, at=(width // 2, height))
+
+        # substrate tie under VSS, NWell tie under VDD
+        for y in (0, height):
+            canvas.box("Activ", 0, y - half_tie, width, y + half_tie)
+            size = RULES["Cnt.a"]
+            for x in range(t.tie_contact_offset, width, t.tie_contact_pitch):
+                canvas.box("Cont", x - size // 2, y - size // 2, x + size // 2, y + size // 2)
+        spill = RULES["pSD.c1"]
+        canvas.box("pSD", -t.psd_side, -half_tie - spill, width + t.psd_side, half_tie + spill)
+
+        # PMOS region
+        canvas.box("NWell", -t.nwell_side, t.well_edge, width + t.nwell_side, height + t.nwell_top)
+        canvas.box("pSD", -t.psd_side, t.well_edge, width + t.psd_side, height - half_tie - RULES["pSD.d1"])
+
+        # oxide and marker
+        canvas.box("ThickGateOx", -t.oxide_side, -t.oxide_bottom, width + t.oxide_side, height + t.oxide_top)
+        canvas.box("DigiBnd", -t.marker_side, -t.marker_bottom, width + t.marker_side, height + t.marker_top)
+        return canvas

@@ -1,0 +1,241 @@
+"""The cell template: pdk/template.yaml, read and held against the kit's rules."""
+
+from dataclasses import dataclass
+from pathlib import Path
+
+import yaml
+
+from guvora import ROOT, Error
+from guvora.rules import GRID, RULES
+
+PATH = ROOT / "pdk" / "template.yaml"
+
+KEYS = {
+    "site": ["name", "width", "height"],
+    "tracks": ["metal1", "metal2"],
+    "rails": ["layer", "width"],
+    "ties": ["height", "contact_pitch", "contact_offset"],
+    "rated_length": ["nmos", "pmos"],
+    "rows": ["nmos_margin", "pmos_margin", "np_gap", "nmos_width"],
+    "nwell": ["top", "side"],
+    "psd": ["side"],
+    "oxide": ["side", "top", "bottom"],
+    "digital_marker": ["side", "top", "bottom"],
+    "boundary": None,
+    "pins": ["layer", "metal2_tracks"],
+    "tap": ["sites"],
+}
+TRACK_KEYS = ["direction", "pitch", "offset"]
+
+# shortest gate at which the 3.3 V maximum holds, in nm
+RATED = {"nmos": 600, "pmos": 500}
+
+
+def nm(value, where):
+    """A length in um from the file, as whole nm on the kit's grid."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise Error(f"template: {where} is {value!r}, not a length in um")
+    length = round(value * 1000)
+    if abs(length - value * 1000) > 1e-6 or length % GRID:
+        raise Error(f"template: {where} = {value} um is off the {GRID} nm grid")
+    return length
+
+
+@dataclass(frozen=True)
+class Template:
+    """Every template length in nm, and the heights that follow from them."""
+
+    site_name: str
+    site_width: int
+    height: int
+    metal1_pitch: int
+    metal1_offset: int
+    metal1_count: int
+    metal2_pitch: int
+    metal2_offset: int
+    rail_width: int
+    tie_height: int
+    tie_contact_pitch: int
+    tie_contact_offset: int
+    nmos_length: int
+    pmos_length: int
+    nmos_margin: int
+    pmos_margin: int
+    np_gap: int
+    nmos_width: int
+    nwell_top: int
+    nwell_side: int
+    psd_side: int
+    oxide_side: int
+    oxide_top: int
+    oxide_bottom: int
+    marker_side: int
+    marker_top: int
+    marker_bottom: int
+    pin_tracks: int
+    tap_sites: int
+
+    @property
+    def nmos_bottom(self):
+        return self.nmos_margin
+
+    @property
+    def nmos_top(self):
+        return self.nmos_margin + self.nmos_width
+
+    @property
+    def well_edge(self):
+        """NWell and pSD start here, halfway across the N to P gap."""
+        return self.nmos_top + self.np_gap // 2
+
+    @property
+    def pmos_bottom(self):
+        return self.nmos_top + self.np_gap
+
+    @property
+    def pmos_top(self):
+        return self.height - self.pmos_margin
+
+    @property
+    def pmos_width(self):
+        return self.pmos_top - self.pmos_bottom
+
+    def metal2_tracks(self, width):
+        """x of every Metal2 track over a cell of this width."""
+        return list(range(self.metal2_offset, width, self.metal2_pitch))
+
+
+def load(path=PATH):
+    path = Path(path)
+    try:
+        data = yaml.safe_load(path.read_text())
+    except OSError as error:
+        raise Error(f"template: cannot read {path}: {error.strerror}") from None
+    except yaml.YAMLError as error:
+        mark = getattr(error, "problem_mark", None)
+        at = f" at line {mark.line + 1}" if mark else ""
+        raise Error(f"template: {path.name} is not valid YAML{at}") from None
+    if not isinstance(data, dict):
+        raise Error(f"template: {path.name} does not hold a table")
+    for key, inner in KEYS.items():
+        if key not in data:
+            raise Error(f"template: {path.name} has no {key}")
+        if inner is None:
+            continue
+        if not isinstance(data[key], dict):
+            raise Error(f"template: {key} in {path.name} is not a table")
+        for name in inner:
+            if name not in data[key]:
+                raise Error(f"template: {path.name} has no {key}.{name}")
+    for key in sorted(set(data) - set(KEYS)):
+        raise Error(f"template: {path.name} has an unknown key {key}")
+    for layer in ("metal1", "metal2"):
+        for name in TRACK_KEYS:
+            if not isinstance(data["tracks"][layer], dict) or name not in data["tracks"][layer]:
+                raise Error(f"template: {path.name} has no tracks.{layer}.{name}")
+
+    def get(key, name):
+        return nm(data[key][name], f"{key}.{name}")
+
+    tracks = data["tracks"]
+    count = tracks["metal1"].get("count")
+    if not isinstance(count, int) or isinstance(count, bool) or count < 1:
+        raise Error(f"template: tracks.metal1.count is {count!r}, not a whole number of tracks")
+    sites = data["tap"]["sites"]
+    if not isinstance(sites, int) or isinstance(sites, bool) or sites < 1:
+        raise Error(f"template: tap.sites is {sites!r}, not a whole number of sites")
+    pin_tracks = data["pins"]["metal2_tracks"]
+    if not isinstance(pin_tracks, int) or isinstance(pin_tracks, bool) or pin_tracks < 1:
+        raise Error(f"template: pins.metal2_tracks is {pin_tracks!r}, not a whole number of tracks")
+    if data["rails"]["layer"] != "Metal1" or data["pins"]["layer"] != "Metal1":
+        raise Error("template: rails and pins are drawn on Metal1")
+    if data["boundary"] != "prBoundary":
+        raise Error(f"template: boundary is {data['boundary']!r}, not prBoundary")
+    name = data["site"]["name"]
+    if not isinstance(name, str) or not name.isidentifier():
+        raise Error(f"template: site.name {name!r} is not a LEF name")
+
+    template = Template(
+        site_name=name,
+        site_width=get("site", "width"),
+        height=get("site", "height"),
+        metal1_pitch=nm(tracks["metal1"]["pitch"], "tracks.metal1.pitch"),
+        metal1_offset=nm(tracks["metal1"]["offset"], "tracks.metal1.offset"),
+        metal1_count=count,
+        metal2_pitch=nm(tracks["metal2"]["pitch"], "tracks.metal2.pitch"),
+        metal2_offset=nm(tracks["metal2"]["offset"], "tracks.metal2.offset"),
+        rail_width=get("rails", "width"),
+        tie_height=get("ties", "height"),
+        tie_contact_pitch=get("ties", "contact_pitch"),
+        tie_contact_offset=get("ties", "contact_offset"),
+        nmos_length=get("rated_length", "nmos"),
+        pmos_length=get("rated_length", "pmos"),
+        nmos_margin=get("rows", "nmos_margin"),
+        pmos_margin=get("rows", "pmos_margin"),
+        np_gap=get("rows", "np_gap"),
+        nmos_width=get("rows", "nmos_width"),
+        nwell_top=get("nwell", "top"),
+        nwell_side=get("nwell", "side"),
+        psd_side=get("psd", "side"),
+        oxide_side=get("oxide", "side"),
+        oxide_top=get("oxide", "top"),
+        oxide_bottom=get("oxide", "bottom"),
+        marker_side=get("digital_marker", "side"),
+        marker_top=get("digital_marker", "top"),
+        marker_bottom=get("digital_marker", "bottom"),
+        pin_tracks=pin_tracks,
+        tap_sites=sites,
+    )
+    check(template)
+    return template
+
+
+def check(t):
+    """Raise on the first template value that breaks a rule it is meant to meet."""
+    r = RULES
+    half_tie = t.tie_height // 2
+    tie_contact = r["Cnt.a"] + 2 * r["Cnt.c"]
+    via_reach = r["V1.a"] // 2 + r["V1.c1"]
+    limits = [
+        # name, value, least value, reason
+        ("site.width", t.site_width, t.metal2_pitch, "one Metal2 pitch"),
+        ("site.height", t.height, t.metal1_pitch * t.metal1_count, "the Metal1 track count times its pitch"),
+        ("rails.width", t.rail_width, max(r["M1.a"], r["Cnt.a"]), "M1.a and cover of the tie contacts"),
+        ("ties.height", t.tie_height, tie_contact, "Cnt.a with Cnt.c on both sides"),
+        ("ties.contact_pitch", t.tie_contact_pitch, r["Cnt.a"] + r["Cnt.b"], "Cnt.a plus Cnt.b"),
+        ("ties.contact_offset", t.tie_contact_offset, r["Cnt.a"] // 2 + r["Cnt.b"] // 2, "half of Cnt.b to the contact in the next cell"),
+        ("rated_length.nmos", t.nmos_length, RATED["nmos"], "the 3.3 V rating, SG13G2 Process Specification, section 2.4"),
+        ("rated_length.pmos", t.pmos_length, RATED["pmos"], "the 3.3 V rating, SG13G2 Process Specification, section 2.5"),
+        ("rows.nmos_margin", t.nmos_margin, half_tie + r["pSD.c1"] + r["pSD.j1"], "tie, pSD.c1 and pSD.j1"),
+        ("rows.pmos_margin", t.pmos_margin, half_tie + r["pSD.d1"] + r["pSD.i1"], "tie, pSD.d1 and pSD.i1"),
+        ("rows.np_gap", t.np_gap, r["pSD.j1"] + r["pSD.i1"], "pSD.j1 plus pSD.i1"),
+        ("rows.np_gap", t.np_gap, r["NW.d1"] + r["NW.c1"], "NW.d1 plus NW.c1 inside DigiBnd"),
+        ("rows.nmos_width", t.nmos_width, r["Act.a"], "Act.a"),
+        ("PMOS row width", t.pmos_width, r["Act.a"], "Act.a"),
+        ("nwell.top", t.nwell_top, half_tie + r["NW.e1"], "tie and NW.e1 inside DigiBnd"),
+        ("nwell.side", t.nwell_side, r["NW.e1"], "NW.e1 inside DigiBnd"),
+        ("one-site NWell width", t.site_width + 2 * t.nwell_side, r["NW.a"], "NW.a"),
+        ("psd.side", t.psd_side, 0, "no overhang"),
+        ("one-site pSD width", t.site_width + 2 * t.psd_side, r["pSD.a"], "pSD.a"),
+        ("substrate tie pSD height", t.tie_height + 2 * r["pSD.c1"], r["pSD.a"], "pSD.a"),
+        ("oxide.side", t.oxide_side, r["TGO.a"], "TGO.a over the ties, which run to the cell edge"),
+        ("oxide.top", t.oxide_top, half_tie + r["TGO.a"], "tie and TGO.a"),
+        ("oxide.bottom", t.oxide_bottom, half_tie + r["TGO.a"], "tie and TGO.a"),
+        ("one-site oxide width", t.site_width + 2 * t.oxide_side, r["TGO.f"], "TGO.f"),
+        ("digital_marker.side", t.marker_side, t.oxide_side, "the oxide it covers"),
+        ("digital_marker.top", t.marker_top, t.oxide_top, "the oxide it covers"),
+        ("digital_marker.bottom", t.marker_bottom, t.oxide_bottom, "the oxide it covers"),
+        ("pins.metal2_tracks", t.pin_tracks, 2, "two Metal2 tracks to every pin"),
+        ("Metal2 track to cell edge", min(t.metal2_offset, t.site_width - t.metal2_offset), via_reach + r["M1.b"] // 2, "Via1 with V1.c1 and half of M1.b"),
+    ]
+    for name, value, least, reason in limits:
+        if value < least:
+            raise Error(f"template: {name} {value / 1000:.3f} um is below {least / 1000:.3f} um ({reason})")
+    if t.metal2_offset >= t.metal2_pitch or t.metal1_offset >= t.metal1_pitch:
+        raise Error("template: a track offset is not less than its pitch")
+    # NWell and pSD share the edge halfway across the gap
+    edge = t.well_edge
+    if edge - t.nmos_top < max(r["pSD.j1"], r["NW.d1"]) or t.pmos_bottom - edge < max(r["pSD.i1"], r["NW.c1"]):
+        raise Error("template: the well edge leaves too little of the N to P gap on one side (pSD.j1, pSD.i1, NW.d1, NW.c1)")
+    if t.np_gap % (2 * GRID):
+        raise Error(f"template: rows.np_gap {t.np_gap / 1000:.3f} um cannot be halved on the {GRID} nm grid")

@@ -1,0 +1,4 @@
+site:
+  name: guvora_site
+  width: [0.48
+rows: {np_gap: 0.8

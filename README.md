@@ -1,0 +1,53 @@
+# guvora
+
+guvora sizes and draws radiation-tolerant 3.3 V standard cells on the
+thick-oxide devices of IHP SG13G2 (sg13_hv_nmos and sg13_hv_pmos). It is the
+sizing framework of the CUAS Cell Control framework paper, rebuilt in Python and
+carried past the schematic to layout, extraction, characterisation and a routed
+block.
+
+## Set-up and use
+
+On a fresh machine with the kit under `$PDK_ROOT`, two commands do all set-up:
+
+| command | does |
+|---|---|
+| `make lib` | installs klayout, PyYAML and pytest into `.venv`, draws every cell that has a generator and writes `build/views` |
+| `make check` | the unit tests, `make lib` and `signoff run signoff/guvora.toml` |
+
+`make cell CELL=INV_X1` redraws one cell's GDS and schematic and rewrites the
+LEF, and `make views` copies `build/views` to `views/` for commit. guvora runs
+from the working tree as `env PYTHONPATH=. .venv/bin/python3 -m guvora`, so a
+copy of the project runs its own code.
+
+| cell | function | state |
+|---|---|---|
+| INV_X1 | Y = !A | drawn, signoff drc, abutment, lvs, pex, lef and original pass |
+| FILL | none, one site | drawn, signoff drc, abutment, lvs, pex and lef pass |
+| INV_X4, BUF_X2, TIEHI, TIELO, TAP, DFFR_X1, MAJ3_X1, TFILT_X1, TMRDFFR_X1 | see the architecture | not drawn yet |
+
+Every open item is listed in `signoff/pending` with its reason.
+
+## Tools
+
+The project needs `signoff`, the sign-off command installed on the machine,
+and the tools that it drives (KLayout, Magic, Netgen, ngspice). `signoff run
+signoff/guvora.toml` judges what the project has built. Only a last line of
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands
+in `signoff/pending`.
+
+## Layout
+
+Every cell is drawn with klayout.db on the template of `pdk/template.yaml`
+(described in `doc/template.rst`). c4m-flexcell 0.4.7 was the first choice, but
+it draws only its minimum and maximum widths and one gate length for both
+polarities, puts ties only in tie cells and uses the 0.62 um well rules instead
+of the DigiBnd ones, so it cannot draw a sized cell on this template.
+
+## Documents
+
+| file | holds |
+|---|---|
+| doc/template.rst | the cell template and the vertical budget of a cell |
+| doc/design_review.rst | the review findings, their fixes and what covers each |
+| doc/budget.rst | the CI time, as counts of runs times the measured cost of one |
