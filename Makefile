@@ -2,7 +2,7 @@ PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python3
 GUVORA := env PYTHONPATH=. $(PY) -m guvora
-STEP := sh .ci/step
+STEP := bash .ci/step
 CELL ?=
 
 .PHONY: lib cell views check test signoff
