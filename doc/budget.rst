@@ -60,10 +60,15 @@ Steps
      - 0.5
      - 2.1
      - 1.1
-   * - signoff logic and spec
+   * - signoff logic
+     - 2 ngspice runs of the FILL bench
+     - 0.55
+     - 2.2
+     - 1.1
+   * - signoff spec
      - 2 ngspice runs of the FILL bench
      - 0.5
-     - 2.2
+     - 2.1
      - 1.1
    * - signoff lef, original, rebuilt, faults
      - file reads
@@ -73,10 +78,10 @@ Steps
    * - total
      -
      -
-     - 72
-     - 36
+     - 74
+     - 37
 
-``.ci/run`` on the clean clone took 43 s of wall-clock time in all, which agrees
+``.ci/run`` on the clean clone took 41 s of wall-clock time in all, which agrees
 with the two-core estimate. Within one ``signoff run`` the checks overlap, so
 the sum of the checks above is larger than that run's own CPU time (47 s).
 

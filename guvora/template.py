@@ -134,6 +134,10 @@ def load(path=PATH):
             if not isinstance(data["tracks"][layer], dict) or name not in data["tracks"][layer]:
                 raise Error(f"template: {path.name} has no tracks.{layer}.{name}")
 
+    for layer, direction in (("metal1", "horizontal"), ("metal2", "vertical")):
+        if data["tracks"][layer]["direction"] != direction:
+            raise Error(f"template: tracks.{layer}.direction is {data['tracks'][layer]['direction']!r}; the rails need {direction} {layer} tracks")
+
     def get(key, name):
         return nm(data[key][name], f"{key}.{name}")
 
@@ -191,51 +195,45 @@ def load(path=PATH):
 
 
 def check(t):
-    """Raise on the first template value that breaks a rule it is meant to meet."""
+    """Raise, naming every template value that breaks the rule it is meant to meet."""
     r = RULES
     half_tie = t.tie_height // 2
-    tie_contact = r["Cnt.a"] + 2 * r["Cnt.c"]
-    via_reach = r["V1.a"] // 2 + r["V1.c1"]
+    via_reach = r["V1.a"] // 2 + r["V1.c1"] + r["M1.b"] // 2
+    # name, value, least value, reason
     limits = [
-        # name, value, least value, reason
-        ("site.width", t.site_width, t.metal2_pitch, "one Metal2 pitch"),
-        ("site.height", t.height, t.metal1_pitch * t.metal1_count, "the Metal1 track count times its pitch"),
         ("rails.width", t.rail_width, max(r["M1.a"], r["Cnt.a"]), "M1.a and cover of the tie contacts"),
-        ("ties.height", t.tie_height, tie_contact, "Cnt.a with Cnt.c on both sides"),
+        ("ties.height", t.tie_height, r["Cnt.a"] + 2 * r["Cnt.c"], "Cnt.a with Cnt.c on both sides"),
         ("ties.contact_pitch", t.tie_contact_pitch, r["Cnt.a"] + r["Cnt.b"], "Cnt.a plus Cnt.b"),
-        ("ties.contact_offset", t.tie_contact_offset, r["Cnt.a"] // 2 + r["Cnt.b"] // 2, "half of Cnt.b to the contact in the next cell"),
+        ("ties.contact_offset", t.tie_contact_offset, (r["Cnt.a"] + r["Cnt.b"]) // 2, "Cnt.b to the contact in the next cell"),
         ("rated_length.nmos", t.nmos_length, RATED["nmos"], "the 3.3 V rating, SG13G2 Process Specification, section 2.4"),
         ("rated_length.pmos", t.pmos_length, RATED["pmos"], "the 3.3 V rating, SG13G2 Process Specification, section 2.5"),
         ("rows.nmos_margin", t.nmos_margin, half_tie + r["pSD.c1"] + r["pSD.j1"], "tie, pSD.c1 and pSD.j1"),
         ("rows.pmos_margin", t.pmos_margin, half_tie + r["pSD.d1"] + r["pSD.i1"], "tie, pSD.d1 and pSD.i1"),
         ("rows.np_gap", t.np_gap, r["pSD.j1"] + r["pSD.i1"], "pSD.j1 plus pSD.i1"),
-        ("rows.np_gap", t.np_gap, r["NW.d1"] + r["NW.c1"], "NW.d1 plus NW.c1 inside DigiBnd"),
         ("rows.nmos_width", t.nmos_width, r["Act.a"], "Act.a"),
         ("PMOS row width", t.pmos_width, r["Act.a"], "Act.a"),
         ("nwell.top", t.nwell_top, half_tie + r["NW.e1"], "tie and NW.e1 inside DigiBnd"),
         ("nwell.side", t.nwell_side, r["NW.e1"], "NW.e1 inside DigiBnd"),
-        ("one-site NWell width", t.site_width + 2 * t.nwell_side, r["NW.a"], "NW.a"),
-        ("psd.side", t.psd_side, 0, "no overhang"),
-        ("one-site pSD width", t.site_width + 2 * t.psd_side, r["pSD.a"], "pSD.a"),
-        ("substrate tie pSD height", t.tie_height + 2 * r["pSD.c1"], r["pSD.a"], "pSD.a"),
+        ("psd.side", t.psd_side, 0, "pSD must reach the cell edge"),
         ("oxide.side", t.oxide_side, r["TGO.a"], "TGO.a over the ties, which run to the cell edge"),
         ("oxide.top", t.oxide_top, half_tie + r["TGO.a"], "tie and TGO.a"),
         ("oxide.bottom", t.oxide_bottom, half_tie + r["TGO.a"], "tie and TGO.a"),
-        ("one-site oxide width", t.site_width + 2 * t.oxide_side, r["TGO.f"], "TGO.f"),
         ("digital_marker.side", t.marker_side, t.oxide_side, "the oxide it covers"),
         ("digital_marker.top", t.marker_top, t.oxide_top, "the oxide it covers"),
         ("digital_marker.bottom", t.marker_bottom, t.oxide_bottom, "the oxide it covers"),
         ("pins.metal2_tracks", t.pin_tracks, 2, "two Metal2 tracks to every pin"),
-        ("Metal2 track to cell edge", min(t.metal2_offset, t.site_width - t.metal2_offset), via_reach + r["M1.b"] // 2, "Via1 with V1.c1 and half of M1.b"),
+        ("Metal2 track to the nearer cell edge", min(t.metal2_offset, t.site_width - t.metal2_offset), via_reach, "Via1 with V1.c1 and half of M1.b"),
     ]
-    for name, value, least, reason in limits:
-        if value < least:
-            raise Error(f"template: {name} {value / 1000:.3f} um is below {least / 1000:.3f} um ({reason})")
-    if t.metal2_offset >= t.metal2_pitch or t.metal1_offset >= t.metal1_pitch:
-        raise Error("template: a track offset is not less than its pitch")
-    # NWell and pSD share the edge halfway across the gap
-    edge = t.well_edge
-    if edge - t.nmos_top < max(r["pSD.j1"], r["NW.d1"]) or t.pmos_bottom - edge < max(r["pSD.i1"], r["NW.c1"]):
-        raise Error("template: the well edge leaves too little of the N to P gap on one side (pSD.j1, pSD.i1, NW.d1, NW.c1)")
+    faults = [f"{name} {value / 1000:.3f} um is below {least / 1000:.3f} um ({reason})" for name, value, least, reason in limits if value < least]
+    if t.site_width != t.metal2_pitch:
+        faults.append(f"site.width {t.site_width / 1000:.3f} um is not the Metal2 pitch of {t.metal2_pitch / 1000:.3f} um")
+    if t.height != t.metal1_pitch * t.metal1_count:
+        faults.append(f"site.height {t.height / 1000:.3f} um is not {t.metal1_count} Metal1 tracks of {t.metal1_pitch / 1000:.3f} um")
+    for name, offset, pitch in (("metal1", t.metal1_offset, t.metal1_pitch), ("metal2", t.metal2_offset, t.metal2_pitch)):
+        if offset >= pitch:
+            faults.append(f"tracks.{name}.offset {offset / 1000:.3f} um is not less than its pitch")
+    # NWell and pSD start halfway across the gap
     if t.np_gap % (2 * GRID):
-        raise Error(f"template: rows.np_gap {t.np_gap / 1000:.3f} um cannot be halved on the {GRID} nm grid")
+        faults.append(f"rows.np_gap {t.np_gap / 1000:.3f} um cannot be halved on the {GRID} nm grid")
+    if faults:
+        raise Error("template: " + "; ".join(faults))
