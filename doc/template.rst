@@ -129,7 +129,8 @@ Changes from the plan
      - The kit's DRC deck found TGO.a on FILL and INV_X1 drawn with 0.24. The ties run to the cell edge, and TGO.a asks 0.27 of oxide over Activ.
 
 The height stays at 12 tracks. INV_X1, with both ties, its gate contact and
-two Metal2 tracks on each pin, passes the kit's DRC deck in 4 sites.
+two Metal2 tracks on each pin, passes signoff's drc check (the kit's KLayout
+deck) in 4 sites.
 
 INV_X1
 ------
@@ -143,6 +144,8 @@ INV_X1
      - 4 sites, 1.92
    * - area
      - 9.6768 um²
+   * - wiring capacitance
+     - 1.313 fF
    * - NMOS
      - W 0.90, L 0.60, one finger
    * - PMOS
@@ -152,6 +155,8 @@ INV_X1
    * - Y
      - drains joined on Metal1 at x 1.45, with a bar in the PMOS row under the tracks at 1.20 and 1.68
 
-The widths come from specs/inv_x1.yaml, which records the square-law
+Area and wiring capacitance are the figures INV_X1.area_um2 and
+INV_X1.wiring_fF of ``signoff run signoff/guvora.toml`` in ``.ci/run`` on a
+clean clone, 2026-12-19. The widths come from specs/inv_x1.yaml, which records the square-law
 calculation that chose them. A cell of 3 sites cannot hold the device, because
 the diffusion of one column is 1.28 wide and Act.b asks 0.21 between cells.

@@ -36,9 +36,6 @@ class Canvas:
             raise Error(f"{self.cell.name}: empty {layer} box ({x1}, {y1}; {x2}, {y2}) nm")
         self.cell.shapes(self.index[layer]).insert(db.Box(x1, y1, x2, y2))
 
-    def region(self, layer):
-        return db.Region(self.cell.shapes(self.index[layer]))
-
     def contacts(self, x1, y1, x2, y2):
         """As many contacts as fit in the box, at the least pitch, centred."""
         size, pitch = RULES["Cnt.a"], RULES["Cnt.a"] + RULES["Cnt.b"]

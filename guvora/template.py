@@ -232,8 +232,9 @@ def check(t):
     for name, offset, pitch in (("metal1", t.metal1_offset, t.metal1_pitch), ("metal2", t.metal2_offset, t.metal2_pitch)):
         if offset >= pitch:
             faults.append(f"tracks.{name}.offset {offset / 1000:.3f} um is not less than its pitch")
-    # NWell and pSD start halfway across the gap
-    if t.np_gap % (2 * GRID):
-        faults.append(f"rows.np_gap {t.np_gap / 1000:.3f} um cannot be halved on the {GRID} nm grid")
+    # NWell and pSD start halfway across the gap, and gates are drawn about their centre
+    for name, value in (("rows.np_gap", t.np_gap), ("rated_length.nmos", t.nmos_length), ("rated_length.pmos", t.pmos_length)):
+        if value % (2 * GRID):
+            faults.append(f"{name} {value / 1000:.3f} um cannot be halved on the {GRID} nm grid")
     if faults:
         raise Error("template: " + "; ".join(faults))

@@ -111,6 +111,12 @@ def test_gap_that_cannot_be_halved_fails(tmp_path, data):
         template.load(write(tmp_path, data))
 
 
+def test_rated_length_that_cannot_be_halved_fails(tmp_path, data):
+    data["rated_length"]["nmos"] = 0.605
+    with pytest.raises(Error, match="rated_length.nmos 0.605 um cannot be halved"):
+        template.load(write(tmp_path, data))
+
+
 def test_gap_past_the_rule_is_named(tmp_path, data):
     data["rows"]["np_gap"] = 0.795
     with pytest.raises(Error, match="np_gap 0.795 um is below 0.800 um"):

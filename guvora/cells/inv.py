@@ -2,6 +2,7 @@
 
 from guvora import Error
 from guvora.cells.base import CellGenerator, read_spec, width_nm
+from guvora.layout import snap
 from guvora.rules import RULES
 
 
@@ -32,7 +33,7 @@ class Inverter(CellGenerator):
         self.pitch = max(self.nmos_length, self.pmos_length) + 2 * RULES["Cnt.f"] + contact
         active = self.pitch + contact + 2 * RULES["Cnt.c"]
         self.sites = -(-(active + RULES["Act.b"]) // t.site_width)
-        self.active_left = (self.width - active) // 2 // 5 * 5
+        self.active_left = snap((self.width - active) // 2)
         self.active_right = self.active_left + active
         self.source_x = self.active_left + RULES["Cnt.c"] + contact // 2
         self.drain_x = self.source_x + self.pitch

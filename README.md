@@ -20,6 +20,8 @@ LEF, and `make views` copies `build/views` to `views/` for commit. guvora runs
 from the working tree as `env PYTHONPATH=. .venv/bin/python3 -m guvora`, so a
 copy of the project runs its own code.
 
+The state of each cell, from `signoff run signoff/guvora.toml` in `.ci/run`:
+
 | cell | function | state |
 |---|---|---|
 | INV_X1 | Y = !A | drawn, signoff drc, abutment, lvs, pex, lef and original pass |
