@@ -52,8 +52,13 @@ def bench(args):
     raise Error(f"bench {args.name} is not built yet")
 
 
+class Parser(argparse.ArgumentParser):
+    def error(self, message):
+        self.exit(2, f"{self.prog}: {message}\n")
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="guvora")
+    parser = Parser(prog="guvora")
     parser.add_argument("--build", type=Path, default=BUILD, help="output folder (default build)")
     commands = parser.add_subparsers(dest="command", required=True)
     one = commands.add_parser("cell", help="draw cells: GDS and schematic")

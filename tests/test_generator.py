@@ -118,3 +118,16 @@ def test_lef_refuses_a_label_off_metal(tmp_path):
     canvas.write(path)
     with pytest.raises(Error, match="label VDD .* lies on no Metal1"):
         lef.abstract(path, generator)
+
+
+def test_unknown_command_gives_one_line():
+    done = guvora("map", "MN33")
+    assert done.returncode == 2
+    assert done.stderr.count("\n") == 1 and "invalid choice: 'map'" in done.stderr
+
+
+def test_cell_without_a_generator_gives_one_line(tmp_path):
+    done = guvora("--build", str(tmp_path), "cell", "DFFR_X1")
+    assert done.returncode == 2
+    assert done.stderr == "guvora: DFFR_X1 has no generator yet\n"
+    assert not (tmp_path / "gds").exists()
