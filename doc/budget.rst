@@ -27,19 +27,19 @@ Steps
      - two cores (s)
    * - install (venv and pip)
      - 1
-     - 10.5
-     - 10.5
-     - 5.3
+     - 10.1
+     - 10.1
+     - 5.1
    * - unit tests
-     - 36 tests
-     - 0.08
-     - 2.9
-     - 1.5
+     - 60 tests
+     - 0.06
+     - 3.8
+     - 1.9
    * - ``make lib`` (draw, LEF)
      - 2 cells
-     - 0.55
-     - 1.1
-     - 0.6
+     - 0.5
+     - 1.0
+     - 0.5
    * - signoff drc
      - 2 kit DRC runs
      - 10.9
@@ -78,12 +78,12 @@ Steps
    * - total
      -
      -
-     - 74
-     - 37
+     - 75
+     - 38
 
-``.ci/run`` on the clean clone took 41 s of wall-clock time in all, which agrees
+``.ci/run`` on the clean clone took 39 s of wall-clock time in all, which agrees
 with the two-core estimate. Within one ``signoff run`` the checks overlap, so
-the sum of the checks above is larger than that run's own CPU time (47 s).
+the sum of the checks above is larger than that run's own CPU time (44 s).
 
 Growth
 ------
