@@ -83,6 +83,10 @@ def test_values_at_the_rules_load(tmp_path, data):
         ("site", "width", 0.485, "not the Metal2 pitch"),
         ("site", "height", 5.035, "not 12 Metal1 tracks"),
         ("site", "height", 5.045, "not 12 Metal1 tracks"),
+        ("rows", "np_gap", 0.795, "np_gap 0.795 um is below 0.800 um"),
+        ("rated_length", "nmos", 0.605, "rated_length.nmos 0.605 um cannot be halved"),
+        ("rows", "nmos_width", 0.902, "off the 5 nm grid"),
+        ("site", "height", "5.04um", "not a length"),
     ],
 )
 def test_value_just_past_a_rule_fails(tmp_path, data, key, name, value, rule):
@@ -111,18 +115,6 @@ def test_gap_that_cannot_be_halved_fails(tmp_path, data):
         template.load(write(tmp_path, data))
 
 
-def test_rated_length_that_cannot_be_halved_fails(tmp_path, data):
-    data["rated_length"]["nmos"] = 0.605
-    with pytest.raises(Error, match="rated_length.nmos 0.605 um cannot be halved"):
-        template.load(write(tmp_path, data))
-
-
-def test_gap_past_the_rule_is_named(tmp_path, data):
-    data["rows"]["np_gap"] = 0.795
-    with pytest.raises(Error, match="np_gap 0.795 um is below 0.800 um"):
-        template.load(write(tmp_path, data))
-
-
 def test_every_fault_is_named_on_one_line(tmp_path, data):
     data["oxide"]["side"] = 0.24
     data["rows"]["np_gap"] = 0.79
@@ -135,16 +127,4 @@ def test_every_fault_is_named_on_one_line(tmp_path, data):
 def test_wrong_track_direction_fails(tmp_path, data):
     data["tracks"]["metal1"]["direction"] = "vertical"
     with pytest.raises(Error, match="horizontal metal1 tracks"):
-        template.load(write(tmp_path, data))
-
-
-def test_off_grid_fails(tmp_path, data):
-    data["rows"]["nmos_width"] = 0.902
-    with pytest.raises(Error, match="off the 5 nm grid"):
-        template.load(write(tmp_path, data))
-
-
-def test_text_for_a_length_fails(tmp_path, data):
-    data["site"]["height"] = "5.04um"
-    with pytest.raises(Error, match="not a length"):
         template.load(write(tmp_path, data))
