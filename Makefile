@@ -19,7 +19,7 @@ lib: $(VENV)/installed
 cell: $(VENV)/installed
 	@test -n "$(CELL)" || { echo "make cell: give CELL=NAME" >&2; exit 2; }
 	$(GUVORA) cell $(CELL)
-	$(GUVORA) lib
+	$(GUVORA) lef
 
 views: lib
 	mkdir -p views

@@ -4,9 +4,12 @@ import argparse
 import sys
 from pathlib import Path
 
-from guvora import Error, cells, template
+from guvora import ROOT, Error, cells, corners, template, tools
+from guvora.benches import fo4 as fo4_bench
+from guvora.benches import grid as grids
+from guvora.benches.combinational import CombinationalTest
 from guvora.files import replacing
-from guvora.views import lef
+from guvora.views import lef, liberty, verilog
 
 BUILD = Path("build")
 
@@ -29,17 +32,92 @@ def draw(args):
         print(f"{generator.name}: {generator.sites} sites, {gds} and {netlist}")
 
 
-def lib(args):
-    layout_template = template.load()
+def generators_of_library(layout_template):
     generators = []
     for name in cells.built():
         generator = cells.generator(name, layout_template=layout_template)
         generator.size_circuit()
         generators.append(generator)
+    return generators
+
+
+def write_lef(path, layout_template, generators, build):
+    lef.write(path, layout_template, generators, build / "gds")
+
+
+def abstracts(args):
+    layout_template = template.load()
+    generators = generators_of_library(layout_template)
     path = args.build / "views" / "guvora.lef"
     with replacing(path) as (new,):
-        lef.write(new, layout_template, generators, args.build / "gds")
+        write_lef(new, layout_template, generators, args.build)
     print(f"{path}: {len(generators)} macros")
+
+
+def lib(args):
+    if args.build.resolve() != (ROOT / BUILD).resolve():
+        raise Error("lib works in the project's build/ only, because signoff extract reads build/gds")
+    layout_template = template.load()
+    generators = generators_of_library(layout_template)
+    chosen = corners.select(args.corner)
+    grid = grids.load()
+
+    # extraction and characterisation
+    logic_cells = [generator for generator in generators if generator.functions]
+    netlists = tools.extract([generator.name for generator in logic_cells]) if logic_cells else {}
+    tests = [
+        CombinationalTest(generator, netlists[generator.name], corner, grid, folder=args.build / "char")
+        for corner in chosen
+        for generator in logic_cells
+    ]
+    runs = [run for test in tests for run in test.generate_testbench()]
+    print(f"characterisation: {len(runs)} ngspice runs for {len(logic_cells)} cells at {len(chosen)} corners")
+    tools.pool(runs)
+    models = {}
+    for test in tests:
+        test.check_results()
+        test.save()
+        models[(test.corner.name, test.cell)] = test.create_model()
+
+    # views
+    views = args.build / "views"
+    paths = [views / "guvora.lef"] + [views / f"guvora_{corner.name}.lib" for corner in chosen]
+    typical = next((corner for corner in chosen if corner.typical), None)
+    if typical:
+        paths.append(views / "guvora.v")
+    with replacing(*paths) as new:
+        write_lef(new[0], layout_template, generators, args.build)
+        for corner, path in zip(chosen, new[1:]):
+            groups = []
+            for generator in generators:
+                if (corner.name, generator.name) in models:
+                    groups.append(models[(corner.name, generator.name)][0])
+                elif generator.lef_class == "CORE SPACER":
+                    groups.append(liberty.filler(generator.name, generator.width * layout_template.height / 1e6))
+            liberty.write(path, corner, grid, groups)
+        if typical:
+            modules = [models[(typical.name, generator.name)][1] for generator in logic_cells]
+            verilog.write(new[-1], typical, modules)
+    for path in paths:
+        print(path)
+
+
+def fo4(args):
+    """FO4 of INV_X1 on the extracted netlist and on the schematic with and without the models' layout estimate."""
+    cell = "INV_X1"
+    schematic = ROOT / BUILD / "spice" / f"{cell}.spice"
+    extracted = ROOT / BUILD / "extracted" / f"{cell}.spice"
+    for path in (schematic, extracted):
+        if not path.is_file():
+            raise Error(f"no {path.relative_to(ROOT)}; run make lib first")
+    folder = ROOT / BUILD / "char" / "fo4"
+    bare = fo4_bench.without_layout_estimate(schematic, folder / f"{cell}.pre_layout0.spice")
+    netlists = {"extracted": extracted, "schematic": schematic, "schematic, pre_layout=0": bare}
+    print(f"{'corner':16} {'netlist':26} {'fall ps':>8} {'rise ps':>8} {'input slew ps':>14}")
+    for corner in corners.select(args.corner):
+        for index, (label, netlist) in enumerate(netlists.items()):
+            found = fo4_bench.measure(cell, netlist, corner, folder / f"{corner.name}_{index}")
+            print(f"{corner.name:16} {label:26} {found['fall'] * 1e12:8.1f} {found['rise'] * 1e12:8.1f} {found['slew_in'] * 1e12:14.1f}")
 
 
 def listing(args):
@@ -65,8 +143,14 @@ def main(argv=None):
     one.add_argument("cell", nargs="+")
     one.add_argument("--spec", type=Path, help="spec file of a single cell (default specs/CELL.yaml)")
     one.set_defaults(run=draw)
-    views = commands.add_parser("lib", help="write the library views in BUILD/views")
+    views = commands.add_parser("lib", help="extract, characterise and write the library views in build/views")
+    views.add_argument("--corner", action="append", help="typ or slow, or a full corner name (default every corner)")
     views.set_defaults(run=lib)
+    lef_only = commands.add_parser("lef", help="write BUILD/views/guvora.lef alone")
+    lef_only.set_defaults(run=abstracts)
+    chain = commands.add_parser("fo4", help="FO4 delay of INV_X1, extracted and schematic")
+    chain.add_argument("--corner", action="append", help="typ or slow (default both)")
+    chain.set_defaults(run=fo4)
     names = commands.add_parser("cells", help="list the cells that have a generator")
     names.set_defaults(run=listing)
     run = commands.add_parser("bench", help="run a bench of the specification")

@@ -1,4 +1,6 @@
 import os
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -22,7 +24,26 @@ def cases():
 
 def guvora(*args, cwd=ROOT):
     """Run the command line as the Makefile does; returns the finished process."""
-    import subprocess
-
     environment = dict(os.environ, PYTHONPATH=".")
     return subprocess.run([sys.executable, "-m", "guvora", *args], cwd=cwd, env=environment, capture_output=True, text=True, timeout=300)
+
+
+def copy_project(destination):
+    """A copy of the working tree that shares .venv, as a planted fault gets it."""
+    shutil.copytree(ROOT, destination, ignore=shutil.ignore_patterns(".git", ".venv", "build", "__pycache__", ".pytest_cache"))
+    (destination / ".venv").symlink_to(ROOT / ".venv")
+    return destination
+
+
+def make(target, cwd):
+    environment = {key: value for key, value in os.environ.items() if key not in ("PYTHONPATH", "MAKEFLAGS", "MAKELEVEL")}
+    return subprocess.run(["make", "--no-print-directory", target], cwd=cwd, env=environment, capture_output=True, text=True, timeout=900)
+
+
+@pytest.fixture(scope="session")
+def built(tmp_path_factory):
+    """A copy of the project after make lib: layouts, extracted netlists and views."""
+    copy = copy_project(tmp_path_factory.mktemp("built") / "project")
+    done = make("lib", copy)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return copy

@@ -46,6 +46,7 @@ class CellGenerator:
     """One cell family. Subclasses draw the devices; the frame is common."""
 
     pins = {}
+    functions = {}
     lef_class = "CORE"
 
     def __init__(self, name, spec=None, layout_template=None):

@@ -8,6 +8,7 @@ from guvora.rules import RULES
 
 class Inverter(CellGenerator):
     pins = {"A": "INPUT", "Y": "OUTPUT", "VDD": "INOUT", "VSS": "INOUT"}
+    functions = {"Y": "!A"}
 
     def size_circuit(self, spec=None):
         """Read the widths of the spec file. Returns MOS, resistor and capacitor area in um2."""

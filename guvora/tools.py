@@ -1,0 +1,97 @@
+"""Calls of the tools: ngspice batch runs in their own folders, and signoff extract."""
+
+import os
+import re
+import shutil
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from guvora import ROOT, Error, kit
+
+SIGNOFF_CONFIG = ROOT / "signoff" / "guvora.toml"
+
+# lines of an ngspice log that void the run whatever its exit status
+FATAL = re.compile(r"(?im)^.*(error|timestep too small|aborted|singular matrix|no such vector|can't find|could not find).*$")
+
+
+def spiceinit():
+    """The kit's .spiceinit, held to one thread."""
+    path = kit.root() / "libs.tech" / "ngspice" / ".spiceinit"
+    try:
+        text = path.read_text()
+    except OSError:
+        raise Error(f"cannot read the kit's {path}") from None
+    return text + "\nset num_threads=1\n"
+
+
+def ngspice(deck, folder, outputs=()):
+    """Run one deck in batch mode in its own folder; return the log.
+
+    The run fails on a non-zero exit, on a fatal line in the log, and when any
+    of the files that the deck should write is missing or empty.
+    """
+    if shutil.which("ngspice") is None:
+        raise Error("ngspice is not on PATH")
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / ".spiceinit").write_text(spiceinit())
+    (folder / "deck.sp").write_text(deck)
+
+    # the kit's .spiceinit builds its paths from $PDK
+    environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit.root().parent), OMP_NUM_THREADS="1")
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / "deck.log").write_text(log)
+    where = folder / "deck.log"
+    if done.returncode != 0:
+        raise Error(f"ngspice stopped with status {done.returncode}, see {where}")
+    fatal = FATAL.search(log)
+    if fatal:
+        raise Error(f"ngspice: {fatal.group(0).strip()} ({where})")
+    for name in outputs:
+        path = folder / name
+        if not path.is_file() or path.stat().st_size == 0:
+            raise Error(f"ngspice wrote no {name}, see {where}")
+    return log
+
+
+def pool(jobs, workers=None):
+    """Run callables on a pool of threads, each starting its own ngspice; return results in order.
+
+    Every job runs even when one fails, and the first failure is raised afterwards.
+    """
+    jobs = list(jobs)
+    workers = workers or os.cpu_count() or 1
+    with ThreadPoolExecutor(max_workers=workers) as executor:
+        futures = [executor.submit(job) for job in jobs]
+    results, failure = [], None
+    for future in futures:
+        error = future.exception()
+        if error is not None:
+            failure = failure or error
+            results.append(None)
+        else:
+            results.append(future.result())
+    if failure is not None:
+        raise failure
+    return results
+
+
+def extract(cells, config=SIGNOFF_CONFIG):
+    """Run signoff extract for the cells; return the extracted netlist of each."""
+    if shutil.which("signoff") is None:
+        raise Error("signoff is not on PATH")
+    done = subprocess.run(["signoff", "extract", str(Path(config).relative_to(ROOT)), *cells], cwd=ROOT, capture_output=True, text=True)
+    if done.returncode != 0:
+        lines = (done.stdout + done.stderr).strip().splitlines()
+        raise Error(f"signoff extract failed: {lines[-1] if lines else 'no output'}")
+    netlists = {}
+    for cell in cells:
+        path = ROOT / "build" / "extracted" / f"{cell}.spice"
+        if not path.is_file():
+            raise Error(f"signoff extract wrote no {path.relative_to(ROOT)}")
+        netlists[cell] = path
+    return netlists

@@ -1,0 +1,4 @@
+* INV_X1 whose subcircuit line was cut off
+XMN0 Y A VSS VSS sg13_hv_nmos w=0.9u l=0.6u ng=1 m=1
+XMP0 Y A VDD VDD sg13_hv_pmos w=1.97u l=0.5u ng=1 m=1
+.ends INV_X1

@@ -1,0 +1,357 @@
+import re
+
+import numpy as np
+import pytest
+
+import libertyfile
+from conftest import guvora
+from guvora import Error, cells, corners, logic
+from guvora.benches import Run, fo4, waveform
+from guvora.benches import grid as grids
+from guvora.benches.combinational import Arc, CombinationalTest, measure, pin_capacitance, slowest
+
+VDD = 3.3
+INVERTING = Arc("A", "Y", (), "negative")
+
+
+def ramp(time, start, length, low, high):
+    return low + (high - low) * np.clip((time - start) / length, 0, 1)
+
+
+def edge(output_rising, load=10e-15, end=None):
+    """An inverter edge drawn by hand: input 50% at 150 ps, output 50% at 300 ps, 33 fJ of internal energy."""
+    time = np.linspace(0, 2e-9, 2001)
+    before, after = (VDD, 0.0) if output_rising else (0.0, VDD)
+    pin = ramp(time, 100e-12, 100e-12, before, after)
+    out = ramp(time, 200e-12, 200e-12, after, before)
+    if end is not None:
+        out[-1] = end
+    static = -1e-12
+    charge = 1e-14 + (load * VDD if output_rising else 0.0)
+    supply = np.where((time >= 200e-12) & (time < 300e-12), -charge / 100e-12, 0.0) + static
+    source = np.where((time >= 100e-12) & (time < 200e-12), (2e-14 if output_rising else -2e-14) / 100e-12, 0.0)
+    return {"time": time, "v(a)": pin, "v(y)": out, "i(vin)": source, "i(vvdd)": supply}
+
+
+@pytest.fixture(scope="module")
+def grid():
+    return grids.load()
+
+
+# one point
+@pytest.mark.parametrize("output_edge", ["rise", "fall"])
+def test_point_figures_match_the_drawn_edge(grid, output_edge):
+    point = measure(edge(output_edge == "rise"), INVERTING, output_edge, VDD, 10e-15, grid)
+    assert point["delay"] == pytest.approx(150e-12, abs=0.2e-12)
+    assert point["slew"] == pytest.approx(0.6 * 200e-12, abs=0.2e-12)
+    assert point["energy"] == pytest.approx(VDD * 1e-14, rel=2e-3)
+    assert abs(point["charge"]) / VDD == pytest.approx(2e-14 / VDD, rel=2e-3)
+
+
+def test_load_share_is_taken_off_the_rising_edge_only(grid):
+    rising = measure(edge(True, load=20e-15), INVERTING, "rise", VDD, 20e-15, grid)
+    falling = measure(edge(False, load=20e-15), INVERTING, "fall", VDD, 20e-15, grid)
+    assert rising["energy"] == pytest.approx(falling["energy"], rel=2e-3)
+
+
+def test_input_that_never_crosses_gives_no_delay(grid):
+    wave = edge(False)
+    wave["v(a)"] = np.minimum(wave["v(a)"], 0.45 * VDD)
+    with pytest.raises(Error, match="never crossed"):
+        measure(wave, INVERTING, "fall", VDD, 10e-15, grid)
+
+
+@pytest.mark.parametrize("share, fails", [(0.95, False), (1.05, True)])
+def test_output_must_settle(grid, share, fails):
+    wave = edge(False, end=share * grid.settled_share * VDD)
+    if fails:
+        with pytest.raises(Error, match="has not settled"):
+            measure(wave, INVERTING, "fall", VDD, 10e-15, grid)
+    else:
+        measure(wave, INVERTING, "fall", VDD, 10e-15, grid)
+
+
+def test_output_must_start_at_its_rail(grid):
+    wave = edge(False)
+    wave["v(y)"][0] = 0.5 * VDD
+    with pytest.raises(Error, match="not at its rail"):
+        measure(wave, INVERTING, "fall", VDD, 10e-15, grid)
+
+
+# worst and greatest picks
+def test_slowest_state_per_point_in_both_orders():
+    first = {"delay": np.array([[1.0, 4.0]]), "slew": np.array([[10.0, 40.0]])}
+    second = {"delay": np.array([[2.0, 3.0]]), "slew": np.array([[20.0, 30.0]])}
+    for tables in ({"B0": first, "B1": second}, {"B1": second, "B0": first}):
+        worst = slowest(tables)
+        assert worst["delay"].tolist() == [[2.0, 4.0]]
+        assert worst["slew"].tolist() == [[20.0, 40.0]]
+
+
+def test_slowest_needs_a_state():
+    with pytest.raises(Error, match="no side state"):
+        slowest({})
+
+
+@pytest.mark.parametrize("rise, fall", [(6e-15, 7e-15), (7e-15, 6e-15)])
+def test_pin_capacitance_takes_the_larger(rise, fall):
+    assert pin_capacitance(rise, fall)["capacitance"] == 7e-15
+
+
+# files
+def test_waveform_with_text_fails(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text(" time v(a)\n 0 0\n 1e-12 nonsense\n 2e-12 1\n")
+    with pytest.raises(Error, match="not numbers"):
+        waveform.read(path, ["v(a)"])
+
+
+def test_waveform_with_other_columns_fails(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text(" time v(b)\n 0 0\n 1e-12 1\n 2e-12 1\n")
+    with pytest.raises(Error, match="expected time v\\(a\\)"):
+        waveform.read(path, ["v(a)"])
+
+
+def test_missing_waveform_fails(tmp_path):
+    with pytest.raises(Error, match="no waveform"):
+        waveform.read(tmp_path / "absent.txt", ["v(a)"])
+
+
+def test_integral_outside_the_waveform_fails():
+    with pytest.raises(Error, match="outside the waveform"):
+        waveform.integral(np.array([0.0, 1.0]), np.array([1.0, 1.0]), 0.5, 2.0)
+
+
+def test_failed_ngspice_run_fails(tmp_path):
+    deck = "* a deck that names a cell it does not have\nxdut a y vdd vss NOKIT_INV\nvvdd vdd 0 3.3\n.control\nop\n.endc\n.end\n"
+    with pytest.raises(Error, match="ngspice"):
+        Run(tmp_path / "run", deck)()
+
+
+def test_run_without_its_output_fails(tmp_path):
+    deck = "* writes nothing\nr1 a 0 1k\nv1 a 0 1\n.control\nop\nquit\n.endc\n.end\n"
+    with pytest.raises(Error, match="wrote no rise_0_0.txt"):
+        Run(tmp_path / "run", deck, ("rise_0_0.txt",))()
+
+
+def inverter():
+    generator = cells.generator("INV_X1")
+    generator.size_circuit()
+    return generator
+
+
+def test_garbled_netlist_fails(cases):
+    with pytest.raises(Error, match="holds no .subckt INV_X1"):
+        CombinationalTest(inverter(), cases / "inv_x1_garbled.spice", corners.load()[0])
+
+
+def test_netlist_with_a_garbled_device_fails_in_ngspice(cases, tmp_path):
+    test = CombinationalTest(inverter(), cases / "inv_x1_bad_device.spice", corners.load()[0], folder=tmp_path)
+    test.generate_testbench()
+    with pytest.raises(Error, match="ngspice"):
+        test.simulate()
+
+
+def test_leakage_needs_every_state(root, tmp_path):
+    test = CombinationalTest(inverter(), root / "tests" / "cases" / "inv_x1_schematic.spice", corners.load()[0], folder=tmp_path)
+    good = "leakage 0 = 6.9e-14\nlevel 0 Y = 3.3\nleakage 1 = 6.1e-13\nlevel 1 Y = 0.0\n"
+    assert [state["when"] for state in test.read_leakage(good)] == ["!A&Y", "A&!Y"]
+    with pytest.raises(Error, match="no figure for state A"):
+        test.read_leakage(good.replace("leakage 1 = 6.1e-13\n", ""))
+    with pytest.raises(Error, match="sits at 1.650 V"):
+        test.read_leakage(good.replace("level 1 Y = 0.0", "level 1 Y = 1.65"))
+    with pytest.raises(Error, match="cannot read"):
+        test.read_leakage(good.replace("6.1e-13", "six"))
+
+
+# grid and corners
+def test_committed_grid_loads(grid):
+    assert len(grid.slews) == 5 and len(grid.loads) == 5
+    assert grid.ramp(0.3) == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize(
+    "old, new, message",
+    [
+        ("slews: [0.03, 0.1, 0.3, 0.7, 1.5]", "slews: [0.03, 0.3, 0.1, 0.7, 1.5]", "does not increase"),
+        ("slew_low: 0.2", "slew_low: 0.6", "thresholds must lie"),
+        ("settled_share: 0.01", "settled_share: 0.1", "not below 0.1"),
+        ("loads:", "weights:", "has no 'loads'"),
+        ("max_step: 0.02", "max_step: [0.02", "not valid YAML"),
+    ],
+)
+def test_bad_grid_fails(root, tmp_path, old, new, message):
+    text = (root / "pdk" / "characterisation.yaml").read_text()
+    assert old in text
+    path = tmp_path / "grid.yaml"
+    path.write_text(text.replace(old, new))
+    with pytest.raises(Error, match=message):
+        grids.load(path)
+
+
+def test_corners_by_short_name():
+    assert [corner.name for corner in corners.select(["slow", "typ"])] == ["slow_3p0V_125C", "typ_3p3V_25C"]
+
+
+def test_unknown_corner_fails():
+    with pytest.raises(Error, match="unknown corner fast"):
+        corners.select(["fast"])
+
+
+def test_garbled_limits_fail(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text('[[corner]]\nname = "typ_3p3V_25C"\nvdd = \n')
+    with pytest.raises(Error, match="not valid TOML"):
+        corners.load(path)
+
+
+# functions
+def test_majority_arcs_and_senses():
+    function = logic.Function("(A&B)|(B&C)|(C&A)")
+    assert logic.arcs(function, "A") == [({"B": 0, "C": 1}, "positive"), ({"B": 1, "C": 0}, "positive")]
+    assert logic.timing_sense(sense for _, sense in logic.arcs(logic.Function("A^B"), "A")) == "non_unate"
+    assert logic.Function("!(A&B)").verilog() == "~(A & B)"
+
+
+@pytest.mark.parametrize("text", ["A&", "(A|B", "A # B", ""])
+def test_garbled_function_fails(text):
+    with pytest.raises(Error):
+        logic.Function(text)
+
+
+# committed views
+def test_specify_delays_are_the_third_table_point(root):
+    library = libertyfile.parse((root / "views" / "guvora_typ_3p3V_25C.lib").read_text())
+    verilog = (root / "views" / "guvora.v").read_text()
+    paths = re.findall(r"module (\w+)|\((\w+) => (\w+)\) = \(([^,]+), ([^)]+)\);", verilog)
+    module, checked = None, 0
+    for name, pin, output, rise, fall in paths:
+        if name:
+            module = name
+            continue
+        timing = [group for group in library.one("cell", module).one("pin", output).find("timing") if group.attributes["related_pin"] == pin]
+        assert len(timing) == 1
+        assert rise == timing[0].one("cell_rise").complex["values"][2].split(", ")[2]
+        assert fall == timing[0].one("cell_fall").complex["values"][2].split(", ")[2]
+        checked += 1
+    assert checked >= 1
+
+
+def test_committed_liberty_covers_the_library(root):
+    drawn = set(cells.built())
+    for corner in corners.load():
+        library = libertyfile.parse((root / "views" / f"guvora_{corner.name}.lib").read_text())
+        assert {group.args[0] for group in library.find("cell")} == drawn
+        assert float(library.one("operating_conditions").attributes["voltage"]) == corner.vdd
+
+
+# second simulations
+def supply_charges(netlist, slew_ns, load_pf, corner, folder):
+    """VDD charge while Y rises and while Y falls, from meas integ in a deck of its own."""
+    vdd, ramp_ns = corner.vdd, slew_ns / 0.6
+    deck = "\n".join(
+        [
+            "* INV_X1 supply charge on each output edge",
+            corner.header().rstrip(),
+            f".include {netlist}",
+            "xdut a y vdd vss INV_X1",
+            f"vvdd vdd 0 {vdd}",
+            "vvss vss 0 0",
+            f"va a 0 pwl(0 {vdd} 0.5n {vdd} {0.5 + ramp_ns}n 0 10n 0 {10 + ramp_ns}n {vdd})",
+            f"cload y 0 {load_pf}p",
+            ".option method=gear reltol=1e-4",
+            ".control",
+            "tran 1p 20n 0 5p",
+            "meas tran qrise integ i(vvdd) from=0.5n to=10n",
+            "meas tran qfall integ i(vvdd) from=10n to=19.5n",
+            'echo "qrise = $&qrise"',
+            'echo "qfall = $&qfall"',
+            "quit",
+            ".endc",
+            ".end",
+        ]
+    )
+    log = Run(folder, deck + "\n")()
+    found = dict(re.findall(r"^(q\w+) = (\S+)$", log, re.MULTILINE))
+    assert set(found) == {"qrise", "qfall"}, log
+    return {name: float(value) for name, value in found.items()}
+
+
+def test_energy_against_a_hand_calculation(root, built, tmp_path):
+    """Rise energy is the VDD energy less the load's C VDD^2; fall energy is the short-circuit part from VDD."""
+    library = libertyfile.parse((root / "views" / "guvora_typ_3p3V_25C.lib").read_text())
+    power = library.one("cell", "INV_X1").one("pin", "Y").one("internal_power")
+    rise_pj, fall_pj = power.one("rise_power").table()[2][2], power.one("fall_power").table()[2][2]
+    corner = corners.select(["typ"])[0]
+    load = 0.026
+    charges = supply_charges(built / "build" / "extracted" / "INV_X1.spice", 0.3, load, corner, tmp_path / "energy")
+
+    load_share = load * 1e-12 * corner.vdd**2
+    rise = -corner.vdd * charges["qrise"] - load_share
+    fall = -corner.vdd * charges["qfall"]
+    tolerance = 0.05 * (abs(rise) + abs(fall))
+    assert rise_pj * 1e-12 == pytest.approx(rise, abs=tolerance)
+    assert fall_pj * 1e-12 == pytest.approx(fall, abs=tolerance)
+    assert abs(rise - fall) > 4 * tolerance, "the case must tell rise from fall"
+
+
+def interpolate(table, slews, loads, slew, load):
+    i = min(max(np.searchsorted(slews, slew) - 1, 0), len(slews) - 2)
+    j = min(max(np.searchsorted(loads, load) - 1, 0), len(loads) - 2)
+    x = (slew - slews[i]) / (slews[i + 1] - slews[i])
+    y = (load - loads[j]) / (loads[j + 1] - loads[j])
+    table = np.asarray(table)
+    return (
+        table[i, j] * (1 - x) * (1 - y)
+        + table[i + 1, j] * x * (1 - y)
+        + table[i, j + 1] * (1 - x) * y
+        + table[i + 1, j + 1] * x * y
+    )
+
+
+@pytest.mark.parametrize("corner_name", ["typ", "slow"])
+def test_fo4_chain_agrees_with_the_liberty_tables(root, built, tmp_path, corner_name):
+    corner = corners.select([corner_name])[0]
+    library = libertyfile.parse((root / "views" / f"guvora_{corner.name}.lib").read_text())
+    template = library.one("lu_table_template").complex
+    slews = [float(value) for value in template["index_1"][0].split(",")]
+    loads = [float(value) for value in template["index_2"][0].split(",")]
+    cell = library.one("cell", "INV_X1")
+    load = 4 * float(cell.one("pin", "A").attributes["capacitance"])
+    timing = cell.one("pin", "Y").one("timing")
+    found = fo4.measure("INV_X1", built / "build" / "extracted" / "INV_X1.spice", corner, tmp_path / "fo4")
+    slew = found["slew_in"] * 1e9
+    for edge_name, table in (("fall", "cell_fall"), ("rise", "cell_rise")):
+        expected = interpolate(timing.one(table).table(), slews, loads, slew, load)
+        assert found[edge_name] * 1e9 == pytest.approx(expected, rel=0.03), edge_name
+
+
+def test_fo4_without_a_measurement_fails():
+    with pytest.raises(Error, match="no rise"):
+        fo4.read("fall = 1e-10\nslew_in = 2e-10\n")
+
+
+# command line
+def test_lib_refuses_an_unknown_corner_and_keeps_the_views(built):
+    views = built / "build" / "views"
+    before = {path.name: path.read_bytes() for path in views.iterdir()}
+    done = guvora("lib", "--corner", "fast", cwd=built)
+    assert done.returncode == 2
+    assert done.stderr.count("\n") == 1 and "unknown corner fast" in done.stderr
+    assert {path.name: path.read_bytes() for path in views.iterdir()} == before
+
+
+def test_lib_that_cannot_measure_keeps_the_views(built):
+    views = built / "build" / "views"
+    before = {path.name: path.read_bytes() for path in views.iterdir()}
+    settings = built / "pdk" / "characterisation.yaml"
+    text = settings.read_text()
+    try:
+        settings.write_text(text.replace("settle: 1.0", "settle: 0.01").replace("settle_per_pf: 80.0", "settle_per_pf: 0.01"))
+        done = guvora("lib", "--corner", "typ", cwd=built)
+    finally:
+        settings.write_text(text)
+    assert done.returncode == 2
+    assert done.stderr.count("\n") == 1 and "has not settled" in done.stderr
+    assert {path.name: path.read_bytes() for path in views.iterdir()} == before

@@ -1,0 +1,14 @@
+// written by guvora lib; specify delays are the typ_3p3V_25C Liberty values
+// at the slew and load of index 3 of each table
+`timescale 1ns/1ps
+
+`celldefine
+module INV_X1 (A, Y);
+  input A;
+  output Y;
+  assign Y = ~A;
+  specify
+    (A => Y) = (0.245185, 0.220919);
+  endspecify
+endmodule
+`endcelldefine
