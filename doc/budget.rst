@@ -2,17 +2,19 @@ CI time budget
 ==============
 
 CI must end within 60 minutes on two cores. Each step below is given as its
-count of tool runs times the measured cost of one, in CPU seconds, and its
-two-core time is the CPU time divided by two. Characterisation, the benches and
-signoff's own runs share the cores, so CPU time is the figure that adds up.
+count of tool runs times the measured cost of one, in CPU seconds. A step that
+keeps both cores busy (``guvora lib`` and its pool of ngspice runs, and
+``signoff run``) takes half its CPU time on two cores. The install and the unit
+tests run on one core, so they take their CPU time.
 
 The costs were measured on 2026-12-19 on a machine of this project's kind,
 with the work pinned to two cores: the CI steps by ``.ci/run`` on a clean clone
-(``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run``), and each signoff check by
-``taskset -c 0,1 bash .ci/step CHECK signoff run signoff/guvora.toml --only
-CHECK``. A signoff run spends about 1.1 s of CPU time on start-up and reading
-the configuration, which is taken off each check's time before it is divided
-by the count of runs.
+(``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run``), each part of
+``guvora lib`` by ``taskset -c 0,1 bash .ci/step NAME COMMAND``, and each
+signoff check by ``taskset -c 0,1 bash .ci/step CHECK signoff run
+signoff/guvora.toml --only CHECK``. A signoff run spends about 1.1 s of CPU time
+on start-up and reading the configuration, which is taken off each check's
+time before it is divided by the count of runs.
 
 Steps
 -----
@@ -27,68 +29,106 @@ Steps
      - two cores (s)
    * - install (venv and pip)
      - 1
-     - 10.1
-     - 10.1
-     - 5.1
+     - 22.4
+     - 22.4
+     - 22.4
    * - unit tests
-     - 60 tests
-     - 0.06
-     - 3.8
-     - 1.9
-   * - ``make lib`` (draw, LEF)
+     - 102 tests, two of them ``make lib`` in a copy of the project
+     - 0.28
+     - 28.4
+     - 28.4
+   * - ``guvora cell`` (draw)
      - 2 cells
-     - 0.5
+     - 0.4
+     - 0.8
+     - 0.4
+   * - ``guvora lib``: ``signoff extract``
+     - 1 cell
+     - 1.9
+     - 1.9
      - 1.0
-     - 0.5
+   * - ``guvora lib``: arc decks
+     - 2 (INV_X1 at two corners, 50 transients each)
+     - 1.1
+     - 2.2
+     - 1.1
+   * - ``guvora lib``: leakage decks
+     - 2
+     - 0.2
+     - 0.4
+     - 0.2
+   * - ``guvora lib``: waveforms read, LEF, Liberty and Verilog written
+     - 1
+     - 3.7
+     - 3.7
+     - 1.9
    * - signoff drc
      - 2 kit DRC runs
-     - 10.9
-     - 22.9
      - 11.5
+     - 24.0
+     - 12.0
    * - signoff abutment
      - 1 kit DRC run on the abutted array
-     - 21.8
-     - 22.9
-     - 11.5
+     - 24.4
+     - 25.5
+     - 12.8
    * - signoff lvs
      - 2 extractions and matches
-     - 0.55
-     - 2.2
-     - 1.1
+     - 0.75
+     - 2.6
+     - 1.3
    * - signoff pex
      - 2 extractions
-     - 0.5
-     - 2.1
-     - 1.1
+     - 0.7
+     - 2.5
+     - 1.3
    * - signoff logic
-     - 2 ngspice runs of the FILL bench
-     - 0.55
-     - 2.2
-     - 1.1
+     - INV_X1 at two corners, and 2 runs of the FILL bench
+     - 0.7
+     - 4.0
+     - 2.0
+   * - signoff liberty
+     - 2 Liberty files read by OpenSTA and Yosys
+     - 0.3
+     - 1.7
+     - 0.9
+   * - signoff arcs
+     - INV_X1 at two corners
+     - 1.3
+     - 3.7
+     - 1.9
    * - signoff spec
-     - 2 ngspice runs of the FILL bench
-     - 0.5
-     - 2.1
-     - 1.1
-   * - signoff lef, original, rebuilt, faults
+     - 2 runs of the FILL bench
+     - 0.6
+     - 2.3
+     - 1.2
+   * - signoff faults
+     - 3 clean-copy runs, all waiting for their parts
+     - 0.8
+     - 3.6
+     - 1.8
+   * - signoff lef, original, routed, rebuilt
      - file reads
      -
-     - 5.4
-     - 2.7
+     - 5.0
+     - 2.5
    * - total
      -
      -
-     - 75
-     - 38
+     - 135
+     - 93
 
-``.ci/run`` on the clean clone took 39 s of wall-clock time in all, which agrees
-with the two-core estimate. Within one ``signoff run`` the checks overlap, so
-the sum of the checks above is larger than that run's own CPU time (44 s).
+``.ci/run`` on the clean clone took 79 s of wall-clock time in all (install
+23 s, tests 22 s, ``make lib`` 5 s, signoff 28 s). Within one ``signoff run``
+the checks overlap, so the sum of the checks above (76 s of CPU time) is larger
+than that run's own CPU time (48.6 s), and the total above is an upper bound.
 
 Growth
 ------
 
-Each new row cell adds one kit DRC run of about 11 CPU seconds, its
-extraction and match, and a larger abutment array. The benches, the
-characterisation and the faults are added to this table with their counts
-and measured costs as they are built.
+Each new row cell adds one kit DRC run of about 11 CPU seconds, its extraction
+and match, and a larger abutment array. A combinational cell adds one arc deck
+per sensitised side state of each input at each corner (about 1.1 CPU seconds
+for 50 transients) and a leakage deck, and signoff's logic and arcs checks about
+1.5 CPU seconds per corner. The benches and the faults are added to this table
+with their counts and measured costs as they are built.

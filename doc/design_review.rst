@@ -81,7 +81,8 @@ A finding is covered by a named test or signoff check that runs, or else by its 
      - Bisection of 12 steps on every flip-flop node at two corners (about 4,200 runs) and 5 by 5 constraint tables (about 7,200 more) exceed the plan's 16 minutes by 2 to 8 times.
      - high
      - 8 bisection steps from a bracket around the node's C·VDD, critical charge in CI for the DFFR_X1 latch nodes only, the whole map as a separate study, 3 by 3 constraint tables and a scalar pulse width.
-     - Not built yet. The benches and characterisation come later, and doc/budget.rst will count them as they arrive.
+     - doc/budget.rst counts the characterisation of INV_X1 (one arc deck of 50 transients and one leakage deck at each corner).
+       The critical-charge bench, the charge map and the constraint tables are not built yet, and are added to doc/budget.rst as they arrive.
    * - 12
      - 500 fC on an X1 output with four loads stays past VDD/2 for 818 ps (typ) and 1052 ps (slow) at the rated lengths, and a 600 ps filter passes it.
      - high
@@ -123,7 +124,8 @@ A finding is covered by a named test or signoff check that runs, or else by its 
 Cases from the second review
 ----------------------------
 
-This case was found by reading the plan and has not been simulated.
+These cases were found by reading the plan after the first cell, with a throwaway run of the first block stage.
+S1 has not been simulated.
 
 .. list-table::
    :header-rows: 1
@@ -141,3 +143,30 @@ This case was found by reading the plan and has not been simulated.
      - Spec row tmr_reset (figure tmr_reset.lost, max 0) measures the RESET_B minimum pulse width with CLK low and with CLK high, and requires every copy's filter output to reach 0 before release.
        The Liberty file publishes the larger width.
      - Not built yet. Pending: ``guvora:spec:tmr_reset``.
+   * - R1
+     - The written platform kept the kit's tie, buffer and tap cells. Yosys maps every constant to a tie cell, so a constant in the RTL
+       becomes an sg13g2_tielo and synthesis stops, and OpenSTA stops on a cell it cannot find.
+     - high
+     - ``guvora platform`` writes only the library's own tie and buffer cells, once they are drawn, and a tap script that places TAP at the row ends.
+       Until TIEHI and TIELO are drawn the RTL takes no constant, and a unit test fails on any kit cell name left in the platform.
+     - Not built yet. The block and its platform come with the first routed stage.
+       Pending: ``guvora:routed:run``.
+   * - R2
+     - The kit's filler scripts build their macro path from $PDK, which is sky130A on these machines, and fill only inside an EdgeSeal ring.
+       On a routed block without one they add nothing, so the density rules still fail.
+     - medium
+     - ``make shuttle`` sets PDK itself, adds the kit's seal ring and a tile-sized prBoundary, fails when the fillers add no shape,
+       and keeps every finding on the pending list as a ``shuttle:RULE`` row.
+     - Not built yet. ``make shuttle`` comes after the first routed block.
+   * - R3
+     - A block stage that uses a cell without Liberty stops Yosys, and ``make check`` then stops before ``signoff run``, so the report is lost.
+     - medium
+     - A stage starts only when every cell that it uses has Liberty at both corners, and ``make check`` runs ``signoff run`` even after a failed ``make block``.
+     - INV_X1 has Liberty at both corners (signoff liberty and arcs pass). The block and ``make block`` are not built yet.
+       Pending: ``guvora:routed:run``.
+   * - R4
+     - The extracted netlist holds only wiring capacitance, so a bracket scaled from it ends below the 50 fC of dffr_qcrit and no node upsets inside it.
+     - medium
+     - The bracket runs from 1 fC to 4 strike_fc (2000 fC) in 8 steps, and a node that upsets at the bottom or not at the top is a failed item.
+     - Not built yet. The strike bench dffr_seu comes with DFFR_X1.
+       Pending: ``stretch:spec:dffr_qcrit``.

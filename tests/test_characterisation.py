@@ -71,10 +71,14 @@ def test_output_must_settle(grid, share, fails):
         measure(wave, INVERTING, "fall", VDD, 10e-15, grid)
 
 
-def test_output_must_start_at_its_rail(grid):
+@pytest.mark.parametrize("share, fails", [(0.95, False), (1.05, True)])
+def test_output_must_start_at_its_rail(grid, share, fails):
     wave = edge(False)
-    wave["v(y)"][0] = 0.5 * VDD
-    with pytest.raises(Error, match="not at its rail"):
+    wave["v(y)"][0] = VDD - share * grid.settled_share * VDD
+    if fails:
+        with pytest.raises(Error, match="not at its rail"):
+            measure(wave, INVERTING, "fall", VDD, 10e-15, grid)
+    else:
         measure(wave, INVERTING, "fall", VDD, 10e-15, grid)
 
 
@@ -163,6 +167,19 @@ def test_leakage_needs_every_state(root, tmp_path):
         test.read_leakage(good.replace("level 1 Y = 0.0", "level 1 Y = 1.65"))
     with pytest.raises(Error, match="cannot read"):
         test.read_leakage(good.replace("6.1e-13", "six"))
+    with pytest.raises(Error, match="negative power"):
+        test.read_leakage(good.replace("6.1e-13", "-6.1e-13"))
+
+
+@pytest.mark.parametrize("level, fails", [(0.32, False), (0.34, True)])
+def test_leakage_state_level_limit(root, tmp_path, level, fails):
+    test = CombinationalTest(inverter(), root / "tests" / "cases" / "inv_x1_schematic.spice", corners.load()[0], folder=tmp_path)
+    log = f"leakage 0 = 6.9e-14\nlevel 0 Y = 3.3\nleakage 1 = 6.1e-13\nlevel 1 Y = {level}\n"
+    if fails:
+        with pytest.raises(Error, match="not at 0 V"):
+            test.read_leakage(log)
+    else:
+        test.read_leakage(log)
 
 
 # grid and corners

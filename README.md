@@ -12,20 +12,21 @@ On a fresh machine with the kit under `$PDK_ROOT`, two commands do all set-up:
 
 | command | does |
 |---|---|
-| `make lib` | installs klayout, PyYAML and pytest into `.venv`, draws every cell that has a generator and writes `build/views` |
+| `make lib` | installs klayout, NumPy, PyYAML and pytest into `.venv`, draws every cell that has a generator, extracts and characterises them at both corners and writes `build/views` (LEF, Liberty of each corner, Verilog) |
 | `make check` | the unit tests, `make lib` and `signoff run signoff/guvora.toml` |
 
 `make cell CELL=INV_X1` redraws one cell's GDS and schematic and rewrites the
 LEF, and `make views` copies `build/views` to `views/` for commit. guvora runs
 from the working tree as `env PYTHONPATH=. .venv/bin/python3 -m guvora`, so a
-copy of the project runs its own code.
+copy of the project runs its own code. After `make lib`, `guvora fo4` prints the
+FO4 delay of INV_X1 on its extracted netlist and on its schematic.
 
 The state of each cell, from `signoff run signoff/guvora.toml` in `.ci/run`:
 
 | cell | function | state |
 |---|---|---|
-| INV_X1 | Y = !A | drawn, signoff drc, abutment, lvs, pex, lef and original pass |
-| FILL | none, one site | drawn, signoff drc, abutment, lvs, pex and lef pass |
+| INV_X1 | Y = !A | drawn and characterised, signoff drc, abutment, lvs, pex, lef, original, logic, liberty, arcs and rebuilt pass |
+| FILL | none, one site | drawn, signoff drc, abutment, lvs, pex, lef and liberty pass, and its supply bench stands in for logic |
 | INV_X4, BUF_X2, TIEHI, TIELO, TAP, DFFR_X1, MAJ3_X1, TFILT_X1, TMRDFFR_X1 | see the architecture | not drawn yet |
 
 Every open item is listed in `signoff/pending` with its reason.
@@ -51,5 +52,6 @@ of the DigiBnd ones, so it cannot draw a sized cell on this template.
 | file | holds |
 |---|---|
 | doc/template.rst | the cell template and the vertical budget of a cell |
+| doc/characterisation.rst | how the Liberty and Verilog views are measured, the table indices and the figures of INV_X1 |
 | doc/design_review.rst | the review findings, their fixes and what covers each |
 | doc/budget.rst | the CI time, as counts of runs times the measured cost of one |
