@@ -41,16 +41,12 @@ def generators_of_library(layout_template):
     return generators
 
 
-def write_lef(path, layout_template, generators, build):
-    lef.write(path, layout_template, generators, build / "gds")
-
-
 def abstracts(args):
     layout_template = template.load()
     generators = generators_of_library(layout_template)
     path = args.build / "views" / "guvora.lef"
     with replacing(path) as (new,):
-        write_lef(new, layout_template, generators, args.build)
+        lef.write(new, layout_template, generators, args.build / "gds")
     print(f"{path}: {len(generators)} macros")
 
 
@@ -86,7 +82,7 @@ def lib(args):
     if typical:
         paths.append(views / "guvora.v")
     with replacing(*paths) as new:
-        write_lef(new[0], layout_template, generators, args.build)
+        lef.write(new[0], layout_template, generators, args.build / "gds")
         for corner, path in zip(chosen, new[1:]):
             groups = []
             for generator in generators:

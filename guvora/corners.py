@@ -4,9 +4,8 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-import yaml
-
 from guvora import ROOT, Error, kit
+from guvora.files import read_yaml
 
 LIMITS = ROOT / "signoff" / "guvora.limits.toml"
 PDK_FILE = ROOT / "pdk" / "sg13g2.yaml"
@@ -50,13 +49,7 @@ class Corner:
 
 
 def libraries(path=PDK_FILE):
-    try:
-        data = yaml.safe_load(Path(path).read_text())
-    except OSError as error:
-        raise Error(f"cannot read {path}: {error.strerror}") from None
-    except yaml.YAMLError:
-        raise Error(f"{path} is not valid YAML") from None
-    entries = data.get("models") if isinstance(data, dict) else None
+    entries = read_yaml(path, "models").get("models")
     if not isinstance(entries, list) or not entries:
         raise Error(f"{path} has no models list")
     for entry in entries:

@@ -1,9 +1,13 @@
-"""Writes that leave the old file in place when the new one fails."""
+"""Reading the project's YAML files, and writes that leave the old file in place when the new one fails."""
 
 import os
 import tempfile
 from contextlib import contextmanager
 from pathlib import Path
+
+import yaml
+
+from guvora import Error
 
 
 @contextmanager
@@ -24,3 +28,19 @@ def replacing(*paths):
         for new in temporary:
             if new.exists():
                 new.unlink()
+
+
+def read_yaml(path, what):
+    """A YAML file that holds a table; what names it in the error line."""
+    path = Path(path)
+    try:
+        data = yaml.safe_load(path.read_text())
+    except OSError as error:
+        raise Error(f"{what}: cannot read {path}: {error.strerror}") from None
+    except yaml.YAMLError as error:
+        mark = getattr(error, "problem_mark", None)
+        at = f" at line {mark.line + 1}" if mark else ""
+        raise Error(f"{what}: {path.name} is not valid YAML{at}") from None
+    if not isinstance(data, dict):
+        raise Error(f"{what}: {path.name} does not hold a table")
+    return data

@@ -6,6 +6,7 @@ import re
 from guvora import Error
 
 TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])|(.))")
+BINARY = ("|", "^", "&")
 
 
 class Function:
@@ -15,7 +16,7 @@ class Function:
         self.text = text
         self.tokens = self._tokenise(text)
         self.position = 0
-        self.tree = self._or()
+        self.tree = self._binary()
         if self.position != len(self.tokens):
             raise Error(f"function {text!r}: unexpected {self.tokens[self.position][1]!r}")
         self.inputs = sorted(set(self._names(self.tree)))
@@ -46,25 +47,14 @@ class Function:
         self.position += 1
         return token
 
-    def _or(self):
-        node = self._xor()
-        while self._peek() == "|":
+    def _binary(self, level=0):
+        """Operators bind from | (loosest) through ^ to & (tightest)."""
+        if level == len(BINARY):
+            return self._not()
+        node = self._binary(level + 1)
+        while self._peek() == BINARY[level]:
             self._take()
-            node = ("|", node, self._xor())
-        return node
-
-    def _xor(self):
-        node = self._and()
-        while self._peek() == "^":
-            self._take()
-            node = ("^", node, self._and())
-        return node
-
-    def _and(self):
-        node = self._not()
-        while self._peek() == "&":
-            self._take()
-            node = ("&", node, self._not())
+            node = (BINARY[level], node, self._binary(level + 1))
         return node
 
     def _not(self):
@@ -84,7 +74,7 @@ class Function:
         if kind == "constant":
             return ("constant", value)
         if value == "(":
-            node = self._or()
+            node = self._binary()
             if self._take()[1] != ")":
                 raise Error(f"function {self.text!r}: unbalanced parentheses")
             return node

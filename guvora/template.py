@@ -3,9 +3,8 @@
 from dataclasses import dataclass
 from pathlib import Path
 
-import yaml
-
 from guvora import ROOT, Error
+from guvora.files import read_yaml
 from guvora.rules import GRID, RULES
 
 PATH = ROOT / "pdk" / "template.yaml"
@@ -107,16 +106,7 @@ class Template:
 
 def load(path=PATH):
     path = Path(path)
-    try:
-        data = yaml.safe_load(path.read_text())
-    except OSError as error:
-        raise Error(f"template: cannot read {path}: {error.strerror}") from None
-    except yaml.YAMLError as error:
-        mark = getattr(error, "problem_mark", None)
-        at = f" at line {mark.line + 1}" if mark else ""
-        raise Error(f"template: {path.name} is not valid YAML{at}") from None
-    if not isinstance(data, dict):
-        raise Error(f"template: {path.name} does not hold a table")
+    data = read_yaml(path, "template")
     for key, inner in KEYS.items():
         if key not in data:
             raise Error(f"template: {path.name} has no {key}")

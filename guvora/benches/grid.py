@@ -3,9 +3,8 @@
 from dataclasses import dataclass
 from pathlib import Path
 
-import yaml
-
 from guvora import ROOT, Error
+from guvora.files import read_yaml
 
 PATH = ROOT / "pdk" / "characterisation.yaml"
 
@@ -51,14 +50,7 @@ def _index(values, where):
 
 def load(path=PATH):
     path = Path(path)
-    try:
-        data = yaml.safe_load(path.read_text())
-    except OSError as error:
-        raise Error(f"cannot read {path}: {error.strerror}") from None
-    except yaml.YAMLError:
-        raise Error(f"{path} is not valid YAML") from None
-    if not isinstance(data, dict):
-        raise Error(f"{path} does not hold a table")
+    data = read_yaml(path, "characterisation")
     try:
         thresholds, transient = data["thresholds"], data["transient"]
         slews, loads = data["slews"], data["loads"]

@@ -2,9 +2,8 @@
 
 from pathlib import Path
 
-import yaml
-
 from guvora import ROOT, Error, kit, template
+from guvora.files import read_yaml
 from guvora.layout import Canvas
 from guvora.rules import GRID, RULES
 
@@ -13,15 +12,7 @@ BUILD = Path("build")
 
 def read_spec(path, cell):
     path = Path(path)
-    try:
-        data = yaml.safe_load(path.read_text())
-    except OSError as error:
-        raise Error(f"{cell}: cannot read the spec {path}: {error.strerror}") from None
-    except yaml.YAMLError as error:
-        mark = getattr(error, "problem_mark", None)
-        raise Error(f"{cell}: spec {path} is not valid YAML" + (f" at line {mark.line + 1}" if mark else "")) from None
-    if not isinstance(data, dict):
-        raise Error(f"{cell}: spec {path} does not hold a table")
+    data = read_yaml(path, f"{cell} spec")
     if data.get("cell") != cell:
         raise Error(f"{cell}: spec {path} is for {data.get('cell')!r}")
     return data
