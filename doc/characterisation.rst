@@ -208,5 +208,5 @@ add what signoff does not hold tightly:
   the load's C·VDD² off the rise and takes the fall as the short-circuit part;
 - the FO4 chain against the tables at both corners;
 - each ``specify`` delay against the third point of its table;
-- hand-drawn edges for the delay, slew, energy and charge of one point, and for
-  every way in which a measurement can fail.
+- synthetic edges with known delay, slew, energy and charge for one point, and
+  for every way in which a measurement can fail.

@@ -19,7 +19,7 @@ def ramp(time, start, length, low, high):
 
 
 def edge(output_rising, load=10e-15, end=None):
-    """An inverter edge drawn by hand: input 50% at 150 ps, output 50% at 300 ps, 33 fJ of internal energy."""
+    """A synthetic inverter edge: input 50% at 150 ps, output 50% at 300 ps, 33 fJ of internal energy."""
     time = np.linspace(0, 2e-9, 2001)
     before, after = (VDD, 0.0) if output_rising else (0.0, VDD)
     pin = ramp(time, 100e-12, 100e-12, before, after)
@@ -40,7 +40,7 @@ def grid():
 
 # one point
 @pytest.mark.parametrize("output_edge", ["rise", "fall"])
-def test_point_figures_match_the_drawn_edge(grid, output_edge):
+def test_point_figures_match_the_synthetic_edge(grid, output_edge):
     point = measure(edge(output_edge == "rise"), INVERTING, output_edge, VDD, 10e-15, grid)
     assert point["delay"] == pytest.approx(150e-12, abs=0.2e-12)
     assert point["slew"] == pytest.approx(0.6 * 200e-12, abs=0.2e-12)
