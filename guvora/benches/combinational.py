@@ -154,7 +154,7 @@ class CombinationalTest:
         lines = [f"* {self.cell} arc {arc.name}, {self.corner.name}", self.corner.header().rstrip()]
         lines += self._circuit()
         for name, value in arc.side:
-            lines.append(f"v{name.lower()} {name.lower()} 0 {vdd if value else 0:g}")
+            lines.append(f"vside_{name.lower()} {name.lower()} 0 {vdd if value else 0:g}")
         lines.append(f"vin {pin} 0 pwl(0 0 1 0)")
         for other in self.functions:
             if other != arc.output:
@@ -181,12 +181,12 @@ class CombinationalTest:
         vdd = self.corner.vdd
         lines = [f"* {self.cell} leakage, {self.corner.name}", self.corner.header().rstrip()]
         lines += self._circuit()
-        lines += [f"v{pin.lower()} {pin.lower()} 0 0" for pin in self.inputs]
+        lines += [f"vpin_{pin.lower()} {pin.lower()} 0 0" for pin in self.inputs]
         lines += [".control"]
         for index, state in enumerate(self.states()):
-            lines += [f"alter v{pin.lower()} = {vdd * value:g}" for pin, value in state.items()]
+            lines += [f"alter vpin_{pin.lower()} = {vdd * value:g}" for pin, value in state.items()]
             lines.append("op")
-            power = " ".join(f"- {vdd * value:g} * i(v{pin.lower()})" for pin, value in state.items())
+            power = " ".join(f"- {vdd * value:g} * i(vpin_{pin.lower()})" for pin, value in state.items())
             lines.append(f"let leakage{index} = - {vdd:g} * i(vvdd) {power}")
             lines.append(f'echo "leakage {index} = $&leakage{index}"')
             for output in self.functions:
