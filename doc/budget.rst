@@ -29,14 +29,14 @@ Steps
      - two cores (s)
    * - install (venv and pip)
      - 1
-     - 22.4
-     - 22.4
-     - 22.4
+     - 18.1
+     - 18.1
+     - 18.1
    * - unit tests
-     - 102 tests, two of them ``make lib`` in a copy of the project
+     - 105 tests, two of them ``make lib`` in a copy of the project
      - 0.28
-     - 28.4
-     - 28.4
+     - 29.9
+     - 29.9
    * - ``guvora cell`` (draw)
      - 2 cells
      - 0.4
@@ -115,13 +115,13 @@ Steps
    * - total
      -
      -
-     - 135
-     - 93
+     - 132
+     - 90
 
-``.ci/run`` on the clean clone took 79 s of wall-clock time in all (install
-23 s, tests 22 s, ``make lib`` 5 s, signoff 28 s). Within one ``signoff run``
+``.ci/run`` on the clean clone took 76 s of wall-clock time in all (install
+18 s, tests 24 s, ``make lib`` 6 s, signoff 28 s). Within one ``signoff run``
 the checks overlap, so the sum of the checks above (76 s of CPU time) is larger
-than that run's own CPU time (48.6 s), and the total above is an upper bound.
+than that run's own CPU time (52.0 s), and the total above is an upper bound.
 
 Growth
 ------
