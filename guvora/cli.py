@@ -89,7 +89,7 @@ def lib(args):
                 if (corner.name, generator.name) in models:
                     groups.append(models[(corner.name, generator.name)][0])
                 elif generator.lef_class == "CORE SPACER":
-                    groups.append(liberty.filler(generator.name, generator.width * layout_template.height / 1e6))
+                    groups.append(liberty.filler(generator.name, generator.area_um2))
             liberty.write(path, corner, grid, groups)
         if typical:
             modules = [models[(typical.name, generator.name)][1] for generator in logic_cells]

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from guvora import Error, logic
+from guvora import Error, logic, tools
 from guvora.benches import Run, subckt_ports, waveform
 from guvora.benches import grid as grids
 
@@ -99,7 +99,7 @@ class CombinationalTest:
     def __init__(self, generator, netlist, corner, grid=None, folder=Path("build") / "char"):
         self.cell = generator.name
         self.pins = dict(generator.pins)
-        self.area = generator.width * generator.template.height / 1e6
+        self.area = generator.area_um2
         if not generator.functions:
             raise Error(f"{self.cell} has no logic function to characterise")
         self.functions = {output: logic.Function(text) for output, text in generator.functions.items()}
@@ -204,13 +204,9 @@ class CombinationalTest:
         return self.runs
 
     def simulate(self):
-        from guvora import tools
-
         if not self.runs:
             self.generate_testbench()
-        logs = tools.pool(self.runs)
-        self.leakage_log = logs[-1]
-        return logs
+        return tools.pool(self.runs)
 
     # results
     def read_leakage(self, log):
@@ -241,7 +237,7 @@ class CombinationalTest:
             result.append({"when": logic.when(states), "power": values[index]})
         return result
 
-    def check_results(self, leakage_log=None):
+    def check_results(self):
         grid, vdd = self.grid, self.corner.vdd
         shape = (len(grid.slews), len(grid.loads))
         per_arc = {}
@@ -283,14 +279,10 @@ class CombinationalTest:
             fall = float(np.mean(np.abs(charges["fall"]))) / vdd
             capacitance[pin] = pin_capacitance(rise, fall)
 
-        if leakage_log is None:
-            leakage_log = getattr(self, "leakage_log", None)
-        if leakage_log is None:
-            path = self.folder / "leakage" / "deck.log"
-            if not path.is_file():
-                raise Error(f"{self.cell}: no leakage run in {path.parent}")
-            leakage_log = path.read_text()
-        leakage = self.read_leakage(leakage_log)
+        path = self.folder / "leakage" / "deck.log"
+        if not path.is_file():
+            raise Error(f"{self.cell}: no leakage run in {path.parent}")
+        leakage = self.read_leakage(path.read_text())
         self.results = {"timing": timing, "capacitance": capacitance, "leakage": leakage}
         return self.results
 

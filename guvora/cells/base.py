@@ -66,6 +66,10 @@ class CellGenerator:
     def width(self):
         return self.sites * self.template.site_width
 
+    @property
+    def area_um2(self):
+        return self.width * self.template.height / 1e6
+
     def frame(self):
         """A canvas holding rails, ties, wells, implants, oxide, marker and boundary."""
         t, width, height = self.template, self.width, self.template.height
