@@ -64,7 +64,8 @@ A finding is covered by a named test or signoff check that runs, or else by its 
      - ``guvora lut build MN33 MP33`` wrote one file on one grid, so a PMOS lookup at L = 0.40 um read NMOS data or failed, and Session named no corner.
      - medium
      - One table file per device and corner, a corner argument on Session and lookup, and sizes compared on the 5 nm grid.
-     - Not built yet. The sizing framework (device map and look-up tables) will cover it.
+     - ``tests/test_lut.py``: ``test_table_is_per_device_and_corner`` (NMOS and PMOS files, their own first lengths and sections),
+       ``test_size_at_each_edge_is_found`` (0.45e-6 m inside a table from 0.45 um) and ``test_size_one_step_outside_fails``.
    * - 9
      - A series node without a contact carries no label, and Activ joined through the channel merges each drain with a supply.
        The copy spacing then skips regions or joins copies.
@@ -93,23 +94,28 @@ A finding is covered by a named test or signoff check that runs, or else by its 
      - Every device was sized at the drawn minimum (0.45 um NMOS, 0.40 um PMOS), but the 3.3 V rating holds only from 0.6 um and 0.5 um (SG13G2 Process Specification, sections 2.4 and 2.5).
      - high
      - The template carries rated_length 0.60 um (NMOS) and 0.50 um (PMOS) beside the drawn minimum, and the cells use it by default.
-     - ``tests/test_template.py`` holds that the loader refuses a shorter rated length.
-       The INV_X1 schematic uses l=0.6u and l=0.5u, and signoff lvs compares the sizes.
+     - pdk/sg13g2.yaml carries each device's rated length, and the template loader takes its least gate length from there.
+       ``tests/test_template.py`` holds that the loader refuses a shorter rated length, ``tests/test_pdk.py`` (``test_mn33_strict_is_the_thick_oxide_device``)
+       that ``guvora map`` prints it, and ``tests/test_generator.py`` that the INV_X1 schematic uses l=0.6u and l=0.5u. Signoff lvs compares the sizes.
    * - L1
      - A spec miss in the sizing loop could cost a cell its layout.
      - low
      - ``guvora loop`` writes its best result and exits with status 1 on misses.
-     - Not built yet. The sizing framework will cover it.
+     - Not built yet. ``guvora loop`` comes with the layout loop. Until then ``guvora size`` and ``guvora cell`` exit with status 1
+       when the counter runs out, after drawing (``tests/test_sizing.py``, ``test_counter_runs_out``).
    * - L2
      - On narrow devices 1% is less than one 5 nm step, so the sizing cycles until the counter runs out.
      - low
      - The sizing tolerance is the larger of 1% and one 5 nm step.
-     - Not built yet. The sizing framework will cover it.
+     - ``tests/test_sizing.py``: ``test_one_grid_step_ends_the_loop_and_two_do_not`` and ``test_narrow_device_ends_on_tolerance``
+       (INV_X1 with a 0.355 um NMOS ends on a 5 nm step).
    * - L3
      - The model headers give neither W and L limits nor voltage ratings.
      - low
      - W and L limits are read from the kit's sg13g2_tech.json, and ratings come from the SG13G2 Process Specification.
-     - guvora/kit.py reads the limits, and ``tests/test_generator.py`` refuses a width below the device minimum.
+     - pdk/sg13g2.yaml carries limits and ratings, and its loader holds every limit against sg13g2_tech.json.
+       ``tests/test_pdk.py`` refuses a file with a wrong minimum width (``pdk_wrong_limit.yaml``) and an NMOS rated below its class
+       (fault ``mn33_thin_oxide``, also run by signoff).
    * - L4
      - A strike chosen from the node's level alone can inject charge that no diffusion on the node collects.
      - low
@@ -170,3 +176,26 @@ S1 has not been simulated.
      - The bracket runs from 1 fC to 4 strike_fc (2000 fC) in 8 steps, and a node that upsets at the bottom or not at the top is a failed item.
      - Not built yet. The strike bench dffr_seu comes with DFFR_X1.
        Pending: ``stretch:spec:dffr_qcrit``.
+
+Cases found while building
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - The architecture gives the core devices (MN, MP) a 1.5 V maximum, while the SG13G2 Process Specification, section 2.1, gives VGS up to 1.65 V at 125 °C.
+     - low
+     - pdk/sg13g2.yaml follows the process specification. Both values lie below 1.8 V, so MN18 is promoted under next-higher and refused under strict either way.
+     - ``tests/test_pdk.py``: ``test_facts_of_the_rated_devices`` and ``test_mn18_strict_is_refused``.
+   * - B2
+     - Sized widths are any multiple of 5 nm. With the PMOS at 2.055 um, the centre of INV_X1's output bar fell on 2.5 nm, and signoff drc and abutment failed INV_X1 on metal1_drw_Offgrid and metal1_pin_Offgrid.
+     - high
+     - The generator snaps the bar's centre to the 5 nm grid.
+     - Signoff drc and abutment pass on INV_X1 at 0.895 um and 2.055 um.

@@ -147,9 +147,9 @@ INV_X1
    * - wiring capacitance
      - 1.313 fF
    * - NMOS
-     - W 0.90, L 0.60, one finger
+     - W 0.895, L 0.60, one finger
    * - PMOS
-     - W 1.97, L 0.50, one finger
+     - W 2.055, L 0.50, one finger
    * - A
      - Metal1 pad in the gap, Metal2 tracks at 0.24 and 0.72
    * - Y
@@ -157,6 +157,6 @@ INV_X1
 
 Area and wiring capacitance are the figures INV_X1.area_um2 and
 INV_X1.wiring_fF of ``signoff run signoff/guvora.toml`` in ``.ci/run`` on a
-clean clone, 2026-12-19. The widths come from specs/inv_x1.yaml, which records the square-law
-calculation that chose them. A cell of 3 sites cannot hold the device, because
+clean clone, 2026-12-19. The widths come from the square-law sizing of the
+targets in specs/inv_x1.yaml (described in doc/sizing.rst). A cell of 3 sites cannot hold the device, because
 the diffusion of one column is 1.28 wide and Act.b asks 0.21 between cells.

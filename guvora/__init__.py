@@ -10,3 +10,7 @@ class Error(Exception):
 
 
 __all__ = ["Error", "ROOT"]
+
+from guvora.session import Session  # noqa: E402
+
+__all__ += ["Session"]

@@ -4,7 +4,8 @@ import argparse
 import sys
 from pathlib import Path
 
-from guvora import ROOT, Error, cells, corners, template, tools
+from guvora import ROOT, Error, cells, corners, lut, sizing, template, tools
+from guvora import pdk as layer
 from guvora.benches import fo4 as fo4_bench
 from guvora.benches import grid as grids
 from guvora.benches.combinational import CombinationalTest
@@ -21,7 +22,7 @@ def draw(args):
     layout_template = template.load()
     if args.spec and len(args.cell) > 1:
         raise Error("--spec takes one cell")
-    generators = [cells.generator(name, spec=args.spec, layout_template=layout_template) for name in args.cell]
+    generators = [cells.generator(name, spec=args.spec, layout_template=layout_template, build=args.build) for name in args.cell]
     for generator in generators:
         generator.size_circuit()
     for generator in generators:
@@ -30,12 +31,16 @@ def draw(args):
             generator.generate_layout(new_gds)
             generator.generate_netlist(new_netlist)
         print(f"{generator.name}: {generator.sites} sites, {gds} and {netlist}")
+        if generator.sizing:
+            print(f"{generator.name}: sizing {generator.sizing.reason}")
+    # a cell whose sizing ran out of steps is drawn, and the command reports the miss
+    return 1 if any(generator.sizing and not generator.sizing.converged for generator in generators) else 0
 
 
-def generators_of_library(layout_template):
+def generators_of_library(layout_template, build=BUILD):
     generators = []
     for name in cells.built():
-        generator = cells.generator(name, layout_template=layout_template)
+        generator = cells.generator(name, layout_template=layout_template, build=build)
         generator.size_circuit()
         generators.append(generator)
     return generators
@@ -43,7 +48,7 @@ def generators_of_library(layout_template):
 
 def abstracts(args):
     layout_template = template.load()
-    generators = generators_of_library(layout_template)
+    generators = generators_of_library(layout_template, args.build)
     path = args.build / "views" / "guvora.lef"
     with replacing(path) as (new,):
         lef.write(new, layout_template, generators, args.build / "gds")
@@ -54,7 +59,7 @@ def lib(args):
     if args.build.resolve() != (ROOT / BUILD).resolve():
         raise Error("lib works in the project's build/ only, because signoff extract reads build/gds")
     layout_template = template.load()
-    generators = generators_of_library(layout_template)
+    generators = generators_of_library(layout_template, args.build)
     chosen = corners.select(args.corner)
     grid = grids.load()
 
@@ -116,6 +121,43 @@ def fo4(args):
             print(f"{corner.name:16} {label:26} {found['fall'] * 1e12:8.1f} {found['rise'] * 1e12:8.1f} {found['slew_in'] * 1e12:14.1f}")
 
 
+def mapping(args):
+    pdk = layer.load(args.pdk)
+    found = pdk.map(args.name, args.strategy)
+    device = found.device
+    via = f" through {found.generic}" if found.generic != found.name else ""
+    print(f"{found.name}: {device.model} ({found.outcome}{via}, strategy {args.strategy})")
+    if found.note:
+        print(f"  {found.note}")
+    for line in device.describe():
+        print(line)
+
+
+def tables(args):
+    pdk = layer.load(args.pdk)
+    chosen = corners.select(args.corner)
+    for name in args.name:
+        device = pdk.device(name)
+        if device.kind != "mos":
+            raise Error(f"{name} is a {device.kind}; tables are built for MOS devices only")
+    folder = args.build / "lut"
+    jobs = [(name, corner) for corner in chosen for name in args.name]
+    tools.pool([lambda name=name, corner=corner: lut.build(pdk, name, corner, folder) for name, corner in jobs])
+    for name, corner in jobs:
+        print(folder / lut.file_name(pdk.name, name, corner))
+
+
+def size(args):
+    generator = cells.generator(args.cell, spec=args.spec, build=args.build)
+    targets = sizing.read_targets(generator.spec_path, generator.name)
+    generator.size_circuit(log=print)
+    widths = ", ".join(f"{group} {generator.sizing.fingers[group]} x {width / 1000:.3f} um" for group, width in generator.sizing.widths.items())
+    print(f"{generator.name}: {widths}, {generator.sites} sites, {generator.area_um2:.2f} um2 against the bound of {targets.area_um2:g} um2")
+    if not generator.sizing.converged or generator.area_um2 > targets.area_um2:
+        return 1
+    return 0
+
+
 def listing(args):
     print(" ".join(cells.built()))
 
@@ -147,6 +189,22 @@ def main(argv=None):
     chain = commands.add_parser("fo4", help="FO4 delay of INV_X1, extracted and schematic")
     chain.add_argument("--corner", action="append", help="typ or slow (default both)")
     chain.set_defaults(run=fo4)
+    device = commands.add_parser("map", help="map a generic device name to the kit")
+    device.add_argument("name")
+    device.add_argument("--strategy", choices=layer.STRATEGIES, default="strict")
+    device.add_argument("--pdk", default="sg13g2")
+    device.set_defaults(run=mapping)
+    table = commands.add_parser("lut", help="look-up tables of vth and uCox")
+    table_commands = table.add_subparsers(dest="action", required=True)
+    table_build = table_commands.add_parser("build", help="build BUILD/lut/PDK_NAME_CORNER.npz")
+    table_build.add_argument("name", nargs="+")
+    table_build.add_argument("--corner", action="append", help="typ or slow (default both)")
+    table_build.add_argument("--pdk", default="sg13g2")
+    table_build.set_defaults(run=tables)
+    sized = commands.add_parser("size", help="square-law sizing of a cell from its spec file, with the log of every step")
+    sized.add_argument("cell")
+    sized.add_argument("spec", type=Path)
+    sized.set_defaults(run=size)
     names = commands.add_parser("cells", help="list the cells that have a generator")
     names.set_defaults(run=listing)
     run = commands.add_parser("bench", help="run a bench of the specification")
@@ -154,8 +212,10 @@ def main(argv=None):
     run.set_defaults(run=bench)
     args = parser.parse_args(argv)
     try:
-        args.run(args)
+        return args.run(args) or 0
+    except layer.Refused as error:
+        print(f"guvora: {error}", file=sys.stderr)
+        return 3
     except Error as error:
         print(f"guvora: {error}", file=sys.stderr)
         return 2
-    return 0

@@ -5,10 +5,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from guvora import ROOT, Error, kit
-from guvora.files import read_yaml
 
 LIMITS = ROOT / "signoff" / "guvora.limits.toml"
-PDK_FILE = ROOT / "pdk" / "sg13g2.yaml"
 KEYS = ("name", "process", "vdd", "temp", "res", "cap", "hbt")
 
 
@@ -32,30 +30,17 @@ class Corner:
     def typical(self):
         return self.process == "tt"
 
-    def header(self, pdk_file=PDK_FILE):
+    def header(self, pdk=None):
         """The .lib, .temp and .param lines that open every deck of this corner."""
+        from guvora import pdk as layer
+
+        pdk = pdk or layer.load()
         folder = kit.root() / "libs.tech" / "ngspice" / "models"
-        lines = []
-        for entry in libraries(pdk_file):
-            section = entry["section"].format(process=self.process, res=self.res, cap=self.cap, hbt=self.hbt)
-            path = folder / entry["file"]
-            if not path.is_file():
-                raise Error(f"the kit has no model file {path}")
-            lines.append(f".lib {path} {section}")
+        lines = [f".lib {folder / library} {section}" for library, section in pdk.libraries(self)]
         lines.append(f".temp {self.temp:g}")
         lines.append(f".param vdd={self.vdd:g}")
         lines += [f".param {key}={value:g}" for key, value in sorted(self.params.items())]
         return "\n".join(lines) + "\n"
-
-
-def libraries(path=PDK_FILE):
-    entries = read_yaml(path, "models").get("models")
-    if not isinstance(entries, list) or not entries:
-        raise Error(f"{path} has no models list")
-    for entry in entries:
-        if not isinstance(entry, dict) or set(entry) != {"file", "section"}:
-            raise Error(f"{path}: each model entry needs file and section, not {entry!r}")
-    return entries
 
 
 def load(path=LIMITS):

@@ -26,8 +26,8 @@ KEYS = {
 }
 TRACK_KEYS = ["direction", "pitch", "offset"]
 
-# shortest gate at which the 3.3 V maximum holds, in nm
-RATED = {"nmos": 600, "pmos": 500}
+# the generic names whose rated lengths the template's gates must meet
+RATED = {"nmos": "MN33", "pmos": "MP33"}
 
 
 def nm(value, where):
@@ -186,7 +186,11 @@ def load(path=PATH):
 
 def check(t):
     """Raise, naming every template value that breaks the rule it is meant to meet."""
+    from guvora import pdk
+
     r = RULES
+    layer = pdk.load()
+    rated = {side: layer.device(name).rated_l_nm for side, name in RATED.items()}
     half_tie = t.tie_height // 2
     via_reach = r["V1.a"] // 2 + r["V1.c1"] + r["M1.b"] // 2
     # name, value, least value, reason
@@ -195,8 +199,8 @@ def check(t):
         ("ties.height", t.tie_height, r["Cnt.a"] + 2 * r["Cnt.c"], "Cnt.a with Cnt.c on both sides"),
         ("ties.contact_pitch", t.tie_contact_pitch, r["Cnt.a"] + r["Cnt.b"], "Cnt.a plus Cnt.b"),
         ("ties.contact_offset", t.tie_contact_offset, (r["Cnt.a"] + r["Cnt.b"]) // 2, "Cnt.b to the contact in the next cell"),
-        ("rated_length.nmos", t.nmos_length, RATED["nmos"], "the 3.3 V rating, SG13G2 Process Specification, section 2.4"),
-        ("rated_length.pmos", t.pmos_length, RATED["pmos"], "the 3.3 V rating, SG13G2 Process Specification, section 2.5"),
+        ("rated_length.nmos", t.nmos_length, rated["nmos"], "the 3.3 V rating of MN33, SG13G2 Process Specification, section 2.4"),
+        ("rated_length.pmos", t.pmos_length, rated["pmos"], "the 3.3 V rating of MP33, SG13G2 Process Specification, section 2.5"),
         ("rows.nmos_margin", t.nmos_margin, half_tie + r["pSD.c1"] + r["pSD.j1"], "tie, pSD.c1 and pSD.j1"),
         ("rows.pmos_margin", t.pmos_margin, half_tie + r["pSD.d1"] + r["pSD.i1"], "tie, pSD.d1 and pSD.i1"),
         ("rows.np_gap", t.np_gap, r["pSD.j1"] + r["pSD.i1"], "pSD.j1 plus pSD.i1"),

@@ -32,9 +32,9 @@ MACRO INV_X1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.055 3.135 1.825 3.395 ;
-        RECT 1.37 0.6 1.53 3.135 ;
-        RECT 1.37 3.395 1.53 4.23 ;
+        RECT 1.055 3.175 1.825 3.435 ;
+        RECT 1.37 0.605 1.53 3.175 ;
+        RECT 1.37 3.435 1.53 4.315 ;
     END
   END Y
   PIN VDD

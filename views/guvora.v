@@ -8,7 +8,7 @@ module INV_X1 (A, Y);
   output Y;
   assign Y = ~A;
   specify
-    (A => Y) = (0.245185, 0.220919);
+    (A => Y) = (0.23964, 0.222521);
   endspecify
 endmodule
 `endcelldefine

@@ -40,20 +40,20 @@ library (guvora_slow_3p0V_125C) {
   }
   cell (INV_X1) {
     area : 9.6768;
-    cell_leakage_power : 53.6585;
+    cell_leakage_power : 55.5508;
     leakage_power () {
       when : "!A&Y";
-      value : 10.1968;
+      value : 10.1426;
     }
     leakage_power () {
       when : "A&!Y";
-      value : 97.1201;
+      value : 100.959;
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00610371;
-      rise_capacitance : 0.00610188;
-      fall_capacitance : 0.00610371;
+      capacitance : 0.00622729;
+      rise_capacitance : 0.00622543;
+      fall_capacitance : 0.00622729;
       max_transition : 1.5;
     }
     pin (Y) {
@@ -66,38 +66,38 @@ library (guvora_slow_3p0V_125C) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.0543017, 0.0895444, 0.232493, 0.369804, 0.506814", \
-            "0.0751702, 0.110359, 0.253496, 0.391132, 0.528359", \
-            "0.108863, 0.164239, 0.320576, 0.457565, 0.594528", \
-            "0.152068, 0.229236, 0.44485, 0.596397, 0.732157", \
-            "0.209825, 0.316228, 0.60868, 0.815122, 0.98979" \
+            "0.0532264, 0.0870156, 0.22427, 0.356097, 0.487638", \
+            "0.0738168, 0.107987, 0.245318, 0.377484, 0.509223", \
+            "0.106193, 0.160421, 0.312531, 0.443987, 0.575455", \
+            "0.14678, 0.222413, 0.433875, 0.582483, 0.712909", \
+            "0.199095, 0.303668, 0.591353, 0.793843, 0.964969" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.0430078, 0.0890669, 0.289121, 0.484102, 0.679082", \
-            "0.0535721, 0.0922766, 0.289495, 0.484318, 0.679238", \
-            "0.0917331, 0.136027, 0.299027, 0.484398, 0.679247", \
-            "0.141672, 0.2002, 0.376362, 0.532118, 0.703068", \
-            "0.220638, 0.302656, 0.530406, 0.701808, 0.852253" \
+            "0.0420355, 0.0861727, 0.27822, 0.465415, 0.652624", \
+            "0.053191, 0.0899415, 0.2786, 0.465547, 0.652776", \
+            "0.0908454, 0.133983, 0.289272, 0.466081, 0.652861", \
+            "0.140148, 0.197918, 0.369049, 0.517007, 0.679446", \
+            "0.221056, 0.300992, 0.522333, 0.688719, 0.833701" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.0541233, 0.0872892, 0.222107, 0.35141, 0.480393", \
-            "0.073228, 0.106702, 0.241776, 0.371444, 0.50063", \
-            "0.103015, 0.156365, 0.305637, 0.434469, 0.563324", \
-            "0.135528, 0.211056, 0.420725, 0.567414, 0.695049", \
-            "0.171953, 0.276443, 0.563644, 0.764871, 0.934203" \
+            "0.0550167, 0.0884744, 0.22422, 0.354314, 0.484066", \
+            "0.0742474, 0.10772, 0.24374, 0.374229, 0.504232", \
+            "0.105157, 0.158269, 0.30762, 0.437208, 0.566867", \
+            "0.14026, 0.215069, 0.424011, 0.570648, 0.698876", \
+            "0.181967, 0.285289, 0.57071, 0.771333, 0.940488" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.0369873, 0.0784256, 0.258905, 0.43486, 0.61083", \
-            "0.0462682, 0.0816939, 0.259271, 0.435077, 0.611022", \
-            "0.0844732, 0.125179, 0.270001, 0.435665, 0.611033", \
-            "0.135712, 0.192466, 0.35371, 0.48899, 0.639565", \
-            "0.21504, 0.296834, 0.513879, 0.669607, 0.803311" \
+            "0.0376231, 0.0792288, 0.260756, 0.43775, 0.614739", \
+            "0.0465524, 0.0823347, 0.261215, 0.438016, 0.614909", \
+            "0.0845794, 0.125191, 0.271485, 0.438369, 0.615019", \
+            "0.135233, 0.191885, 0.35405, 0.490608, 0.64278", \
+            "0.214679, 0.296017, 0.512999, 0.669689, 0.804315" \
           );
         }
       }
@@ -105,20 +105,20 @@ library (guvora_slow_3p0V_125C) {
         related_pin : "A";
         rise_power (energy_template) {
           values ( \
-            "0.0411113, 0.0428912, 0.0445151, 0.0448493, 0.0449957", \
-            "0.0403347, 0.0413484, 0.043237, 0.0438377, 0.044131", \
-            "0.0474649, 0.046059, 0.0446441, 0.0446093, 0.0446672", \
-            "0.0644631, 0.0609857, 0.0543393, 0.0517411, 0.0503369", \
-            "0.10119, 0.0956603, 0.082311, 0.0753406, 0.0707435" \
+            "0.0423017, 0.0440651, 0.0456816, 0.0460141, 0.0461603", \
+            "0.0415471, 0.0425379, 0.0444137, 0.0450063, 0.0452968", \
+            "0.0488102, 0.0474143, 0.0459141, 0.0458546, 0.0458961", \
+            "0.0661387, 0.0626141, 0.0558605, 0.0531966, 0.0517531", \
+            "0.103554, 0.0979655, 0.0844056, 0.0773179, 0.0726377" \
           );
         }
         fall_power (energy_template) {
           values ( \
-            "-0.0139263, -0.0121114, -0.0102605, -0.00987364, -0.00970312", \
-            "-0.0146163, -0.013436, -0.0112814, -0.0105897, -0.0102514", \
-            "-0.00816497, -0.00923325, -0.0100455, -0.00997898, -0.00988032", \
-            "0.00900437, 0.00595891, -0.000124032, -0.00253738, -0.00388055", \
-            "0.0459873, 0.0412034, 0.0288626, 0.0221375, 0.0176685" \
+            "-0.0145059, -0.0126311, -0.0106737, -0.0102577, -0.0100742", \
+            "-0.0152573, -0.0140489, -0.0117796, -0.0110593, -0.0106955", \
+            "-0.00866672, -0.00974256, -0.010558, -0.010467, -0.0103461", \
+            "0.00884148, 0.00579946, -0.00035834, -0.00282304, -0.0041933", \
+            "0.0465259, 0.0417609, 0.0293603, 0.0225347, 0.017976" \
           );
         }
       }

@@ -40,20 +40,20 @@ library (guvora_typ_3p3V_25C) {
   }
   cell (INV_X1) {
     area : 9.6768;
-    cell_leakage_power : 0.343031;
+    cell_leakage_power : 0.354721;
     leakage_power () {
       when : "!A&Y";
-      value : 0.0695273;
+      value : 0.0691881;
     }
     leakage_power () {
       when : "A&!Y";
-      value : 0.616534;
+      value : 0.640253;
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00636701;
-      rise_capacitance : 0.00636589;
-      fall_capacitance : 0.00636701;
+      capacitance : 0.00649562;
+      rise_capacitance : 0.00649417;
+      fall_capacitance : 0.00649562;
       max_transition : 1.5;
     }
     pin (Y) {
@@ -66,38 +66,38 @@ library (guvora_typ_3p3V_25C) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.0377343, 0.0605117, 0.152894, 0.241227, 0.329266", \
-            "0.0562462, 0.0836582, 0.174761, 0.263128, 0.351237", \
-            "0.0877465, 0.12905, 0.245185, 0.332357, 0.419617", \
-            "0.132827, 0.191034, 0.351306, 0.465966, 0.56269", \
-            "0.200675, 0.28134, 0.500523, 0.653404, 0.783183" \
+            "0.0371423, 0.0589658, 0.147694, 0.232553, 0.317119", \
+            "0.0550283, 0.0819435, 0.169688, 0.254455, 0.339131", \
+            "0.0853192, 0.125847, 0.23964, 0.323693, 0.407577", \
+            "0.127687, 0.184865, 0.342366, 0.454696, 0.549508", \
+            "0.189559, 0.269123, 0.485284, 0.635731, 0.763067" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.0272196, 0.0566297, 0.184211, 0.308621, 0.433041", \
-            "0.043904, 0.0648718, 0.184794, 0.308837, 0.433287", \
-            "0.0738278, 0.105474, 0.208158, 0.316999, 0.434664", \
-            "0.116466, 0.161435, 0.290283, 0.388274, 0.487992", \
-            "0.186064, 0.249882, 0.419337, 0.543556, 0.653566" \
+            "0.0265763, 0.0547856, 0.177362, 0.296859, 0.416393", \
+            "0.0440594, 0.06395, 0.17792, 0.297151, 0.416636", \
+            "0.073389, 0.104577, 0.202406, 0.306377, 0.418555", \
+            "0.117272, 0.160378, 0.285596, 0.38044, 0.474933", \
+            "0.185607, 0.248717, 0.414859, 0.535219, 0.641878" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.0368852, 0.0583253, 0.14571, 0.22926, 0.312534", \
-            "0.0499502, 0.0766509, 0.163616, 0.247151, 0.330452", \
-            "0.0644224, 0.105433, 0.220919, 0.304929, 0.387418", \
-            "0.074987, 0.132752, 0.292967, 0.407032, 0.503805", \
-            "0.0745962, 0.154125, 0.372819, 0.526079, 0.655636" \
+            "0.0374157, 0.0590648, 0.147066, 0.23114, 0.314918", \
+            "0.0508755, 0.0774546, 0.164904, 0.248964, 0.332777", \
+            "0.0665117, 0.10727, 0.222521, 0.306841, 0.389801", \
+            "0.0798788, 0.137064, 0.29644, 0.410275, 0.507083", \
+            "0.0849698, 0.163752, 0.380921, 0.533355, 0.662498" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.0230599, 0.0494949, 0.164173, 0.276069, 0.387982", \
-            "0.037804, 0.0588015, 0.164823, 0.276499, 0.388232", \
-            "0.0693053, 0.100297, 0.193412, 0.288378, 0.391843", \
-            "0.114575, 0.159595, 0.28126, 0.372308, 0.457645", \
-            "0.18695, 0.252135, 0.418775, 0.534664, 0.635934" \
+            "0.0234979, 0.0499192, 0.16535, 0.277898, 0.390466", \
+            "0.0380347, 0.0589876, 0.165907, 0.278316, 0.390768", \
+            "0.0696523, 0.100309, 0.193952, 0.289752, 0.39423", \
+            "0.114299, 0.158578, 0.281016, 0.372678, 0.45881", \
+            "0.186272, 0.250986, 0.41727, 0.533905, 0.63576" \
           );
         }
       }
@@ -105,20 +105,20 @@ library (guvora_typ_3p3V_25C) {
         related_pin : "A";
         rise_power (energy_template) {
           values ( \
-            "0.0500286, 0.052287, 0.0550248, 0.0557155, 0.0560185", \
-            "0.0524739, 0.0519002, 0.0536137, 0.0543912, 0.0548294", \
-            "0.0697289, 0.0670031, 0.060944, 0.0593308, 0.0585481", \
-            "0.108545, 0.102533, 0.0888473, 0.0818494, 0.0775338", \
-            "0.188538, 0.180036, 0.156947, 0.143164, 0.133242" \
+            "0.0515169, 0.0537699, 0.0565208, 0.0571703, 0.0574828", \
+            "0.0539968, 0.0533198, 0.0551479, 0.0558885, 0.056315", \
+            "0.0716408, 0.0688414, 0.0626802, 0.0610224, 0.0602052", \
+            "0.111183, 0.105103, 0.0911973, 0.0840787, 0.07967", \
+            "0.192662, 0.184084, 0.160665, 0.146641, 0.136553" \
           );
         }
         fall_power (energy_template) {
           values ( \
-            "-0.0193725, -0.0171656, -0.014378, -0.0137334, -0.0134399", \
-            "-0.0169194, -0.0166426, -0.0150371, -0.014332, -0.0139573", \
-            "-0.000298836, -0.00317596, -0.00788551, -0.00936982, -0.0101222", \
-            "0.0383212, 0.0328259, 0.019696, 0.0131846, 0.00908177", \
-            "0.118505, 0.110787, 0.0888844, 0.0753491, 0.0655841" \
+            "-0.0202097, -0.0179027, -0.014974, -0.0142925, -0.0139825", \
+            "-0.017716, -0.0174469, -0.0157347, -0.0149711, -0.0145581", \
+            "-0.000768682, -0.00364064, -0.00842093, -0.00992404, -0.0106773", \
+            "0.0385983, 0.0331189, 0.0198879, 0.0132589, 0.00906738", \
+            "0.120279, 0.112597, 0.0906565, 0.0769903, 0.0670799" \
           );
         }
       }

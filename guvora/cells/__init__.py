@@ -1,6 +1,7 @@
 """The cells of the library and the generator class of each."""
 
 from guvora import Error
+from guvora.cells.base import BUILD
 from guvora.cells.fill import Fill
 from guvora.cells.inv import Inverter
 
@@ -10,12 +11,12 @@ LIBRARY = ["INV_X1", "INV_X4", "BUF_X2", "TIEHI", "TIELO", "TAP", "FILL", "DFFR_
 GENERATORS = {"INV_X1": Inverter, "FILL": Fill}
 
 
-def generator(name, spec=None, layout_template=None):
+def generator(name, spec=None, layout_template=None, build=BUILD, session=None):
     if name not in LIBRARY:
         raise Error(f"unknown cell {name}")
     if name not in GENERATORS:
         raise Error(f"{name} has no generator yet")
-    return GENERATORS[name](name, spec=spec, layout_template=layout_template)
+    return GENERATORS[name](name, spec=spec, layout_template=layout_template, build=build, session=session)
 
 
 def built():

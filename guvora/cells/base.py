@@ -2,35 +2,12 @@
 
 from pathlib import Path
 
-from guvora import ROOT, Error, kit, template
-from guvora.files import read_yaml
+from guvora import ROOT, sizing, template
 from guvora.layout import Canvas
-from guvora.rules import GRID, RULES
+from guvora.rules import RULES
+from guvora.session import Session
 
 BUILD = Path("build")
-
-
-def read_spec(path, cell):
-    path = Path(path)
-    data = read_yaml(path, f"{cell} spec")
-    if data.get("cell") != cell:
-        raise Error(f"{cell}: spec {path} is for {data.get('cell')!r}")
-    return data
-
-
-def width_nm(value, where, device):
-    """A device width from a spec, in nm, on the grid and within the kit's limits."""
-    if isinstance(value, bool) or not isinstance(value, (int, float)):
-        raise Error(f"{where} is {value!r}, not a width in um")
-    width = round(value * 1000)
-    if abs(width - value * 1000) > 1e-6 or width % GRID:
-        raise Error(f"{where} = {value} um is off the {GRID} nm grid")
-    bounds = kit.limits(device)
-    if width < bounds["minW"]:
-        raise Error(f"{where} = {value} um is below the {device} minimum of {bounds['minW'] / 1000} um")
-    if width > bounds["maxW"]:
-        raise Error(f"{where} = {value} um is above the {device} maximum of {bounds['maxW'] / 1000} um")
-    return width
 
 
 class CellGenerator:
@@ -40,11 +17,25 @@ class CellGenerator:
     functions = {}
     lef_class = "CORE"
 
-    def __init__(self, name, spec=None, layout_template=None):
+    def __init__(self, name, spec=None, layout_template=None, build=BUILD, session=None):
         self.name = name
         self.template = layout_template or template.load()
         self.spec_path = Path(spec) if spec else ROOT / "specs" / f"{name.lower()}.yaml"
+        self.build = Path(build)
         self.sites = None
+        self.sizing = None
+        self._session = session
+
+    @property
+    def session(self):
+        """The PDK layer and tables, opened at the corner of the spec's delay target."""
+        if self._session is None:
+            self._session = Session("sg13g2", corner=sizing.CORNER, build=self.build)
+        return self._session
+
+    def model(self, generic):
+        """The kit's model name of a generic device, through the map."""
+        return self.session.device(generic).model
 
     # outputs
     def gds_path(self, build=BUILD):

@@ -1,7 +1,7 @@
 """Inverters: one NMOS and one PMOS column sharing a gate."""
 
-from guvora import Error
-from guvora.cells.base import CellGenerator, read_spec, width_nm
+from guvora import Error, corners, sizing
+from guvora.cells.base import CellGenerator
 from guvora.layout import snap
 from guvora.rules import RULES
 
@@ -10,19 +10,23 @@ class Inverter(CellGenerator):
     pins = {"A": "INPUT", "Y": "OUTPUT", "VDD": "INOUT", "VSS": "INOUT"}
     functions = {"Y": "!A"}
 
-    def size_circuit(self, spec=None):
-        """Read the widths of the spec file. Returns MOS, resistor and capacitor area in um2."""
-        data = read_spec(spec or self.spec_path, self.name)
-        widths = data.get("widths_um")
-        if not isinstance(widths, dict) or set(widths) != {"nmos", "pmos"}:
-            raise Error(f"{self.name}: spec needs widths_um with nmos and pmos")
+    def groups(self):
         t = self.template
-        self.nmos_width = width_nm(widths["nmos"], f"{self.name} widths_um.nmos", "sg13_hv_nmos")
-        self.pmos_width = width_nm(widths["pmos"], f"{self.name} widths_um.pmos", "sg13_hv_pmos")
-        if self.nmos_width > t.nmos_width:
-            raise Error(f"{self.name}: NMOS width {widths['nmos']} um is wider than the template's NMOS row ({t.nmos_width / 1000} um)")
-        if self.pmos_width > t.pmos_width:
-            raise Error(f"{self.name}: PMOS width {widths['pmos']} um is wider than the template's PMOS row ({t.pmos_width / 1000} um)")
+        return [
+            sizing.Group("pull-down", "MN33", t.nmos_length, "fall", finger_nm=t.nmos_width),
+            sizing.Group("pull-up", "MP33", t.pmos_length, "rise", finger_nm=t.pmos_width),
+        ]
+
+    def size_circuit(self, spec=None, log=None):
+        """Size both devices from the spec's targets. Returns MOS, resistor and capacitor area in um2."""
+        targets = sizing.read_targets(spec or self.spec_path, self.name)
+        corner = corners.select([sizing.CORNER])[0]
+        self.sizing = sizing.size(self.session, corner, self.groups(), targets, log)
+        for group, fingers in self.sizing.fingers.items():
+            if fingers > 1:
+                raise Error(f"{self.name}: the {group} needs {fingers} fingers, and an inverter of this family draws one")
+        t = self.template
+        self.nmos_width, self.pmos_width = self.sizing.widths["pull-down"], self.sizing.widths["pull-up"]
         self.nmos_length, self.pmos_length = t.nmos_length, t.pmos_length
         self.place()
         mos = (self.nmos_width * self.nmos_length + self.pmos_width * self.pmos_length) / 1e6
@@ -46,8 +50,8 @@ class Inverter(CellGenerator):
         path.write_text(
             f"* {self.name}, written by guvora from {self.spec_path.name}\n"
             f".subckt {self.name} A Y VDD VSS\n"
-            f"XMN0 Y A VSS VSS sg13_hv_nmos w={n:g}u l={ln:g}u ng=1 m=1\n"
-            f"XMP0 Y A VDD VDD sg13_hv_pmos w={p:g}u l={lp:g}u ng=1 m=1\n"
+            f"XMN0 Y A VSS VSS {self.model('MN33')} w={n:g}u l={ln:g}u ng=1 m=1\n"
+            f"XMP0 Y A VDD VDD {self.model('MP33')} w={p:g}u l={lp:g}u ng=1 m=1\n"
             f".ends {self.name}\n"
         )
 
@@ -90,6 +94,6 @@ class Inverter(CellGenerator):
         right_tracks = [x for x in tracks if x > self.gate_x]
         if len(right_tracks) < t.pin_tracks:
             raise Error(f"{self.name}: fewer than {t.pin_tracks} Metal2 tracks reach Y")
-        bar = (p_bottom + p_top) // 2
+        bar = snap((p_bottom + p_top) // 2)
         canvas.pin("Y", right_tracks[0] - via, bar - pad, right_tracks[-1] + via, bar + pad, label=False)
         canvas.write(path)

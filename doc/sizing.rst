@@ -1,0 +1,238 @@
+Sizing framework
+================
+
+Cells are sized in the way of the CUAS Cell Control framework paper (sections
+II to IV). Generators name devices by generic names, the PDK layer maps each
+name to a kit device, look-up tables give vth and uCox of that device over W
+and L, and an iterated square-law loop turns a spec file's targets into widths.
+
+PDK layer
+---------
+
+pdk/sg13g2.yaml holds two tables. ``devices`` gives each kit device its kind,
+polarity, W and L limits, voltage class, maximum voltage, rated length, sheet
+resistance (resistors) and the model library with its section at every corner
+of the specification. The loader holds every limit against the kit's
+sg13g2_tech.json and refuses a file whose figures differ, so the limits cannot
+drift from the kit. ``map`` gives the kit device of each generic name.
+
+.. list-table::
+   :header-rows: 1
+
+   * - generic name
+     - kit device
+     - class
+     - rated length at the class voltage
+     - source
+   * - MN, MP
+     - sg13_lv_nmos, sg13_lv_pmos
+     - 1.2 V nominal, 1.65 V maximum
+     - drawn minimum, 0.13 um
+     - SG13G2 Process Specification, sections 2.1 and 2.2
+   * - MN33, MP33
+     - sg13_hv_nmos, sg13_hv_pmos
+     - 3.3 V nominal and maximum
+     - 0.60 um (NMOS), 0.50 um (PMOS)
+     - SG13G2 Process Specification, sections 2.4 and 2.5
+   * - NPN
+     - npn13G2
+     - bipolar
+     -
+     -
+   * - RS, RP, RH
+     - rsil, rppd, rhigh
+     - resistors of 7, 260 and 1360 ohm/sq
+     -
+     - SG13G2 Process Specification, sections 2.7 to 2.9
+
+The class of a name is read from its suffix (MN18 asks for 1.8 V, MN50 for
+5.0 V), and a name without a suffix asks for the core class, the lowest
+nominal class of the MOS devices. A device serves a class that lies between
+its nominal class and its maximum voltage. The loader refuses a map entry whose
+device is rated below the class of its name, so MN33 can never name
+sg13_lv_nmos (the fault ``mn33_thin_oxide`` plants exactly that).
+
+Note that the architecture gives the core devices a maximum of 1.5 V, while
+the process specification, section 2.1, states VGS up to 1.65 V at 125 °C. The
+file follows the process specification. Either value lies below 1.8 V, so no
+mapping outcome depends on it.
+
+``guvora map NAME --strategy strict|next-higher`` prints the outcome:
+
+.. list-table::
+   :header-rows: 1
+
+   * - command
+     - outcome
+     - exit status
+   * - ``guvora map MN33 --strategy strict``
+     - exact: sg13_hv_nmos, its limits, class and rated length
+     - 0
+   * - ``guvora map MN18 --strategy next-higher``
+     - promoted to the 3.3 V class of MN33, which the output states
+     - 0
+   * - ``guvora map MN18 --strategy strict``
+     - refused, naming the device that next-higher would take
+     - 3
+   * - ``guvora map MN50`` under either strategy
+     - refused, because no device of 5.0 V or more exists
+     - 3
+
+An unknown name, strategy or PDK (for example ``--pdk nokit``) and a garbled
+or inconsistent PDK file stop with one line and exit status 2. Generators take
+every model name through the map, and the deck headers of the benches list the
+libraries and sections of the devices table.
+
+Look-up tables
+--------------
+
+``guvora lut build NAME... --corner typ|slow`` writes
+build/lut/sg13g2_NAME_CORNER.npz for each MOS name and corner. One ngspice
+process builds one table. It places every W and L of the grid in parallel on a
+common gate, sweeps the gate once at Vds of 0.1 V in 5 mV steps and then
+solves one operating point at full drive, so the models load once. The grid is
+8 widths and 6 lengths, spaced logarithmically over the device's limits and
+snapped to the 5 nm grid (0.3 um to 10 um and 0.45 um or 0.40 um to 10 um for
+the 3.3 V devices).
+
+vth follows condition A.a2 of the process specification: a line fitted
+through the five points around the steepest point of Id(Vgs) meets zero at
+Vo, and vth is Vo less Vds/2. uCox is the value at which the square law gives
+the saturation current at full drive (condition A.b2),
+uCox = 2 Id L / (W (VDD − vth)²). Full drive is the corner's VDD (3.3 V at
+typ_3p3V_25C, 3.0 V at slow_3p0V_125C), or the device's class voltage where
+that is lower (1.2 V for the core devices). PMOS values are stored as
+magnitudes. A file holds ``w_um``, ``l_um``, ``vth_v``, ``ucox_a_per_v2`` and a
+JSON record of PDK, generic name, device, model library and section, corner,
+temperature, bias, grid and ngspice version. A table whose record no longer
+matches the PDK file is rebuilt on its next use.
+
+``guvora.Session('sg13g2', corner='typ')`` opens the PDK layer at a corner,
+and ``lookup(name, parameter, w, l, corner=None)`` returns ``vth`` or
+``ucox`` at W and L in metres, bilinear in log W and log L. Sizes are compared
+on the 5 nm grid, so 0.45e-6 m lies inside a table that starts at 0.45 um. A
+missing table is built on first use, with its progress on standard error.
+
+The typical tables against the process specification, at the points that it
+names (``guvora lut build MN33 MP33 --corner typ`` with ngspice 45, read with
+``Session.lookup``). The current is the square law at the stored vth and uCox.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device, W x L
+     - vth (V)
+     - specified vth (V)
+     - uCox (uA/V²)
+     - Id at 3.3 V (uA/um)
+     - specified Id (uA/um)
+   * - MN33, 10 x 0.45 um
+     - 0.702
+     - 0.63 to 0.77 (VTNHV10x045)
+     - 73.6
+     - 551.8
+     - 480 to 640 (IDSNHV045)
+   * - MP33, 10 x 0.40 um
+     - 0.652
+     - 0.59 to 0.71 (VTPHV10x04, magnitude)
+     - 26.8
+     - 234.7
+     - 190 to 290 (IDSPHV04, magnitude)
+
+The rated lengths lie between table lengths. The test
+``test_lookup_at_the_rated_length_against_its_own_run`` in tests/test_lut.py
+runs the table's deck at the exact sizes of INV_X1 at slow_3p0V_125C and holds
+the lookup to 20 mV and 3% of it. A run of that deck on 2026-12-19 (ngspice 45)
+gave these figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device, W x L
+     - vth, own run (V)
+     - vth, table (V)
+     - uCox, own run (uA/V²)
+     - uCox, table (uA/V²)
+   * - MN33, 0.895 x 0.60 um
+     - 0.651
+     - 0.645
+     - 55.7
+     - 56.3
+   * - MP33, 2.055 x 0.50 um
+     - 0.599
+     - 0.597
+     - 19.3
+     - 19.6
+
+One table takes 1.3 s to 1.8 s as a whole command pinned to one core (medians
+of five runs of ``farm-bench -n 5 --pin 0 -- .venv/bin/python3 -m guvora lut
+build NAME --corner CORNER``: MN33 1.75 s and 1.34 s, MP33 1.42 s and 1.57 s at
+typ and slow). Of this, 0.57 s is the start-up of guvora and the PDK layer
+(``guvora map MN33`` under the same command).
+
+Iterated square-law sizing
+--------------------------
+
+A spec file (specs/CELL.yaml) holds the targets only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - key
+     - meaning
+   * - ``load_ff``
+     - the load that the output drives, in fF
+   * - ``delay_ps``
+     - the delay of the worst arc at slow_3p0V_125C, in ps, as the square law
+       gives it for a step input
+   * - ``balance``
+     - output rise delay over fall delay. The worse edge takes ``delay_ps``
+   * - ``area_um2``
+     - upper bound on the cell area
+   * - ``energy_fj``
+     - upper bound on the switching energy, judged after extraction
+   * - ``tolerance``
+     - share of a width within which the loop ends (default 0.01)
+   * - ``iterations``
+     - the loop counter (default 8)
+   * - ``start``
+     - starting width as a multiple of the device's minimum (default 2)
+
+Each step looks up vth and uCox of every device group at its present finger
+width and length, computes the current that its edge needs,
+I = C VDD / (2 t), and the width that gives it, W = 2 I L n / (uCox (VDD −
+vth)²) with n devices in series. The width is snapped to the 5 nm grid, held
+within the device limits and split into fingers where it exceeds the
+template's row. The loop ends when no width moved by more than the larger of
+the tolerance share and one 5 nm step, or when the counter runs out. The
+last line of the log names which. ``guvora size CELL SPEC`` prints the log and
+the cell's area against its bound, and exits with status 1 when the counter
+ran out or the area is over its bound. The energy bound is read and checked
+for sense, and is judged only once the loop with extraction exists.
+
+INV_X1
+------
+
+specs/inv_x1.yaml asks for 180 ps into 28 fF (four INV_X1 inputs and 2.4 fF of
+wiring) at slow_3p0V_125C, with rise and fall balanced. The sizing log, from
+``env PYTHONPATH=. .venv/bin/python3 -m guvora size INV_X1 specs/inv_x1.yaml``:
+
+.. code-block:: text
+
+   INV_X1 at slow_3p0V_125C: load 28 fF, VDD 3 V, fall 180 ps, rise 180 ps
+   step group      device      W um   L um   vth V uCox uA/V2    I uA    next W um
+      1 pull-down  MN33       0.600  0.600  0.6462      56.12   233.3    2 x 0.450
+      1 pull-up    MP33       0.600  0.500  0.5957      20.27   233.3        1.990
+      2 pull-down  MN33   2 x 0.450  0.600  0.6479      56.81   233.3        0.890
+      2 pull-up    MP33       1.990  0.500  0.5965      19.65   233.3        2.055
+      3 pull-down  MN33       0.890  0.600  0.6446      56.28   233.3        0.895
+      3 pull-up    MP33       2.055  0.500  0.5965      19.63   233.3        2.055
+   stopped at step 3: tolerance reached, every width moved by no more than max(0.01 of its width, 5 nm)
+   INV_X1: pull-down 1 x 0.895 um, pull-up 1 x 2.055 um, 4 sites, 9.68 um2 against the bound of 9.7 um2
+
+The first step asks for more than the 0.90 um NMOS row and splits into two
+fingers. Looked up at the narrower finger, the NMOS settles at 0.895 um, so
+INV_X1 keeps one finger of each device and four sites. The widths before the
+framework existed were 0.90 um and 1.97 um, from the typical targets of the
+process specification. The generator takes its widths from this sizing on
+every build, so a change of the tables or of the spec file redraws the cell.

@@ -1,0 +1,9 @@
+# The targets of INV_X1 with a counter of two steps, which cannot settle from
+# the starting width.
+cell: INV_X1
+load_ff: 28
+delay_ps: 180
+balance: 1.0
+area_um2: 9.7
+energy_fj: 60
+iterations: 2

@@ -12,7 +12,7 @@ On a fresh machine with the kit under `$PDK_ROOT`, two commands do all set-up:
 
 | command | does |
 |---|---|
-| `make lib` | installs klayout, NumPy, PyYAML and pytest into `.venv`, draws every cell that has a generator, extracts and characterises them at both corners and writes `build/views` (LEF, Liberty of each corner, Verilog) |
+| `make lib` | installs klayout, NumPy, PyYAML and pytest into `.venv`, sizes and draws every cell that has a generator, extracts and characterises them at both corners and writes `build/views` (LEF, Liberty of each corner, Verilog) |
 | `make check` | the unit tests, `make lib` and `signoff run signoff/guvora.toml` |
 
 `make cell CELL=INV_X1` redraws one cell's GDS and schematic and rewrites the
@@ -21,11 +21,23 @@ from the working tree as `env PYTHONPATH=. .venv/bin/python3 -m guvora`, so a
 copy of the project runs its own code. After `make lib`, `guvora fo4` prints the
 FO4 delay of INV_X1 on its extracted netlist and on its schematic.
 
+The sizing framework (described in `doc/sizing.rst`) has three commands of
+its own, written here as `guvora` for `env PYTHONPATH=. .venv/bin/python3 -m guvora`:
+
+| command | result |
+|---|---|
+| `guvora map MN33 --strategy strict` | the kit device of a generic name, with its limits, class and rated length. A promotion is stated, and a refused mapping exits with status 3 |
+| `guvora lut build MN33 MP33 --corner typ` | the vth and uCox tables `build/lut/sg13g2_MN33_typ.npz` and `build/lut/sg13g2_MP33_typ.npz` |
+| `guvora size INV_X1 specs/inv_x1.yaml` | square-law sizing from the tables, one log line for each device group and step |
+
+In Python, `guvora.Session('sg13g2', corner='typ').lookup('MN33', 'vth', 10e-6, 0.45e-6)`
+reads a table, building it on first use.
+
 The state of each cell, from `signoff run signoff/guvora.toml` in `.ci/run`:
 
 | cell | function | state |
 |---|---|---|
-| INV_X1 | Y = !A | drawn and characterised, signoff drc, abutment, lvs, pex, lef, original, logic, liberty, arcs and rebuilt pass |
+| INV_X1 | Y = !A | sized from `specs/inv_x1.yaml`, drawn and characterised, signoff drc, abutment, lvs, pex, lef, original, logic, liberty, arcs and rebuilt pass |
 | FILL | none, one site | drawn, signoff drc, abutment, lvs, pex, lef and liberty pass, and its supply bench stands in for logic |
 | INV_X4, BUF_X2, TIEHI, TIELO, TAP, DFFR_X1, MAJ3_X1, TFILT_X1, TMRDFFR_X1 | see the architecture | not drawn yet |
 
@@ -51,6 +63,7 @@ of the DigiBnd ones, so it cannot draw a sized cell on this template.
 
 | file | holds |
 |---|---|
+| doc/sizing.rst | the device map, the look-up tables and the iterated square-law sizing, with the sizing log of INV_X1 |
 | doc/template.rst | the cell template and the vertical budget of a cell |
 | doc/characterisation.rst | how the Liberty and Verilog views are measured, the table indices and the figures of INV_X1 |
 | doc/design_review.rst | the review findings, their fixes and what covers each |
