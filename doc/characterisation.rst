@@ -81,11 +81,11 @@ The tables are 5 by 5, with the same indices at both corners.
    * - input slew (ns)
      - 0.03, 0.1, 0.3, 0.7, 1.5
      - from a sharp edge to beyond the slowest output slew of INV_X1 at its largest load at
-       slow_3p0V_125C (0.96 ns with a 1.5 ns input). The third value is close to the FO4 slew of
+       slow_3p0V_125C (0.83 ns with a 1.5 ns input). The third value is close to the FO4 slew of
        INV_X1 (0.20 ns typical, 0.30 ns slow)
    * - load (pF)
      - 0.002, 0.0065, 0.026, 0.045, 0.064
-     - fan-outs of 0.3, 1, 4, 7 and 10 of INV_X1, whose input is 6.4 fF. An X1 cell is meant to drive up
+     - fan-outs of 0.3, 1, 4, 7 and 10 of INV_X1, whose input is 6.2 fF to 6.5 fF. An X1 cell is meant to drive up
        to about ten X1 inputs, and the third value is its FO4 load
 
 Each input pin has ``max_transition`` at the last slew and each output has
@@ -114,19 +114,19 @@ build/char/CORNER/INV_X1/figures.json after the ``guvora lib`` run of
      - energy rise (fJ)
      - energy fall (fJ)
    * - typ_3p3V_25C
-     - 245.2
-     - 220.9
-     - 208.2
-     - 193.4
-     - 60.9
-     - -7.9
+     - 239.6
+     - 222.5
+     - 202.4
+     - 194.0
+     - 62.7
+     - -8.4
    * - slow_3p0V_125C
-     - 320.6
-     - 305.6
-     - 299.0
-     - 270.0
-     - 44.6
-     - -10.1
+     - 312.5
+     - 307.6
+     - 289.3
+     - 271.5
+     - 45.9
+     - -10.6
 
 .. list-table::
    :header-rows: 1
@@ -137,15 +137,15 @@ build/char/CORNER/INV_X1/figures.json after the ``guvora lib`` run of
      - leakage, A low (pW)
      - leakage, A high (pW)
    * - typ_3p3V_25C
-     - 6.366
-     - 6.367
-     - 0.070
-     - 0.617
+     - 6.494
+     - 6.496
+     - 0.069
+     - 0.640
    * - slow_3p0V_125C
-     - 6.102
-     - 6.104
-     - 10.2
-     - 97.1
+     - 6.225
+     - 6.227
+     - 10.1
+     - 101.0
 
 FO4 delay
 ---------
@@ -166,31 +166,31 @@ clean clone after its ``.ci/run``.
      - rise (ps)
    * - typ_3p3V_25C
      - extracted
-     - 190.1
-     - 209.6
+     - 192.2
+     - 209.0
    * - typ_3p3V_25C
      - schematic
-     - 217.7
-     - 248.9
+     - 220.7
+     - 249.0
    * - typ_3p3V_25C
      - schematic, pre_layout=0
-     - 165.5
-     - 183.7
+     - 167.4
+     - 183.4
    * - slow_3p0V_125C
      - extracted
-     - 300.6
-     - 311.1
+     - 303.2
+     - 310.1
    * - slow_3p0V_125C
      - schematic
-     - 343.4
-     - 367.5
+     - 347.5
+     - 367.6
    * - slow_3p0V_125C
      - schematic, pre_layout=0
-     - 260.3
-     - 270.7
+     - 262.7
+     - 270.2
 
 The layout overhead of INV_X1, its extracted FO4 delay over the schematic delay
-with ``pre_layout=0``, is 1.149 (fall) and 1.141 (rise) at typ_3p3V_25C. The
+with ``pre_layout=0``, is 1.148 (fall) and 1.140 (rise) at typ_3p3V_25C. The
 models' own estimate (the schematic column) is pessimistic for this layout. A
 test holds that the extracted FO4 delays lie within 3% of the Liberty tables at
 the chain's input slew and four times the pin capacitance.

@@ -213,8 +213,8 @@ for sense, and is judged only once the loop with extraction exists.
 INV_X1
 ------
 
-specs/inv_x1.yaml asks for 180 ps into 28 fF (four INV_X1 inputs and 2.4 fF of
-wiring) at slow_3p0V_125C, with rise and fall balanced. The sizing log, from
+specs/inv_x1.yaml asks for 180 ps into 28 fF (four INV_X1 inputs of 6.5 fF and
+2 fF of wiring) at slow_3p0V_125C, with rise and fall balanced. The sizing log, from
 ``env PYTHONPATH=. .venv/bin/python3 -m guvora size INV_X1 specs/inv_x1.yaml``:
 
 .. code-block:: text

@@ -145,7 +145,7 @@ INV_X1
    * - area
      - 9.6768 um²
    * - wiring capacitance
-     - 1.313 fF
+     - 1.329 fF
    * - NMOS
      - W 0.895, L 0.60, one finger
    * - PMOS

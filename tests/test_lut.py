@@ -200,3 +200,16 @@ def test_build_command_refuses_with_one_line(tmp_path, args, message):
     assert done.returncode == 2
     assert done.stderr.count("\n") == 1 and message in done.stderr
     assert not (tmp_path / "lut").exists()
+
+
+@pytest.mark.parametrize("steep_first", [True, False])
+def test_threshold_takes_the_steeper_rise(steep_first):
+    # two erf steps; the tangent of the steeper one sets vth, whichever comes first
+    vgs = np.arange(0, 3.3001, lut.STEP_V)
+    erf = np.vectorize(math.erf)
+    steps = [(1.0, 0.1, 1e-4), (2.2, 0.4, 1e-4)] if steep_first else [(1.0, 0.4, 1e-4), (2.2, 0.1, 1e-4)]
+    ids = sum(height * (1 + erf((vgs - peak) / spread)) / 2 for peak, spread, height in steps)
+    peak = steps[0][0] if steep_first else steps[1][0]
+    current = sum(height * (1 + math.erf((peak - centre) / spread)) / 2 for centre, spread, height in steps)
+    slope = sum(height * math.exp(-(((peak - centre) / spread) ** 2)) / (spread * math.sqrt(math.pi)) for centre, spread, height in steps)
+    assert lut.threshold(vgs, ids) == pytest.approx(peak - current / slope - lut.VDS_LINEAR / 2, abs=2e-3)

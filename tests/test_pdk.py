@@ -1,3 +1,4 @@
+import dataclasses
 import shutil
 import subprocess
 
@@ -129,3 +130,14 @@ def test_thin_oxide_fault_is_refused_with_its_rating(tmp_path, root):
     assert done.returncode == 2
     assert one_line(done)
     assert "MN33 names sg13_lv_nmos, which is rated to 1.65 V, below the 3.3 V class of MN33" in done.stderr
+
+
+@pytest.mark.parametrize("order", [("MN25", "MN33"), ("MN33", "MN25")])
+def test_next_higher_takes_the_lowest_higher_class(sg13g2, order):
+    # two higher classes, listed in both orders; 2.5 V stands for a device the kit does not have
+    hv = sg13g2.device("MN33")
+    devices = {"middle": dataclasses.replace(hv, model="middle", class_v=2.5, max_v=2.75), "sg13_hv_nmos": hv}
+    models = {"MN25": "middle", "MN33": "sg13_hv_nmos"}
+    pdk = layer.Pdk("test", sg13g2.path, devices, {name: models[name] for name in order})
+    found = pdk.map("MN18", "next-higher")
+    assert (found.generic, found.device.model, found.outcome) == ("MN25", "middle", "promoted")

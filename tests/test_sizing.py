@@ -147,3 +147,44 @@ def test_size_prints_every_step(root):
     assert len(rows) == 6 and {row.split()[1] for row in rows} == {"pull-down", "pull-up"}
     assert lines[-2].startswith("stopped at step 3: tolerance reached")
     assert lines[-1] == "INV_X1: pull-down 1 x 0.895 um, pull-up 1 x 2.055 um, 4 sites, 9.68 um2 against the bound of 9.7 um2"
+
+
+class TwoJumps(Toggle):
+    """A toggle whose jump depends on the device group."""
+
+    def __init__(self, jumps):
+        self.jumps = jumps
+
+    def lookup(self, generic, parameter, w, l, corner=None):
+        self.jump_nm = self.jumps[generic]
+        return super().lookup(generic, parameter, w, l, corner)
+
+
+@pytest.mark.parametrize("jumps, named", [({"MN33": 10, "MP33": 20}, "pull-up"), ({"MN33": 20, "MP33": 10}, "pull-down")])
+def test_counter_names_the_group_that_moved_most(slow, jumps, named):
+    targets = sizing.Targets("INV_X1", 28e-15, 180e-12, 1.0, 9.7, 60e-15, start=1, iterations=3)
+    groups = [sizing.Group("pull-down", "MN33", 600, "fall"), sizing.Group("pull-up", "MP33", 600, "rise")]
+    result = sizing.size(TwoJumps(jumps), slow, groups, targets)
+    assert not result.converged
+    assert result.reason == f"stopped at step 3: counter run out, {named} still moved by 20 nm against 5 nm allowed"
+
+
+@pytest.mark.parametrize(
+    "extra, message",
+    [
+        ("tolerance: 0.5", "tolerance 0.5 is a share of the width and must be below 0.5"),
+        ("iterations: 0", "iterations must be above 0, not 0"),
+        ("iterations: 2.5", "iterations is 2.5, not a whole number"),
+        ("balance: -1", "balance must be above 0, not -1"),
+        ("energy_fj: -60", "energy_fj must be above 0, not -60"),
+    ],
+)
+def test_spec_just_past_a_limit_fails(tmp_path, root, extra, message):
+    key = extra.split(":")[0]
+    committed = (root / "specs" / "inv_x1.yaml").read_text().splitlines()
+    path = tmp_path / "inv_x1.yaml"
+    path.write_text("\n".join([line for line in committed if not line.startswith(f"{key}:")] + [extra]) + "\n")
+    with pytest.raises(Error, match=message):
+        sizing.read_targets(path, "INV_X1")
+    path.write_text("\n".join(committed + ["tolerance: 0.49", "iterations: 1"]) + "\n")
+    assert sizing.read_targets(path, "INV_X1").tolerance == 0.49
