@@ -137,9 +137,7 @@ def tables(args):
     pdk = layer.load(args.pdk)
     chosen = corners.select(args.corner)
     for name in args.name:
-        device = pdk.device(name)
-        if device.kind != "mos":
-            raise Error(f"{name} is a {device.kind}; tables are built for MOS devices only")
+        lut.mos(pdk, name)
     folder = args.build / "lut"
     jobs = [(name, corner) for corner in chosen for name in args.name]
     tools.pool([lambda name=name, corner=corner: lut.build(pdk, name, corner, folder) for name, corner in jobs])

@@ -155,11 +155,17 @@ def measure(folder, probes, widths, lengths, full):
     return vth, mobility
 
 
-def build(pdk, generic, corner, folder):
-    """Run the deck of one device and corner and write its table; returns the table."""
+def mos(pdk, generic):
+    """The kit device of a generic name that can have a table."""
     device = pdk.device(generic)
     if device.kind != "mos":
         raise Error(f"{generic} is a {device.kind}; tables are built for MOS devices only")
+    return device
+
+
+def build(pdk, generic, corner, folder):
+    """Run the deck of one device and corner and write its table; returns the table."""
+    device = mos(pdk, generic)
     folder = Path(folder)
     path = folder / file_name(pdk.name, generic, corner)
     widths, lengths = axis(*device.w_nm, WIDTHS), axis(*device.l_nm, LENGTHS)

@@ -29,9 +29,7 @@ class Session:
         key = (name, corner.name)
         if key in self.tables:
             return self.tables[key]
-        device = self.pdk.device(name)
-        if device.kind != "mos":
-            raise Error(f"{name} is a {device.kind}; tables are built for MOS devices only")
+        device = lut.mos(self.pdk, name)
         path = self.folder / lut.file_name(self.pdk.name, name, corner)
         table = None
         if path.is_file():
