@@ -147,6 +147,26 @@ build/char/CORNER/INV_X1/figures.json after the ``guvora lib`` run of
      - 10.1
      - 101.0
 
+MAJ3_X1
+-------
+
+Each input of MAJ3_X1 moves X only while the other two differ, so each input
+gives two arcs (A under B&!C and under !B&C), six in all, and the leakage
+deck solves eight input states. With INV_X1's arc and leakage deck, ``guvora
+lib`` runs 9 ngspice processes at each corner, 18 in all. doc/cells.rst gives
+MAJ3_X1's figures. The two side states of an arc differ by up to a sixth, and
+the slower one can change with the edge. From A at typ_3p3V_25C, the third
+slew and the third load, the rise takes 470.3 ps under B&!C and 405.7 ps under
+!B&C, and the fall 492.8 ps under !B&C and 454.3 ps under B&!C
+(``env PYTHONPATH=. .venv/bin/python3 -m guvora point MAJ3_X1 A``).
+
+``guvora point CELL PIN [--slew N] [--load N] [--corner C]`` runs the arcs
+of one input at one grid point (indices from 1, default the third) on three
+netlists: the extracted one, the schematic with ``pre_layout=0``, and that
+schematic with the extracted wiring lumped to VSS on each net
+(guvora/benches/lumped.py). It prints the slower side state's delay of each
+edge and the layout overhead, extracted over schematic.
+
 FO4 delay
 ---------
 
@@ -208,5 +228,8 @@ add what signoff does not hold tightly:
   the load's C·VDD² off the rise and takes the fall as the short-circuit part;
 - the FO4 chain against the tables at both corners;
 - each ``specify`` delay against the third point of its table;
+- MAJ3_X1's delay from C at typ_3p3V_25C, the fifth slew and the first load,
+  against the lumped schematic to 5% (tests/test_maj3.py). The two edges
+  differ there by a fifth, so a swapped edge or the faster side state fails;
 - synthetic edges with known delay, slew, energy and charge for one point, and
   for every way in which a measurement can fail.

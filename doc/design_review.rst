@@ -82,7 +82,7 @@ A finding is covered by a named test or signoff check that runs, or else by its 
      - Bisection of 12 steps on every flip-flop node at two corners (about 4,200 runs) and 5 by 5 constraint tables (about 7,200 more) exceed the plan's 16 minutes by 2 to 8 times.
      - high
      - 8 bisection steps from a bracket around the node's C·VDD, critical charge in CI for the DFFR_X1 latch nodes only, the whole map as a separate study, 3 by 3 constraint tables and a scalar pulse width.
-     - doc/budget.rst counts the characterisation of INV_X1 (one arc deck of 50 transients and one leakage deck at each corner).
+     - doc/budget.rst counts the characterisation of INV_X1 and MAJ3_X1 (seven arc decks of 50 transients and two leakage decks at each corner).
        The critical-charge bench, the charge map and the constraint tables are not built yet, and are added to doc/budget.rst as they arrive.
    * - 12
      - 500 fC on an X1 output with four loads stays past VDD/2 for 818 ps (typ) and 1052 ps (slow) at the rated lengths, and a 600 ps filter passes it.
@@ -168,7 +168,7 @@ S1 has not been simulated.
      - A block stage that uses a cell without Liberty stops Yosys, and ``make check`` then stops before ``signoff run``, so the report is lost.
      - medium
      - A stage starts only when every cell that it uses has Liberty at both corners, and ``make check`` runs ``signoff run`` even after a failed ``make block``.
-     - INV_X1 has Liberty at both corners (signoff liberty and arcs pass). The block and ``make block`` are not built yet.
+     - INV_X1 and MAJ3_X1 have Liberty at both corners (signoff liberty and arcs pass). The block and ``make block`` are not built yet.
        Pending: ``guvora:routed:run``.
    * - R4
      - The extracted netlist holds only wiring capacitance, so a bracket scaled from it ends below the 50 fC of dffr_qcrit and no node upsets inside it.
@@ -199,3 +199,35 @@ Cases found while building
      - high
      - The generator snaps the bar's centre to the 5 nm grid.
      - Signoff drc and abutment pass on INV_X1 at 0.895 um and 2.055 um.
+   * - B3
+     - Where MAJ3_X1's 0.735 um stage meets its 0.875 um inverter in a contact column, the wider diffusion ended at the column's centre,
+       0.19 um past the inverter's gate (Act.c asks 0.23 um). Carried to the far side of the column, it came 0.06 um from the stage's poly end cap (Gat.d asks 0.07 um).
+     - high
+     - The placer ends each device's diffusion Act.c past its own gate inside a contact column, where it keeps Gat.d from the next gate, and refuses rules that leave no such place.
+     - Signoff drc passes on MAJ3_X1.
+   * - B4
+     - MAJ3_X1's Metal2 strap was 0.29 um wide, with its via on the rail inside the cell. A copy flipped in the row below put its via 0.04 um away (V1.b asks 0.22 um),
+       and two straps on adjacent tracks would be 0.19 um apart (M2.b asks 0.21 um).
+     - high
+     - The strap is the narrowest Metal2 that holds a via, 0.20 um on the track, and its via is centred on the rail, so a flipped neighbour's strap on the same track coincides with it.
+     - Signoff abutment passes on MAJ3_X1 beside itself, INV_X1 and FILL in every flip.
+   * - B5
+     - The series-parallel dual of MAJ3_X1's pull-down has a path of three PMOS in series, and its gate order matches no Euler path of the NMOS row.
+     - medium
+     - The pull-up is the mirror of the pull-down, which majority allows because it is self-dual. Every path holds two devices, and both rows share one gate order.
+     - Signoff lvs and logic pass on MAJ3_X1 at both corners.
+   * - B6
+     - Under the XN line, a MAJ3_X1 stage NMOS narrower than 0.70 um leaves no room for a contact in its middle VSS column.
+     - medium
+     - The generator stops with one line naming the column, and specs/maj3.yaml keeps the stage at 0.735 um.
+     - ``tests/test_maj3.py``: ``test_bad_spec_gives_one_line_and_keeps_the_build`` with ``maj3_narrow.yaml``.
+   * - B7
+     - MAJ3_X1's output inverter past 0.90 um of NMOS needs a second finger, which the majority layout does not draw.
+     - low
+     - ``guvora cell`` stops with one line, and specs/maj3.yaml keeps the inverter at 0.875 um. Fingers in the majority layout are not built yet.
+     - ``tests/test_maj3.py``: ``test_bad_spec_gives_one_line_and_keeps_the_build`` with ``maj3_two_fingers.yaml``.
+   * - B8
+     - With Cnt.c at its value outside DigiBnd (0.07 um), MAJ3_X1's diffusion is 6.05 um long and needs 14 sites.
+     - low
+     - The placer ends the diffusion at Cnt.c of DigiBnd (0.05 um), the rule that holds inside every cell, which gives 13 sites. INV_X1 keeps the 0.07 um, which changes none of its 4 sites.
+     - Signoff drc passes on MAJ3_X1 (the kit deck runs Cnt.c.digibnd inside DigiBnd).

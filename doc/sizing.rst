@@ -10,9 +10,10 @@ PDK layer
 ---------
 
 pdk/sg13g2.yaml holds two tables. ``devices`` gives each kit device its kind,
-polarity, W and L limits, voltage class, maximum voltage, rated length, sheet
-resistance (resistors) and the model library with its section at every corner
-of the specification. The loader holds every limit against the kit's
+polarity, W and L limits, voltage class, maximum voltage, rated length, gate
+oxide thickness and overlap capacitance (MOS), sheet resistance (resistors)
+and the model library with its section at every corner of the
+specification. The loader holds every limit against the kit's
 sg13g2_tech.json and refuses a file whose figures differ, so the limits cannot
 drift from the kit. ``map`` gives the kit device of each generic name.
 
@@ -198,17 +199,29 @@ A spec file (specs/CELL.yaml) holds the targets only.
    * - ``start``
      - starting width as a multiple of the device's minimum (default 2)
 
-Each step looks up vth and uCox of every device group at its present finger
-width and length, computes the current that its edge needs,
-I = C VDD / (2 t), and the width that gives it, W = 2 I L n / (uCox (VDD −
-vth)²) with n devices in series. The width is snapped to the 5 nm grid, held
-within the device limits and split into fingers where it exceeds the
-template's row. The loop ends when no width moved by more than the larger of
-the tolerance share and one 5 nm step, or when the counter runs out. The
-last line of the log names which. ``guvora size CELL SPEC`` prints the log and
-the cell's area against its bound, and exits with status 1 when the counter
-ran out or the area is over its bound. The energy bound is read and checked
-for sense, and is judged only once the loop with extraction exists.
+A generator sizes its devices in groups. A group is a network that drives
+one edge of its stage, with its generic device, length and number of devices
+in series (n), the edge of the cell's output that its switching makes, the
+share of that edge's delay that its stage takes, and the load of its stage.
+A single-stage cell drives the spec's load with the whole delay. In a cell of
+two stages, the first stage's load is the gate capacitance of the second,
+W L Cox plus the overlap at both ends (Cox = 3.9 ε0 / tox, as the process
+specification's condition A.x defines tox), taken at the second stage's
+present widths.
+
+Each step looks up vth and uCox of every group at its present finger width
+and length, computes the current that its stage needs, I = C VDD / (2 t), and
+the width that gives it, W = 2 I L n / (uCox (VDD − vth)²). The width is
+snapped to the 5 nm grid, held within the device limits and split into
+fingers where it exceeds the template's row. The loop ends when no width
+moved by more than the larger of the tolerance share and one 5 nm step, or
+when the counter runs out. The last line of the log names which.
+``guvora size CELL SPEC`` prints the log, with the load (C) and delay (t) of
+every group, and the cell's area against its bound, and exits with status 1
+when the counter ran out or the area is over its bound. The energy bound is
+read and checked for sense, and doc/cells.rst sets it beside the
+characterised energy. No check judges it until the loop with extraction
+exists.
 
 INV_X1
 ------
@@ -220,13 +233,13 @@ specs/inv_x1.yaml asks for 180 ps into 28 fF (four INV_X1 inputs of 6.5 fF and
 .. code-block:: text
 
    INV_X1 at slow_3p0V_125C: load 28 fF, VDD 3 V, fall 180 ps, rise 180 ps
-   step group      device      W um   L um   vth V uCox uA/V2    I uA    next W um
-      1 pull-down  MN33       0.600  0.600  0.6462      56.12   233.3    2 x 0.450
-      1 pull-up    MP33       0.600  0.500  0.5957      20.27   233.3        1.990
-      2 pull-down  MN33   2 x 0.450  0.600  0.6479      56.81   233.3        0.890
-      2 pull-up    MP33       1.990  0.500  0.5965      19.65   233.3        2.055
-      3 pull-down  MN33       0.890  0.600  0.6446      56.28   233.3        0.895
-      3 pull-up    MP33       2.055  0.500  0.5965      19.63   233.3        2.055
+   step group          device      W um   L um   vth V uCox uA/V2   C fF   t ps    I uA    next W um
+      1 pull-down      MN33       0.600  0.600  0.6462      56.12  28.00  180.0   233.3    2 x 0.450
+      1 pull-up        MP33       0.600  0.500  0.5957      20.27  28.00  180.0   233.3        1.990
+      2 pull-down      MN33   2 x 0.450  0.600  0.6479      56.81  28.00  180.0   233.3        0.890
+      2 pull-up        MP33       1.990  0.500  0.5965      19.65  28.00  180.0   233.3        2.055
+      3 pull-down      MN33       0.890  0.600  0.6446      56.28  28.00  180.0   233.3        0.895
+      3 pull-up        MP33       2.055  0.500  0.5965      19.63  28.00  180.0   233.3        2.055
    stopped at step 3: tolerance reached, every width moved by no more than max(0.01 of its width, 5 nm)
    INV_X1: pull-down 1 x 0.895 um, pull-up 1 x 2.055 um, 4 sites, 9.68 um2 against the bound of 9.7 um2
 
@@ -236,3 +249,47 @@ INV_X1 keeps one finger of each device and four sites. The widths before the
 framework existed were 0.90 um and 1.97 um, from the typical targets of the
 process specification. The generator takes its widths from this sizing on
 every build, so a change of the tables or of the spec file redraws the cell.
+
+MAJ3_X1
+-------
+
+specs/maj3.yaml asks for 490 ps into 52 fF at slow_3p0V_125C, with rise and
+fall balanced. The load is four of MAJ3_X1's heaviest input (A, 12.5 fF at
+typ_3p3V_25C once sized to this file) and 2 fF of wiring. The inverter takes
+0.7 of the delay (343 ps) and the stage 147 ps. The stage's load is the
+inverter's gates by the square law's estimate, 9.35 fF at the final widths,
+and its groups carry n = 2. The sizing log, from
+``env PYTHONPATH=. .venv/bin/python3 -m guvora size MAJ3_X1 specs/maj3.yaml``:
+
+.. code-block:: text
+
+   MAJ3_X1 at slow_3p0V_125C: load 52 fF, VDD 3 V, fall 490 ps, rise 490 ps
+   step group          device      W um   L um   vth V uCox uA/V2   C fF   t ps    I uA    next W um
+      1 out pull-down  MN33       0.600  0.600  0.6462      56.12  52.00  343.0   227.4        0.880
+      1 out pull-up    MP33       0.600  0.500  0.5957      20.27  52.00  343.0   227.4        1.940
+      1 maj pull-down  MN33       0.600  0.600  0.6462      56.12   9.17  147.0    93.6        0.720
+      1 maj pull-up    MP33       0.600  0.500  0.5957      20.27   9.17  147.0    93.6        1.595
+      2 out pull-down  MN33       0.880  0.600  0.6447      56.25  52.00  343.0   227.4        0.875
+      2 out pull-up    MP33       1.940  0.500  0.5965      19.67  52.00  343.0   227.4        2.000
+      2 maj pull-down  MN33       0.720  0.600  0.6454      56.11   9.34  147.0    95.3        0.735
+      2 maj pull-up    MP33       1.595  0.500  0.5965      19.78   9.34  147.0    95.3        1.665
+      3 out pull-down  MN33       0.875  0.600  0.6447      56.24  52.00  343.0   227.4        0.875
+      3 out pull-up    MP33       2.000  0.500  0.5965      19.65  52.00  343.0   227.4        2.005
+      3 maj pull-down  MN33       0.735  0.600  0.6453      56.11   9.35  147.0    95.4        0.735
+      3 maj pull-up    MP33       1.665  0.500  0.5965      19.76   9.35  147.0    95.4        1.670
+   stopped at step 3: tolerance reached, every width moved by no more than max(0.01 of its width, 5 nm)
+   MAJ3_X1: out pull-down 1 x 0.875 um, out pull-up 1 x 2.005 um, maj pull-down 1 x 0.735 um, maj pull-up 1 x 1.670 um, 13 sites, 31.45 um2 against the bound of 31.5 um2
+
+The estimate of the inverter's gates is above what characterisation measures
+of a similar inverter (INV_X1's pin is 6.5 fF at typ_3p3V_25C, where the
+estimate gives 9.6 fF), because W L Cox holds only in strong inversion. The
+stage is therefore wider than its target needs. The square-law delay errs the
+other way. At slow_3p0V_125C, the spec's load and a 30 ps input slew, the
+worst characterised delay is 865 ps for MAJ3_X1 against its 490 ps target,
+and 238 ps for INV_X1 against 180 ps (views/guvora_slow_3p0V_125C.lib,
+linear in load between table points). The loop with extraction is meant to
+close that gap. The test
+``test_first_step_of_the_nmos_stack_by_hand`` in tests/test_maj3.py
+recomputes the stage's first NMOS step from the process specification's
+figures and the tables, and holds that one device in place of two, or the
+PMOS tables, give another width.

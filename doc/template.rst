@@ -130,7 +130,8 @@ Changes from the plan
 
 The height stays at 12 tracks. INV_X1, with both ties, its gate contact and
 two Metal2 tracks on each pin, passes signoff's drc check (the kit's KLayout
-deck) in 4 sites.
+deck) in 4 sites. MAJ3_X1 fits the same height with seven horizontal lines of
+Metal1 and two Metal2 straps (doc/cells.rst).
 
 INV_X1
 ------

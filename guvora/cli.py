@@ -7,6 +7,7 @@ from pathlib import Path
 from guvora import ROOT, Error, cells, corners, lut, sizing, template, tools
 from guvora import pdk as layer
 from guvora.benches import fo4 as fo4_bench
+from guvora.benches import lumped
 from guvora.benches import grid as grids
 from guvora.benches.combinational import CombinationalTest
 from guvora.files import replacing
@@ -121,6 +122,41 @@ def fo4(args):
             print(f"{corner.name:16} {label:26} {found['fall'] * 1e12:8.1f} {found['rise'] * 1e12:8.1f} {found['slew_in'] * 1e12:14.1f}")
 
 
+def one_point(args):
+    """Delays of one arc at one grid point on the extracted netlist, the schematic with pre_layout=0, and that schematic with the wiring lumped."""
+    generator = cells.generator(args.cell)
+    generator.size_circuit()
+    schematic = ROOT / BUILD / "spice" / f"{args.cell}.spice"
+    extracted = ROOT / BUILD / "extracted" / f"{args.cell}.spice"
+    for path in (schematic, extracted):
+        if not path.is_file():
+            raise Error(f"no {path.relative_to(ROOT)}; run make lib first")
+    folder = ROOT / BUILD / "char" / "point" / args.cell
+    bare = fo4_bench.without_layout_estimate(schematic, folder / f"{args.cell}.pre_layout0.spice")
+    lumped.netlist(schematic, extracted, args.cell, folder / f"{args.cell}.lumped.spice")
+    netlists = {"extracted": extracted, "schematic, pre_layout=0": bare, "pre_layout=0, wiring lumped": folder / f"{args.cell}.lumped.spice"}
+    grid = grids.load()
+    slew, load = args.slew - 1, args.load - 1
+    if not (0 <= slew < len(grid.slews) and 0 <= load < len(grid.loads)):
+        raise Error(f"point ({args.slew}, {args.load}) lies outside the {len(grid.slews)} by {len(grid.loads)} grid")
+    print(f"{args.cell} {args.pin}: slew {grid.slews[slew] * 1e3:g} ps, load {grid.loads[load] * 1e3:g} fF")
+    print("each edge: the slowest side state's delay in ps, then every other state's in parentheses")
+    print(f"{'corner':16} {'netlist':28} {'rise':32} {'fall':32}")
+
+    def states(found):
+        first, others = found[0], found[1:]
+        rest = ", ".join(f"{delay * 1e12:.1f} {state}" for delay, state in others)
+        return f"{first[0] * 1e12:.1f} {first[1]}" + (f" ({rest})" if rest else "")
+
+    for corner in corners.select(args.corner):
+        found = {}
+        for index, (label, netlist) in enumerate(netlists.items()):
+            found[label] = lumped.point(generator, netlist, corner, args.pin, slew, load, folder / f"{corner.name}_{index}", grid)
+            print(f"{corner.name:16} {label:28} {states(found[label]['rise']):32} {states(found[label]['fall']):32}")
+        ratio = {edge: found["extracted"][edge][0][0] / found["schematic, pre_layout=0"][edge][0][0] for edge in ("rise", "fall")}
+        print(f"{corner.name:16} {'layout overhead':28} {ratio['rise']:<32.3f} {ratio['fall']:<32.3f}")
+
+
 def mapping(args):
     pdk = layer.load(args.pdk)
     found = pdk.map(args.name, args.strategy)
@@ -187,6 +223,13 @@ def main(argv=None):
     chain = commands.add_parser("fo4", help="FO4 delay of INV_X1, extracted and schematic")
     chain.add_argument("--corner", action="append", help="typ or slow (default both)")
     chain.set_defaults(run=fo4)
+    at = commands.add_parser("point", help="one arc at one grid point: extracted, schematic with pre_layout=0, and wiring lumped")
+    at.add_argument("cell")
+    at.add_argument("pin")
+    at.add_argument("--slew", type=int, default=3, help="slew index from 1 (default 3)")
+    at.add_argument("--load", type=int, default=3, help="load index from 1 (default 3)")
+    at.add_argument("--corner", action="append", help="typ or slow (default both)")
+    at.set_defaults(run=one_point)
     device = commands.add_parser("map", help="map a generic device name to the kit")
     device.add_argument("name")
     device.add_argument("--strategy", choices=layer.STRATEGIES, default="strict")

@@ -16,6 +16,7 @@ LAYERS = {
     "pSD": (14, 0),
     "DigiBnd": (16, 0),
     "Via1": (19, 0),
+    "Metal2": (10, 0),
     "NWell": (31, 0),
     "ThickGateOx": (44, 0),
     "prBoundary": (189, 0),
@@ -37,7 +38,7 @@ class Canvas:
         self.cell.shapes(self.index[layer]).insert(db.Box(x1, y1, x2, y2))
 
     def contacts(self, x1, y1, x2, y2):
-        """As many contacts as fit in the box, at the least pitch, centred."""
+        """As many contacts as fit in the box, at the least pitch, centred; returns their outline."""
         size, pitch = RULES["Cnt.a"], RULES["Cnt.a"] + RULES["Cnt.b"]
         columns = (x2 - x1 - size) // pitch + 1
         rows = (y2 - y1 - size) // pitch + 1
@@ -49,7 +50,7 @@ class Canvas:
             for row in range(rows):
                 x, y = left + column * pitch, bottom + row * pitch
                 self.box("Cont", x, y, x + size, y + size)
-        return rows * columns
+        return left, bottom, left + (columns - 1) * pitch + size, bottom + (rows - 1) * pitch + size
 
     def pin(self, name, x1, y1, x2, y2, at=None, label=True):
         """Metal1 that is a port: drawing, pin purpose and a label."""

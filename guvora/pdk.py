@@ -10,6 +10,7 @@ from guvora.files import read_yaml
 
 FOLDER = ROOT / "pdk"
 STRATEGIES = ("strict", "next-higher")
+EPSILON_0 = 8.8541878e-12
 
 # generic families: the device kind and polarity that each one stands for
 FAMILIES = {
@@ -23,7 +24,7 @@ FAMILIES = {
 NAME = re.compile(r"^(MN|MP|NPN|RS|RP|RH)(\d\d)?$")
 
 KEYS = {
-    "mos": {"kind", "polarity", "tech", "w_um", "l_um", "class_v", "max_v", "rated_l_um", "library", "sections"},
+    "mos": {"kind", "polarity", "tech", "w_um", "l_um", "class_v", "max_v", "rated_l_um", "tox_nm", "overlap_ff_um", "library", "sections"},
     "bipolar": {"kind", "polarity", "tech", "w_um", "l_um", "library", "sections"},
     "resistor": {"kind", "tech", "w_um", "l_um", "sheet_ohm", "library", "sections"},
 }
@@ -48,7 +49,19 @@ class Device:
     class_v: float = None
     max_v: float = None
     rated_l_nm: int = None
+    tox_nm: float = None
+    overlap_f_per_m: float = None
     sheet_ohm: float = None
+
+    @property
+    def cox_f_per_m2(self):
+        """Oxide capacitance per area, 3.9 eps0 / tox, as the Process Specification's condition A.x defines tox."""
+        return 3.9 * EPSILON_0 / (self.tox_nm * 1e-9)
+
+    def gate_capacitance(self, w_nm, l_nm):
+        """The square law's gate load of one device in F: channel W L Cox and the overlap at both ends."""
+        w, l = w_nm * 1e-9, l_nm * 1e-9
+        return w * l * self.cox_f_per_m2 + 2 * w * self.overlap_f_per_m
 
     def section(self, corner):
         return self.sections[corner.short]
@@ -63,6 +76,8 @@ class Device:
         lines.append(f"  {prefix + 'W':9} {um(self.w_nm[0])} to {um(self.w_nm[1])} um")
         rated = f", rated at {self.max_v:g} V from {um(self.rated_l_nm)} um" if self.rated_l_nm is not None else ""
         lines.append(f"  {prefix + 'L':9} {um(self.l_nm[0])} to {um(self.l_nm[1])} um{rated}")
+        if self.tox_nm is not None:
+            lines.append(f"  gate      tox {self.tox_nm:g} nm ({self.cox_f_per_m2 * 1e3:.2f} fF/um2), overlap {self.overlap_f_per_m * 1e9:g} fF/um")
         if self.sheet_ohm is not None:
             lines.append(f"  sheet     {self.sheet_ohm:g} ohm/sq")
         sections = ", ".join(f"{section} at {corner}" for corner, section in self.sections.items())
@@ -232,7 +247,9 @@ def device(model, entry, path, tech):
         rated = length(entry["rated_l_um"], f"{where} rated_l_um")
         if not limits["l"][0] <= rated <= limits["l"][1]:
             raise Error(f"{where}: rated_l_um {entry['rated_l_um']} lies outside its L limits")
-        facts = {"class_v": class_v, "max_v": max_v, "rated_l_nm": rated}
+        tox = volts(entry["tox_nm"], f"{where} tox_nm")
+        overlap = volts(entry["overlap_ff_um"], f"{where} overlap_ff_um")
+        facts = {"class_v": class_v, "max_v": max_v, "rated_l_nm": rated, "tox_nm": tox, "overlap_f_per_m": overlap * 1e-9}
     elif kind == "bipolar":
         if entry["polarity"] != "npn":
             raise Error(f"{where} has polarity {entry['polarity']!r}, not npn")

@@ -1,8 +1,10 @@
 """Design rules of the kit that the template and the generators rely on.
 
 Values are in nm, from the SG13G2 Layout Rules, Rev. 0.4, sections 5 and 8.1.
-Where section 8.1 relaxes a rule inside DigiBnd, the relaxed value is given,
-because every cell lies under DigiBnd.
+Where section 8.1 relaxes a rule inside DigiBnd, the relaxed value is given
+under the kit deck's name for it (Cnt.c.digibnd), because every cell lies
+under DigiBnd. Cnt.c keeps the value outside DigiBnd, which the template's
+ties and INV_X1 were drawn to.
 """
 
 GRID = 5
@@ -43,6 +45,7 @@ RULES = {
     "Cnt.a": 160,
     "Cnt.b": 180,
     "Cnt.c": 70,
+    "Cnt.c.digibnd": 50,
     "Cnt.d": 70,
     "Cnt.e": 140,
     "Cnt.f": 110,
@@ -55,6 +58,13 @@ RULES = {
     "M1.e": 220,
     # Via1, section 5.19
     "V1.a": 190,
+    "V1.b": 220,
     "V1.c": 10,
     "V1.c1": 50,
+    # Metal2, section 5.17
+    "M2.a": 200,
+    "M2.b": 210,
+    "M2.c": 5,
+    "M2.c1": 50,
+    "M2.d": 144000,
 }

@@ -36,7 +36,13 @@ class Targets:
 
 @dataclass(frozen=True)
 class Group:
-    """Devices sized together: a network that drives one output edge."""
+    """Devices sized together: a network that drives one edge of its stage.
+
+    edge is the edge of the cell's output that the group's switching makes,
+    share the part of that edge's delay given to the group's stage, and load
+    the capacitance that the stage drives, in F, from the present result
+    (None: the spec's load).
+    """
 
     name: str
     generic: str
@@ -44,6 +50,8 @@ class Group:
     edge: str
     series: int = 1
     finger_nm: int = None
+    share: float = 1.0
+    load: object = None
 
 
 @dataclass(frozen=True)
@@ -55,6 +63,8 @@ class Step:
     l_nm: int
     vth: float
     ucox: float
+    load_f: float
+    delay_s: float
     current: float
     next_nm: int
     fingers: int
@@ -135,7 +145,6 @@ def size(session, corner, groups, targets, log=None):
     log = log or (lambda line: None)
     vdd = corner.vdd
     wanted = targets.edges()
-    currents = {edge: targets.load_f * vdd / (2 * delay) for edge, delay in wanted.items()}
     devices = {group.name: session.device(group.generic) for group in groups}
     result = Result({}, {})
     for group in groups:
@@ -143,14 +152,16 @@ def size(session, corner, groups, targets, log=None):
         result.widths[group.name], result.fingers[group.name] = fit(targets.start * device.w_nm[0], device, group.finger_nm)
 
     log(f"{targets.cell} at {corner.name}: load {targets.load_f * 1e15:g} fF, VDD {vdd:g} V, fall {wanted['fall'] * 1e12:g} ps, rise {wanted['rise'] * 1e12:g} ps")
-    log(f"{'step':>4} {'group':10} {'device':6} {'W um':>9} {'L um':>6} {'vth V':>7} {'uCox uA/V2':>10} {'I uA':>7} {'next W um':>12}")
+    log(f"{'step':>4} {'group':14} {'device':6} {'W um':>9} {'L um':>6} {'vth V':>7} {'uCox uA/V2':>10} {'C fF':>6} {'t ps':>6} {'I uA':>7} {'next W um':>12}")
     for step in range(1, targets.iterations + 1):
         largest, settled = (0, None, 0), True
         for group in groups:
             finger, fingers = result.widths[group.name], result.fingers[group.name]
             vth = session.lookup(group.generic, "vth", finger * 1e-9, group.length_nm * 1e-9, corner=corner.name)
             ucox = session.lookup(group.generic, "ucox", finger * 1e-9, group.length_nm * 1e-9, corner=corner.name)
-            current = currents[group.edge]
+            load = targets.load_f if group.load is None else group.load(result)
+            delay = wanted[group.edge] * group.share
+            current = load * vdd / (2 * delay)
             new_finger, new_fingers = fit(width_for(current, group.length_nm, group.series, vth, ucox, vdd), devices[group.name], group.finger_nm)
             old_total, new_total = finger * fingers, new_finger * new_fingers
             change = abs(new_total - old_total)
@@ -158,10 +169,10 @@ def size(session, corner, groups, targets, log=None):
             settled = settled and change <= allowed
             if change > largest[0]:
                 largest = (change, group.name, allowed)
-            result.steps.append(Step(step, group.name, group.generic, finger * fingers, group.length_nm, vth, ucox, current, new_total, new_fingers))
+            result.steps.append(Step(step, group.name, group.generic, finger * fingers, group.length_nm, vth, ucox, load, delay, current, new_total, new_fingers))
             shown = f"{new_fingers} x {new_finger / 1000:.3f}" if new_fingers > 1 else f"{new_finger / 1000:.3f}"
             present = f"{fingers} x {finger / 1000:.3f}" if fingers > 1 else f"{finger / 1000:.3f}"
-            log(f"{step:4} {group.name:10} {group.generic:6} {present:>9} {group.length_nm / 1000:6.3f} {vth:7.4f} {ucox * 1e6:10.2f} {current * 1e6:7.1f} {shown:>12}")
+            log(f"{step:4} {group.name:14} {group.generic:6} {present:>9} {group.length_nm / 1000:6.3f} {vth:7.4f} {ucox * 1e6:10.2f} {load * 1e15:6.2f} {delay * 1e12:6.1f} {current * 1e6:7.1f} {shown:>12}")
             result.widths[group.name], result.fingers[group.name] = new_finger, new_fingers
         if settled:
             result.converged = True

@@ -12,3 +12,18 @@ module INV_X1 (A, Y);
   endspecify
 endmodule
 `endcelldefine
+
+`celldefine
+module MAJ3_X1 (A, B, C, X);
+  input A;
+  input B;
+  input C;
+  output X;
+  assign X = (((A & B) | (B & C)) | (C & A));
+  specify
+    (A => X) = (0.470276, 0.492767);
+    (B => X) = (0.429627, 0.462931);
+    (C => X) = (0.430311, 0.456148);
+  endspecify
+endmodule
+`endcelldefine

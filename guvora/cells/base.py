@@ -2,7 +2,7 @@
 
 from pathlib import Path
 
-from guvora import ROOT, sizing, template
+from guvora import ROOT, Error, corners, sizing, template
 from guvora.layout import Canvas
 from guvora.rules import RULES
 from guvora.session import Session
@@ -16,11 +16,13 @@ class CellGenerator:
     pins = {}
     functions = {}
     lef_class = "CORE"
+    spec_name = None
+    one_finger = "this generator"
 
     def __init__(self, name, spec=None, layout_template=None, build=BUILD, session=None):
         self.name = name
         self.template = layout_template or template.load()
-        self.spec_path = Path(spec) if spec else ROOT / "specs" / f"{name.lower()}.yaml"
+        self.spec_path = Path(spec) if spec else ROOT / "specs" / (self.spec_name or f"{name.lower()}.yaml")
         self.build = Path(build)
         self.sites = None
         self.sizing = None
@@ -46,6 +48,16 @@ class CellGenerator:
 
     def size_circuit(self, spec=None):
         raise NotImplementedError
+
+    def size_groups(self, spec=None, log=None):
+        """Run the sizing loop on the generator's groups; a generator that draws one finger refuses more."""
+        targets = sizing.read_targets(spec or self.spec_path, self.name)
+        corner = corners.select([sizing.CORNER])[0]
+        self.sizing = sizing.size(self.session, corner, self.groups(), targets, log)
+        for group, fingers in self.sizing.fingers.items():
+            if fingers > 1:
+                raise Error(f"{self.name}: the {group} needs {fingers} fingers, and {self.one_finger} draws one")
+        return self.sizing.widths
 
     def generate_netlist(self, path=None):
         raise NotImplementedError

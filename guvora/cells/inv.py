@@ -1,6 +1,6 @@
 """Inverters: one NMOS and one PMOS column sharing a gate."""
 
-from guvora import Error, corners, sizing
+from guvora import Error, sizing
 from guvora.cells.base import CellGenerator
 from guvora.layout import snap
 from guvora.rules import RULES
@@ -9,6 +9,7 @@ from guvora.rules import RULES
 class Inverter(CellGenerator):
     pins = {"A": "INPUT", "Y": "OUTPUT", "VDD": "INOUT", "VSS": "INOUT"}
     functions = {"Y": "!A"}
+    one_finger = "an inverter of this family"
 
     def groups(self):
         t = self.template
@@ -19,14 +20,9 @@ class Inverter(CellGenerator):
 
     def size_circuit(self, spec=None, log=None):
         """Size both devices from the spec's targets. Returns MOS, resistor and capacitor area in um2."""
-        targets = sizing.read_targets(spec or self.spec_path, self.name)
-        corner = corners.select([sizing.CORNER])[0]
-        self.sizing = sizing.size(self.session, corner, self.groups(), targets, log)
-        for group, fingers in self.sizing.fingers.items():
-            if fingers > 1:
-                raise Error(f"{self.name}: the {group} needs {fingers} fingers, and an inverter of this family draws one")
+        widths = self.size_groups(spec, log)
         t = self.template
-        self.nmos_width, self.pmos_width = self.sizing.widths["pull-down"], self.sizing.widths["pull-up"]
+        self.nmos_width, self.pmos_width = widths["pull-down"], widths["pull-up"]
         self.nmos_length, self.pmos_length = t.nmos_length, t.pmos_length
         self.place()
         mos = (self.nmos_width * self.nmos_length + self.pmos_width * self.pmos_length) / 1e6

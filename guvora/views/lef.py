@@ -19,13 +19,13 @@ def rectangles(region):
         for piece in polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids):
             box = piece.bbox()
             if db.Polygon(box).area() != piece.area():
-                raise Error(f"a Metal1 shape at {box} is not Manhattan")
+                raise Error(f"a metal shape at {box} is not Manhattan")
             boxes.append(box)
     return sorted(boxes, key=lambda box: (box.left, box.bottom, box.right, box.top))
 
 
 def abstract(gds, generator):
-    """SIZE, pins and obstructions of one cell, read from its GDS."""
+    """SIZE, pins and obstructions of one cell, read from its GDS: Metal1 that is no pin, and all Metal2."""
     layout = db.Layout()
     try:
         layout.read(str(gds))
@@ -65,7 +65,7 @@ def abstract(gds, generator):
         used += touched
     for pin in sorted(set(labels) - set(generator.pins)):
         raise Error(f"{name} has a Metal1 label {pin} that is not a port")
-    obstruction = metal - used
+    obstruction = {"Metal1": metal - used, "Metal2": region("Metal2").merged()}
     return outline, pins, obstruction
 
 
@@ -112,9 +112,12 @@ def write(path, template, generators, gds_folder):
             lines += ["    PORT", "      LAYER Metal1 ;"]
             lines += [f"        RECT {um(b.left)} {um(b.bottom)} {um(b.right)} {um(b.top)} ;" for b in rectangles(region)]
             lines += ["    END", f"  END {pin}"]
-        if not obstruction.is_empty():
-            lines += ["  OBS", "    LAYER Metal1 ;"]
-            lines += [f"      RECT {um(b.left)} {um(b.bottom)} {um(b.right)} {um(b.top)} ;" for b in rectangles(obstruction)]
+        layers = [(layer, region) for layer, region in obstruction.items() if not region.is_empty()]
+        if layers:
+            lines.append("  OBS")
+            for layer, region in layers:
+                lines.append(f"    LAYER {layer} ;")
+                lines += [f"      RECT {um(b.left)} {um(b.bottom)} {um(b.right)} {um(b.top)} ;" for b in rectangles(region)]
             lines.append("  END")
         lines += [f"END {name}", ""]
     lines.append("END LIBRARY")

@@ -9,6 +9,8 @@ devices:
     class_v: 3.3
     max_v: 3.3
     rated_l_um: 0.60
+    tox_nm: 7.5
+    overlap_ff_um: 0.45
     library: cornerMOShv.lib
     sections: {typ: mos_tt}
 map:

@@ -1,0 +1,262 @@
+Cells
+=====
+
+Every cell is drawn by its generator in guvora/cells/ on the template of
+doc/template.rst, sized from its spec file in specs/ (doc/sizing.rst) and
+characterised on its extracted netlist (doc/characterisation.rst). Widths
+below are from the committed spec files, and figures from views/ as
+``guvora lib`` writes them.
+
+INV_X1
+------
+
+Y = !A, one MN33 of 0.895 um by 0.60 um and one MP33 of 2.055 um by 0.50 um,
+4 sites (1.92 um, 9.68 um²). The width follows from one contacted column of
+diffusion, as doc/template.rst gives it. INV_X1 is still drawn by
+coordinates in guvora/cells/inv.py, and not yet by the shared placer.
+
+MAJ3_X1
+-------
+
+X = AB + BC + CA, with pins A, B, C and X. An inverting majority stage
+drives the internal net XN, and an output inverter drives X.
+
+.. list-table::
+   :header-rows: 1
+
+   * - devices
+     - network
+     - W x L (um)
+   * - XMN0 to XMN4
+     - pull-down of XN: A in series with B, in parallel with C in series with A and B in parallel
+     - 0.735 x 0.60
+   * - XMP0 to XMP4
+     - pull-up of XN: the same network in PMOS
+     - 1.670 x 0.50
+   * - XMN5, XMP5
+     - output inverter
+     - 0.875 x 0.60, 2.005 x 0.50
+
+The pull-up is the mirror of the pull-down, not its series-parallel dual.
+Majority is self-dual, so the mirror conducts exactly when the pull-down does
+not. Every path of the mirror holds two devices in series, where one path of
+the dual, (A or B) then A and B in series, holds three. Both networks then
+have the same gate order, and one Euler path serves both rows.
+
+Sizing
+~~~~~~
+
+The generator sizes four groups: the inverter's pull-down and pull-up drive
+the spec's load, and the stage's pull-down and pull-up drive the inverter's
+gates. The output inverter takes 0.7 of the delay target and the stage the
+rest. The stage's groups have two devices in series (n = 2), and their load is
+the inverter's gate capacitance by the square law's estimate, W L Cox plus
+the overlap at both ends, from the gate oxide and Miller capacitance of the
+SG13G2 Process Specification (sections 2.4, 2.5 and 2.16). doc/sizing.rst
+gives the spec file's targets and the log.
+
+Layout
+~~~~~~
+
+The columns from left to right, both rows at the same x:
+
+.. list-table::
+   :header-rows: 1
+
+   * - column
+     - x (um)
+     - NMOS row
+     - PMOS row
+   * - 0
+     - 0.245
+     - contact n2
+     - contact p2
+   * - 1
+     - 0.735
+     - gate C
+     - gate C
+   * - 2
+     - 1.225
+     - contact XN
+     - contact XN
+   * - 3
+     - 1.715
+     - gate A (series)
+     - gate A (series)
+   * - 4
+     - 2.140
+     - shared n1
+     - shared p1
+   * - 5
+     - 2.565
+     - gate B (series)
+     - gate B (series)
+   * - 6
+     - 3.055
+     - contact VSS
+     - contact VDD
+   * - 7
+     - 3.545
+     - gate B (parallel)
+     - gate B (parallel)
+   * - 8
+     - 4.035
+     - contact n2
+     - contact p2
+   * - 9
+     - 4.525
+     - gate A (parallel)
+     - gate A (parallel)
+   * - 10
+     - 5.015
+     - contact VSS
+     - contact VDD
+   * - 11
+     - 5.505
+     - gate XN (inverter)
+     - gate XN (inverter)
+   * - 12
+     - 5.995
+     - contact X
+     - contact X
+
+The shared placer (guvora/placer.py) turns such a list into diffusion, poly
+and contacts. A contact column stands 0.49 um from each gate beside it
+(half the contact, Cnt.f and half the 0.60 um gate), and the two gates in
+series stand 0.85 um apart over uncontacted diffusion (Gat.b1). The
+diffusion ends Cnt.c of DigiBnd (0.05 um, SG13G2 Layout Rules, section
+8.1.2) past the outer contacts, so it is 6.01 um long, and with Act.b to the
+next cell the cell is 13 sites (6.24 um, 31.45 um²). With the 0.07 um
+enclosure outside DigiBnd it would be 6.05 um and need 14 sites. Where two
+widths meet in a contact column, the wider diffusion ends Act.c past its own
+gate, which keeps Gat.d from the narrower device's poly.
+
+Metal1 runs in horizontal lines at fixed heights.
+
+.. list-table::
+   :header-rows: 1
+
+   * - line
+     - y (um)
+     - net and span
+   * - under the NMOS row
+     - 0.44 to 0.60
+     - n2, columns 0 to 8
+   * - over the NMOS row's top
+     - 1.23 to 1.39
+     - XN, columns 2 to 11
+   * - lower gate line
+     - 1.57 to 1.78
+     - A (gates 3 and 9), and C at the left edge
+   * - upper gate line
+     - 1.98 to 2.19
+     - B (gates 5 and 7)
+   * - over the PMOS row's bottom
+     - 2.37 to 2.53
+     - XN, columns 2 to 11
+   * - output bar
+     - 2.71 to 2.92
+     - X, from column 8 to the right edge
+   * - over the PMOS row
+     - 4.44 to 4.60
+     - p2, columns 0 to 8
+
+Gate contacts sit in the N to P gap on two lines, each as near to its row as
+Cnt.e allows (0.14 um), 0.20 um apart. The lines that a via must land on are
+0.21 um high, a Via1 with V1.c above and below. The lines next to the rails
+keep M1.e (0.22 um), because the rails are wider than 0.3 um. The inverter's
+gate has a contact on both gate lines under one vertical bar, which joins the
+two XN lines, so XN needs no line across the gap at column 2.
+
+Contacts lie only where the lines above and below leave room. In the NMOS
+row, columns 6, 8 and 10 hold contacts up to 1.00 um, under the XN line, and
+column 6 also keeps above the n2 line. This needs 0.70 um of NMOS in the
+stage, the least width that the layout draws. A narrower stage stops
+``guvora cell`` with one line naming the column.
+
+The middle supply column (6) cannot reach its rail on Metal1, because the n2
+and p2 lines pass between. Its contacts reach the rail through Via1 and a
+Metal2 line on the track at 3.12 um, from the rail to the contact column in
+each row. The line is the narrowest Metal2 that holds a via (0.20 um), and
+its via on the rail is centred on the rail, so cells in neighbouring rows
+meet on the same track or keep M2.b on the next. Both lines are OBS on
+Metal2 in the LEF. The track stays free over the gap, where it reaches A and
+B. The outer supply column (10) and the inverter reach the rails on Metal1.
+
+Every pin is Metal1 that takes a via with its endcap on at least two Metal2
+tracks, and the generator stops on a pin that does not.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - Metal1 (um)
+     - Metal2 tracks reached (um)
+   * - A
+     - 1.585 to 4.655, lower gate line
+     - 2.16, 2.64, 3.12, 3.60, 4.08
+   * - B
+     - 1.585 to 4.655, upper gate line
+     - 2.16, 2.64, 3.12, 3.60, 4.08
+   * - C
+     - 0.09 to 1.405, lower gate line
+     - 0.24, 0.72, 1.20
+   * - X
+     - 4.295 to 6.15, output bar
+     - 4.56, 5.04, 5.52, 6.00
+
+Limits of this generator: every device has one finger, and ``guvora cell``
+stops with one line when the sizing asks for a second. The spec file's delay
+target keeps the inverter's NMOS within one finger.
+
+Figures
+~~~~~~~
+
+From views/guvora_typ_3p3V_25C.lib and views/guvora_slow_3p0V_125C.lib,
+written by ``guvora lib``. Delays and slews are at the third slew (300 ps) and
+third load (26 fF). Each arc is the slower of its input's two side states at
+every point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - typ_3p3V_25C
+     - slow_3p0V_125C
+   * - A to X delay, rise / fall (ps)
+     - 470.3 / 492.8
+     - 707.5 / 725.3
+   * - B to X delay, rise / fall (ps)
+     - 429.6 / 462.9
+     - 661.4 / 696.7
+   * - C to X delay, rise / fall (ps)
+     - 430.3 / 456.1
+     - 641.0 / 664.6
+   * - X slew, rise / fall (ps), from A
+     - 204.5 / 199.7
+     - 320.0 / 314.1
+   * - pin capacitance A, B, C (fF)
+     - 12.51, 12.25, 5.50
+     - 12.07, 11.81, 5.28
+   * - leakage, mean of 8 states (pW)
+     - 0.831
+     - 153.5
+   * - internal energy, rise plus fall from B (fJ)
+     - 243.3
+     - 190.9
+
+Its wiring capacitance is 8.976 fF, the figure MAJ3_X1.wiring_fF of
+``signoff run signoff/guvora.toml`` (signoff's pex check).
+
+C drives one device in each row, A and B two. The spec file bounds the
+internal energy of one rise and one fall at 300 fJ at slow_3p0V_125C, and B's
+190.9 fJ there is the largest. ``guvora point MAJ3_X1 A`` gives the layout
+overhead, the extracted delay over that of the schematic with
+``pre_layout=0``, at the third slew and load: 1.164 (rise) and 1.171 (fall) at
+typ_3p3V_25C, 1.177 and 1.193 at slow_3p0V_125C. The same command with the
+extracted wiring lumped on each net of that schematic comes within 0.5% of
+the extracted delay at this point.
+
+As context only, the kit has no majority cell at any voltage. At its own
+1.2 V, MAJ(A, B, C) = NAND(NAND(A, B), O21AI(A, B, C)) takes sg13g2_o21ai_1
+and two sg13g2_nand2_1, 23.6 um² together by their LEF.

@@ -1,0 +1,156 @@
+"""The shared placer: columns of contacts and gates turned into devices on the template.
+
+A generator lists its columns from left to right. Both rows hold every
+column at the same x: a contact column joins the NMOS diffusion to one net
+and the PMOS diffusion to another, a gate column crosses both rows with one
+poly line, and a shared column is diffusion between two gates in series that
+no contact reaches. The placer spaces the columns by the kit's rules, draws
+diffusion, poly and contacts, and returns where everything lies, so that the
+generator draws only its Metal1 wiring.
+"""
+
+from dataclasses import dataclass
+
+from guvora import Error
+from guvora.layout import snap
+from guvora.rules import RULES
+
+
+@dataclass(frozen=True)
+class Contact:
+    n: str
+    p: str
+
+
+@dataclass(frozen=True)
+class Gate:
+    net: str
+    n_nm: int
+    p_nm: int
+
+
+@dataclass(frozen=True)
+class Shared:
+    pass
+
+
+def spacing(left, right, length):
+    """Centre to centre distance of two neighbouring columns, in nm."""
+    contact = RULES["Cnt.a"] // 2 + RULES["Cnt.f"] + length // 2
+    pairs = {
+        (Contact, Gate): contact,
+        (Gate, Contact): contact,
+        (Gate, Shared): length // 2 + RULES["Gat.b1"] // 2,
+        (Shared, Gate): length // 2 + RULES["Gat.b1"] // 2,
+    }
+    key = (type(left), type(right))
+    if key not in pairs:
+        raise Error(f"a {key[0].__name__.lower()} column cannot stand beside a {key[1].__name__.lower()} column")
+    return pairs[key]
+
+
+class Rows:
+    """Columns placed on the template: x of each, cell width and the drawn devices."""
+
+    def __init__(self, name, template, columns):
+        self.name, self.template, self.columns = name, template, list(columns)
+        if len(self.columns) < 3 or not isinstance(self.columns[0], Contact) or not isinstance(self.columns[-1], Contact):
+            raise Error(f"{name}: a row starts and ends with a contact column and holds a gate")
+        if RULES["Gat.b1"] % (2 * 5):
+            raise Error("Gat.b1 cannot be halved on the grid")
+        self.length = max(template.nmos_length, template.pmos_length)
+        offsets = [0]
+        for left, right in zip(self.columns, self.columns[1:]):
+            offsets.append(offsets[-1] + spacing(left, right, self.length))
+        end = RULES["Cnt.a"] // 2 + RULES["Cnt.c.digibnd"]
+        active = offsets[-1] + 2 * end
+        self.sites = -(-(active + RULES["Act.b"]) // template.site_width)
+        self.width = self.sites * template.site_width
+        self.active_left = snap((self.width - active) // 2)
+        self.active_right = self.active_left + active
+        self.x = [self.active_left + end + offset for offset in offsets]
+        for index, column in enumerate(self.columns):
+            if isinstance(column, Gate):
+                for row, width, limit in (("n", column.n_nm, template.nmos_width), ("p", column.p_nm, template.pmos_width)):
+                    if not RULES["Act.a"] <= width <= limit:
+                        raise Error(f"{name}: the {row}-row gate {column.net} of column {index} is {width} nm wide, outside {RULES['Act.a']} to {limit} nm")
+
+    def gates(self):
+        return [index for index, column in enumerate(self.columns) if isinstance(column, Gate)]
+
+    def widths(self, index, row):
+        """Width of the diffusion under a column in a row: the narrower of its gates."""
+        column = self.columns[index]
+        if isinstance(column, Gate):
+            return getattr(column, f"{row}_nm")
+        neighbours = [self.columns[j] for j in (index - 1, index + 1) if 0 <= j < len(self.columns)]
+        return min(getattr(gate, f"{row}_nm") for gate in neighbours)
+
+    def diffusion(self, index, row):
+        """(bottom, top) of the diffusion under a column, in nm."""
+        t, width = self.template, self.widths(index, row)
+        if row == "n":
+            return t.nmos_top - width, t.nmos_top
+        return t.pmos_bottom, t.pmos_bottom + width
+
+    def draw(self, canvas, bands=None):
+        """Diffusion, poly and the contacts of every contact column.
+
+        bands maps (column, row) to the (low, high) y in nm that its contacts
+        must keep within, besides the diffusion. Returns the Metal1 box over
+        the contacts of each (column, row) as (x1, y1, x2, y2).
+        """
+        t, bands = self.template, bands or {}
+        reach, half = RULES["Cnt.c.digibnd"], RULES["Cnt.a"] // 2
+        if 2 * RULES["Act.c"] <= 2 * RULES["Cnt.f"] + 2 * half or RULES["Act.c"] + RULES["Gat.d"] > 2 * RULES["Cnt.f"] + 2 * half:
+            raise Error("Act.c and Gat.d leave no place for a step of diffusion inside a contact column")
+        # A device's diffusion reaches Act.c past its gate into a contact column
+        # between two gates, so that where two widths meet, the wider one ends
+        # inside the column, Act.c past its own gate and beyond Gat.d from the
+        # other; at the row ends it runs to the active edge.
+        last = len(self.columns) - 1
+        for index in self.gates():
+            left, right = self.x[index - 1], self.x[index + 1]
+            edge = self.length // 2 + RULES["Act.c"]
+            if index - 1 == 0:
+                left = self.active_left
+            elif isinstance(self.columns[index - 1], Contact):
+                left = self.x[index] - edge
+            if index + 1 == last:
+                right = self.active_right
+            elif isinstance(self.columns[index + 1], Contact):
+                right = self.x[index] + edge
+            n_bottom, n_top = self.diffusion(index, "n")
+            p_bottom, p_top = self.diffusion(index, "p")
+            canvas.box("Activ", left, n_bottom, right, n_top)
+            canvas.box("Activ", left, p_bottom, right, p_top)
+            x, ln, lp, ext = self.x[index], t.nmos_length, t.pmos_length, RULES["Gat.c"]
+            canvas.box("GatPoly", x - ln // 2, n_bottom - ext, x + ln // 2, t.well_edge)
+            canvas.box("GatPoly", x - lp // 2, t.well_edge, x + lp // 2, p_top + ext)
+
+        metal = {}
+        for index, column in enumerate(self.columns):
+            if not isinstance(column, Contact):
+                continue
+            for row in ("n", "p"):
+                bottom, top = self.diffusion(index, row)
+                low, high = bands.get((index, row), (bottom, top))
+                low, high = max(low, bottom + reach), min(high, top - reach)
+                if high - low < RULES["Cnt.a"]:
+                    net = getattr(column, row)
+                    raise Error(f"{self.name}: no contact fits on {net} in the {row} row of column {index} between {low} and {high} nm")
+                x = self.x[index]
+                x1, y1, x2, y2 = canvas.contacts(x - half, low, x + half, high)
+                cap = RULES["M1.c1"]
+                metal[(index, row)] = (x1, y1 - cap, x2, y2 + cap)
+        return metal
+
+    def gate_contact(self, canvas, index, bottom):
+        """One contact on the poly of a gate column, its lower edge at bottom, in the N to P gap."""
+        t, size = self.template, RULES["Cnt.a"]
+        if not isinstance(self.columns[index], Gate):
+            raise Error(f"{self.name}: column {index} is not a gate")
+        if bottom < t.nmos_top + RULES["Cnt.e"] or bottom + size > t.pmos_bottom - RULES["Cnt.e"]:
+            raise Error(f"{self.name}: a gate contact at {bottom} nm is nearer than Cnt.e to a diffusion")
+        x = self.x[index]
+        canvas.box("Cont", x - size // 2, bottom, x + size // 2, bottom + size)

@@ -1,0 +1,8 @@
+# MAJ3_X1 targets at which the majority stage's NMOS is narrower than the
+# contacts under the XN line need
+cell: MAJ3_X1
+load_ff: 40
+delay_ps: 600
+balance: 1.0
+area_um2: 31.5
+energy_fj: 300

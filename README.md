@@ -19,7 +19,10 @@ On a fresh machine with the kit under `$PDK_ROOT`, two commands do all set-up:
 LEF, and `make views` copies `build/views` to `views/` for commit. guvora runs
 from the working tree as `env PYTHONPATH=. .venv/bin/python3 -m guvora`, so a
 copy of the project runs its own code. After `make lib`, `guvora fo4` prints the
-FO4 delay of INV_X1 on its extracted netlist and on its schematic.
+FO4 delay of INV_X1 on its extracted netlist and on its schematic, and
+`guvora point MAJ3_X1 A` the delays of one input's arcs at one grid point on the
+extracted netlist, on the schematic with `pre_layout=0` and on that schematic
+with the extracted wiring lumped, with the layout overhead.
 
 The sizing framework (described in `doc/sizing.rst`) has three commands of
 its own, written here as `guvora` for `env PYTHONPATH=. .venv/bin/python3 -m guvora`:
@@ -29,6 +32,7 @@ its own, written here as `guvora` for `env PYTHONPATH=. .venv/bin/python3 -m guv
 | `guvora map MN33 --strategy strict` | the kit device of a generic name, with its limits, class and rated length. A promotion is stated, and a refused mapping exits with status 3 |
 | `guvora lut build MN33 MP33 --corner typ` | the vth and uCox tables `build/lut/sg13g2_MN33_typ.npz` and `build/lut/sg13g2_MP33_typ.npz` |
 | `guvora size INV_X1 specs/inv_x1.yaml` | square-law sizing from the tables, one log line for each device group and step |
+| `guvora size MAJ3_X1 specs/maj3.yaml` | the same for MAJ3_X1, whose majority stage drives its output inverter |
 
 In Python, `guvora.Session('sg13g2', corner='typ').lookup('MN33', 'vth', 10e-6, 0.45e-6)`
 reads a table, building it on first use.
@@ -38,8 +42,9 @@ The state of each cell, from `signoff run signoff/guvora.toml` in `.ci/run`:
 | cell | function | state |
 |---|---|---|
 | INV_X1 | Y = !A | sized from `specs/inv_x1.yaml`, drawn and characterised, signoff drc, abutment, lvs, pex, lef, original, logic, liberty, arcs and rebuilt pass |
+| MAJ3_X1 | X = AB + BC + CA | sized from `specs/maj3.yaml`, drawn on 13 sites and characterised, signoff drc, abutment, lvs, pex, lef, original, logic, liberty, arcs and rebuilt pass |
 | FILL | none, one site | drawn, signoff drc, abutment, lvs, pex, lef and liberty pass, and its supply bench stands in for logic |
-| INV_X4, BUF_X2, TIEHI, TIELO, TAP, DFFR_X1, MAJ3_X1, TFILT_X1, TMRDFFR_X1 | see the architecture | not drawn yet |
+| INV_X4, BUF_X2, TIEHI, TIELO, TAP, DFFR_X1, TFILT_X1, TMRDFFR_X1 | see the architecture | not drawn yet |
 
 Every open item is listed in `signoff/pending` with its reason.
 
@@ -54,7 +59,8 @@ in `signoff/pending`.
 ## Layout
 
 Every cell is drawn with klayout.db on the template of `pdk/template.yaml`
-(described in `doc/template.rst`). c4m-flexcell 0.4.7 was the first choice, but
+(described in `doc/template.rst`). A generator lists its columns of contacts
+and gates, and the shared placer (`guvora/placer.py`) draws the devices. c4m-flexcell 0.4.7 was the first choice, but
 it draws only its minimum and maximum widths and one gate length for both
 polarities, puts ties only in tie cells and uses the 0.62 um well rules instead
 of the DigiBnd ones, so it cannot draw a sized cell on this template.
@@ -63,8 +69,9 @@ of the DigiBnd ones, so it cannot draw a sized cell on this template.
 
 | file | holds |
 |---|---|
-| doc/sizing.rst | the device map, the look-up tables and the iterated square-law sizing, with the sizing log of INV_X1 |
+| doc/sizing.rst | the device map, the look-up tables and the iterated square-law sizing, with the sizing logs of INV_X1 and MAJ3_X1 |
 | doc/template.rst | the cell template and the vertical budget of a cell |
-| doc/characterisation.rst | how the Liberty and Verilog views are measured, the table indices and the figures of INV_X1 |
+| doc/cells.rst | each drawn cell: devices, layout, width and its reason, pins and figures |
+| doc/characterisation.rst | how the Liberty and Verilog views are measured, the table indices, the figures of INV_X1 and the arcs of MAJ3_X1 |
 | doc/design_review.rst | the review findings, their fixes and what covers each |
 | doc/budget.rst | the CI time, as counts of runs times the measured cost of one |
