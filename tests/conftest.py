@@ -47,3 +47,20 @@ def built(tmp_path_factory):
     done = make("lib", copy)
     assert done.returncode == 0, done.stdout + done.stderr
     return copy
+
+
+def draw_into(tmp_path_factory, cell):
+    """A build folder holding one drawn cell, for tests that must leave it as it is."""
+    build = tmp_path_factory.mktemp(f"drawn_{cell}") / "build"
+    first = guvora("--build", str(build), "cell", cell)
+    assert first.returncode == 0, first.stderr
+    return build
+
+
+def refused_without_change(build, cell, spec, message):
+    """guvora cell with a bad spec file exits 2 with one line and changes nothing under build."""
+    before = {path: path.read_bytes() for path in build.rglob("*") if path.is_file()}
+    done = guvora("--build", str(build), "cell", cell, "--spec", str(spec))
+    assert done.returncode == 2
+    assert done.stderr.count("\n") == 1 and message in done.stderr, done.stderr
+    assert {path: path.read_bytes() for path in build.rglob("*") if path.is_file()} == before

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 import libertyfile
-from conftest import guvora
+from conftest import draw_into, guvora, refused_without_change
 from guvora import Error, Session, cells, corners, pdk
 from guvora.benches import lumped
 from guvora.benches.combinational import Arc, slowest
@@ -68,10 +68,7 @@ def test_gate_load_by_the_process_specification():
 
 @pytest.fixture(scope="module")
 def drawn(tmp_path_factory):
-    build = tmp_path_factory.mktemp("drawn_maj3") / "build"
-    first = guvora("--build", str(build), "cell", "MAJ3_X1")
-    assert first.returncode == 0, first.stderr
-    return build
+    return draw_into(tmp_path_factory, "MAJ3_X1")
 
 
 @pytest.mark.parametrize(
@@ -85,11 +82,7 @@ def drawn(tmp_path_factory):
     ],
 )
 def test_bad_spec_gives_one_line_and_keeps_the_build(drawn, cases, case, message):
-    before = {path: path.read_bytes() for path in drawn.rglob("*") if path.is_file()}
-    done = guvora("--build", str(drawn), "cell", "MAJ3_X1", "--spec", str(cases / case))
-    assert done.returncode == 2
-    assert done.stderr.count("\n") == 1 and message in done.stderr, done.stderr
-    assert {path: path.read_bytes() for path in drawn.rglob("*") if path.is_file()} == before
+    refused_without_change(drawn, "MAJ3_X1", cases / case, message)
 
 
 def test_size_logs_every_step_of_every_group(root):

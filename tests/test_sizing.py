@@ -2,7 +2,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from conftest import guvora
+from conftest import draw_into, guvora, refused_without_change
 from guvora import Error, Session, cells, corners, sizing
 
 
@@ -110,10 +110,7 @@ def test_fit_splits_and_clips():
 
 @pytest.fixture(scope="module")
 def drawn(tmp_path_factory):
-    build = tmp_path_factory.mktemp("drawn") / "build"
-    first = guvora("--build", str(build), "cell", "INV_X1")
-    assert first.returncode == 0, first.stderr
-    return build
+    return draw_into(tmp_path_factory, "INV_X1")
 
 
 @pytest.mark.parametrize(
@@ -127,11 +124,7 @@ def drawn(tmp_path_factory):
     ],
 )
 def test_bad_spec_gives_one_line_and_keeps_the_build(drawn, cases, case, message):
-    before = {path: path.read_bytes() for path in drawn.rglob("*") if path.is_file()}
-    done = guvora("--build", str(drawn), "cell", "INV_X1", "--spec", str(cases / case))
-    assert done.returncode == 2
-    assert done.stderr.count("\n") == 1 and message in done.stderr
-    assert {path: path.read_bytes() for path in drawn.rglob("*") if path.is_file()} == before
+    refused_without_change(drawn, "INV_X1", cases / case, message)
 
 
 def test_two_fingers_are_refused_by_the_inverter(cases, slow_session):

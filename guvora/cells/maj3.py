@@ -27,6 +27,10 @@ PATH = [
 ]
 
 
+# drain, gate and source of the stage's devices in one row
+NETWORK = [("xn", "A", "inner1"), ("inner1", "B", "rail"), ("xn", "C", "inner2"), ("inner2", "A", "rail"), ("inner2", "B", "rail")]
+
+
 class Majority(CellGenerator):
     pins = {"A": "INPUT", "B": "INPUT", "C": "INPUT", "X": "OUTPUT", "VDD": "INOUT", "VSS": "INOUT"}
     functions = {"X": "(A&B)|(B&C)|(C&A)"}
@@ -80,23 +84,15 @@ class Majority(CellGenerator):
         nmos, pmos = self.model("MN33"), self.model("MP33")
         ln, lp = t.nmos_length / 1000, t.pmos_length / 1000
         (mn, mp), (on, op) = ((w / 1000 for w in pair) for pair in (self.widths["maj"], self.widths["out"]))
-        devices = [
-            # pull-down: A.B in series, C in series with A and B in parallel
-            ("XMN0", "xn A n1 VSS", nmos, mn, ln),
-            ("XMN1", "n1 B VSS VSS", nmos, mn, ln),
-            ("XMN2", "xn C n2 VSS", nmos, mn, ln),
-            ("XMN3", "n2 A VSS VSS", nmos, mn, ln),
-            ("XMN4", "n2 B VSS VSS", nmos, mn, ln),
-            # pull-up: the mirror of the pull-down
-            ("XMP0", "xn A p1 VDD", pmos, mp, lp),
-            ("XMP1", "p1 B VDD VDD", pmos, mp, lp),
-            ("XMP2", "xn C p2 VDD", pmos, mp, lp),
-            ("XMP3", "p2 A VDD VDD", pmos, mp, lp),
-            ("XMP4", "p2 B VDD VDD", pmos, mp, lp),
-            # output inverter
-            ("XMN5", "X xn VSS VSS", nmos, on, ln),
-            ("XMP5", "X xn VDD VDD", pmos, op, lp),
-        ]
+        devices = []
+        # pull-down A.B in parallel with C.(A+B), and its mirror as the pull-up
+        for prefix, inner, rail, model, w, l in (("XMN", "n", "VSS", nmos, mn, ln), ("XMP", "p", "VDD", pmos, mp, lp)):
+            names = {"inner1": f"{inner}1", "inner2": f"{inner}2", "rail": rail}
+            for index, terminals in enumerate(NETWORK):
+                nodes = " ".join(names.get(net, net) for net in (*terminals, rail))
+                devices.append((f"{prefix}{index}", nodes, model, w, l))
+        devices.append(("XMN5", "X xn VSS VSS", nmos, on, ln))
+        devices.append(("XMP5", "X xn VDD VDD", pmos, op, lp))
         lines = [f"* {self.name}, written by guvora from {self.spec_path.name}", f".subckt {self.name} A B C X VDD VSS"]
         lines += [f"{name} {nodes} {model} w={w:g}u l={l:g}u ng=1 m=1" for name, nodes, model, w, l in devices]
         lines.append(f".ends {self.name}")
