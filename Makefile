@@ -5,7 +5,7 @@ GUVORA := env PYTHONPATH=. $(PY) -m guvora
 STEP := bash .ci/step
 CELL ?=
 
-.PHONY: lib cell views check test signoff
+.PHONY: lib cell views block check test signoff shuttle
 
 $(VENV)/installed: requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -25,13 +25,25 @@ views: lib
 	mkdir -p views
 	cp build/views/* views/
 
+block: $(VENV)/installed
+	$(GUVORA) platform
+	$(GUVORA) block
+
 test: $(VENV)/installed
 	$(PY) -m pytest -q tests
 
 signoff:
 	signoff run signoff/guvora.toml
 
+shuttle: $(VENV)/installed
+	$(GUVORA) shuttle --pending signoff/pending
+
 check: $(VENV)/installed
 	@$(STEP) tests $(MAKE) --no-print-directory test
 	@$(STEP) lib $(MAKE) --no-print-directory lib
-	@$(STEP) signoff $(MAKE) --no-print-directory signoff
+	@# signoff runs after a failed block too, so that the routed check gives its reason
+	@status=0; \
+	$(STEP) block $(MAKE) --no-print-directory block || status=1; \
+	$(STEP) shuttle $(MAKE) --no-print-directory shuttle || status=1; \
+	$(STEP) signoff $(MAKE) --no-print-directory signoff || status=1; \
+	exit $$status

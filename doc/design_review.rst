@@ -155,8 +155,9 @@ S1 has not been simulated.
      - high
      - ``guvora platform`` writes only the library's own tie and buffer cells, once they are drawn, and a tap script that places TAP at the row ends.
        Until TIEHI and TIELO are drawn the RTL takes no constant, and a unit test fails on any kit cell name left in the platform.
-     - Not built yet. The block and its platform come with the first routed stage.
-       Pending: ``guvora:routed:run``.
+     - ``tests/test_platform.py``: ``test_platform_names_no_kit_cell`` finds no cell name of the kit's standard-cell LEF in any text file of build/platform,
+       and ``test_kit_cell_name_is_found`` shows that the scan finds a kit buffer added to a copy. The adder takes its carry-in as a port.
+       TIEHI, TIELO and TAP are not drawn yet, so the tie names of the platform wait for them and its tap script only cuts rows.
    * - R2
      - The kit's filler scripts build their macro path from $PDK, which is sky130A on these machines, and fill only inside an EdgeSeal ring.
        On a routed block without one they add nothing, so the density rules still fail.
@@ -168,8 +169,9 @@ S1 has not been simulated.
      - A block stage that uses a cell without Liberty stops Yosys, and ``make check`` then stops before ``signoff run``, so the report is lost.
      - medium
      - A stage starts only when every cell that it uses has Liberty at both corners, and ``make check`` runs ``signoff run`` even after a failed ``make block``.
-     - INV_X1 and MAJ3_X1 have Liberty at both corners (signoff liberty and arcs pass). The block and ``make block`` are not built yet.
-       Pending: ``guvora:routed:run``.
+     - INV_X1 and MAJ3_X1, the cells of stage 1, have Liberty at both corners (signoff liberty and arcs pass).
+       The Makefile's check target runs ``make block`` and then ``signoff run`` whatever the block's status, and fails if either failed.
+       Stages 2 to 4 wait for their cells (doc/block.rst).
    * - R4
      - The extracted netlist holds only wiring capacitance, so a bracket scaled from it ends below the 50 fC of dffr_qcrit and no node upsets inside it.
      - medium
@@ -231,3 +233,10 @@ Cases found while building
      - low
      - The placer ends the diffusion at Cnt.c of DigiBnd (0.05 um), the rule that holds inside every cell, which gives 13 sites. INV_X1 keeps the 0.07 um, which changes none of its 4 sites.
      - Signoff drc passes on MAJ3_X1 (the kit deck runs Cnt.c.digibnd inside DigiBnd).
+   * - B9
+     - The kit's power grid joins the rails to each TopMetal1 strap through a via stack with a 1.84 um Metal2 pad on the rail. The placer does not see the stacks,
+       and a MAJ3_X1 placed under the strap put its own rail Via1 0.03 um from the pad, so the kit's deck found M2.b and V1.b in the routed block while the router reported none.
+     - high
+     - The written platform blocks placement over every Metal1 to Metal2 via of the grid, widened by one site at each side, and lifts the blockages before FILL is placed.
+     - Signoff routed drc passes on stage 1, whose core holds 51 such vias. The failing placement came from a run of stage 1 without the blockages,
+       and no test plants it, so the pass does not show that a MAJ3_X1 would otherwise have landed under the strap.

@@ -5,7 +5,10 @@ import sys
 from pathlib import Path
 
 from guvora import ROOT, Error, cells, corners, lut, sizing, template, tools
+from guvora import block as routed_block
+from guvora import platform as flow_platform
 from guvora import pdk as layer
+from guvora import shuttle as shuttle_tile
 from guvora.benches import fo4 as fo4_bench
 from guvora.benches import lumped
 from guvora.benches import grid as grids
@@ -192,6 +195,32 @@ def size(args):
     return 0
 
 
+def platform(args):
+    path = flow_platform.write(args.build)
+    print(f"{path}: ORFS platform of {', '.join(cells.built())}")
+
+
+def block(args):
+    for line in routed_block.run(args.build):
+        print(line)
+
+
+def shuttle(args):
+    rules = shuttle_tile.pending_rules(args.pending) if args.pending else set()
+    lines, found = shuttle_tile.run(args.build, gds=args.gds, processes=args.mp)
+    print(f"{args.build / 'shuttle' / 'report.txt'}:")
+    for line in lines:
+        print(line)
+    if not args.pending:
+        return 1 if found else 0
+    difference = shuttle_tile.compare_pending(found, rules)
+    if difference:
+        print(f"guvora: {difference}", file=sys.stderr)
+        return 1
+    print(f"every finding stands in {args.pending}")
+    return 0
+
+
 def listing(args):
     print(" ".join(cells.built()))
 
@@ -246,6 +275,15 @@ def main(argv=None):
     sized.add_argument("cell")
     sized.add_argument("spec", type=Path)
     sized.set_defaults(run=size)
+    flow = commands.add_parser("platform", help="write BUILD/platform for OpenROAD-flow-scripts from the kit's platform and the template")
+    flow.set_defaults(run=platform)
+    routed = commands.add_parser("block", help="place and route block/ with OpenROAD-flow-scripts on BUILD/platform")
+    routed.set_defaults(run=block)
+    tile = commands.add_parser("shuttle", help="the routed block as a shuttle tile with the kit's seal ring and fillers, checked by the kit's full deck with density")
+    tile.add_argument("--gds", type=Path, help="routed GDS (default BUILD/block/6_final.gds)")
+    tile.add_argument("--mp", type=int, default=2, help="processes of the kit's deck (default 2)")
+    tile.add_argument("--pending", type=Path, help="pass when the findings are exactly the shuttle:RULE rows of this list")
+    tile.set_defaults(run=shuttle)
     names = commands.add_parser("cells", help="list the cells that have a generator")
     names.set_defaults(run=listing)
     run = commands.add_parser("bench", help="run a bench of the specification")

@@ -22,9 +22,9 @@ def cases():
     return CASES
 
 
-def guvora(*args, cwd=ROOT):
+def guvora(*args, cwd=ROOT, environment=None):
     """Run the command line as the Makefile does; returns the finished process."""
-    environment = dict(os.environ, PYTHONPATH=".")
+    environment = dict(os.environ if environment is None else environment, PYTHONPATH=".")
     return subprocess.run([sys.executable, "-m", "guvora", *args], cwd=cwd, env=environment, capture_output=True, text=True, timeout=300)
 
 

@@ -1,0 +1,266 @@
+Routed block
+============
+
+The routed block shows that the cells place, route and pass the kit's checks
+in a real design. It grows with the library in four stages, and each stage is
+placed and routed by OpenROAD-flow-scripts (ORFS) in CI and judged by the
+routed check of ``signoff run``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - design
+     - state
+   * - 1
+     - ``adder8``, an 8-bit ripple-carry adder of MAJ3_X1 and INV_X1
+     - routed in CI, signoff drc and lvs pass
+   * - 2
+     - the adder as an accumulator whose state is in DFFR_X1
+     - waits for DFFR_X1
+   * - 3
+     - the state in TMRDFFR_X1, with a DFFR_X1 status register
+     - waits for TMRDFFR_X1
+   * - 4
+     - TFILT_X1 on the reset, BUF_X2 and INV_X4 on high fan-out nets, TIEHI, TIELO and TAP
+     - waits for those cells
+
+A stage starts only when every cell it uses has Liberty at both corners,
+because ORFS synthesis takes its cells from the Liberty.
+
+Stage 1: adder8
+---------------
+
+block/adder8.v instantiates the cells by name. Each bit computes its carry
+and its sum from three majority gates and two inverters.
+
+.. list-table::
+   :header-rows: 1
+
+   * - instance
+     - cell
+     - function
+   * - ``carry_gate``
+     - MAJ3_X1
+     - carry out = MAJ(A, B, carry in)
+   * - ``carry_in_inv``
+     - INV_X1
+     - !carry in
+   * - ``partial_gate``
+     - MAJ3_X1
+     - MAJ(A, B, !carry in)
+   * - ``carry_out_inv``
+     - INV_X1
+     - !carry out
+   * - ``sum_gate``
+     - MAJ3_X1
+     - sum = MAJ(!carry out, carry in, MAJ(A, B, !carry in))
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - width
+   * - A, B
+     - input
+     - 8
+   * - CI
+     - input
+     - 1
+   * - S
+     - output
+     - 8
+   * - CO
+     - output
+     - 1
+
+The carry-in is a primary input, because no tie cell is drawn yet and Yosys
+maps every constant to the tie cells. The block holds 24 MAJ3_X1 and 16
+INV_X1. ``tests/test_block.py`` simulates the RTL with iverilog on the cells'
+Verilog models from build/views/guvora.v over all 2^17 input combinations
+against A + B + CI computed in Python. The deliberate test bug
+tests/faults/adder8_sum_swap.patch swaps S[3] and S[4] in a copy, and the same
+check then fails on both bits.
+
+Constraints
+~~~~~~~~~~~
+
+block/adder8.sdc times the ports against a virtual clock of 20 ns (50 MHz).
+Inputs arrive and outputs are required 4 ns (20% of the period) from the
+clock edge. Every input is driven by INV_X1 and every output loads four
+INV_X1 inputs.
+
+Platform
+--------
+
+``guvora platform`` writes build/platform from the ORFS platform ihp-sg13g2.
+The technology LEF, the layer properties, the RC settings, the global-route
+script and the extraction rules are copied unchanged. The platform writes its
+own config.mk and scripts, and takes every number that the cell template fixes
+from pdk/template.yaml.
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - value
+     - from
+   * - site
+     - ``guvora_site``, 0.48 by 5.04 um
+     - template site, held against the SITE of build/views/guvora.lef
+   * - Metal1 and Metal2 tracks
+     - x offset 0.24 um and pitch 0.48 um, y offset 0 and pitch 0.42 um
+     - template tracks
+   * - followpins
+     - Metal1, 0.44 um wide, pitch 10.08 um
+     - template rails and site height
+   * - views
+     - guvora.lef, Liberty of both corners, one GDS of each drawn cell
+     - build/views and build/gds
+   * - FILL_CELLS
+     - FILL
+     - library
+   * - tie cells
+     - TIEHI HI, TIELO LO
+     - library, not drawn yet
+   * - GDS map of the .lyt
+     - the kit's sg13g2.map by absolute path
+     - $PDK_ROOT, because the flow looks for a map only under $FLOW_HOME
+   * - rings, straps and upper-metal tracks
+     - as the kit's platform
+     - $FLOW_HOME/platforms/ihp-sg13g2
+
+No kit cell is named. The tap script only cuts rows, because every cell has
+its own ties. ``tests/test_platform.py`` holds that no cell name of the kit's
+standard-cell LEF appears in any text file of the written platform, that a
+rail width changed in a copy of the template reaches pdn.tcl, and that a
+garbled template, a missing ORFS platform or missing views give one error line
+and leave an earlier platform untouched.
+
+Flow settings without a buffer
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The library has no buffer until BUF_X2 is drawn, so every step that inserts
+or sizes buffers is off. The settings stand in the written config.mk, each
+with its reason.
+
+.. list-table::
+   :header-rows: 1
+
+   * - setting
+     - effect
+   * - ``SYNTH_INSBUF = 0``
+     - no buffer on pass-through wires
+   * - ``SKIP_REPAIR_TIE_FANOUT = 1``
+     - no tie fan-out repair
+   * - ``REMOVE_ABC_BUFFERS = 1``
+     - remove_buffers in the floorplan instead of repair_timing
+   * - ``DONT_BUFFER_PORTS = 1``
+     - no port buffers
+   * - ``GPL_TIMING_DRIVEN = 0``
+     - placement without the resizer
+   * - ``SKIP_CTS_REPAIR_TIMING = 1``, ``SKIP_INCREMENTAL_REPAIR = 1``
+     - no repair after the clock tree or global route
+   * - ``PRE_RESIZE_TCL``, ``PRE_CTS_TCL``
+     - repair_design, repair_timing, repair_clock_inverters and clock_tree_synthesis do nothing
+
+The clock of stages 2 and 3 will therefore be routed as a signal net.
+
+Via stacks of the power grid
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The kit's power grid joins the Metal1 rails to the TopMetal1 straps with a
+stack of vias at every crossing, and each stack puts a Metal2 pad 1.84 um wide
+on the rail. MAJ3_X1 reaches its rails from its middle supply column through
+Metal2 straps with a Via1 on the rail (doc/cells.rst). The placer does not see
+the stacks, and the detailed router checks neither them nor a cell's own
+Metal2 against each other, so a MAJ3_X1 placed under a strap left its Via1
+0.03 um from the pad, and the kit's deck found M2.b and V1.b. The platform
+therefore puts a placement blockage over every Metal1 to Metal2 via of the
+grid, widened by one site at each side, after the grid is built
+(``POST_PDN_TCL``), and lifts the blockages before the filler placement
+(``PRE_FILLCELL_TCL``), because FILL holds no Metal2 and keeps the rows whole.
+Stage 1 has 51 such vias in its core.
+
+Floorplan
+---------
+
+The floorplan snaps the core to whole rows and sites from the die's origin,
+so block/config.mk gives a die of 119.52 by 120.96 um and a core from
+(17.76, 20.16) to (101.76, 100.80) um. That is 16 rows of 175 sites, and the
+platform's Metal1 and Metal2 tracks then fall on every cell's own. The core
+holds one TopMetal1 strap of the kit's grid (pitch 75.6 um), and the rails
+reach the core ring on both sides. FILL fills every free site.
+
+Figures
+-------
+
+The figures below are those that ``make block`` prints, from the run in the
+clean-clone CI run of this stage (``HOME=$(mktemp -d) taskset -c 0,1 bash
+.ci/run`` on 2026-12-20). The routed check is from ``signoff run`` in the
+same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - instances
+     - 40 (24 MAJ3_X1, 16 INV_X1), and 2424 FILL
+   * - rows
+     - 16
+   * - core area
+     - 6773.8 um²
+   * - cell area
+     - 909.6 um²
+   * - utilisation
+     - 0.134
+   * - wirelength
+     - 1297 um
+   * - cell pins
+     - 128, every one with an access point
+   * - detailed-route violations
+     - 6 after the first pass, 0 after the last (21 passes)
+   * - routed drc
+     - no violation in the kit's KLayout deck
+   * - routed lvs
+     - 320 devices match
+
+Timing
+~~~~~~
+
+OpenROAD's timer reads build/block/6_final.odb with the project's Liberty of
+each corner, the SDC that ORFS wrote and the parasitics that ORFS extracted
+from the routed wires (6_final.spef). The one extraction serves both corners.
+The slack is a figure and gates nothing, because signoff checks no block
+timing in a cells configuration.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - worst setup slack (ns)
+     - worst hold slack (ns)
+   * - typ_3p3V_25C
+     - 7.413
+     - 8.560
+   * - slow_3p0V_125C
+     - 4.897
+     - 8.883
+
+The setup path runs from A[0] through the eight carry gates, the last
+carry-out inverter and the last sum gate to S[7]. It takes 7.1 ns at the slow
+corner, and every carry stage adds about 0.73 ns. The hold path is one
+majority gate, from CI through ``sum_gate`` of bit 0 to S[0].
+``tests/test_slack.py`` runs the same timer script on the unplaced netlist and
+holds both slacks at both corners within 10 ps of a sum of the Liberty table
+values along these two paths, with slews carried from stage to stage.
+
+Run time
+~~~~~~~~
+
+ORFS took 87 s of wall-clock time and 80 s of CPU time on two cores
+(``taskset -c 0,1 make block``, 2026-12-20), of which detailed routing took
+66 s of CPU time. The pin access, placement and global route of 40 cells take
+under 3 s each. doc/budget.rst gives the block step in CI.

@@ -13,10 +13,16 @@ On a fresh machine with the kit under `$PDK_ROOT`, two commands do all set-up:
 | command | does |
 |---|---|
 | `make lib` | installs klayout, NumPy, PyYAML and pytest into `.venv`, sizes and draws every cell that has a generator, extracts and characterises them at both corners and writes `build/views` (LEF, Liberty of each corner, Verilog) |
-| `make check` | the unit tests, `make lib` and `signoff run signoff/guvora.toml` |
+| `make check` | the unit tests, `make lib`, `make block` and `signoff run signoff/guvora.toml` |
 
 `make cell CELL=INV_X1` redraws one cell's GDS and schematic and rewrites the
-LEF, and `make views` copies `build/views` to `views/` for commit. guvora runs
+LEF, and `make views` copies `build/views` to `views/` for commit. `make block`
+writes the OpenROAD-flow-scripts platform of the library to `build/platform`
+(`guvora platform`), places and routes the block of `block/` into
+`build/block/6_final.odb` and `6_final.gds`, and prints its figures and its
+worst slack at both corners. `make shuttle` makes the routed block into a
+shuttle tile and prints the findings of the kit's full DRC deck with density
+(`build/shuttle/report.txt`). guvora runs
 from the working tree as `env PYTHONPATH=. .venv/bin/python3 -m guvora`, so a
 copy of the project runs its own code. After `make lib`, `guvora fo4` prints the
 FO4 delay of INV_X1 on its extracted netlist and on its schematic, and
@@ -46,12 +52,18 @@ The state of each cell, from `signoff run signoff/guvora.toml` in `.ci/run`:
 | FILL | none, one site | drawn, signoff drc, abutment, lvs, pex, lef and liberty pass, and its supply bench stands in for logic |
 | INV_X4, BUF_X2, TIEHI, TIELO, TAP, DFFR_X1, TFILT_X1, TMRDFFR_X1 | see the architecture | not drawn yet |
 
+The block's stage 1, an 8-bit ripple-carry adder of MAJ3_X1 and INV_X1
+(`doc/block.rst`), is placed and routed in CI, and signoff's routed check
+passes drc and lvs on it.
+
 Every open item is listed in `signoff/pending` with its reason.
 
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on the machine,
-and the tools that it drives (KLayout, Magic, Netgen, ngspice). `signoff run
+and the tools that it drives (KLayout, Magic, Netgen, ngspice), with
+OpenROAD-flow-scripts in `$FLOW_HOME` and its OpenROAD and Yosys for the block,
+and Icarus Verilog for the block's testbench. `signoff run
 signoff/guvora.toml` judges what the project has built. Only a last line of
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands
 in `signoff/pending`.
@@ -73,5 +85,6 @@ of the DigiBnd ones, so it cannot draw a sized cell on this template.
 | doc/template.rst | the cell template and the vertical budget of a cell |
 | doc/cells.rst | each drawn cell: devices, layout, width and its reason, pins and figures |
 | doc/characterisation.rst | how the Liberty and Verilog views are measured, the table indices, the figures of INV_X1 and the arcs of MAJ3_X1 |
+| doc/block.rst | the routed block: its design, platform, flow settings, figures and slack |
 | doc/design_review.rst | the review findings, their fixes and what covers each |
 | doc/budget.rst | the CI time, as counts of runs times the measured cost of one |
