@@ -175,13 +175,14 @@ stack of vias at every crossing, and each stack puts a Metal2 pad 1.84 um wide
 on the rail. MAJ3_X1 reaches its rails from its middle supply column through
 Metal2 straps with a Via1 on the rail (doc/cells.rst). The placer does not see
 the stacks, and the detailed router checks neither them nor a cell's own
-Metal2 against each other, so a MAJ3_X1 placed under a strap left its Via1
-0.03 um from the pad, and the kit's deck found M2.b and V1.b. The platform
+Metal2 against each other. In a run of stage 1 without the blockages below, a
+MAJ3_X1 placed under the strap left its Via1 0.03 um from the pad, and the
+kit's deck found M2.b and V1.b. The platform
 therefore puts a placement blockage over every Metal1 to Metal2 via of the
 grid, widened by one site at each side, after the grid is built
 (``POST_PDN_TCL``), and lifts the blockages before the filler placement
 (``PRE_FILLCELL_TCL``), because FILL holds no Metal2 and keeps the rows whole.
-Stage 1 has 51 such vias in its core.
+Stage 1 has 51 such vias.
 
 Floorplan
 ---------
@@ -227,6 +228,12 @@ same run.
    * - routed lvs
      - 320 devices match
 
+The core is 84.00 by 80.64 um (6773.8 um²), and the cells hold 24 times
+31.45 um² and 16 times 9.68 um² (909.6 um²), which gives the utilisation of
+0.134 that ORFS reports. The wirelength, the pin access and the violation
+counts are ORFS's own figures, read from its detailed-route log and compared
+with nothing else.
+
 Timing
 ~~~~~~
 
@@ -260,7 +267,56 @@ values along these two paths, with slews carried from stage to stage.
 Run time
 ~~~~~~~~
 
-ORFS took 87 s of wall-clock time and 80 s of CPU time on two cores
-(``taskset -c 0,1 make block``, 2026-12-20), of which detailed routing took
-66 s of CPU time. The pin access, placement and global route of 40 cells take
-under 3 s each. doc/budget.rst gives the block step in CI.
+In the clean-clone CI run the ORFS stages took 55.6 s of wall-clock time and
+86.1 s of CPU time on two cores, of which detailed routing took 40.1 s and
+69.8 s. Every other stage took under 4 s. doc/budget.rst gives the block step
+in CI.
+
+Shuttle tile
+------------
+
+``make shuttle`` makes a copy of build/block/6_final.gds into a shuttle tile
+and runs the kit's full DRC deck with density on it, all under build/shuttle.
+The tile is a square prBoundary at least 60 um wider than the block on every
+side, because the kit's seal ring script takes one size for both sides and the
+ring is about 36 um deep. The kit's sealring.py draws the ring on the tile,
+and the kit's filler.py then fills it with PDK set to ihp-sg13g2, because it
+builds its macro path from $PDK. The target fails when the fillers add no
+shape. The deck is the kit's run_drc.py with its default rule set, density
+included (two processes, antennas not selected). build/shuttle/report.txt
+gives every rule that fires with its count and, for a density rule, its worst
+window, and the target prints it.
+
+``make shuttle`` passes only when the rules that fire are exactly the
+``shuttle:RULE`` rows of signoff/pending, and it runs in ``make check``. In
+the clean-clone CI run of 2026-12-20 the fillers added 7024 shapes, and only
+the minimum density rules fired, each once over the whole tile. No spacing,
+width, via or seal-ring rule fired.
+
+.. list-table::
+   :header-rows: 1
+
+   * - rule
+     - layer
+     - density
+     - minimum
+   * - AFil.g
+     - Activ
+     - 21.02 %
+     - 35 %
+   * - GFil.g
+     - GatPoly
+     - 9.40 %
+     - 15 %
+   * - M1.j to M5.j
+     - Metal1 to Metal5
+     - 21.12 %, 24.25 %, 21.86 %, 22.88 %, 22.55 %
+     - 35 %
+   * - TM1.c, TM2.c
+     - TopMetal1, TopMetal2
+     - 17.60 %, 17.99 %
+     - 25 %
+
+The fillers placed their shapes only inside the ring's inner edge, so the
+ring and the block's own sparse rows hold the density down. No run has yet
+shown whether a smaller margin or a larger block reaches the minimums.

@@ -164,7 +164,10 @@ S1 has not been simulated.
      - medium
      - ``make shuttle`` sets PDK itself, adds the kit's seal ring and a tile-sized prBoundary, fails when the fillers add no shape,
        and keeps every finding on the pending list as a ``shuttle:RULE`` row.
-     - Not built yet. ``make shuttle`` comes after the first routed block.
+     - ``make shuttle`` in ``make check``: the clean-clone CI run of 2026-12-20 saw the fillers add 7024 shapes to the tile, and the target passes only when
+       the rules that fire are exactly the ``shuttle:RULE`` rows of signoff/pending (nine density minimums, doc/block.rst).
+       ``tests/test_shuttle.py`` covers a missing routed GDS, the report database and the comparison with the pending list.
+       No test makes the fillers add nothing, so the refusal of an unfilled tile has not been run.
    * - R3
      - A block stage that uses a cell without Liberty stops Yosys, and ``make check`` then stops before ``signoff run``, so the report is lost.
      - medium

@@ -77,7 +77,14 @@ def route_figures(log_text):
 
 
 def design_figures(report):
-    metrics = json.loads(report.read_text())
+    try:
+        metrics = json.loads(Path(report).read_text())
+    except OSError as error:
+        raise Error(f"block: cannot read {report}: {error.strerror}") from None
+    except json.JSONDecodeError:
+        raise Error(f"block: {report} is not a JSON report") from None
+    if not isinstance(metrics, dict):
+        raise Error(f"block: {report} is not a JSON report")
     keys = {
         "instances": "finish__design__instance__count__stdcell",
         "fill": "finish__design__instance__count__class:fill_cell",
