@@ -113,7 +113,10 @@ def slack(odb, sdc, spef, libraries):
     for corner, path in libraries.items():
         environment[f"BLOCK_LIB_{corner}"] = str(Path(path).resolve())
     tool("openroad")
-    done = subprocess.run(["openroad", "-no_init", "-exit", str(BLOCK / "slack.tcl")], env=environment, capture_output=True, text=True, timeout=600)
+    try:
+        done = subprocess.run(["openroad", "-no_init", "-exit", str(BLOCK / "slack.tcl")], env=environment, capture_output=True, text=True, timeout=600)
+    except subprocess.TimeoutExpired:
+        raise Error("block: the timer ran past its 600 s guard") from None
     text = done.stdout + done.stderr
     found = {(corner, check): float(value) for corner, check, value in SLACK.findall(text)}
     wanted = [(corner, check) for corner in libraries for check in ("setup", "hold")]
@@ -143,8 +146,11 @@ def run(build):
     environment["TMPDIR"] = "/tmp"
     command = ["make", "-f", str(home / "Makefile"), f"DESIGN_CONFIG={BLOCK / 'config.mk'}", f"PLATFORM_DIR={platform}",
                f"WORK_HOME={work}", f"NUM_CORES={cores()}", "finish"]
-    with open(work / "flow.txt", "w") as log:
-        done = subprocess.run(command, cwd=work, env=environment, stdout=log, stderr=subprocess.STDOUT, timeout=3600)
+    try:
+        with open(work / "flow.txt", "w") as log:
+            done = subprocess.run(command, cwd=work, env=environment, stdout=log, stderr=subprocess.STDOUT, timeout=3600)
+    except subprocess.TimeoutExpired:
+        raise Error(f"block: ORFS ran past its 3600 s guard, see {work / 'flow.txt'}") from None
     logs = work / "logs" / "ihp-sg13g2" / design / "base"
     results = work / "results" / "ihp-sg13g2" / design / "base"
     if done.returncode != 0:
