@@ -5,7 +5,7 @@ GUVORA := env PYTHONPATH=. $(PY) -m guvora
 STEP := bash .ci/step
 CELL ?=
 
-.PHONY: lib cell views block check test signoff shuttle
+.PHONY: lib cell views paths block check test signoff shuttle
 
 $(VENV)/installed: requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -25,6 +25,9 @@ views: lib
 	mkdir -p views
 	cp build/views/* views/
 
+paths: $(VENV)/installed
+	$(GUVORA) paths --pending signoff/pending
+
 block: $(VENV)/installed
 	$(GUVORA) platform
 	$(GUVORA) block
@@ -41,8 +44,9 @@ shuttle: $(VENV)/installed
 check: $(VENV)/installed
 	@$(STEP) tests $(MAKE) --no-print-directory test
 	@$(STEP) lib $(MAKE) --no-print-directory lib
-	@# signoff runs after a failed block too, so that the routed check gives its reason
+	@# signoff runs after a failed path test or block too, so that the routed check gives its reason
 	@status=0; \
+	$(STEP) paths $(MAKE) --no-print-directory paths || status=1; \
 	$(STEP) block $(MAKE) --no-print-directory block || status=1; \
 	$(STEP) shuttle $(MAKE) --no-print-directory shuttle || status=1; \
 	$(STEP) signoff $(MAKE) --no-print-directory signoff || status=1; \

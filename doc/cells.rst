@@ -213,9 +213,9 @@ Figures
 ~~~~~~~
 
 From views/guvora_typ_3p3V_25C.lib and views/guvora_slow_3p0V_125C.lib,
-written by ``guvora lib``. Delays and slews are at the third slew (300 ps) and
-third load (26 fF). Each arc is the slower of its input's two side states at
-every point.
+written by ``guvora lib``. Delays and slews are at the fifth slew (300 ps) and
+fourth load (26 fF), from the default arc of each input, which holds the slower
+of its two side states at every point.
 
 .. list-table::
    :header-rows: 1
@@ -224,26 +224,26 @@ every point.
      - typ_3p3V_25C
      - slow_3p0V_125C
    * - A to X delay, rise / fall (ps)
-     - 470.3 / 492.8
-     - 707.5 / 725.3
+     - 485.7 / 510.4
+     - 735.8 / 753.4
    * - B to X delay, rise / fall (ps)
-     - 429.6 / 462.9
-     - 661.4 / 696.7
+     - 436.1 / 470.4
+     - 674.5 / 707.9
    * - C to X delay, rise / fall (ps)
-     - 430.3 / 456.1
-     - 641.0 / 664.6
+     - 441.8 / 470.4
+     - 664.5 / 688.4
    * - X slew, rise / fall (ps), from A
-     - 204.5 / 199.7
-     - 320.0 / 314.1
-   * - pin capacitance A, B, C (fF)
-     - 12.51, 12.25, 5.50
-     - 12.07, 11.81, 5.28
+     - 206.0 / 202.0
+     - 321.7 / 315.8
+   * - pin capacitance A, B, C (fF), rise / fall
+     - 10.69 / 10.16, 11.47 / 10.98, 4.93 / 4.59
+     - 10.00 / 9.65, 10.80 / 10.42, 4.59 / 4.35
    * - leakage, mean of 8 states (pW)
      - 0.831
      - 153.5
    * - internal energy, rise plus fall from B (fJ)
-     - 243.3
-     - 190.9
+     - 243.0
+     - 191.3
 
 Its wiring capacitance is 8.976 fF, the figure MAJ3_X1.wiring_fF of
 ``signoff run signoff/guvora.toml`` (signoff's pex check).

@@ -181,6 +181,30 @@ S1 has not been simulated.
      - The bracket runs from 1 fC to 4 strike_fc (2000 fC) in 8 steps, and a node that upsets at the bottom or not at the top is a failed item.
      - Not built yet. The strike bench dffr_seu comes with DFFR_X1.
        Pending: ``stretch:spec:dffr_qcrit``.
+   * - C1
+     - One edge-window capacitance cannot give both the driver's delay and its slew. The charge left out of the window still arrives
+       between the driver's 50% and 100%, so fan-out drivers come out short in slew.
+     - high
+     - Pin capacitance is the input charge up to the input's 70% crossing over 70% of the swing, at 0.15 ns and 6.5 fF, chosen on the path test.
+       The path test holds each stage's slew as well as its delay, and a stage past 5% is a listed miss. A receiver capacitance split at the
+       50% crossing was tried and not kept, because OpenSTA 3.1.0 reads it but no delay calculator applies it (doc/characterisation.rst).
+     - ``make paths`` in ``make check`` (``guvora paths --pending signoff/pending``): 24 of 44 stages are past 5% and listed as
+       ``paths:CORNER:STAGE``, 17 of them on slews up to 12.4% short. ``tests/test_characterisation.py``: ``test_window_gives_the_first_capacitor_alone``
+       with a ramp and with the driver-shaped edge. ``tests/test_paths.py`` holds the limits, the listing and a doubled MAJ3_X1 capacitance.
+   * - C2
+     - The 5 by 5 grid interpolates INV_X1's delay 4 to 6% fast at typ between 0.15 and 0.2 ns and 4 to 13 fF, where X1 paths run,
+       and signoff checks only grid points.
+     - high
+     - Slew points at 0.15 and 0.2 ns and a load point at 13 fF (7 by 6). The ``specify`` delay is the middle slew and the third load.
+     - ``tests/test_characterisation.py``: ``test_off_grid_point_of_inv_x1_against_ngspice`` (0.17 ns, 10 fF, within 2% on both edges)
+       and ``test_specify_delays_are_the_middle_slew_and_third_load``.
+   * - C3
+     - A driver-shaped edge has no defined end, so a capacitance taken to its end depends on where the shape is cut.
+     - medium
+     - The window ends at the input's 70% crossing, which the ramp and the driver-shaped edge share. The edge is cut at 99.5% of its swing
+       and given once, in pdk/characterisation.yaml and as signoff's ``[models] waveform``.
+     - ``tests/test_characterisation.py``: ``test_committed_waveform_is_that_of_signoff``, ``test_committed_waveform_is_that_of_guvora_edge``
+       and the window test with both edges. signoff arcs passes on INV_X1 and MAJ3_X1 at both corners with the waveform.
 
 Cases found while building
 --------------------------
@@ -243,3 +267,11 @@ Cases found while building
      - The written platform blocks placement over every Metal1 to Metal2 via of the grid, widened by one site at each side, and lifts the blockages before FILL is placed.
      - Signoff routed drc passes on stage 1, whose core holds 51 such vias. The failing placement came from a run of stage 1 without the blockages,
        and no test plants it, so the pass does not show that a MAJ3_X1 would otherwise have landed under the strap.
+   * - B10
+     - With two arcs of one input whose side states differ, OpenSTA 3.1.0 under ``set_case_analysis`` takes the delay of the selected arc
+       but carried the larger slew of the disabled one to the next stage, in a two-arc library whose tables were scaled by 1.2 and 0.8.
+     - low
+     - None in the library. MAJ3_X1's side states differ in output slew by less than 2%, so the path test is hardly touched. The effect
+       is written down in doc/characterisation.rst.
+     - ``tests/test_conditional_arcs.py`` holds the delay of each conditional arc under case analysis and does not hold the slew.
+       The path test's slew figures include the effect.

@@ -10,7 +10,9 @@ from guvora import platform as flow_platform
 from guvora import pdk as layer
 from guvora import shuttle as shuttle_tile
 from guvora.benches import fo4 as fo4_bench
+from guvora.benches import edge as edge_bench
 from guvora.benches import lumped
+from guvora.benches import path as path_test
 from guvora.benches import grid as grids
 from guvora.benches.combinational import CombinationalTest
 from guvora.files import replacing
@@ -102,7 +104,7 @@ def lib(args):
             liberty.write(path, corner, grid, groups)
         if typical:
             modules = [models[(typical.name, generator.name)][1] for generator in logic_cells]
-            verilog.write(new[-1], typical, modules)
+            verilog.write(new[-1], typical, grid, modules)
     for path in paths:
         print(path)
 
@@ -158,6 +160,58 @@ def one_point(args):
             print(f"{corner.name:16} {label:28} {states(found[label]['rise']):32} {states(found[label]['fall']):32}")
         ratio = {edge: found["extracted"][edge][0][0] / found["schematic, pre_layout=0"][edge][0][0] for edge in ("rise", "fall")}
         print(f"{corner.name:16} {'layout overhead':28} {ratio['rise']:<32.3f} {ratio['fall']:<32.3f}")
+
+
+def paths(args):
+    """The chain of INV_X1 and MAJ3_X1 timed by OpenSTA from the Liberty and simulated on the extracted cells."""
+    grid = grids.load(args.grid) if args.grid else grids.load()
+    netlists = {cell: args.netlists / f"{cell}.spice" for cell in path_test.CELLS}
+    for netlist in netlists.values():
+        if not netlist.is_file():
+            raise Error(f"no {netlist}; run make lib first")
+    chosen = corners.select(args.corner)
+    libraries = {corner.name: args.liberty / f"guvora_{corner.name}.lib" for corner in chosen}
+    for library in libraries.values():
+        if not library.is_file():
+            raise Error(f"no Liberty {library}")
+    rows = path_test.listed(args.pending) if args.pending else set()
+    folder = args.build / "paths"
+
+    def one(corner):
+        timed = path_test.sta(libraries[corner.name], folder / corner.name / "sta")
+        simulated = path_test.spice(netlists, corner, grid, folder / corner.name / "spice")
+        return path_test.compare(timed, simulated)
+
+    results = dict(zip((corner.name for corner in chosen), tools.pool([lambda corner=corner: one(corner) for corner in chosen])))
+    print(f"path test: input slew {path_test.INPUT_SLEW_NS:g} ns, stage limit {path_test.STAGE_LIMIT:.0%}, path limit {path_test.PATH_LIMIT:.0%}")
+    print(f"{'corner':16} {'stage':12} {'cell':8} {'delay sta':>10} {'spice':>8} {'ratio':>7} {'slew sta':>9} {'spice':>8} {'ratio':>7}  ")
+    for corner, table in results.items():
+        for row in table:
+            slew = f"{row['slew_sta'] * 1e3:9.1f} {row['slew_spice'] * 1e3:8.1f} {row['slew_ratio']:7.3f}" if row["slew_ratio"] else f"{'':9} {'':8} {'':7}"
+            mark = "past" if path_test.past(row) else ""
+            listed = "listed" if (corner, row["stage"]) in rows else ""
+            print(f"{corner:16} {row['stage']:12} {row['cell']:8} {row['delay_sta'] * 1e3:10.1f} {row['delay_spice'] * 1e3:8.1f} {row['delay_ratio']:7.3f} {slew}  {mark} {listed}".rstrip())
+    unlisted, stale = path_test.judge(results, rows)
+    if args.pending is None:
+        return 0
+    if unlisted or stale:
+        problems = [f"paths:{corner}:{stage} is past its limit and not listed" for corner, stage in unlisted]
+        problems += [f"paths:{corner}:{stage} is listed but within its limit" for corner, stage in stale]
+        print(f"guvora: path test: {'; '.join(problems)}", file=sys.stderr)
+        return 1
+    print(f"path test: every stage past its limit is listed in {args.pending}")
+    return 0
+
+
+def driver_edge(args):
+    """The rising output of INV_X1 driving its own input load, for the waveform of pdk/characterisation.yaml."""
+    netlist = ROOT / BUILD / "extracted" / "INV_X1.spice"
+    if not netlist.is_file():
+        raise Error(f"no {netlist.relative_to(ROOT)}; run make lib first")
+    corner = corners.select([args.corner])[0]
+    points = edge_bench.measure(netlist, corner, args.build / "char" / "edge" / corner.name)
+    print(f"# written by guvora edge --corner {corner.short}: INV_X1 driving INV_X1, in units of the 20 to 80% time")
+    print("waveform: [" + ", ".join(f"[{time:g}, {share:g}]" for time, share in points) + "]")
 
 
 def mapping(args):
@@ -259,6 +313,16 @@ def main(argv=None):
     at.add_argument("--load", type=int, default=3, help="load index from 1 (default 3)")
     at.add_argument("--corner", action="append", help="typ or slow (default both)")
     at.set_defaults(run=one_point)
+    chained = commands.add_parser("paths", help="path test: a chain of INV_X1 and MAJ3_X1 in OpenSTA and in ngspice on the extracted cells")
+    chained.add_argument("--liberty", type=Path, default=Path("views"), help="folder of guvora_CORNER.lib (default views)")
+    chained.add_argument("--netlists", type=Path, default=BUILD / "extracted", help="folder of the extracted cells (default build/extracted)")
+    chained.add_argument("--grid", type=Path, help="characterisation file whose input edge drives the chain (default pdk/characterisation.yaml)")
+    chained.add_argument("--corner", action="append", help="typ or slow (default both)")
+    chained.add_argument("--pending", type=Path, help="fail unless the stages past their limit are exactly the paths:CORNER:STAGE rows of this list")
+    chained.set_defaults(run=paths)
+    shaped = commands.add_parser("edge", help="the driver-shaped input edge: INV_X1 driving its own input load, extracted")
+    shaped.add_argument("--corner", default="typ", help="typ or slow (default typ)")
+    shaped.set_defaults(run=driver_edge)
     device = commands.add_parser("map", help="map a generic device name to the kit")
     device.add_argument("name")
     device.add_argument("--strategy", choices=layer.STRATEGIES, default="strict")

@@ -6,6 +6,7 @@ import pytest
 import libertyfile
 from conftest import draw_into, guvora, refused_without_change
 from guvora import Error, Session, cells, corners, pdk
+from guvora.benches import grid as grids
 from guvora.benches import lumped
 from guvora.benches.combinational import Arc, slowest
 from guvora.layout import Canvas
@@ -204,7 +205,7 @@ def test_delay_against_the_lumped_schematic(root, built, tmp_path):
     """
     corner = corners.select(["typ"])[0]
     library = libertyfile.parse((root / "views" / "guvora_typ_3p3V_25C.lib").read_text())
-    timing = [group for group in library.one("cell", "MAJ3_X1").one("pin", "X").find("timing") if group.attributes["related_pin"] in ("C", '"C"')]
+    timing = [group for group in library.one("cell", "MAJ3_X1").one("pin", "X").find("timing") if group.attributes["related_pin"] in ("C", '"C"') and "when" not in group.attributes]
     assert len(timing) == 1
     timing = timing[0]
     generator = cells.generator("MAJ3_X1")
@@ -212,8 +213,9 @@ def test_delay_against_the_lumped_schematic(root, built, tmp_path):
     build = built / "build"
     netlist = tmp_path / "MAJ3_X1.lumped.spice"
     lumped.netlist(build / "spice" / "MAJ3_X1.spice", build / "extracted" / "MAJ3_X1.spice", "MAJ3_X1", netlist)
-    found = lumped.point(generator, netlist, corner, "C", 4, 0, tmp_path / "point")
-    table = {edge: timing.one(f"cell_{edge}").table()[4][0] * 1e-9 for edge in ("rise", "fall")}
+    slew = grids.load().slews.index(1.5)
+    found = lumped.point(generator, netlist, corner, "C", slew, 0, tmp_path / "point")
+    table = {edge: timing.one(f"cell_{edge}").table()[slew][0] * 1e-9 for edge in ("rise", "fall")}
     for edge in ("rise", "fall"):
         assert found[edge][0][0] == pytest.approx(table[edge], rel=0.05), edge
     assert abs(table["rise"] - table["fall"]) > 2 * 0.05 * max(table.values())

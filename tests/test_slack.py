@@ -56,11 +56,16 @@ class Library:
     def capacitance(self, cell, pin, edge):
         return float(self.cells[cell].one("pin", pin).attributes[f"{edge}_capacitance"])
 
-    def arc(self, cell, pin, output, edge, slew, load):
-        """Delay and output slew of one arc for the output edge."""
-        timing = next(group for group in self.cells[cell].one("pin", output).find("timing") if group.attributes["related_pin"] == pin)
-        return (self.lookup(timing.one(f"cell_{edge}").table(), slew, load),
-                self.lookup(timing.one(f"{edge}_transition").table(), slew, load))
+    def arc(self, cell, pin, output, edge, slew, load, pick=max):
+        """Delay and output slew of one arc for the output edge.
+
+        With no case analysis the timer times the default and every conditional
+        arc, and keeps the largest delay and, apart from it, the largest slew
+        (the smallest of each for hold).
+        """
+        timings = [group for group in self.cells[cell].one("pin", output).find("timing") if group.attributes["related_pin"] == pin]
+        return (pick(self.lookup(timing.one(f"cell_{edge}").table(), slew, load) for timing in timings),
+                pick(self.lookup(timing.one(f"{edge}_transition").table(), slew, load) for timing in timings))
 
     def lookup(self, table, slew, load):
         def segment(index, value):
@@ -118,10 +123,10 @@ def shortest_arrival(library, edge):
     """Arrival at an output through one MAJ3_X1: CI into sum_gate of bit 0, or A[7] into carry_gate of bit 7."""
     carry_in_load = library.capacitance("MAJ3_X1", "C", edge) + library.capacitance("MAJ3_X1", "B", edge) + library.capacitance("INV_X1", "A", edge)
     time, slew = port(library, edge, carry_in_load)
-    through_sum = time + library.arc("MAJ3_X1", "B", "X", edge, slew, output_load())[0]
+    through_sum = time + library.arc("MAJ3_X1", "B", "X", edge, slew, output_load(), pick=min)[0]
     time, slew = port(library, edge, 2 * library.capacitance("MAJ3_X1", "A", edge))
     carry_out_load = library.capacitance("INV_X1", "A", edge) + output_load()
-    through_carry = time + library.arc("MAJ3_X1", "A", "X", edge, slew, carry_out_load)[0]
+    through_carry = time + library.arc("MAJ3_X1", "A", "X", edge, slew, carry_out_load, pick=min)[0]
     return min(through_sum, through_carry)
 
 

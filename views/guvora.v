@@ -1,5 +1,5 @@
 // written by guvora lib; specify delays are the typ_3p3V_25C Liberty values
-// at the slew and load of index 3 of each table
+// at slew index 4 and load index 3 of each table
 `timescale 1ns/1ps
 
 `celldefine
@@ -8,7 +8,7 @@ module INV_X1 (A, Y);
   output Y;
   assign Y = ~A;
   specify
-    (A => Y) = (0.23964, 0.222521);
+    (A => Y) = (0.150206, 0.137966);
   endspecify
 endmodule
 `endcelldefine
@@ -21,9 +21,9 @@ module MAJ3_X1 (A, B, C, X);
   output X;
   assign X = (((A & B) | (B & C)) | (C & A));
   specify
-    (A => X) = (0.470276, 0.492767);
-    (B => X) = (0.429627, 0.462931);
-    (C => X) = (0.430311, 0.456148);
+    (A => X) = (0.39418, 0.411761);
+    (B => X) = (0.35327, 0.383982);
+    (C => X) = (0.350489, 0.371123);
   endspecify
 endmodule
 `endcelldefine

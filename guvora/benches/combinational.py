@@ -40,9 +40,11 @@ class Arc:
 def measure(wave, arc, output_edge, vdd, load, grid):
     """Delay, slew, internal energy and input charge of one transient, in s, J and C.
 
-    The energy is what the VDD supply gives from the start of the input ramp to
+    The energy is what the VDD supply gives from the start of the input edge to
     the end of the run, less the static power of the starting state over that
-    window, and less the load's C VDD^2 when the output rises.
+    window, and less the load's C VDD^2 when the output rises. The charge is
+    what the input source gives from the start of the edge until the input has
+    moved grid.window of its swing.
     """
     time, pin, out = wave["time"], wave[f"v({arc.pin.lower()})"], wave[f"v({arc.output.lower()})"]
     rising = output_edge == "rise"
@@ -53,7 +55,8 @@ def measure(wave, arc, output_edge, vdd, load, grid):
     if abs(out[-1] - (vdd if rising else 0)) > settled:
         raise Error(f"{arc.name} {output_edge}: the output ends at {out[-1]:.3f} V and has not settled")
 
-    t_in = waveform.crossing(time, pin, grid.delay * vdd, arc.input_rises(output_edge), after=start)
+    input_rising = arc.input_rises(output_edge)
+    t_in = waveform.crossing(time, pin, grid.delay * vdd, input_rising, after=start)
     t_out = waveform.crossing(time, out, grid.delay * vdd, rising, after=start)
     t_low = waveform.crossing(time, out, grid.slew_low * vdd, rising, after=start)
     t_high = waveform.crossing(time, out, grid.slew_high * vdd, rising, after=start)
@@ -64,13 +67,28 @@ def measure(wave, arc, output_edge, vdd, load, grid):
     static = -vdd * wave["i(vvdd)"][0]
     supply = -vdd * waveform.integral(time, wave["i(vvdd)"], start, stop)
     energy = supply - static * (stop - start) - (load * vdd**2 if rising else 0.0)
-    charge = -waveform.integral(time, wave["i(vin)"], start, stop)
+    charge = window_charge(time, pin, wave["i(vin)"], vdd, input_rising, start, grid.window)
+    if charge is None:
+        raise Error(f"{arc.name} {output_edge}: the input never moves {grid.window:.0%} of its swing, so no pin capacitance is measured")
     return {
         "delay": t_out - t_in,
         "slew": abs(t_high - t_low),
         "energy": energy,
         "charge": charge,
     }
+
+
+def window_charge(time, pin, current, vdd, rising, start, window):
+    """Charge that the input source gives from start until the input has moved window of its swing; None if it never does.
+
+    current is the source's branch current, which ngspice counts positive
+    into its positive node, so the charge it gives is the integral of -current.
+    """
+    level = (window if rising else 1 - window) * vdd
+    end = waveform.crossing(time, pin, level, rising, after=start)
+    if end is None:
+        return None
+    return -waveform.integral(time, current, start, end)
 
 
 def slowest(tables):
@@ -141,11 +159,12 @@ class CombinationalTest:
         rising = arc.input_rises(output_edge)
         before, after = (0, vdd) if rising else (vdd, 0)
         start = grid.start
-        ramp = grid.ramp(slew)
+        times, shares = grid.edge(slew)
+        ramp = float(times[-1])
         stop = start + ramp + grid.settle + grid.settle_per_pf * load
-        step = min(grid.max_step, ramp / grid.steps_per_edge)
-        points = [0, before, start, before, start + ramp, after, stop + 1, after]
-        pwl = " ".join(f"{value:.6g}" + ("n" if index % 2 == 0 else "") for index, value in enumerate(points))
+        step = min(grid.max_step, slew / (grid.slew_high - grid.slew_low) / grid.steps_per_edge)
+        points = [(0, before)] + [(start + time, before + share * (after - before)) for time, share in zip(times, shares)] + [(stop + 1, after)]
+        pwl = " ".join(f"{time:.6g}n {value:.6g}" for time, value in points)
         return pwl, f"{load:g}p", f"tran {step:.4g}n {stop:.6g}n 0 {step:.4g}n"
 
     def arc_deck(self, arc):
@@ -259,24 +278,39 @@ class CombinationalTest:
                 arcs = [arc for arc in self.arcs if arc.pin == pin and arc.output == output]
                 if not arcs:
                     continue
-                entry = {"sense": logic.timing_sense(arc.sense for arc in arcs)}
+                entry = {"sense": logic.timing_sense(arc.sense for arc in arcs), "states": {}}
                 for edge in EDGES:
                     worst = slowest({arc: per_arc[arc][edge] for arc in arcs})
                     entry[f"delay_{edge}"] = worst["delay"]
                     entry[f"slew_{edge}"] = worst["slew"]
                     entry[f"energy_{edge}"] = np.mean([per_arc[arc][edge]["energy"] for arc in arcs], axis=0)
+
+                # one conditional arc for each side state, beside the default
+                if len(arcs) > 1:
+                    for arc in arcs:
+                        state = {"sense": logic.timing_sense([arc.sense]), "side": dict(arc.side)}
+                        for edge in EDGES:
+                            for key in ("delay", "slew", "energy"):
+                                state[f"{key}_{edge}"] = per_arc[arc][edge][key]
+                        entry["states"][arc.when] = state
                 timing[(pin, output)] = entry
 
         capacitance = {}
+        point = grid.capacitance_point
+        if point is not None and not (point[0] < shape[0] and point[1] < shape[1]):
+            raise Error(f"the capacitance point ({point[0] + 1}, {point[1] + 1}) lies outside the {shape[0]} by {shape[1]} grid")
         for pin in self.inputs:
             charges = {"rise": [], "fall": []}
             for arc in (arc for arc in self.arcs if arc.pin == pin):
                 for edge in EDGES:
-                    charges["rise" if arc.input_rises(edge) else "fall"].append(per_arc[arc][edge]["charge"])
+                    charge = per_arc[arc][edge]["charge"]
+                    if grid.capacitance_point is not None:
+                        charge = charge[grid.capacitance_point]
+                    charges["rise" if arc.input_rises(edge) else "fall"].append(charge)
             if not charges["rise"] or not charges["fall"]:
                 raise Error(f"{self.cell}: pin {pin} moves no output, so its capacitance is not measured")
-            rise = float(np.mean(np.abs(charges["rise"]))) / vdd
-            fall = float(np.mean(np.abs(charges["fall"]))) / vdd
+            rise = float(np.mean(np.abs(charges["rise"]))) / (grid.window * vdd)
+            fall = float(np.mean(np.abs(charges["fall"]))) / (grid.window * vdd)
             capacitance[pin] = pin_capacitance(rise, fall)
 
         path = self.folder / "leakage" / "deck.log"
@@ -290,10 +324,10 @@ class CombinationalTest:
         """The results in SI units, as plain data for JSON."""
         if self.results is None:
             raise Error(f"{self.cell}: no results yet")
-        timing = {
-            f"{pin}->{output}": {key: value.tolist() if isinstance(value, np.ndarray) else value for key, value in entry.items()}
-            for (pin, output), entry in self.results["timing"].items()
-        }
+        def plain(entry):
+            return {key: plain(value) if isinstance(value, dict) else value.tolist() if isinstance(value, np.ndarray) else value for key, value in entry.items()}
+
+        timing = {f"{pin}->{output}": plain(entry) for (pin, output), entry in self.results["timing"].items()}
         return {
             "cell": self.cell,
             "corner": self.corner.name,

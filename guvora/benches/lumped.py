@@ -87,7 +87,7 @@ def point(generator, netlist, corner, pin, slew_index, load_index, folder, grid=
     grid = grid or grids.load()
     if not (0 <= slew_index < len(grid.slews) and 0 <= load_index < len(grid.loads)):
         raise Error(f"point ({slew_index + 1}, {load_index + 1}) lies outside the {len(grid.slews)} by {len(grid.loads)} grid")
-    one = replace(grid, slews=(grid.slews[slew_index],), loads=(grid.loads[load_index],))
+    one = replace(grid, slews=(grid.slews[slew_index],), loads=(grid.loads[load_index],), capacitance_point=None)
     test = CombinationalTest(generator, netlist, corner, one, folder=folder)
     arcs = [arc for arc in test.arcs if arc.pin == pin]
     if not arcs:

@@ -89,6 +89,26 @@ def filler(name, area):
     ]
 
 
+def sdf_cond(side):
+    """A side state as an SDF condition ('B == 1'b1 && C == 1'b0')."""
+    return " && ".join(f"{name} == 1'b{value}" for name, value in sorted(side.items()))
+
+
+def arc(pin, entry, when=None, condition=None):
+    """The timing and internal_power groups of one arc; with when, those of one side state."""
+    conditions = [f'        when : "{when}";', f'        sdf_cond : "{condition}";'] if when else []
+    lines = ["      timing () {", f'        related_pin : "{pin}";', f"        timing_sense : {entry['sense']};", "        timing_type : combinational;"]
+    lines += conditions
+    for kind, key in (("cell_rise", "delay_rise"), ("rise_transition", "slew_rise"), ("cell_fall", "delay_fall"), ("fall_transition", "slew_fall")):
+        lines += table(kind, DELAY_TEMPLATE, np.asarray(entry[key]) * 1e9, "        ")
+    lines += ["      }", "      internal_power () {", f'        related_pin : "{pin}";']
+    lines += [line for line in conditions if "when" in line]
+    for kind, key in (("rise_power", "energy_rise"), ("fall_power", "energy_fall")):
+        lines += table(kind, ENERGY_TEMPLATE, np.asarray(entry[key]) * 1e12, "        ")
+    lines.append("      }")
+    return lines
+
+
 def cell(name, area, pins, functions, results, grid):
     """The cell group of a combinational cell."""
     leakage = results["leakage"]
@@ -119,18 +139,9 @@ def cell(name, area, pins, functions, results, grid):
         for (pin, arc_output), entry in results["timing"].items():
             if arc_output != output:
                 continue
-            lines += [
-                "      timing () {",
-                f'        related_pin : "{pin}";',
-                f"        timing_sense : {entry['sense']};",
-                "        timing_type : combinational;",
-            ]
-            for kind, key in (("cell_rise", "delay_rise"), ("rise_transition", "slew_rise"), ("cell_fall", "delay_fall"), ("fall_transition", "slew_fall")):
-                lines += table(kind, DELAY_TEMPLATE, np.asarray(entry[key]) * 1e9, "        ")
-            lines += ["      }", "      internal_power () {", f'        related_pin : "{pin}";']
-            for kind, key in (("rise_power", "energy_rise"), ("fall_power", "energy_fall")):
-                lines += table(kind, ENERGY_TEMPLATE, np.asarray(entry[key]) * 1e12, "        ")
-            lines.append("      }")
+            lines += arc(pin, entry)
+            for when, state in entry.get("states", {}).items():
+                lines += arc(pin, state, when, sdf_cond(state["side"]))
         lines.append("    }")
     lines.append("  }")
     return lines

@@ -6,9 +6,12 @@ import numpy as np
 
 from guvora.views.liberty import number
 
-# the table entry that each specify delay repeats: third slew, third load
-SLEW_INDEX = 2
+# the table entry that each specify delay repeats: middle slew, third load
 LOAD_INDEX = 2
+
+
+def slew_index(grid):
+    return (len(grid.slews) - 1) // 2
 
 
 def module(name, pins, functions, results, grid):
@@ -20,17 +23,17 @@ def module(name, pins, functions, results, grid):
     lines += [f"  assign {output} = {function.verilog()};" for output, function in functions.items()]
     lines.append("  specify")
     for (pin, output), entry in results["timing"].items():
-        rise = np.asarray(entry["delay_rise"])[SLEW_INDEX, LOAD_INDEX] * 1e9
-        fall = np.asarray(entry["delay_fall"])[SLEW_INDEX, LOAD_INDEX] * 1e9
+        rise = np.asarray(entry["delay_rise"])[slew_index(grid), LOAD_INDEX] * 1e9
+        fall = np.asarray(entry["delay_fall"])[slew_index(grid), LOAD_INDEX] * 1e9
         lines.append(f"    ({pin} => {output}) = ({number(rise)}, {number(fall)});")
     lines += ["  endspecify", "endmodule"]
     return lines
 
 
-def write(path, corner, modules):
+def write(path, corner, grid, modules):
     lines = [
         f"// written by guvora lib; specify delays are the {corner.name} Liberty values",
-        f"// at the slew and load of index {SLEW_INDEX + 1} of each table",
+        f"// at slew index {slew_index(grid) + 1} and load index {LOAD_INDEX + 1} of each table",
         "`timescale 1ns/1ps",
         "",
     ]

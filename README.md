@@ -13,7 +13,7 @@ On a fresh machine with the kit under `$PDK_ROOT`, two commands do all set-up:
 | command | does |
 |---|---|
 | `make lib` | installs klayout, NumPy, PyYAML and pytest into `.venv`, sizes and draws every cell that has a generator, extracts and characterises them at both corners and writes `build/views` (LEF, Liberty of each corner, Verilog) |
-| `make check` | the unit tests, `make lib`, `make block` and `signoff run signoff/guvora.toml` |
+| `make check` | the unit tests, `make lib`, the path test, `make block`, `make shuttle` and `signoff run signoff/guvora.toml` |
 
 `make cell CELL=INV_X1` redraws one cell's GDS and schematic and rewrites the
 LEF, and `make views` copies `build/views` to `views/` for commit. `make block`
@@ -28,7 +28,12 @@ copy of the project runs its own code. After `make lib`, `guvora fo4` prints the
 FO4 delay of INV_X1 on its extracted netlist and on its schematic, and
 `guvora point MAJ3_X1 A` the delays of one input's arcs at one grid point on the
 extracted netlist, on the schematic with `pre_layout=0` and on that schematic
-with the extracted wiring lumped, with the layout overhead.
+with the extracted wiring lumped, with the layout overhead. `make paths` runs
+the path test (`guvora paths --pending signoff/pending`), which times a chain of
+INV_X1 and MAJ3_X1 in OpenSTA from `views/` and in ngspice on the extracted
+cells at both corners and prints every stage's delay and slew from both
+(`doc/characterisation.rst`). `guvora edge` prints the driver-shaped input edge
+that pdk/characterisation.yaml and signoff's `[models] waveform` carry.
 
 The sizing framework (described in `doc/sizing.rst`) has three commands of
 its own, written here as `guvora` for `env PYTHONPATH=. .venv/bin/python3 -m guvora`:
@@ -63,7 +68,7 @@ Every open item is listed in `signoff/pending` with its reason.
 The project needs `signoff`, the sign-off command installed on the machine,
 and the tools that it drives (KLayout, Magic, Netgen, ngspice), with
 OpenROAD-flow-scripts in `$FLOW_HOME` and its OpenROAD and Yosys for the block,
-and Icarus Verilog for the block's testbench. `signoff run
+OpenSTA (`sta`) for the path test, and Icarus Verilog for the block's testbench. `signoff run
 signoff/guvora.toml` judges what the project has built. Only a last line of
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands
 in `signoff/pending`.
