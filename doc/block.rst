@@ -197,10 +197,10 @@ reach the core ring on both sides. FILL fills every free site.
 Figures
 -------
 
-The figures below are those that ``make block`` prints, from the run in the
-clean-clone CI run of this stage (``HOME=$(mktemp -d) taskset -c 0,1 bash
-.ci/run`` on 2026-12-20). The routed check is from ``signoff run`` in the
-same run.
+The figures below are those that ``make block`` prints, from the clean-clone
+CI run (``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` on 2026-12-20) with
+the library of 7 by 6 tables and conditional arcs. The routed check is from
+``signoff run`` in the same run.
 
 .. list-table::
    :header-rows: 1
@@ -250,26 +250,29 @@ timing in a cells configuration.
      - worst setup slack (ns)
      - worst hold slack (ns)
    * - typ_3p3V_25C
-     - 7.413
-     - 8.560
+     - 7.463
+     - 8.546
    * - slow_3p0V_125C
-     - 4.897
-     - 8.883
+     - 5.001
+     - 8.857
 
 The setup path runs from A[0] through the eight carry gates, the last
-carry-out inverter and the last sum gate to S[7]. It takes 7.1 ns at the slow
-corner, and every carry stage adds about 0.73 ns. The hold path is one
+carry-out inverter and the last sum gate to S[7]. It takes 7.0 ns at the slow
+corner (the 20 ns period less both port delays of 4 ns and the slack). The hold path is one
 majority gate, from CI through ``sum_gate`` of bit 0 to S[0].
 ``tests/test_slack.py`` runs the same timer script on the unplaced netlist and
 holds both slacks at both corners within 10 ps of a sum of the Liberty table
-values along these two paths, with slews carried from stage to stage.
+values along these two paths, with slews carried from stage to stage. The
+side inputs of these gates are free, so the timer times the default and both
+conditional arcs of each input and keeps the largest delay and the largest
+slew (the smallest of each for hold), and the sum does the same.
 
 Run time
 ~~~~~~~~
 
-In the clean-clone CI run the ORFS stages took 55.6 s of wall-clock time and
-86.1 s of CPU time on two cores, of which detailed routing took 40.1 s and
-69.8 s. Every other stage took under 4 s. doc/budget.rst gives the block step
+In the clean-clone CI run the ORFS stages took 62.9 s of wall-clock time and
+98.2 s of CPU time on two cores, of which detailed routing took 46.3 s and
+80.5 s. Every other stage took under 4 s. doc/budget.rst gives the block step
 in CI.
 
 Shuttle tile

@@ -17,9 +17,10 @@ signoff check by ``taskset -c 0,1 bash .ci/step CHECK signoff run
 signoff/guvora.toml --only CHECK``. A signoff run spends about 1.1 s of CPU time
 on start-up and reading the configuration, which is taken off each check's
 time before it is divided by the count of runs. The rows of the unit tests,
-the block, the shuttle tile and the routed check are from the clean-clone run
-of 2026-12-20, and the other rows from that of 2026-12-19. The block and the
-shuttle tile give their wall-clock time in that run as their two-core time.
+``guvora lib``, the path test, the block, the shuttle tile and the routed
+check are from the last clean-clone run of 2026-12-20, with the 7 by 6 grid,
+and the other rows from that of 2026-12-19. These rows give their wall-clock
+time in that run as their two-core time.
 
 Steps
 -----
@@ -38,11 +39,11 @@ Steps
      - 19.8
      - 19.8
    * - unit tests
-     - 256 tests, two of them ``make lib`` in a copy of the project, the table builds of each fresh build folder,
-       iverilog over the adder's 2^17 inputs twice and OpenROAD's timer once
-     - 1.25
-     - 320.3
-     - 203
+     - 320 tests, two of them ``make lib`` in a copy of the project, the table builds of each fresh build folder,
+       iverilog over the adder's 2^17 inputs twice, OpenROAD's timer once, OpenSTA five times and the path test's chain once
+     - 1.29
+     - 414.0
+     - 247
    * - ``guvora cell``: look-up tables
      - 2 (MN33 and MP33 at slow_3p0V_125C, built on first use, one after the other)
      - 0.7
@@ -53,26 +54,27 @@ Steps
      - 0.27
      - 0.8
      - 0.8
-   * - ``guvora lib``: ``signoff extract``
-     - 1 run of 2 cells
-     - 2.5
-     - 2.5
-     - 1.3
-   * - ``guvora lib``: arc and leakage decks, waveforms read, views written
-     - 14 arc decks (INV_X1 at two corners, MAJ3_X1's six arcs at two corners, 50 transients each) and 4 leakage decks
-     - arc deck 1.2 (INV_X1), 4.1 to 6.7 (MAJ3_X1); leakage deck 0.2
-     - 78.2
-     - 41.7
+   * - ``guvora lib``: extraction, arc and leakage decks, waveforms read, views written
+     - 1 run of ``signoff extract`` (2.5 CPU s), 14 arc decks (INV_X1 at two corners, MAJ3_X1's six arcs at two corners,
+       84 transients each) and 4 leakage decks
+     - arc deck about 13 (the step less extraction and leakage decks, over 14)
+     - 185.5
+     - 95
+   * - ``make paths``: the chain in OpenSTA and in ngspice at both corners
+     - 2 ngspice runs of 16 cells over 24 ns with a 5 ps step limit, 2 OpenSTA runs
+     - 12.5
+     - 25.1
+     - 13
    * - ``make block``: ``guvora platform``, ORFS from synthesis to the final GDS, and the timer at both corners
-     - 1 ORFS run of 40 cells (detailed routing 69.8 s of it)
-     - 123.4
-     - 123.4
-     - 91
+     - 1 ORFS run of 40 cells (detailed routing 80.5 s of it)
+     - 134.2
+     - 134.2
+     - 98
    * - ``make shuttle``: tile, seal ring, fillers, two shape counts and the kit's full deck with density
-     - 4 KLayout scripts (23.4 s) and 1 run of the deck with two processes (310.6 s)
-     - 334.0
-     - 334.0
-     - 186
+     - 4 KLayout scripts (16.1 s) and 1 run of the deck with two processes (271.2 s)
+     - 292.3
+     - 292.3
+     - 161
    * - signoff drc
      - 3 kit DRC runs
      - 6.7
@@ -131,39 +133,39 @@ Steps
    * - total
      -
      -
-     - 1010
-     - 610
+     - 1203
+     - 701
 
-``.ci/run`` on the clean clone of 2026-12-20 took 639 s of wall-clock time in
-all (install 22 s, tests 203 s, ``make lib`` 61 s, ``make block`` 91 s,
-``make shuttle`` 186 s, signoff 76 s), about 11 minutes of the 60. The
-shuttle's deck keeps both cores busy for most of its 186 s, and the routed
-block's detailed routing for about half of its 40 s. ``guvora lib`` alone took
-80.7 s of CPU time and 43 s of wall-clock time, and its decks row is that
-step less ``signoff extract``. One of MAJ3_X1's arc decks, run again alone on
-one core, took between 4.1 s and 6.7 s of CPU time in six runs, so the cost of
-a deck on this machine is known only to that range. Within one
+``.ci/run`` on the last clean clone of 2026-12-20 took 705 s of wall-clock
+time in all (install 16 s, tests 247 s, ``make lib`` 98 s, ``make paths``
+13 s, ``make block`` 98 s, ``make shuttle`` 161 s, signoff 72 s), about 12
+minutes of the 60. The shuttle's deck keeps both cores busy for most of its
+time, and the routed block's detailed routing for about three quarters of its
+46 s. ``make lib`` took 188.0 s of CPU time, of which the cell step is about
+2.5 s, and its decks row is the rest. The 7 by 6 grid has 84 transients in each
+arc deck against 50 on the 5 by 5 grid, and ``guvora lib`` went from 43 s to
+98 s of wall-clock time on two cores. An arc deck's cost is known only
+roughly: one of MAJ3_X1's decks of 50 transients, run again alone on one
+core, took between 4.1 s and 6.7 s of CPU time in six runs. Within one
 ``signoff run`` the checks overlap. In the run of 2026-12-19 the sum of the
 checks (85 s of CPU time) was larger than that run's own CPU time (66.7 s),
-and in the run of 2026-12-20, with the routed check, signoff took 138.5 s of
-CPU time and 76 s of wall-clock time. The costs of ``guvora cell`` were measured in the
-clone with ``taskset -c 0,1 bash .ci/step cell env PYTHONPATH=.
-.venv/bin/python3 -m guvora cell INV_X1 FILL MAJ3_X1`` with the tables in
-place, ``guvora lib`` in the same way, the decks by running one deck of each
-kind again in its run folder with ``taskset -c 0 bash .ci/step``, and the
-faults check as the other signoff checks. The table builds were measured
-before MAJ3_X1 existed (2.1 s for the command with build/lut removed, 0.7 s
-with the tables in place).
+and in the last run of 2026-12-20 signoff took 132.9 s of CPU time and 72 s
+of wall-clock time. The costs of ``guvora cell`` were measured in the clone
+with ``taskset -c 0,1 bash .ci/step cell env PYTHONPATH=. .venv/bin/python3 -m
+guvora cell INV_X1 FILL MAJ3_X1`` with the tables in place, and the faults
+check as the other signoff checks. The table builds were measured before
+MAJ3_X1 existed (2.1 s for the command with build/lut removed, 0.7 s with the
+tables in place).
 
 Growth
 ------
 
 Each new row cell adds one kit DRC run of about 7 CPU seconds, its extraction
 and match, and a larger abutment array. A combinational cell adds one arc deck
-per sensitised side state of each input at each corner (1.2 CPU seconds for 50
-transients of INV_X1 and 4.1 to 6.7 for MAJ3_X1, alone on one core) and a
-leakage deck, and signoff's logic and arcs checks about 2 to 3 CPU seconds per
-corner. The benches and the faults are added to this table with their counts and measured costs as they are built.
+per sensitised side state of each input at each corner (84 transients, about
+13 CPU seconds on average in the last run) and a leakage deck, and signoff's
+logic and arcs checks about 2 to 3 CPU seconds per corner. A cell in the path
+test's chain adds a few stages to its two ngspice runs. The benches and the faults are added to this table with their counts and measured costs as they are built.
 Each stage of the block adds cells to one ORFS run, whose cost lies mostly in
 detailed routing, and to the kit's DRC and LVS of the routed check. The
 shuttle deck's cost follows the tile's area, which the block sets. Sizing needs the tables
