@@ -236,8 +236,8 @@ of its two side states at every point.
      - 206.0 / 202.0
      - 321.7 / 315.8
    * - pin capacitance A, B, C (fF), rise / fall
-     - 10.69 / 10.16, 11.47 / 10.98, 4.93 / 4.59
-     - 10.00 / 9.65, 10.80 / 10.42, 4.59 / 4.35
+     - 10.54 / 10.06, 11.35 / 10.85, 4.88 / 4.56
+     - 9.92 / 9.59, 10.72 / 10.33, 4.55 / 4.32
    * - leakage, mean of 8 states (pW)
      - 0.831
      - 153.5

@@ -45,10 +45,9 @@ pdk/characterisation.yaml.
      - energy drawn from VDD from the start of the input ramp until the output has settled, less the static
        power of the starting state over that window, and less the load's C·VDD² when the output rises
    * - pin capacitance
-     - charge delivered by the input source from the start of its edge until the input has moved 70% of
-       its swing, divided by 70% of VDD, at the third slew (0.15 ns) and the second load (6.5 fF), averaged
-       over the side states, for each input edge (``rise_capacitance``, ``fall_capacitance``).
-       ``capacitance`` is the larger of the two
+     - charge delivered by the input source from the start of its edge to the end of the window given under
+       Pin capacitance, divided by the part of VDD that the window covers, averaged over the side states, for
+       each input edge (``rise_capacitance``, ``fall_capacitance``). ``capacitance`` is the larger of the two
    * - leakage
      - power drawn from VDD and the input sources at the operating point of each input state.
        ``cell_leakage_power`` is the mean of the states
@@ -78,35 +77,40 @@ points are given to signoff as ``[models] waveform``. The characteriser scales
 the shape so that its 20 to 80% time is the slew index and mirrors it for a
 falling input.
 
-In the study of the next section (chain limited to a 10 ps step), with a
-linear ramp of the same 20 to 80% time and the same capacitance window,
-OpenSTA was 5.2% (typ_3p3V_25C) and 6.2% (slow_3p0V_125C) fast on
-stage u2 of the path test, a MAJ3_X1 stage that drives a rising output from
-pin A. With the driver-shaped edge every MAJ3_X1 stage with a rising output
-lies within 2.2% at both corners, so the edge was adopted. The INV_X1 stages
-pay for it: with the ramp they lay between 0.924 and 1.039 of ngspice, and
-with the driver-shaped edge between 0.967 and 1.092. Over both corners the
-ramp left 26 of the 44 stages past 5%, and the driver-shaped edge 23.
+With a linear ramp of the same 20 to 80% time, the same window and point
+(``capacitance_study --ramp --run``, then ``guvora paths`` on its copy),
+OpenSTA was 5.3% (typ_3p3V_25C) and 6.4% (slow_3p0V_125C) fast on stage u2
+of the path test, a MAJ3_X1 stage that drives a rising output from pin A.
+With the driver-shaped edge every MAJ3_X1 stage with a rising output lies
+within 2.3% at both corners, so the edge was adopted. The INV_X1 stages pay
+for it: with the ramp they lay between 0.918 and 1.040 of ngspice, and with
+the driver-shaped edge between 0.960 and 1.086. Over both corners the ramp
+left 26 of the 44 stages past 5%, and the driver-shaped edge 22. With the
+ramp the fewest was 24, with the grid mean at a window of 0.7.
 
 Pin capacitance
 ---------------
 
-The charge that the input source gives is taken only up to the input's 70%
-crossing. A ramp and a driver-shaped edge both cross it at a defined time,
+The charge that the input source gives is taken only up to the input's 65%
+crossing, at the third slew (0.15 ns) and the second load (6.5 fF, one
+INV_X1 input). A ramp and a driver-shaped edge both cross it at a defined time,
 while the driver's tail above 99% has no defined end. The charge that a gate
 draws after the window is mostly its Miller charge, which arrives while its
 own output moves. It still stretches the driver's edge between its 50% and
 100% points, so no single capacitance gives both the driver's delay and its
 slew, and the path test lists the stages where the slew is short.
 
-The window and the point were chosen on the path test, with library copies
-rebuilt from the same waveforms for windows of 0.5, 0.6, 0.65, 0.7, 0.75, 0.8,
-0.9 and 0.95 and, for each, the grid mean and six grid points near the X1
-paths. A window of 0.7 at the point of 0.15 ns and 6.5 fF (one INV_X1 input)
-gave the fewest stages past 5% (23 of 44) with both paths within 3% at both
-corners. The grid mean at 0.7 put the typical falling path 3.4% slow, and a
-window of 0.5 left 30 to 32 stages past 5%. That study ran the chain with a
-10 ps step limit, and the test's 5 ps step moves the count to 24.
+The window and the point were chosen on the path test by ``env PYTHONPATH=.
+.venv/bin/python3 -m guvora.scripts.capacitance_study --run``, which rebuilds
+library copies from one characterisation's waveforms for windows of 0.5 to
+0.95 and, for each, the grid mean and six grid points near the X1 paths, and
+runs the chain on each copy. A window of 0.65 at 0.15 ns and 6.5 fF and a
+window of 0.7 at 0.1 ns and 2 fF gave the fewest stages past 5% (22 of 44),
+with every path within 3% at both corners, and the first was taken because its
+point lies where X1 paths run. From 0.6 to 0.95 the other choices left 23 to
+27 stages past 5%, and the point at the first slew (0.03 ns) 29 to 36. The
+grid mean at 0.7 put the typical falling path 3.5% slow, and a window of 0.5
+left 29 to 39 stages past 5%.
 
 A receiver capacitance split at the input's 50% crossing was not kept. OpenSTA
 3.1.0 reads a ``receiver_capacitance`` group without a warning but none of its
@@ -196,13 +200,13 @@ build/char/CORNER/INV_X1/figures.json after ``make lib``.
      - leakage, A low (pW)
      - leakage, A high (pW)
    * - typ_3p3V_25C
-     - 6.251
-     - 5.833
+     - 6.233
+     - 5.789
      - 0.069
      - 0.640
    * - slow_3p0V_125C
-     - 5.875
-     - 5.541
+     - 5.815
+     - 5.494
      - 10.1
      - 101.0
 
@@ -274,8 +278,8 @@ with ``pre_layout=0``, is 1.148 (fall) and 1.140 (rise) at typ_3p3V_25C. The
 models' own estimate (the schematic column) is pessimistic for this layout. A
 test holds that the extracted FO4 delays lie within 3% of the Liberty tables at
 the chain's input slew and four times the pin capacitance. At slow_3p0V_125C
-they do (1.016 fall, 1.009 rise, table over chain). At typ_3p3V_25C the fall
-table gives 199.8 ps against 192.2 ps in the chain (1.040), so that case stays
+they do (1.010 fall, 1.003 rise, table over chain). At typ_3p3V_25C the fall
+table gives 199.4 ps against 192.2 ps in the chain (1.038), so that case stays
 in as a strict expected failure and a row of signoff/pending.
 
 Path test
@@ -372,160 +376,160 @@ The ratios below are OpenSTA over ngspice, from ``env PYTHONPATH=.
      - slow slew
    * - u0_fall
      - INV_X1
-     - 1.016
-     - 0.956
-     - 1.010
-     - 0.963
+     - 1.012
+     - 0.953
+     - 1.007
+     - 0.959
    * - u1_rise
      - INV_X1
-     - 1.072
-     - 0.908
-     - 1.046
-     - 0.886
+     - 1.064
+     - 0.901
+     - 1.039
+     - 0.879
    * - u2_rise
      - MAJ3_X1
-     - 0.992
-     - 1.000
-     - 0.984
      - 0.991
+     - 0.998
+     - 0.982
+     - 0.986
    * - u3_fall
      - INV_X1
-     - 1.044
-     - 0.949
-     - 1.035
-     - 0.943
+     - 1.037
+     - 0.942
+     - 1.030
+     - 0.938
    * - u4_fall
      - MAJ3_X1
-     - 1.009
-     - 0.895
-     - 1.002
-     - 0.903
+     - 1.006
+     - 0.891
+     - 1.000
+     - 0.898
    * - u5_rise
      - INV_X1
-     - 0.998
-     - 0.930
-     - 0.985
-     - 0.924
+     - 0.991
+     - 0.923
+     - 0.979
+     - 0.919
    * - u6_rise
      - MAJ3_X1
-     - 1.013
-     - 0.988
-     - 1.007
-     - 0.980
+     - 1.012
+     - 0.983
+     - 1.006
+     - 0.977
    * - u7_rise
      - MAJ3_X1
-     - 1.024
-     - 1.002
-     - 1.021
-     - 1.007
+     - 1.023
+     - 1.001
+     - 1.019
+     - 1.003
    * - u8_fall
      - INV_X1
-     - 1.055
-     - 0.962
-     - 1.050
-     - 0.959
+     - 1.048
+     - 0.954
+     - 1.044
+     - 0.952
    * - u9_fall
      - MAJ3_X1
-     - 1.007
-     - 0.994
-     - 1.004
-     - 1.015
+     - 1.006
+     - 0.990
+     - 1.003
+     - 1.011
    * - u10_rise
      - INV_X1
-     - 1.089
-     - 0.943
-     - 1.084
-     - 0.958
-   * - u0_rise
-     - INV_X1
-     - 1.021
-     - 0.970
-     - 1.016
-     - 0.969
-   * - u1_fall
-     - INV_X1
-     - 1.071
-     - 0.935
-     - 1.045
-     - 0.919
-   * - u2_fall
-     - MAJ3_X1
-     - 1.019
-     - 0.969
-     - 1.011
-     - 0.966
-   * - u3_rise
-     - INV_X1
-     - 1.095
-     - 1.019
-     - 1.068
-     - 1.004
-   * - u4_rise
-     - MAJ3_X1
-     - 1.012
-     - 0.882
-     - 1.009
-     - 0.876
-   * - u5_fall
-     - INV_X1
-     - 0.985
-     - 0.901
-     - 0.967
-     - 0.898
-   * - u6_fall
-     - MAJ3_X1
-     - 1.021
-     - 1.029
-     - 1.014
-     - 1.050
-   * - u7_fall
-     - MAJ3_X1
-     - 1.041
-     - 0.961
-     - 1.037
-     - 0.964
-   * - u8_rise
-     - INV_X1
-     - 1.084
-     - 0.985
-     - 1.068
-     - 0.979
-   * - u9_rise
-     - MAJ3_X1
-     - 1.016
-     - 0.988
-     - 1.011
-     - 0.988
-   * - u10_fall
-     - INV_X1
-     - 1.047
-     - 0.933
-     - 1.045
-     - 0.933
+     - 1.086
+     - 0.941
+     - 1.077
+     - 0.952
    * - path_rise
      -
-     - 1.018
+     - 1.015
      -
-     - 1.010
+     - 1.007
      -
+   * - u0_rise
+     - INV_X1
+     - 1.020
+     - 0.968
+     - 1.011
+     - 0.964
+   * - u1_fall
+     - INV_X1
+     - 1.065
+     - 0.928
+     - 1.039
+     - 0.914
+   * - u2_fall
+     - MAJ3_X1
+     - 1.017
+     - 0.965
+     - 1.009
+     - 0.962
+   * - u3_rise
+     - INV_X1
+     - 1.086
+     - 1.009
+     - 1.063
+     - 0.998
+   * - u4_rise
+     - MAJ3_X1
+     - 1.011
+     - 0.880
+     - 1.006
+     - 0.870
+   * - u5_fall
+     - INV_X1
+     - 0.977
+     - 0.894
+     - 0.960
+     - 0.891
+   * - u6_fall
+     - MAJ3_X1
+     - 1.020
+     - 1.026
+     - 1.013
+     - 1.048
+   * - u7_fall
+     - MAJ3_X1
+     - 1.039
+     - 0.958
+     - 1.035
+     - 0.960
+   * - u8_rise
+     - INV_X1
+     - 1.076
+     - 0.977
+     - 1.062
+     - 0.973
+   * - u9_rise
+     - MAJ3_X1
+     - 1.015
+     - 0.986
+     - 1.009
+     - 0.983
+   * - u10_fall
+     - INV_X1
+     - 1.043
+     - 0.928
+     - 1.039
+     - 0.927
    * - path_fall
      -
-     - 1.029
+     - 1.026
      -
-     - 1.020
+     - 1.017
      -
 
-Every MAJ3_X1 stage's delay lies within 5% (0.984 to 1.041). The misses are of
-two kinds. INV_X1 stages run up to 9.5% slow on delay, because the tables take
-the driver-shaped edge of an INV_X1 with one load, while most of these stages
-are driven by MAJ3_X1, whose output edge has a shorter tail. Slews run up to
-12.4% short, most on u4 (three inputs), u1 (two inputs) and u5 (MAJ3_X1's B),
-because the charge that the loads draw after the capacitance window still
-stretches these edges. Of the 44 stages, 24 are past 5% and listed (10 on
-delay, 17 on slew). The library of the previous method (5 by
-5, linear ramp, charge to the end of the run, no conditional arcs) put 26
-stages past 5% and the falling path 7.0% (typ_3p3V_25C) and 6.7%
-(slow_3p0V_125C) slow, because each MAJ3_X1 stage took its slower side state.
+Every MAJ3_X1 stage's delay lies within 5% (0.982 to 1.039). The misses are
+of two kinds. INV_X1 stages run up to 8.6% slow on delay, and lay between
+0.918 and 1.040 with the ramp, so the driver-shaped edge that brings MAJ3_X1
+within 5% costs them. Slews run up to 13% short, most on u4 (three inputs),
+u1 (two inputs) and u5 (MAJ3_X1's B), because the charge that the loads draw
+after the capacitance window still stretches these edges. Of the 44 stages,
+22 are past 5% and listed (8 on delay, 17 on slew). The library of the
+previous method (5 by 5, linear ramp, charge to the end of the run, no
+conditional arcs), run with a linear ramp into the chain, put 27 stages past
+5% and the falling path 7.2% (typ_3p3V_25C) and 6.8% (slow_3p0V_125C) slow,
+because each MAJ3_X1 stage took its slower side state.
 
 OpenSTA 3.1.0 takes the delay of the conditional arc that case analysis
 selects, but the slew that it carries to the next stage was seen to be the

@@ -185,11 +185,11 @@ S1 has not been simulated.
      - One edge-window capacitance cannot give both the driver's delay and its slew. The charge left out of the window still arrives
        between the driver's 50% and 100%, so fan-out drivers come out short in slew.
      - high
-     - Pin capacitance is the input charge up to the input's 70% crossing over 70% of the swing, at 0.15 ns and 6.5 fF, chosen on the path test.
+     - Pin capacitance is the input charge up to the input's 65% crossing over 65% of the swing, at 0.15 ns and 6.5 fF, chosen on the path test.
        The path test holds each stage's slew as well as its delay, and a stage past 5% is a listed miss. A receiver capacitance split at the
        50% crossing was tried and not kept, because OpenSTA 3.1.0 reads it but no delay calculator applies it (doc/characterisation.rst).
-     - ``make paths`` in ``make check`` (``guvora paths --pending signoff/pending``): 24 of 44 stages are past 5% and listed as
-       ``paths:CORNER:STAGE``, 17 of them on slews up to 12.4% short. ``tests/test_characterisation.py``: ``test_window_gives_the_first_capacitor_alone``
+     - ``make paths`` in ``make check`` (``guvora paths --pending signoff/pending``): 22 of 44 stages are past 5% and listed as
+       ``paths:CORNER:STAGE``, 17 of them on slews up to 13% short. ``tests/test_characterisation.py``: ``test_window_gives_the_first_capacitor_alone``
        with a ramp and with the driver-shaped edge. ``tests/test_paths.py`` holds the limits, the listing and a doubled MAJ3_X1 capacitance.
    * - C2
      - The 5 by 5 grid interpolates INV_X1's delay 4 to 6% fast at typ between 0.15 and 0.2 ns and 4 to 13 fF, where X1 paths run,
@@ -201,7 +201,7 @@ S1 has not been simulated.
    * - C3
      - A driver-shaped edge has no defined end, so a capacitance taken to its end depends on where the shape is cut.
      - medium
-     - The window ends at the input's 70% crossing, which the ramp and the driver-shaped edge share. The edge is cut at 99.5% of its swing
+     - The window ends at the input's 65% crossing, which the ramp and the driver-shaped edge share. The edge is cut at 99.5% of its swing
        and given once, in pdk/characterisation.yaml and as signoff's ``[models] waveform``.
      - ``tests/test_characterisation.py``: ``test_committed_waveform_is_that_of_signoff``, ``test_committed_waveform_is_that_of_guvora_edge``
        and the window test with both edges. signoff arcs passes on INV_X1 and MAJ3_X1 at both corners with the waveform.

@@ -211,8 +211,8 @@ def test_committed_waveform_is_that_of_signoff(root, grid):
     "old, new, message",
     [
         ("slews: [0.03, 0.1, 0.15, 0.2, 0.3, 0.7, 1.5]", "slews: [0.03, 0.15, 0.1, 0.2, 0.3, 0.7, 1.5]", "does not increase"),
-        ("window: 0.7", "window: 1.0", "not a share of the swing below 1"),
-        ("window: 0.7", "window: soon", "not a number"),
+        ("window: 0.65", "window: 1.0", "not a share of the swing below 1"),
+        ("window: 0.65", "window: soon", "not a number"),
         ("point: [3, 2]", "point: [8, 2]", "outside the 7 by 6 grid"),
         ("point: [3, 2]", "point: [3, 0]", "outside the 7 by 6 grid"),
         ("point: [3, 2]", "point: middle", "mean or"),
@@ -367,8 +367,8 @@ def interpolate(table, slews, loads, slew, load):
     )
 
 
-# listed miss: on the driver-shaped edge the typical fall table is 4.0% slow of the chain
-FO4_MISS = pytest.mark.xfail(strict=True, reason="typ fall: table 199.8 ps against 192.2 ps in the chain, past 3%")
+# listed miss: on the driver-shaped edge the typical fall table is 3.8% slow of the chain
+FO4_MISS = pytest.mark.xfail(strict=True, reason="typ fall: table 199.4 ps against 192.2 ps in the chain, past 3%")
 
 
 @pytest.mark.parametrize("corner_name", [pytest.param("typ", marks=FO4_MISS), "slow"])

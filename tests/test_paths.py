@@ -180,3 +180,19 @@ def test_paths_command_without_netlists_gives_one_line(tmp_path):
     done = guvora("--build", str(tmp_path / "build"), "paths", "--netlists", str(tmp_path / "none"))
     assert done.returncode == 2
     assert done.stderr.count("\n") == 1 and "run make lib first" in done.stderr
+
+
+# the capacitance study
+def test_study_counts_stages_past_their_limit():
+    from guvora.scripts.capacitance_study import tally
+
+    rows = [row("u1_rise", 1.06, 1.0), row("u2_rise", 1.0, 0.94), row("u3_rise", 1.0, 1.0)]
+    rows += [{"stage": "path_rise", "delay_ratio": 1.01, "slew_ratio": None, "limit": path.PATH_LIMIT}, {"stage": "path_fall", "delay_ratio": 0.98, "slew_ratio": None, "limit": path.PATH_LIMIT}]
+    assert tally(rows) == (2, [1.01, 0.98])
+
+
+def test_study_without_a_path_fails():
+    from guvora.scripts.capacitance_study import tally
+
+    with pytest.raises(Error, match="lack stages or a path"):
+        tally([row("u1_rise", 1.0, 1.0)])

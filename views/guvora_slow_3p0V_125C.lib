@@ -51,9 +51,9 @@ library (guvora_slow_3p0V_125C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0058748;
-      rise_capacitance : 0.0058748;
-      fall_capacitance : 0.00554115;
+      capacitance : 0.00581511;
+      rise_capacitance : 0.00581511;
+      fall_capacitance : 0.00549436;
       max_transition : 1.5;
     }
     pin (Y) {
@@ -179,23 +179,23 @@ library (guvora_slow_3p0V_125C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0100012;
-      rise_capacitance : 0.0100012;
-      fall_capacitance : 0.00964599;
+      capacitance : 0.00991868;
+      rise_capacitance : 0.00991868;
+      fall_capacitance : 0.00958781;
       max_transition : 1.5;
     }
     pin (B) {
       direction : input;
-      capacitance : 0.0108014;
-      rise_capacitance : 0.0108014;
-      fall_capacitance : 0.010422;
+      capacitance : 0.0107174;
+      rise_capacitance : 0.0107174;
+      fall_capacitance : 0.0103282;
       max_transition : 1.5;
     }
     pin (C) {
       direction : input;
-      capacitance : 0.00459305;
-      rise_capacitance : 0.00459305;
-      fall_capacitance : 0.00434792;
+      capacitance : 0.0045499;
+      rise_capacitance : 0.0045499;
+      fall_capacitance : 0.00432352;
       max_transition : 1.5;
     }
     pin (X) {

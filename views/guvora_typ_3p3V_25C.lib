@@ -51,9 +51,9 @@ library (guvora_typ_3p3V_25C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00625133;
-      rise_capacitance : 0.00625133;
-      fall_capacitance : 0.00583266;
+      capacitance : 0.00623348;
+      rise_capacitance : 0.00623348;
+      fall_capacitance : 0.00578912;
       max_transition : 1.5;
     }
     pin (Y) {
@@ -179,23 +179,23 @@ library (guvora_typ_3p3V_25C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0106877;
-      rise_capacitance : 0.0106877;
-      fall_capacitance : 0.0101587;
+      capacitance : 0.010544;
+      rise_capacitance : 0.010544;
+      fall_capacitance : 0.0100575;
       max_transition : 1.5;
     }
     pin (B) {
       direction : input;
-      capacitance : 0.0114748;
-      rise_capacitance : 0.0114748;
-      fall_capacitance : 0.0109842;
+      capacitance : 0.0113499;
+      rise_capacitance : 0.0113499;
+      fall_capacitance : 0.0108505;
       max_transition : 1.5;
     }
     pin (C) {
       direction : input;
-      capacitance : 0.0049259;
-      rise_capacitance : 0.0049259;
-      fall_capacitance : 0.00458504;
+      capacitance : 0.004877;
+      rise_capacitance : 0.004877;
+      fall_capacitance : 0.00455552;
       max_transition : 1.5;
     }
     pin (X) {
