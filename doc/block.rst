@@ -199,7 +199,8 @@ Figures
 
 The figures below are those that ``make block`` prints, from the clean-clone
 CI run (``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` on 2026-12-20) with
-the library of 7 by 6 tables and conditional arcs. The routed check is from
+the library of 7 by 6 tables, conditional arcs and the capacitance window of
+0.65. The routed check is from
 ``signoff run`` in the same run.
 
 .. list-table::
@@ -250,11 +251,11 @@ timing in a cells configuration.
      - worst setup slack (ns)
      - worst hold slack (ns)
    * - typ_3p3V_25C
-     - 7.463
-     - 8.546
+     - 7.479
+     - 8.545
    * - slow_3p0V_125C
-     - 5.001
-     - 8.857
+     - 5.020
+     - 8.855
 
 The setup path runs from A[0] through the eight carry gates, the last
 carry-out inverter and the last sum gate to S[7]. It takes 7.0 ns at the slow
@@ -270,9 +271,9 @@ slew (the smallest of each for hold), and the sum does the same.
 Run time
 ~~~~~~~~
 
-In the clean-clone CI run the ORFS stages took 62.9 s of wall-clock time and
-98.2 s of CPU time on two cores, of which detailed routing took 46.3 s and
-80.5 s. Every other stage took under 4 s. doc/budget.rst gives the block step
+In the clean-clone CI run the ORFS stages took 55.6 s of wall-clock time and
+84.9 s of CPU time on two cores, of which detailed routing took 39.5 s and
+67.5 s. Every other stage took under 4 s. doc/budget.rst gives the block step
 in CI.
 
 Shuttle tile

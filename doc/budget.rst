@@ -18,7 +18,7 @@ signoff/guvora.toml --only CHECK``. A signoff run spends about 1.1 s of CPU time
 on start-up and reading the configuration, which is taken off each check's
 time before it is divided by the count of runs. The rows of the unit tests,
 ``guvora lib``, the path test, the block, the shuttle tile and the routed
-check are from the last clean-clone run of 2026-12-20, with the 7 by 6 grid,
+check are from the clean-clone run of 2026-12-20 that brought the 7 by 6 grid,
 and the other rows from that of 2026-12-19. These rows give their wall-clock
 time in that run as their two-core time.
 
@@ -136,10 +136,13 @@ Steps
      - 1203
      - 701
 
-``.ci/run`` on the last clean clone of 2026-12-20 took 705 s of wall-clock
-time in all (install 16 s, tests 247 s, ``make lib`` 98 s, ``make paths``
-13 s, ``make block`` 98 s, ``make shuttle`` 161 s, signoff 72 s), about 12
-minutes of the 60. The shuttle's deck keeps both cores busy for most of its
+``.ci/run`` on that clean clone took 705 s of wall-clock time in all (install
+16 s, tests 247 s, ``make lib`` 98 s, ``make paths`` 13 s, ``make block``
+98 s, ``make shuttle`` 161 s, signoff 72 s), about 12 minutes of the 60. A
+later clean-clone run of the same day, with the capacitance window of 0.65,
+took 875 s, with the same steps within 10% except the install (41 s) and the
+unit tests (413 s wall-clock and 509 s of CPU time), so the machine's speed
+varies between runs by more than this table's precision. The shuttle's deck keeps both cores busy for most of its
 time, and the routed block's detailed routing for about three quarters of its
 46 s. ``make lib`` took 188.0 s of CPU time, of which the cell step is about
 2.5 s, and its decks row is the rest. The 7 by 6 grid has 84 transients in each
