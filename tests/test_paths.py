@@ -113,7 +113,7 @@ def chain_wave(vdd=3.3, stuck=None):
 
 
 def test_waveform_gives_each_stage_delay_and_slew():
-    found = path.read_spice(chain_wave(), 3.3)
+    found = path.read_spice(chain_wave(), 3.3, grids.load())
     assert found["rise"]["u0"]["edge"] == "fall" and found["rise"]["u2"]["edge"] == "rise"
     for edge in ("rise", "fall"):
         for stage in path.CHAIN:
@@ -123,12 +123,12 @@ def test_waveform_gives_each_stage_delay_and_slew():
 
 def test_stage_that_never_switches_fails():
     with pytest.raises(Error, match="u5 \\(INV_X1\\) never switches"):
-        path.read_spice(chain_wave(stuck="n5"), 3.3)
+        path.read_spice(chain_wave(stuck="n5"), 3.3, grids.load())
 
 
 def test_swapped_edge_between_the_tools_fails():
     timed = path.read_sta(report("rise", path.CHAIN) + report("fall", path.CHAIN))
-    simulated = path.read_spice(chain_wave(), 3.3)
+    simulated = path.read_spice(chain_wave(), 3.3, grids.load())
     timed["rise"]["u3"]["edge"] = "rise" if timed["rise"]["u3"]["edge"] == "fall" else "fall"
     with pytest.raises(Error, match="u3: OpenSTA times"):
         path.compare(timed, simulated)
@@ -168,6 +168,17 @@ def test_garbled_liberty_fails_in_opensta(root, tmp_path):
     broken.write_text((root / "views" / "guvora_typ_3p3V_25C.lib").read_text().replace("cell (MAJ3_X1)", "cell (MAJ3_X2)"))
     with pytest.raises(Error, match="OpenSTA"):
         path.sta(broken, tmp_path / "sta")
+
+
+def test_liberty_that_opensta_warns_about_fails(root, tmp_path):
+    liberty = (root / "views" / "guvora_typ_3p3V_25C.lib").read_text()
+    start = liberty.index("cell_rise", liberty.index("cell (INV_X1)"))
+    row = liberty.index('"', liberty.index("values", start))
+    end = liberty.index(",", row)
+    warned = tmp_path / "guvora_typ_3p3V_25C.lib"
+    warned.write_text(liberty[:row + 1] + liberty[end + 2:])
+    with pytest.raises(Error, match="(?i)OpenSTA: warning"):
+        path.sta(warned, tmp_path / "sta")
 
 
 def test_failed_ngspice_run_fails(built, cases, tmp_path):

@@ -304,8 +304,8 @@ class CombinationalTest:
             for arc in (arc for arc in self.arcs if arc.pin == pin):
                 for edge in EDGES:
                     charge = per_arc[arc][edge]["charge"]
-                    if grid.capacitance_point is not None:
-                        charge = charge[grid.capacitance_point]
+                    if point is not None:
+                        charge = charge[point]
                     charges["rise" if arc.input_rises(edge) else "fall"].append(charge)
             if not charges["rise"] or not charges["fall"]:
                 raise Error(f"{self.cell}: pin {pin} moves no output, so its capacitance is not measured")

@@ -141,13 +141,14 @@ def sta(liberty, folder, chain=CHAIN, slew_ns=INPUT_SLEW_NS):
     (folder / "sta.log").write_text(log)
     if done.returncode != 0:
         raise Error(f"OpenSTA stopped with status {done.returncode}, see {folder / 'sta.log'}")
-    warning = re.search(r"(?m)^\s*(\[?(WARNING|ERROR)\b.*)$", log)
+    # sta writes "Warning 1259: ...", openroad "[WARNING STA-1259] ..."
+    warning = re.search(r"(?im)^\s*(\[?(warning|error)\b.*)$", log)
     if warning:
         raise Error(f"OpenSTA: {warning.group(1).strip()} ({folder / 'sta.log'})")
     return read_sta(log, chain)
 
 
-def deck(netlists, corner, edge_shape, chain=CHAIN, slew_ns=INPUT_SLEW_NS):
+def deck(netlists, corner, grid, chain=CHAIN, slew_ns=INPUT_SLEW_NS):
     """The chain in ngspice, its input rising at RISE_AT_NS and falling at FALL_AT_NS with the library's input edge."""
     names = nets(chain)
     vdd = corner.vdd
@@ -171,10 +172,10 @@ def deck(netlists, corner, edge_shape, chain=CHAIN, slew_ns=INPUT_SLEW_NS):
         lines.append(instance(stage.name, stage.cell, pins))
         for load in range(stage.loads):
             lines.append(instance(f"{stage.name}_load{load}", "INV_X1", {"A": names[index + 1], "Y": f"{stage.name}_open{load}"}))
-    points = edge_points(edge_shape, slew_ns, vdd)
+    points = edge_points(grid, slew_ns, vdd)
     lines.append(f"vin in 0 pwl({points})")
     lines += [
-        ".option method=gear reltol=1e-4 noinit klu",
+        f".option {grid.options}",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -188,19 +189,19 @@ def deck(netlists, corner, edge_shape, chain=CHAIN, slew_ns=INPUT_SLEW_NS):
     return "\n".join(lines) + "\n"
 
 
-def edge_points(edge_shape, slew_ns, vdd):
+def edge_points(grid, slew_ns, vdd):
     """PWL pairs of one rise at RISE_AT_NS and one fall at FALL_AT_NS, each the shape scaled so 20 to 80% takes slew_ns."""
-    times, shares = edge_shape.edge(slew_ns)
+    times, shares = grid.edge(slew_ns)
     pairs = [(0.0, 0.0)]
     pairs += [(RISE_AT_NS + time, share * vdd) for time, share in zip(times, shares)]
     pairs += [(FALL_AT_NS + time, (1 - share) * vdd) for time, share in zip(times, shares)]
     return " ".join(f"{time:.6g}n {value:.6g}" for time, value in pairs)
 
 
-def read_spice(wave, vdd, chain=CHAIN, grid_thresholds=(0.5, 0.2, 0.8)):
+def read_spice(wave, vdd, grid, chain=CHAIN):
     """Delay and output slew of every stage from the chain's waveform, in ns, keyed by the chain's input edge."""
     names = nets(chain)
-    delay, low, high = grid_thresholds
+    delay, low, high = grid.delay, grid.slew_low, grid.slew_high
     time = wave["time"]
     found = {}
     for edge, after in (("rise", RISE_AT_NS * 1e-9), ("fall", FALL_AT_NS * 1e-9)):
@@ -224,12 +225,12 @@ def read_spice(wave, vdd, chain=CHAIN, grid_thresholds=(0.5, 0.2, 0.8)):
     return found
 
 
-def spice(netlists, corner, edge_shape, folder, chain=CHAIN, slew_ns=INPUT_SLEW_NS):
+def spice(netlists, corner, grid, folder, chain=CHAIN, slew_ns=INPUT_SLEW_NS):
     names = nets(chain)
-    text = deck(netlists, corner, edge_shape, chain, slew_ns)
+    text = deck(netlists, corner, grid, chain, slew_ns)
     Run(Path(folder), text, ("chain.txt",))()
     wave = waveform.read(Path(folder) / "chain.txt", [f"v({net})" for net in names])
-    return read_spice(wave, corner.vdd, chain)
+    return read_spice(wave, corner.vdd, grid, chain)
 
 
 def compare(timed, simulated, chain=CHAIN):
