@@ -260,3 +260,140 @@ the extracted delay at this point.
 As context only, the kit has no majority cell at any voltage. At its own
 1.2 V, MAJ(A, B, C) = NAND(NAND(A, B), O21AI(A, B, C)) takes sg13g2_o21ai_1
 and two sg13g2_nand2_1, 23.6 um² together by their LEF.
+
+DFFR_X1
+-------
+
+D flip-flop on the rising edge of CLK with an asynchronous clear while RESET_B
+is low, pins D, CLK, RESET_B and Q. The core is a static master-slave pair of
+gated SR latches built of NAND gates only (guvora/cells/dffr.py).
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - gate
+     - role
+   * - clk_n
+     - !CLK
+     - clock of the master
+   * - sm, rm
+     - NAND3(D, clk_n, RESET_B), NAND2(sm, clk_n)
+     - set and clear of the master while CLK is low
+   * - master, master_n
+     - NAND2(sm, master_n), NAND3(master, rm, RESET_B)
+     - master storage nodes
+   * - ss, rs
+     - NAND2(master, CLK), NAND2(ss, CLK)
+     - set and clear of the slave while CLK is high
+   * - slave, slave_n
+     - NAND2(ss, slave_n), NAND3(slave, rs, RESET_B)
+     - slave storage nodes
+   * - Q
+     - !slave_n
+     - output inverter
+
+The topology was chosen over a transmission-gate core for three reasons. Every
+device column has one gate net in both rows, so the shared placer draws the
+cell as it draws MAJ3_X1, with no poly split in the gap. Each storage node is
+the output of a static gate with a full pull-up and pull-down, which the strike
+bench needs to find and to judge. RESET_B enters the master's set gate and the
+holding gates of both latches, so master, slave and Q go to 0 at either clock
+level, and a CLK rise during the clear finds the master already at 0 and cannot
+pass a 1 to Q. The clock overlap at each edge opens both latches for one
+inverter delay on the rising edge, which is the hold time of D, and closes both
+on the falling edge, which is harmless. The cost is area: 42 devices, against
+28 in sky130_fd_sc_hd__dfrtp_1 and 34 in sg13g2_dfrbp_1, which also drives
+Q_N, counted in the kits' SPICE netlists.
+
+The four storage nodes keep their names in the netlist of ``signoff extract``,
+because it takes net names from the schematic. The generator lists them as
+``FlipFlop.storage``. With ``feedback="input"`` it draws the same core with a
+port FB in place of the slave node at the slave's holding gate, so that in
+hold the slave follows FB instead of its own state. This is the core of each
+copy of TMRDFFR_X1, which feeds FB from its filtered vote.
+
+Sizing
+~~~~~~
+
+The generator sizes two pairs of groups from specs/dffr_x1.yaml at
+slow_3p0V_125C: the output inverter, which takes 0.4 of the CLK to Q delay at
+the spec's 52 fF, and the latch gates, which share the rest over the slave's
+three NAND stages (ss or rs, slave, slave_n). The latch pull-down is sized as
+three devices in series, the NAND3's stack. Every NAND and the clock inverter
+take the latch widths.
+
+.. list-table::
+   :header-rows: 1
+
+   * - devices
+     - W x L (um)
+   * - latch NMOS (20 devices)
+     - 0.835 x 0.60
+   * - latch PMOS (20 devices)
+     - 0.620 x 0.50
+   * - output inverter
+     - 0.625 x 0.60, 1.415 x 0.50
+
+Layout
+~~~~~~
+
+The ten gates are drawn in five pairs that share their supply column, each
+gate's output at the outer end of its pair, with a break in the diffusion
+between pairs (Act.b, 0.21 um, between contact columns that end Cnt.c of
+DigiBnd past their contacts). A NAND's NMOS stack runs from the output column
+through its inputs to VSS with no contact between devices, and its PMOS
+contacts alternate between the output and VDD. From left to right the pairs
+are master_n and master, rm and sm, clk_n and ss, rs and slave, slave_n and Q,
+48 sites in all (23.04 um, 116.12 um²).
+
+Nets run on horizontal Metal2 lanes, each reached from its terminals by a
+Metal1 column 0.21 um wide and a Via1. Metal1 carries no horizontal wire
+except the pins, so no column crosses another net. An n-row contact whose
+column also holds a VDD contact can only reach a lane below the gap, so the
+nets with such a terminal run low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - lane centre (um)
+     - nets
+   * - 0.74
+     - master, rs
+   * - 1.15
+     - rm, ss
+   * - 1.56
+     - slave
+   * - 2.38
+     - RESET_B
+   * - 2.79
+     - master_n, sm, CLK, slave_n
+   * - 3.20
+     - clk_n
+
+Nets that share a lane are at least two columns apart. All Metal2 is OBS in
+the LEF. The input pins are Metal1 bars in the gap over their gate contacts,
+where no lane lies within M2.b of the router's via landing. The neighbouring
+contact columns of a pin carry no Metal1 in the gap.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - Metal1 (um)
+     - Metal2 tracks reached (um)
+   * - D
+     - 8.395 to 9.785, in the gap
+     - 8.88, 9.36
+   * - CLK
+     - 11.415 to 12.605, over both CLK gates
+     - 11.76, 12.24
+   * - RESET_B
+     - 20.585 to 21.975, in the gap
+     - 21.12, 21.60
+   * - Q
+     - 22.03 to 22.95, over the NMOS row, and the output column
+     - 22.32, 22.80
+
+The generator stops on a pin that reaches fewer than the template's two
+tracks, and on sizes that need a second finger.

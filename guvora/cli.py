@@ -15,6 +15,7 @@ from guvora.benches import lumped
 from guvora.benches import path as path_test
 from guvora.benches import grid as grids
 from guvora.benches.combinational import CombinationalTest
+from guvora.benches.sequential import FlipFlopTest
 from guvora.files import replacing
 from guvora.views import lef, liberty, verilog
 
@@ -70,10 +71,10 @@ def lib(args):
     grid = grids.load()
 
     # extraction and characterisation
-    logic_cells = [generator for generator in generators if generator.functions]
+    logic_cells = [generator for generator in generators if generator.functions or generator.sequential]
     netlists = tools.extract([generator.name for generator in logic_cells]) if logic_cells else {}
     tests = [
-        CombinationalTest(generator, netlists[generator.name], corner, grid, folder=args.build / "char")
+        (FlipFlopTest if generator.sequential else CombinationalTest)(generator, netlists[generator.name], corner, grid, folder=args.build / "char")
         for corner in chosen
         for generator in logic_cells
     ]
@@ -101,7 +102,8 @@ def lib(args):
                     groups.append(models[(corner.name, generator.name)][0])
                 elif generator.lef_class == "CORE SPACER":
                     groups.append(liberty.filler(generator.name, generator.area_um2))
-            liberty.write(path, corner, grid, groups)
+            slews = grid.sequential.constraint_slews if any(generator.sequential for generator in logic_cells) else None
+            liberty.write(path, corner, grid, groups, constraint_slews=slews)
         if typical:
             modules = [models[(typical.name, generator.name)][1] for generator in logic_cells]
             verilog.write(new[-1], typical, grid, modules)

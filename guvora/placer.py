@@ -18,6 +18,8 @@ from guvora.rules import RULES
 
 @dataclass(frozen=True)
 class Contact:
+    """Contacts on both rows; a row whose net is None is diffusion that no contact reaches."""
+
     n: str
     p: str
 
@@ -34,14 +36,22 @@ class Shared:
     pass
 
 
+@dataclass(frozen=True)
+class Break:
+    """A gap in the diffusion of both rows between two contact columns."""
+
+
 def spacing(left, right, length):
     """Centre to centre distance of two neighbouring columns, in nm."""
     contact = RULES["Cnt.a"] // 2 + RULES["Cnt.f"] + length // 2
+    end = RULES["Cnt.a"] // 2 + RULES["Cnt.c.digibnd"]
     pairs = {
         (Contact, Gate): contact,
         (Gate, Contact): contact,
         (Gate, Shared): length // 2 + RULES["Gat.b1"] // 2,
         (Shared, Gate): length // 2 + RULES["Gat.b1"] // 2,
+        (Contact, Break): end + RULES["Act.b"] // 2,
+        (Break, Contact): end + RULES["Act.b"] - RULES["Act.b"] // 2,
     }
     key = (type(left), type(right))
     if key not in pairs:
@@ -83,7 +93,7 @@ class Rows:
         column = self.columns[index]
         if isinstance(column, Gate):
             return getattr(column, f"{row}_nm")
-        neighbours = [self.columns[j] for j in (index - 1, index + 1) if 0 <= j < len(self.columns)]
+        neighbours = [self.columns[j] for j in (index - 1, index + 1) if 0 <= j < len(self.columns) and isinstance(self.columns[j], Gate)]
         return min(getattr(gate, f"{row}_nm") for gate in neighbours)
 
     def diffusion(self, index, row):
@@ -109,15 +119,16 @@ class Rows:
         # inside the column, Act.c past its own gate and beyond Gat.d from the
         # other; at the row ends it runs to the active edge.
         last = len(self.columns) - 1
+        end = RULES["Cnt.a"] // 2 + RULES["Cnt.c.digibnd"]
         for index in self.gates():
             left, right = self.x[index - 1], self.x[index + 1]
             edge = self.length // 2 + RULES["Act.c"]
-            if index - 1 == 0:
-                left = self.active_left
+            if index - 1 == 0 or isinstance(self.columns[index - 2], Break):
+                left = self.x[index - 1] - end
             elif isinstance(self.columns[index - 1], Contact):
                 left = self.x[index] - edge
-            if index + 1 == last:
-                right = self.active_right
+            if index + 1 == last or isinstance(self.columns[index + 2], Break):
+                right = self.x[index + 1] + end
             elif isinstance(self.columns[index + 1], Contact):
                 right = self.x[index] + edge
             n_bottom, n_top = self.diffusion(index, "n")
@@ -133,6 +144,8 @@ class Rows:
             if not isinstance(column, Contact):
                 continue
             for row in ("n", "p"):
+                if getattr(column, row) is None:
+                    continue
                 bottom, top = self.diffusion(index, row)
                 low, high = bands.get((index, row), (bottom, top))
                 low, high = max(low, bottom + reach), min(high, top - reach)

@@ -83,7 +83,7 @@ def test_unknown_command_gives_one_line():
 
 
 def test_cell_without_a_generator_gives_one_line(tmp_path):
-    done = guvora("--build", str(tmp_path), "cell", "DFFR_X1")
+    done = guvora("--build", str(tmp_path), "cell", "TFILT_X1")
     assert done.returncode == 2
-    assert done.stderr == "guvora: DFFR_X1 has no generator yet\n"
+    assert done.stderr == "guvora: TFILT_X1 has no generator yet\n"
     assert not (tmp_path / "gds").exists()

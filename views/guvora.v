@@ -14,6 +14,31 @@ endmodule
 `endcelldefine
 
 `celldefine
+module DFFR_X1 (D, CLK, RESET_B, Q);
+  input D;
+  input CLK;
+  input RESET_B;
+  output Q;
+  reg IQ;
+  always @(posedge CLK or negedge RESET_B)
+    if (!RESET_B) IQ <= 1'b0;
+    else IQ <= D;
+  buf (Q, IQ);
+  specify
+    (posedge CLK => (Q +: D)) = (0.665826, 0.546886);
+    (negedge RESET_B => (Q +: 1'b0)) = 0.537996;
+    // limits at related slew index 2 and constrained slew index 2 of each constraint table
+    $setuphold(posedge CLK, posedge D, 0.424104, -0.265625);
+    $setuphold(posedge CLK, negedge D, 0.55715, -0.390625);
+    $recrem(posedge RESET_B, posedge CLK, 0.446276, -0.28125);
+    $width(posedge CLK, 0.252188);
+    $width(negedge CLK, 0.61853);
+    $width(negedge RESET_B, 0.465156);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 module MAJ3_X1 (A, B, C, X);
   input A;
   input B;

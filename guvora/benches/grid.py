@@ -11,6 +11,24 @@ from guvora.files import read_yaml
 PATH = ROOT / "pdk" / "characterisation.yaml"
 
 TRANSIENT = ["start", "settle", "settle_per_pf", "max_step", "steps_per_edge", "settled_share"]
+SEQUENTIAL = ["constraint_slews", "pulse_slew", "load", "pushout", "steps", "bracket", "pulse_bracket", "far", "history", "settle", "max_step"]
+
+
+@dataclass(frozen=True)
+class Sequential:
+    """The flip-flop settings: constraint table slews, search and transient, in ns and pF."""
+
+    constraint_slews: tuple
+    pulse_slew: float
+    load: float
+    pushout: float
+    steps: int
+    bracket: tuple
+    pulse_bracket: tuple
+    far: float
+    history: float
+    settle: float
+    max_step: float
 
 
 @dataclass(frozen=True)
@@ -30,6 +48,7 @@ class Grid:
     window: float
     capacitance_point: tuple = None
     waveform: tuple = ((0.0, 0.0), (1.0, 1.0))
+    sequential: Sequential = None
 
     def edge(self, slew):
         """Times from the start and shares of the swing of an input edge whose slew_low to slew_high time is slew."""
@@ -75,6 +94,56 @@ def _waveform(points, path):
     return tuple(pairs)
 
 
+def _count(value, where, least):
+    if isinstance(value, bool) or not isinstance(value, int) or value < least:
+        raise Error(f"{PATH.name}: {where} is {value!r}, not a whole number of at least {least}")
+    return value
+
+
+def _pair(value, where, positive):
+    if not isinstance(value, list) or len(value) != 2:
+        raise Error(f"{PATH.name}: {where} needs a list of two values, low and high")
+    low, high = (_number(entry, f"{where} entry", positive=positive) for entry in value)
+    if not low < high:
+        raise Error(f"{PATH.name}: {where} runs from {low:g} to {high:g}, which does not increase")
+    return (low, high)
+
+
+def _sequential(data, path, slews, loads, shape, low, high):
+    """The sequential: section; every key is needed, slews and load lie inside the grid's index, and the shortest
+    pulse is no shorter than its edges, so that a bisection moves the second edge without overlap."""
+    section = data.get("sequential")
+    if not isinstance(section, dict):
+        raise Error(f"{path} has no sequential section")
+    missing = [key for key in SEQUENTIAL if key not in section]
+    if missing:
+        raise Error(f"{path}: sequential has no {', '.join(missing)}")
+    unknown = sorted(set(section) - set(SEQUENTIAL))
+    if unknown:
+        raise Error(f"{path}: sequential has the unknown key {', '.join(map(str, unknown))}")
+    values = {key: _number(section[key], f"sequential {key}") for key in ("pulse_slew", "load", "pushout", "far", "history", "settle", "max_step")}
+    constraint_slews = _index(section["constraint_slews"], "sequential constraint_slews")
+    if len(constraint_slews) != 3:
+        raise Error(f"{path}: sequential constraint_slews has {len(constraint_slews)} slews, not the 3 of the 3 by 3 constraint tables")
+    for name, value, index in [("constraint_slews entry", slew, slews) for slew in constraint_slews] + [("pulse_slew", values["pulse_slew"], slews), ("load", values["load"], loads)]:
+        if not index[0] <= value <= index[-1]:
+            raise Error(f"{path}: sequential {name} {value:g} lies outside the index, {index[0]:g} to {index[-1]:g}, so OpenSTA would extrapolate")
+    if not values["pushout"] < 1:
+        raise Error(f"{path}: sequential pushout {values['pushout']:g} is not a share below 1")
+    pulse_bracket = _pair(section["pulse_bracket"], "sequential pulse_bracket", positive=True)
+    times, shares = np.array([point[0] for point in shape]), np.array([point[1] for point in shape])
+    ramp = (times[-1] - times[0]) * values["pulse_slew"] / (np.interp(high, shares, times) - np.interp(low, shares, times))
+    if pulse_bracket[0] < ramp:
+        raise Error(f"{path}: sequential pulse_bracket starts at {pulse_bracket[0]:g} ns, shorter than its edges of {ramp:.3g} ns at the pulse_slew")
+    return Sequential(
+        constraint_slews=constraint_slews,
+        steps=_count(section["steps"], "sequential steps", 1),
+        bracket=_pair(section["bracket"], "sequential bracket", positive=False),
+        pulse_bracket=pulse_bracket,
+        **values,
+    )
+
+
 def load(path=PATH):
     path = Path(path)
     data = read_yaml(path, "characterisation")
@@ -110,4 +179,5 @@ def load(path=PATH):
         raise Error(f"{path}: the capacitance point must be mean or [slew index, load index] from 1")
     values["steps_per_edge"] = int(values["steps_per_edge"])
     shape = _waveform(data.get("waveform"), path)
-    return Grid(slews, loads, delay, low, high, options=options, window=window, capacitance_point=point, waveform=shape, **values)
+    sequential = _sequential(data, path, slews, loads, shape, low, high)
+    return Grid(slews, loads, delay, low, high, options=options, window=window, capacitance_point=point, waveform=shape, sequential=sequential, **values)

@@ -2,6 +2,7 @@
 
 from guvora import Error
 from guvora.cells.base import BUILD
+from guvora.cells.dffr import FlipFlop
 from guvora.cells.fill import Fill
 from guvora.cells.inv import Inverter
 from guvora.cells.maj3 import Majority
@@ -9,7 +10,7 @@ from guvora.cells.maj3 import Majority
 # the first release, in the order the architecture lists them
 LIBRARY = ["INV_X1", "INV_X4", "BUF_X2", "TIEHI", "TIELO", "TAP", "FILL", "DFFR_X1", "MAJ3_X1", "TFILT_X1", "TMRDFFR_X1"]
 
-GENERATORS = {"INV_X1": Inverter, "FILL": Fill, "MAJ3_X1": Majority}
+GENERATORS = {"INV_X1": Inverter, "FILL": Fill, "DFFR_X1": FlipFlop, "MAJ3_X1": Majority}
 
 
 def generator(name, spec=None, layout_template=None, build=BUILD, session=None):

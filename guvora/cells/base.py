@@ -15,6 +15,7 @@ class CellGenerator:
 
     pins = {}
     functions = {}
+    sequential = None
     lef_class = "CORE"
     spec_name = None
     one_finger = "this generator"

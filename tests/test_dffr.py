@@ -1,0 +1,168 @@
+"""DFFR_X1: the NAND gates read back from the drawn columns, the feedback option, pins and a transient of the schematic."""
+
+import re
+import shutil
+import subprocess
+
+import pytest
+
+from conftest import draw_into, refused_without_change
+from guvora import Error, Session, cells, corners, tools
+from guvora.cells.dffr import PAIRS, FlipFlop, gate_columns
+from guvora.placer import Contact
+from guvora.template import load as load_template
+
+
+@pytest.fixture(scope="module")
+def slow_session():
+    return Session("sg13g2", corner="slow")
+
+
+def sized(session, **options):
+    generator = FlipFlop("DFFR_X1", session=session, **options)
+    generator.size_circuit()
+    return generator
+
+
+def nands(devices):
+    """Each output's NMOS chain to VSS (gates from the output down) and its PMOS gates to VDD."""
+    nmos = [device for device in devices if device[0].startswith("XMN")]
+    pmos = [device for device in devices if device[0].startswith("XMP")]
+    found = {}
+    drivers = {net for name, drain, gate, source, *_ in pmos for net in (drain, source) if net != "VDD"}
+    for output in drivers:
+        chain, node, used = [], output, set()
+        while node != "VSS":
+            step = [device for device in nmos if node in (device[1], device[3]) and device[0] not in used]
+            if len(step) != 1:
+                raise AssertionError(f"{output}: the NMOS stack branches or ends at {node}")
+            name, drain, gate, source = step[0][:4]
+            used.add(name)
+            chain.append(gate)
+            node = source if drain == node else drain
+        parallel = sorted(gate for name, drain, gate, source, *_ in pmos if {drain, source} == {output, "VDD"})
+        found[output] = (tuple(chain), parallel)
+    return found
+
+
+def test_columns_draw_the_nand_gates_of_the_design(slow_session):
+    generator = sized(slow_session)
+    found = nands(generator.devices())
+    wanted = {output: inputs for pair in PAIRS for output, inputs, _ in pair}
+    assert set(found) == set(wanted)
+    for output, inputs in wanted.items():
+        chain, parallel = found[output]
+        assert chain == inputs, output
+        assert parallel == sorted(inputs), output
+
+
+def test_nand3_columns_share_the_supply_and_alternate_the_pmos_contacts():
+    columns = gate_columns("y", ("a", "b", "c"), "latch", mirrored=False)
+    contacts = [column for column in columns if isinstance(column, Contact)]
+    assert contacts == [Contact("y", "y"), Contact(None, "VDD"), Contact(None, "y"), Contact("VSS", "VDD")]
+    assert [column[0] for column in columns if isinstance(column, tuple)] == ["a", "b", "c"]
+    mirrored = gate_columns("y", ("a", "b", "c"), "latch", mirrored=True)
+    assert mirrored == columns[::-1]
+
+
+def test_storage_nodes_are_nets_of_the_schematic(slow_session, tmp_path):
+    generator = sized(slow_session)
+    path = tmp_path / "DFFR_X1.spice"
+    generator.generate_netlist(path)
+    nets = set(path.read_text().split())
+    for pair in generator.storage.values():
+        assert set(pair) <= nets
+    assert re.search(r"^\.subckt DFFR_X1 D CLK RESET_B Q VDD VSS$", path.read_text(), re.M)
+
+
+def test_feedback_from_an_input_replaces_the_slave_node_at_the_holding_gate(slow_session, tmp_path):
+    generator = sized(slow_session, feedback="input")
+    found = nands(generator.devices())
+    assert found["slave_n"][0] == ("FB", "rs", "RESET_B")
+    assert found["slave"][0] == ("slave_n", "ss")
+    path = tmp_path / "core.spice"
+    generator.generate_netlist(path)
+    assert ".subckt DFFR_X1 D CLK RESET_B Q VDD VSS FB" in path.read_text()
+    keeper = nands(sized(slow_session).devices())
+    assert keeper["slave_n"][0] == ("slave", "rs", "RESET_B")
+
+
+def test_unknown_feedback_is_refused(slow_session):
+    with pytest.raises(Error, match="feedback is 'keeper' or 'input'"):
+        FlipFlop("DFFR_X1", session=slow_session, feedback="vote")
+
+
+def test_committed_spec_fits_one_finger_and_48_sites(slow_session):
+    generator = sized(slow_session)
+    assert generator.sizing.converged
+    assert set(generator.sizing.fingers.values()) == {1}
+    assert generator.sites == 48
+    assert generator.area_um2 == pytest.approx(116.12, abs=0.01)
+
+
+def test_pins_reaching_too_few_tracks_are_refused(slow_session, tmp_path):
+    template = load_template()
+    object.__setattr__(template, "pin_tracks", 5)
+    generator = FlipFlop("DFFR_X1", session=slow_session, layout_template=template)
+    generator.size_circuit()
+    with pytest.raises(Error, match="reaches .* Metal2 tracks, fewer than 5"):
+        generator.generate_layout(tmp_path / "DFFR_X1.gds")
+
+
+@pytest.fixture(scope="module")
+def drawn(tmp_path_factory):
+    return draw_into(tmp_path_factory, "DFFR_X1")
+
+
+def test_spec_needing_two_fingers_is_refused(drawn, tmp_path):
+    spec = tmp_path / "dffr_fast.yaml"
+    spec.write_text("cell: DFFR_X1\nload_ff: 52\ndelay_ps: 300\nbalance: 1.0\narea_um2: 120\nenergy_fj: 600\n")
+    refused_without_change(drawn, "DFFR_X1", spec, "fingers, and the flip-flop layout draws one")
+
+
+DECK = """* DFFR_X1 schematic: capture, clear at both clock levels, and a clock edge during clear
+{header}
+.include {netlist}
+xdut d clk rb q vdd 0 DFFR_X1
+vvdd vdd 0 {vdd}
+vclk clk 0 pulse(0 {vdd} 5n 0.1n 0.1n 4.9n 10n)
+vd d 0 pwl(0 0 12n 0 12.1n {vdd} 32n {vdd} 32.1n 0 42n 0 42.1n {vdd})
+vrb rb 0 pwl(0 0 2n 0 2.1n {vdd} 28n {vdd} 28.1n 0 30n 0 30.1n {vdd} 51n {vdd} 51.1n 0 58n 0 58.1n {vdd})
+cq q 0 13f
+.option method=gear reltol=1e-4
+.control
+tran 10p 68n 0 20p
+meas tran captured find v(q) at=19n
+meas tran cleared_high find v(q) at=29.8n
+meas tran held find v(q) at=34n
+meas tran recaptured find v(q) at=47.5n
+meas tran cleared_low find v(q) at=53n
+meas tran peak max v(q) from=54n to=58n
+meas tran after find v(q) at=64n
+meas tran final find v(q) at=67.5n
+.endc
+.end
+"""
+
+
+def test_schematic_captures_and_clears_at_either_clock_level(slow_session, tmp_path):
+    """1 captured at 15 ns, cleared with CLK high at 28 ns, captured again at 45 ns and
+    cleared with CLK low at 51 ns; the CLK rise at 55 ns during the clear leaves Q at 0, and the one at 65 ns after it captures."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    generator = sized(slow_session)
+    netlist = tmp_path / "DFFR_X1.spice"
+    generator.generate_netlist(netlist)
+    corner = corners.select(["typ_3p3V_25C"])[0]
+    vdd = corner.vdd
+    log = tools.ngspice(DECK.format(header=corner.header().rstrip(), netlist=netlist, vdd=vdd), tmp_path / "run")
+    values = dict(re.findall(r"^(\w+)\s+=\s+(\S+)", log, re.M))
+    figures = {key: float(values[key]) for key in ("captured", "cleared_high", "held", "recaptured", "cleared_low", "peak", "after", "final")}
+    assert figures["captured"] > 0.9 * vdd
+    assert figures["cleared_low"] < 0.1 * vdd
+    assert figures["held"] < 0.1 * vdd
+    assert figures["recaptured"] > 0.9 * vdd
+    assert figures["cleared_high"] < 0.1 * vdd
+    assert figures["peak"] < 0.1 * vdd
+    assert figures["after"] < 0.1 * vdd
+    assert figures["final"] > 0.9 * vdd
