@@ -231,6 +231,118 @@ schematic with the extracted wiring lumped to VSS on each net
 (guvora/benches/lumped.py). It prints the slower side state's delay of each
 edge and the layout overhead, extracted over schematic.
 
+DFFR_X1
+-------
+
+A flip-flop is characterised by ``FlipFlopTest`` (guvora/benches/sequential.py)
+with the same thresholds, input edge, load and pool as a combinational cell.
+Every transient starts with RESET_B low at time 0, so that the operating point
+has one solution, and then sets the flop by a history of edges 1 ns apart
+before the edges that are measured. The settings are in the ``sequential``
+section of pdk/characterisation.yaml.
+
+.. list-table::
+   :header-rows: 1
+
+   * - table
+     - index
+     - runs at each corner
+   * - CLK to Q, rise and fall (delay, slew, energy)
+     - CLK slew by Q load, 7 by 6
+     - 2 decks of 42 transients
+   * - RESET_B to Q, fall (delay, slew, energy), with CLK low
+     - RESET_B slew by Q load, 7 by 6
+     - 1 deck of 42 transients
+   * - setup and hold of D, each for D rising and falling
+     - CLK slew by D slew, 3 by 3
+     - 36 searches
+   * - recovery and removal of RESET_B
+     - CLK slew by RESET_B slew, 3 by 3
+     - 18 searches
+   * - minimum pulse width of CLK high, CLK low, and RESET_B with CLK low and with CLK high
+     - scalar, at 30 ps edges
+     - 4 searches
+   * - pin capacitance and the energy of CLK edges that leave Q unchanged
+     - at the capacitance point
+     - 1 deck
+   * - leakage
+     - 12 states, with Q at 0 and at 1
+     - 1 deck
+
+The constraint tables take the first, middle and last slews of the index
+(0.03, 0.2 and 1.5 ns), so that OpenSTA interpolates inside them. A
+constraint is the offset of the constrained edge to the CLK edge, both at
+50%, positive when the constrained edge comes first for setup and recovery
+and when it comes after CLK for hold and removal. The flop passes an offset
+when Q ends at the right level with no glitch past 50% and, except for
+removal, its CLK to Q delay has grown by no more than 10% over a reference
+run whose constrained edge lies 1 ns beyond the search bracket. A pulse width
+is the least width that passes by the same rule. A RESET_B pulse passes when
+Q falls once and stays at 0 after the release, and Liberty publishes the
+larger of the widths found with CLK low and with CLK high.
+
+Each search is one ngspice process. It runs the reference transient and then
+bisects the bracket (-2 to 2 ns for constraints, 0.12 to 2 ns for pulses) in
+8 steps, each one transient that is judged inside the control block. The
+runs at the bracket's ends follow only when the steps saw no failure or no
+pass, and a bracket that never flips is an error. ``check_results()`` judges
+every step's waveform again in Python and stops on a verdict that differs
+from the one ngspice printed. The value lies between the last failing and
+the first passing offset, 16 ps apart for constraints and 7 ps for pulses,
+and is interpolated in delay where the failing offset only missed the
+push-out. The transients run with a maximum step of 20 ps. At the middle
+point at typ_3p3V_25C on the trial schematic, a 1 ps maximum step moved the
+setup of D rising from 366.9 to 367.4 ps, left hold, removal and the RESET_B
+width unchanged, and moved CLK to Q delays by at most 1.3 ps and slews by 1.7
+to 2.3 ps.
+
+The master closes one inverter delay after the CLK rise, while a change of D
+needs two NAND stages to reach it, so a D edge shortly before the CLK rise
+no longer reaches the master in time. Hold and removal are therefore
+negative. Both sums, setup plus hold and recovery plus removal, stay at or
+above zero at every point, and the Liberty writer refuses a table where they
+do not.
+
+Figures at the middle point of the constraint tables (CLK and constrained
+edges of 0.2 ns), from build/char/CORNER/DFFR_X1/figures.json of ``guvora
+lib``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (ps)
+     - typ_3p3V_25C
+     - slow_3p0V_125C
+   * - setup, D rising / falling
+     - 424.1 / 557.1
+     - 687.2 / 843.7
+   * - hold, D rising / falling
+     - -265.6 / -390.6
+     - -421.9 / -609.4
+   * - recovery / removal of RESET_B
+     - 446.3 / -281.3
+     - 736.1 / -484.4
+   * - minimum pulse width, CLK high / CLK low
+     - 252.2 / 618.5
+     - 401.9 / 1007.9
+   * - minimum pulse width of RESET_B, CLK low / CLK high (published)
+     - 296.3 / 465.2
+     - 465.2 / 736.9
+
+sign-off re-simulates every setup, hold, recovery and removal at one grid
+point, expects the cell to work there and to fail 30% short of it, and leaves
+minimum pulse widths unsimulated. The tests add:
+
+- setup of D rising at the middle point against a deck that sweeps the D edge
+  and reads where CLK to Q has grown by 10% (tests/test_sequential.py), to
+  10 ps. Setup of D falling differs from it there by 37 ps, so a swapped edge
+  fails;
+- each pulse width against a sweep of the width in a deck of the test's own
+  (tests/test_pulse_widths.py);
+- the picking of the larger RESET_B width and of the constraint value, with
+  unequal values in both orders, and a failed run, a missing measurement and a
+  bracket that never flips, none of which writes a value.
+
 FO4 delay
 ---------
 

@@ -44,6 +44,7 @@ its own, written here as `guvora` for `env PYTHONPATH=. .venv/bin/python3 -m guv
 | `guvora lut build MN33 MP33 --corner typ` | the vth and uCox tables `build/lut/sg13g2_MN33_typ.npz` and `build/lut/sg13g2_MP33_typ.npz` |
 | `guvora size INV_X1 specs/inv_x1.yaml` | square-law sizing from the tables, one log line for each device group and step |
 | `guvora size MAJ3_X1 specs/maj3.yaml` | the same for MAJ3_X1, whose majority stage drives its output inverter |
+| `guvora size DFFR_X1 specs/dffr_x1.yaml` | the same for DFFR_X1's output inverter and latch gates |
 
 In Python, `guvora.Session('sg13g2', corner='typ').lookup('MN33', 'vth', 10e-6, 0.45e-6)`
 reads a table, building it on first use.
@@ -55,11 +56,13 @@ The state of each cell, from `signoff run signoff/guvora.toml` in `.ci/run`:
 | INV_X1 | Y = !A | sized from `specs/inv_x1.yaml`, drawn and characterised, signoff drc, abutment, lvs, pex, lef, original, logic, liberty, arcs and rebuilt pass |
 | MAJ3_X1 | X = AB + BC + CA | sized from `specs/maj3.yaml`, drawn on 13 sites and characterised, signoff drc, abutment, lvs, pex, lef, original, logic, liberty, arcs and rebuilt pass |
 | FILL | none, one site | drawn, signoff drc, abutment, lvs, pex, lef and liberty pass, and its supply bench stands in for logic |
-| INV_X4, BUF_X2, TIEHI, TIELO, TAP, DFFR_X1, TFILT_X1, TMRDFFR_X1 | see the architecture | not drawn yet |
+| DFFR_X1 | D flip-flop on the rising edge of CLK, cleared while RESET_B is low | sized from `specs/dffr_x1.yaml`, drawn on 48 sites and characterised with sequential arcs, signoff drc, abutment, lvs, pex, lef, original, logic, liberty, arcs and rebuilt pass |
+| INV_X4, BUF_X2, TIEHI, TIELO, TAP, TFILT_X1, TMRDFFR_X1 | see the architecture | not drawn yet |
 
-The block's stage 1, an 8-bit ripple-carry adder of MAJ3_X1 and INV_X1
-(`doc/block.rst`), is placed and routed in CI, and signoff's routed check
-passes drc and lvs on it.
+The block's stage 2, an 8-bit accumulator whose state is in DFFR_X1 and whose
+adder is stage 1's ripple-carry adder of MAJ3_X1 and INV_X1
+(`doc/block.rst`), is placed and routed in CI with its clock routed as a
+signal net, and signoff's routed check passes drc and lvs on it.
 
 Every open item is listed in `signoff/pending` with its reason.
 
