@@ -236,6 +236,10 @@ DFFR_X1
 
 A flip-flop is characterised by ``FlipFlopTest`` (guvora/benches/sequential.py)
 with the same thresholds, input edge, load and pool as a combinational cell.
+``guvora lib`` runs and reads the combinational cells' decks first and the
+flip-flop's after them, so that a table that cannot be measured stops the
+run before the longer searches start. After a failed run the pool drops the
+runs that have not started.
 Every transient starts with RESET_B low at time 0, so that the operating point
 has one solution, and then sets the flop by a history of edges 1 ns apart
 before the edges that are measured. The settings are in the ``sequential``
@@ -337,8 +341,12 @@ minimum pulse widths unsimulated. The tests add:
   and reads where CLK to Q has grown by 10% (tests/test_sequential.py), to
   10 ps. Setup of D falling differs from it there by 37 ps, so a swapped edge
   fails;
-- each pulse width against a sweep of the width in a deck of the test's own
-  (tests/test_pulse_widths.py);
+- each pulse width at typ_3p3V_25C against a deck of the test's own that
+  sweeps the width in 16 steps of 10 ps around the present value
+  (tests/test_pulse_widths.py), to 17.3 ps, the sweep's step plus the
+  search's last bracket. The four widths agreed within 5 ps, and the two
+  RESET_B widths differ by about 170 ps, so a swapped clock level fails. A
+  width that moves out of its window fails the test until the window is moved;
 - the picking of the larger RESET_B width and of the constraint value, with
   unequal values in both orders, and a failed run, a missing measurement and a
   bracket that never flips, none of which writes a value.

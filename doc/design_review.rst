@@ -172,9 +172,10 @@ S1 has not been simulated.
      - A block stage that uses a cell without Liberty stops Yosys, and ``make check`` then stops before ``signoff run``, so the report is lost.
      - medium
      - A stage starts only when every cell that it uses has Liberty at both corners, and ``make check`` runs ``signoff run`` even after a failed ``make block``.
-     - INV_X1 and MAJ3_X1, the cells of stage 1, have Liberty at both corners (signoff liberty and arcs pass).
+     - INV_X1, MAJ3_X1 and DFFR_X1, the cells of stage 2, have Liberty at both corners (signoff liberty and arcs pass).
+       ``guvora block`` stops with one line before ORFS starts when a cell that the RTL uses has no Liberty at a corner (``tests/test_block.py``).
        The Makefile's check target runs ``make block`` and then ``signoff run`` whatever the block's status, and fails if either failed.
-       Stages 2 to 4 wait for their cells (doc/block.rst).
+       Stages 3 and 4 wait for their cells (doc/block.rst).
    * - R4
      - The extracted netlist holds only wiring capacitance, so a bracket scaled from it ends below the 50 fC of dffr_qcrit and no node upsets inside it.
      - medium
@@ -275,3 +276,21 @@ Cases found while building
        is written down in doc/characterisation.rst.
      - ``tests/test_conditional_arcs.py`` holds the delay of each conditional arc under case analysis and does not hold the slew.
        The path test's slew figures include the effect.
+   * - B11
+     - DFFR_X1 is a NAND master-slave flip-flop of 42 devices on 48 sites (116.1 um²), 1.86 times sky130_fd_sc_hvl__dfrtp_1 (62.5 um² at 5 V)
+       and 2.2 times sg13g2_dfrbp_1 (52.6 um² at 1.2 V). sky130_fd_sc_hd__dfrtp_1 has 28 devices and sg13g2_dfrbp_1 34 in the kits' SPICE netlists.
+     - medium
+     - None yet. A core of transmission gates and clocked inverters needs columns whose NMOS and PMOS gates differ, with the poly split in the gap,
+       which the shared placer does not draw. The NAND core was kept because every column has one gate net and it passed drc and lvs as first drawn.
+     - The figure DFFR_X1.area_um2 of signoff lvs. Not covered by any bound: specs/dffr_x1.yaml asks 120 um².
+   * - B12
+     - DFFR_X1's CLK to Q at slow_3p0V_125C with a 30 ps clock edge at the spec's 52 fF is 1454.9 ps rising and 1211.9 ps falling in the Liberty,
+       against the spec file's 1200 ps, which the square law met. The three NAND stages before the inverter are slower than their share.
+     - medium
+     - ``guvora loop`` will resize on the extracted netlist. Until then the spec's delay is a target of the square law only.
+     - Not built yet (``guvora loop``). Nothing in CI compares the Liberty with the spec file.
+   * - B13
+     - With the flip-flop's Liberty, OpenSTA's ``all_registers -data_pins`` does not list RESET_B, and the block's timer script found no recovery or removal.
+     - medium
+     - block/slack.tcl reads recovery and removal at ``all_registers -async_pins``, and ``guvora block`` stops when a register lacks either.
+     - ``tests/test_block.py`` parser cases, and the routed stage 2 of ``make block``, which prints recovery and removal at both corners.

@@ -78,14 +78,18 @@ def lib(args):
         for corner in chosen
         for generator in logic_cells
     ]
-    runs = [run for test in tests for run in test.generate_testbench()]
-    print(f"characterisation: {len(runs)} ngspice runs for {len(logic_cells)} cells at {len(chosen)} corners")
-    tools.pool(runs)
+    # the combinational cells go first, so that a table they cannot measure stops the run before the flip-flops' searches
     models = {}
-    for test in tests:
-        test.check_results()
-        test.save()
-        models[(test.corner.name, test.cell)] = test.create_model()
+    for batch in ([test for test in tests if not isinstance(test, FlipFlopTest)], [test for test in tests if isinstance(test, FlipFlopTest)]):
+        if not batch:
+            continue
+        runs = [run for test in batch for run in test.generate_testbench()]
+        print(f"characterisation: {len(runs)} ngspice runs for {len({test.cell for test in batch})} cells at {len(chosen)} corners")
+        tools.pool(runs)
+        for test in batch:
+            test.check_results()
+            test.save()
+            models[(test.corner.name, test.cell)] = test.create_model()
 
     # views
     views = args.build / "views"

@@ -4,7 +4,7 @@ import os
 import re
 import shutil
 import subprocess
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 from guvora import ROOT, Error, kit
@@ -61,14 +61,25 @@ def ngspice(deck, folder, outputs=()):
 def pool(jobs, workers=None):
     """Run callables on a pool of threads, each starting its own ngspice; return results in order.
 
-    Every job runs even when one fails, and the first failure is raised afterwards.
+    After the first failure the jobs that have not started are dropped, the
+    running ones finish, and the failure of the earliest job in the list is
+    raised.
     """
     jobs = list(jobs)
     workers = workers or os.cpu_count() or 1
-    with ThreadPoolExecutor(max_workers=workers) as executor:
-        futures = [executor.submit(job) for job in jobs]
+    executor = ThreadPoolExecutor(max_workers=workers)
+    futures = [executor.submit(job) for job in jobs]
+    try:
+        for future in as_completed(futures):
+            if not future.cancelled() and future.exception() is not None:
+                break
+    finally:
+        executor.shutdown(wait=True, cancel_futures=True)
     results, failure = [], None
     for future in futures:
+        if future.cancelled():
+            results.append(None)
+            continue
         error = future.exception()
         if error is not None:
             failure = failure or error

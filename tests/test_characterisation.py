@@ -375,7 +375,7 @@ FO4_MISS = pytest.mark.xfail(strict=True, reason="typ fall: table 199.4 ps again
 def test_fo4_chain_agrees_with_the_liberty_tables(root, built, tmp_path, corner_name):
     corner = corners.select([corner_name])[0]
     library = libertyfile.parse((root / "views" / f"guvora_{corner.name}.lib").read_text())
-    template = library.one("lu_table_template").complex
+    template = library.one("lu_table_template", "delay_template").complex
     slews = [float(value) for value in template["index_1"][0].split(",")]
     loads = [float(value) for value in template["index_2"][0].split(",")]
     cell = library.one("cell", "INV_X1")

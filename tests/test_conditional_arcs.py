@@ -28,13 +28,13 @@ def library(root, corner):
 
 
 def grid(library):
-    template = library.one("lu_table_template").complex
+    template = library.one("lu_table_template", "delay_template").complex
     return [[float(value) for value in template[name][0].split(",")] for name in ("index_1", "index_2")]
 
 
 def arcs(library):
-    """Each arc of the library as (cell, output pin, related pin, default group, conditional groups)."""
-    for cell in library.find("cell"):
+    """Each combinational arc of the library as (cell, output pin, related pin, default group, conditional groups)."""
+    for cell in (cell for cell in library.find("cell") if not cell.find("ff")):
         for output in (pin for pin in cell.find("pin") if pin.attributes["direction"] == "output"):
             groups = output.find("timing")
             for related in sorted({group.attributes["related_pin"] for group in groups}):

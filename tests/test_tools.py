@@ -1,0 +1,45 @@
+"""The process pool: results in order, and a failure that stops the queue."""
+
+import threading
+import time
+
+import pytest
+
+from guvora import Error, tools
+
+
+def test_results_come_back_in_the_order_of_the_jobs():
+    assert tools.pool([lambda value=value: value * 2 for value in range(10)], workers=3) == [value * 2 for value in range(10)]
+
+
+def test_a_failure_drops_the_queued_jobs_and_lets_the_running_ones_finish():
+    started, finished = [], []
+    gate = threading.Event()
+
+    def failing():
+        started.append("bad")
+        gate.wait(5)
+        raise Error("run 0 failed")
+
+    def slow(index):
+        started.append(index)
+        gate.set()
+        time.sleep(0.05)
+        finished.append(index)
+        return index
+
+    jobs = [failing] + [lambda index=index: slow(index) for index in range(1, 20)]
+    with pytest.raises(Error, match="run 0 failed"):
+        tools.pool(jobs, workers=2)
+    # one worker runs the failing job, the other goes on until the failure is seen
+    assert len(started) < len(jobs)
+    assert finished == [index for index in started if index != "bad"]
+
+
+def test_the_earliest_failure_in_the_list_is_raised_in_either_order():
+    def fail(message):
+        raise Error(message)
+
+    for first, second in (("first", "second"), ("second", "first")):
+        with pytest.raises(Error, match=f"^{first}$"):
+            tools.pool([lambda: fail(first), lambda: fail(second)], workers=2)
