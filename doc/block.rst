@@ -320,10 +320,12 @@ cells fill 29% of the 2800 sites of the core (1954.7 um² of cells in
 Figures
 -------
 
-The figures of stage 2 are those that ``make block`` printed, and the routed
-check is from ``signoff run signoff/guvora.toml --only routed`` after it, both
-run from the working tree on 2026-12-20 with the first views of DFFR_X1 that
-``make lib`` wrote. The clean-clone CI run will replace them.
+The figures of stage 2 are those that ``make block`` printed in the
+clean-clone CI run of commit d46a766 on two cores
+(``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run``), and the routed check is
+from ``signoff run signoff/guvora.toml`` in the same run. A run of
+``make block`` from the working tree with the same views printed the same
+figures.
 
 .. list-table::
    :header-rows: 1
@@ -408,13 +410,15 @@ gates, the last carry-out inverter and the last sum gate to D of
 ``slice[7].state``. The path from ``slice[0].state`` along the same gates has
 11.20 ns of slack, because its 0.80 ns of clock latency and 1.56 ns of
 clock-to-Q delay take less than the 4 ns input delay. ``report_checks`` on the
-same database shows why that delay is long. The INV_X1 that drives CLK in the
+database of the working-tree run shows why that delay is long. The INV_X1 that drives CLK in the
 SDC sees about 0.12 pF and gives a clock edge of 1.16 ns at the slow corner,
 and Q[0] drives 53 fF with the output load. The worst hold path is the single
 MAJ3_X1 from Q[7] to ``carry_state``, at both corners.
 
-In the same run the ORFS stages took 36.6 s of wall-clock time and 91.2 s of
-CPU time on eight cores, of which detailed routing took 19.8 s and 62.0 s.
+In the two-core CI run ``make block`` took 100 s of wall-clock time and
+128.2 s of CPU time. In the run from the working tree on eight cores the ORFS
+stages took 36.6 s and 91.2 s, of which detailed routing took 19.8 s and
+62.0 s.
 
 Stage 1 figures
 ~~~~~~~~~~~~~~~

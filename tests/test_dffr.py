@@ -166,3 +166,26 @@ def test_schematic_captures_and_clears_at_either_clock_level(slow_session, tmp_p
     assert figures["peak"] < 0.1 * vdd
     assert figures["after"] < 0.1 * vdd
     assert figures["final"] > 0.9 * vdd
+
+
+@pytest.mark.parametrize("feedback", ["keeper", "input"])
+def test_every_via_lands_on_metal2_of_the_least_area(slow_session, tmp_path, feedback):
+    import klayout.db as db
+
+    from guvora.layout import LAYERS
+    from guvora.rules import RULES
+
+    generator = sized(slow_session, feedback=feedback)
+    path = tmp_path / "DFFR_X1.gds"
+    generator.generate_layout(path)
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+
+    def region(key):
+        return db.Region(top.begin_shapes_rec(layout.layer(*LAYERS[key]))).merged()
+
+    vias, metal2 = region("Via1"), region("Metal2")
+    assert not vias.is_empty()
+    assert (vias - metal2).is_empty()
+    assert min(polygon.area() for polygon in metal2.each()) >= RULES["M2.d"]

@@ -238,10 +238,14 @@ class FlipFlop(CellGenerator):
         # lanes
         half_lane = max(r["V1.a"] + 2 * r["M2.c"], r["M2.a"]) // 2
         for net, places in lanes.items():
-            if len(places) < 2:
-                continue
             y = self.lane_y(net)
-            canvas.box("Metal2", min(places) - half_via - r["M2.c1"], y - half_lane, max(places) + half_via + r["M2.c1"], y + half_lane)
+            left, right = min(places) - half_via - r["M2.c1"], max(places) + half_via + r["M2.c1"]
+            # a net of one terminal (FB of the core) gets a pad of the least Metal2 area for the cell that wires it
+            short = -(-r["M2.d"] // (2 * half_lane)) - (right - left)
+            if short > 0:
+                short += short % 10
+                left, right = left - short // 2, right + short // 2
+            canvas.box("Metal2", left, y - half_lane, right, y + half_lane)
 
         # input pins over their gate contacts, output bar over the n-row
         bar_low, bar_high = t.well_edge - wide // 2, t.well_edge - wide // 2 + wide

@@ -1,4 +1,4 @@
-* DFFR_X1 schematic for the sequential characterisation tests, written by guvora from specs/dffr_x1.yaml at a trial size
+* DFFR_X1 at a trial size with the ports and storage nodes of the generator's netlist, input of the sequential characterisation tests
 .subckt DFFR_X1 D CLK RESET_B Q VDD VSS
 * clock inverter
 XMN0 clk_n CLK VSS VSS sg13_hv_nmos w=0.6u l=0.6u ng=1 m=1
