@@ -12,6 +12,7 @@ from conftest import CASES
 from guvora import Error, corners, tools
 from guvora.benches import grid as grids
 from guvora.benches import waveform
+from guvora.benches.sequential import every_crossing
 
 CELL = "DFFR_X1"
 CORNER = "typ_3p3V_25C"
@@ -129,15 +130,6 @@ def sweep_deck(kind, netlist, corner, grid, runs):
 
 
 # judging
-def crossings(time, value, level, after):
-    """(time, rising) of every crossing of level after the time after."""
-    above = value >= level
-    found = []
-    for index in np.nonzero(above[:-1] != above[1:])[0]:
-        if time[index + 1] > after:
-            t0, t1, v0, v1 = time[index], time[index + 1], value[index], value[index + 1]
-            found.append((t0 + (level - v0) * (t1 - t0) / (v1 - v0), bool(above[index + 1])))
-    return found
 
 
 def judge(wave, kind, width, vdd, shape, limit=None):
@@ -149,7 +141,7 @@ def judge(wave, kind, width, vdd, shape, limit=None):
     level = float(np.interp(begin, time, q))
     if abs(level - spec.before * vdd) > SETTLED * vdd:
         raise Error(f"{kind} at {width:g} ns: Q sits at {level:.3f} V before the pulse, not at {spec.before * vdd:g} V")
-    found = crossings(time, q, vdd / 2, begin)
+    found = every_crossing(time, q, vdd / 2, begin)
     works = len(found) == 1 and found[0][1] == bool(spec.after) and abs(q[-1] - spec.after * vdd) <= ENDS * vdd
     if spec.reference is None:
         return works, None

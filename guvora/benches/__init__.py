@@ -1,5 +1,6 @@
 """Test classes: one for each cell function, run on the extracted netlist."""
 
+import json
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -32,3 +33,13 @@ def subckt_ports(netlist, cell):
                 raise Error(f"{netlist}: .subckt {cell} has no ports")
             return ports
     raise Error(f"{netlist} holds no .subckt {cell}")
+
+
+class Characterisation:
+    """What the test classes share: their figures written as JSON beside their runs."""
+
+    def save(self, path=None):
+        path = Path(path or self.folder / "figures.json")
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(json.dumps(self.figures(), indent=1) + "\n")
+        return path

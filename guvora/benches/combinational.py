@@ -1,14 +1,13 @@
 """CombinationalTest: timing, energy, pin capacitance and leakage of a combinational cell."""
 
 import itertools
-import json
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from guvora import Error, logic, tools
-from guvora.benches import Run, subckt_ports, waveform
+from guvora.benches import Characterisation, Run, subckt_ports, waveform
 from guvora.benches import grid as grids
 
 SUPPLIES = ("VDD", "VSS")
@@ -111,7 +110,7 @@ def pin_capacitance(rise, fall):
     return {"rise": rise, "fall": fall, "capacitance": max(rise, fall)}
 
 
-class CombinationalTest:
+class CombinationalTest(Characterisation):
     """Characterisation of one combinational cell at one corner on its extracted netlist."""
 
     def __init__(self, generator, netlist, corner, grid=None, folder=Path("build") / "char"):
@@ -348,9 +347,3 @@ class CombinationalTest:
         group = liberty.cell(self.cell, self.area, self.pins, self.functions, self.results, self.grid)
         module = verilog.module(self.cell, self.pins, self.functions, self.results, self.grid)
         return group, module
-
-    def save(self, path=None):
-        path = Path(path or self.folder / "figures.json")
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(json.dumps(self.figures(), indent=1) + "\n")
-        return path

@@ -60,14 +60,13 @@ functions = {}, sequential = {"clocked_on": "CLK", "next_state": "D",
 """
 
 import itertools
-import json
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from guvora import Error, logic, tools
-from guvora.benches import Run, subckt_ports, waveform
+from guvora.benches import Characterisation, Run, subckt_ports, waveform
 from guvora.benches import grid as grids
 from guvora.benches.combinational import Arc, measure, pin_capacitance, window_charge
 
@@ -230,7 +229,7 @@ def logic_levels(trial, clock, data, reset):
     return seen, q
 
 
-class FlipFlopTest:
+class FlipFlopTest(Characterisation):
     """Characterisation of one D flip-flop with active-low clear at one corner on its extracted netlist."""
 
     def __init__(self, generator, netlist, corner, grid=None, folder=Path("build") / "char"):
@@ -955,9 +954,3 @@ class FlipFlopTest:
         group = liberty.flop(self.cell, self.area, self.pins, self.sequential, self.results, self.grid)
         module = verilog.flop(self.cell, self.pins, self.sequential, self.results, self.grid)
         return group, module
-
-    def save(self, path=None):
-        path = Path(path or self.folder / "figures.json")
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(json.dumps(self.figures(), indent=1) + "\n")
-        return path
