@@ -5,7 +5,7 @@ GUVORA := env PYTHONPATH=. $(PY) -m guvora
 STEP := bash .ci/step
 CELL ?=
 
-.PHONY: lib cell views paths block check test signoff shuttle
+.PHONY: lib cell views paths block check test signoff shuttle qcrit
 
 $(VENV)/installed: requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -40,6 +40,9 @@ signoff:
 
 shuttle: $(VENV)/installed
 	$(GUVORA) shuttle --pending signoff/pending
+
+qcrit: $(VENV)/installed
+	$(GUVORA) qcrit
 
 check: $(VENV)/installed
 	@$(STEP) tests $(MAKE) --no-print-directory test

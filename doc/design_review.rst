@@ -19,8 +19,10 @@ A finding is covered by a named test or signoff check that runs, or else by its 
      - high
      - Strikes at 0.25 T and 0.75 T with D held at the stored value, judged at 0.95 T.
        A copy counts as flipped when its struck node crosses VDD/2 within 1 ns, and a unit case expects DFFR_X1 to upset at 500 fC.
-     - Not built yet. The strike benches tmr_seu and dffr_seu and the cell DFFR_X1 are not drawn.
-       Pending: ``guvora:spec:tmr_hold``, ``guvora:spec:tmr_strikes_count``, ``guvora:spec:tmr_scrub``, ``stretch:spec:dffr_qcrit``.
+     - For DFFR_X1, the bench dffr_seu and guvora/rad.py strike at 0.25 T and 0.75 T with D held and judge at 0.95 T.
+       ``tests/test_rad.py``: ``test_written_q_is_judged_at_0p95_period`` and ``test_simulated_q_is_judged_at_0p95_period`` (a Q that recovers before 0.95 T
+       is no upset, one still flipped is, at each strike time), and ``test_latch_node_upsets_at_strike_fc_and_not_at_1fc`` (500 fC on a latch node in its hold phase).
+       The copy-flipped rule and the TMR benches are not built yet. Pending: ``guvora:spec:tmr_hold``, ``guvora:spec:tmr_strikes_count``, ``guvora:spec:tmr_scrub``.
    * - 2
      - With copy B's clock cut and tied low, B takes D from its filtered vote about one filter delay late, so a late capture check misses the fault.
        Left floating, the gate-only net stops ngspice, and a crash is not a catch.
@@ -180,8 +182,9 @@ S1 has not been simulated.
      - The extracted netlist holds only wiring capacitance, so a bracket scaled from it ends below the 50 fC of dffr_qcrit and no node upsets inside it.
      - medium
      - The bracket runs from 1 fC to 4 strike_fc (2000 fC) in 8 steps, and a node that upsets at the bottom or not at the top is a failed item.
-     - Not built yet. The strike bench dffr_seu comes with DFFR_X1.
-       Pending: ``stretch:spec:dffr_qcrit``.
+     - ``tests/test_rad.py``: ``test_bisection_runs_eight_steps_in_one_run``, ``test_bisection_log_needs_exactly_eight_steps`` and
+       ``test_node_outside_the_bracket_fails``. The bench dffr_seu finds every latch node of DFFR_X1 inside the bracket at both corners (doc/radiation.rst).
+       Its least, 40.3 fC at slow_3p0V_125C, misses the 50 fC of ``stretch:spec:dffr_qcrit``, which stays pending with that value.
    * - C1
      - One edge-window capacitance cannot give both the driver's delay and its slew. The charge left out of the window still arrives
        between the driver's 50% and 100%, so fan-out drivers come out short in slew.

@@ -1,10 +1,11 @@
 """python3 -m guvora: the command line."""
 
 import argparse
+import dataclasses
 import sys
 from pathlib import Path
 
-from guvora import ROOT, Error, cells, corners, lut, sizing, template, tools
+from guvora import ROOT, Error, cells, corners, lut, rad, sizing, template, tools
 from guvora import block as routed_block
 from guvora import platform as flow_platform
 from guvora import pdk as layer
@@ -288,7 +289,58 @@ def listing(args):
 def bench(args):
     if args.name not in BENCHES:
         raise Error(f"unknown bench {args.name}")
-    raise Error(f"bench {args.name} is not built yet")
+    if args.name != "dffr_seu":
+        raise Error(f"bench {args.name} is not built yet")
+    settings = signoff_settings()
+    generator = cells.generator("DFFR_X1")
+    header = f".include {settings['header']}"
+    strikes = rad.latch_strikes(generator, settings["netlist"], settings["corner"], header)
+    found = rad.critical_charges(strikes, settings["dir"] / "strikes")
+    lines = [f"{'node':10} {'stored':>6} {'phase':>6} {'strike':>6} {'qcrit fC':>9}"]
+    for (strike, direction) in strikes:
+        charge, _ = found[(strike.node, strike.stored, strike.phase)]
+        lines.append(f"{strike.node:10} {strike.stored:6} {strike.phase:5g}T {direction:>6} {charge * 1e15:9.1f}")
+    (settings["dir"] / "dffr_seu.txt").write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
+    node, charge = rad.least({key: value[0] for key, value in found.items()})
+    print(f"qcrit_min_fc = {charge * 1e15:.4g}")
+
+
+def signoff_settings():
+    """The corner, header, netlist and folder that signoff gives a bench command in its environment."""
+    import os
+
+    def value(key):
+        if f"SIGNOFF_{key}" not in os.environ:
+            raise Error(f"SIGNOFF_{key} is not set; a bench command runs under signoff run")
+        return os.environ[f"SIGNOFF_{key}"]
+
+    name = value("CORNER")
+    corner = corners.select([name])[0]
+    try:
+        vdd = float(value("VDD"))
+        params = {key: float(value(key.upper())) for key in ("strike_fc", "strike_rise_ps", "strike_fall_ps")}
+    except ValueError:
+        raise Error("a SIGNOFF_ setting of the corner is not a number") from None
+    if abs(vdd - corner.vdd) > 1e-9:
+        raise Error(f"SIGNOFF_VDD {vdd:g} V differs from corner {name}'s {corner.vdd:g} V")
+    corner = dataclasses.replace(corner, params={**corner.params, **params})
+    folder = Path(value("DIR"))
+    return {"corner": corner, "header": Path(value("HEADER")), "netlist": Path(value("NETLIST")), "dir": folder}
+
+
+def charge_map(args):
+    from guvora import qcrit
+
+    items, widths, clock = qcrit.run(args.build, args.report)
+    for line in qcrit.summary(items, widths, clock):
+        print(line)
+    print(args.report)
+    failed = sum(item.failed for item in items)
+    if failed:
+        print(f"guvora: qcrit: {failed} of {len(items)} items failed and have no critical charge, see {args.report}", file=sys.stderr)
+        return 1
+    return 0
 
 
 class Parser(argparse.ArgumentParser):
@@ -359,6 +411,9 @@ def main(argv=None):
     run = commands.add_parser("bench", help="run a bench of the specification")
     run.add_argument("name")
     run.set_defaults(run=bench)
+    study = commands.add_parser("qcrit", help="critical charge of every node of INV_X1, MAJ3_X1 and DFFR_X1 at both corners, and the INV_X1 strike transient")
+    study.add_argument("--report", type=Path, default=ROOT / "doc" / "qcrit.rst", help="report to write (default doc/qcrit.rst)")
+    study.set_defaults(run=charge_map)
     args = parser.parse_args(argv)
     try:
         return args.run(args) or 0

@@ -34,6 +34,11 @@ INV_X1 and MAJ3_X1 in OpenSTA from `views/` and in ngspice on the extracted
 cells at both corners and prints every stage's delay and slew from both
 (`doc/characterisation.rst`). `guvora edge` prints the driver-shaped input edge
 that pdk/characterisation.yaml and signoff's `[models] waveform` carry.
+`guvora bench dffr_seu` is the command of signoff's bench dffr_seu, which
+finds the critical charge of DFFR_X1's four latch nodes by bisection
+(`doc/radiation.rst`). It runs under `signoff run`, which gives it the
+corner, the models and the extracted netlist. `make qcrit` maps the critical
+charge of every node of INV_X1, MAJ3_X1 and DFFR_X1 into doc/qcrit.rst.
 
 The sizing framework (described in `doc/sizing.rst`) has three commands of
 its own, written here as `guvora` for `env PYTHONPATH=. .venv/bin/python3 -m guvora`:
@@ -92,7 +97,8 @@ of the DigiBnd ones, so it cannot draw a sized cell on this template.
 | doc/sizing.rst | the device map, the look-up tables and the iterated square-law sizing, with the sizing logs of INV_X1 and MAJ3_X1 |
 | doc/template.rst | the cell template and the vertical budget of a cell |
 | doc/cells.rst | each drawn cell: devices, layout, width and its reason, pins and figures |
-| doc/characterisation.rst | how the Liberty and Verilog views are measured, the table indices, the figures of INV_X1 and the arcs of MAJ3_X1 |
+| doc/characterisation.rst | how the Liberty and Verilog views are measured, the table indices, the figures of INV_X1, the arcs of MAJ3_X1 and the sequential tables of DFFR_X1 |
+| doc/radiation.rst | the strike source, the choice of nodes and polarity, the judge, the critical charge by bisection and the bench dffr_seu |
 | doc/block.rst | the routed block: its design, platform, flow settings, figures and slack |
 | doc/design_review.rst | the review findings, their fixes and what covers each |
 | doc/budget.rst | the CI time, as counts of runs times the measured cost of one |
