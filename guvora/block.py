@@ -8,7 +8,7 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from guvora import ROOT, Error, cells, corners
+from guvora import ROOT, Error, cells, corners, tools
 from guvora.files import replacing
 
 BLOCK = ROOT / "block"
@@ -88,10 +88,6 @@ def flow_home():
     if not home or not (Path(home) / "Makefile").is_file():
         raise Error("block: FLOW_HOME does not name OpenROAD-flow-scripts' flow folder")
     return Path(home)
-
-
-def cores():
-    return len(os.sched_getaffinity(0))
 
 
 def stage_times(logs):
@@ -271,7 +267,7 @@ def run(build):
     environment = {key: value for key, value in os.environ.items() if key not in ("MAKEFLAGS", "MAKELEVEL", "MFLAGS")}
     environment["TMPDIR"] = "/tmp"
     command = ["make", "-f", str(home / "Makefile"), f"DESIGN_CONFIG={BLOCK / 'config.mk'}", f"PLATFORM_DIR={platform}",
-               f"WORK_HOME={work}", f"NUM_CORES={cores()}", "finish"]
+               f"WORK_HOME={work}", f"NUM_CORES={tools.cores()}", "finish"]
     try:
         with open(work / "flow.txt", "w") as log:
             done = subprocess.run(command, cwd=work, env=environment, stdout=log, stderr=subprocess.STDOUT, timeout=3600)
@@ -304,7 +300,7 @@ def run(build):
         else:
             lines.append(f"slack {corner} {figure} {value:.3f} ns")
     lines += [f"stage {stage} {wall:.1f} s wall, {cpu:.1f} s CPU" for stage, (wall, cpu) in times.items()]
-    lines.append(f"stages in all {sum(wall for wall, _ in times.values()):.1f} s wall, {sum(cpu for _, cpu in times.values()):.1f} s CPU on {cores()} cores")
+    lines.append(f"stages in all {sum(wall for wall, _ in times.values()):.1f} s wall, {sum(cpu for _, cpu in times.values()):.1f} s CPU on {tools.cores()} cores")
 
     finals = [build / "block" / name for name in FINAL] + [build / "block" / "figures.txt"]
     with replacing(*finals) as new:

@@ -4,7 +4,6 @@ import dataclasses
 import datetime
 import itertools
 import math
-import os
 import re
 import resource
 import subprocess
@@ -598,7 +597,7 @@ def run(build, path=REPORT, workers=None):
         raise Error("the corners differ in their strike, which one report cannot describe")
     named_run = provenance()
     clock = Clock()
-    items, widths = study(netlists, every, Path(build) / "qcrit", workers or len(os.sched_getaffinity(0)), clock)
+    items, widths = study(netlists, every, Path(build) / "qcrit", workers or tools.cores(), clock)
     text = report(items, widths, clock, named_run, chosen, strikes.pop())
     with replacing(path) as (new,):
         new.write_text(text)

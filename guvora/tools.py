@@ -58,6 +58,11 @@ def ngspice(deck, folder, outputs=()):
     return log
 
 
+def cores():
+    """The cores that this process may run on, fewer than the machine's when it is pinned (taskset)."""
+    return len(os.sched_getaffinity(0))
+
+
 def pool(jobs, workers=None):
     """Run callables on a pool of threads, each starting its own ngspice; return results in order.
 
@@ -66,8 +71,7 @@ def pool(jobs, workers=None):
     raised.
     """
     jobs = list(jobs)
-    workers = workers or os.cpu_count() or 1
-    executor = ThreadPoolExecutor(max_workers=workers)
+    executor = ThreadPoolExecutor(max_workers=workers or cores())
     futures = [executor.submit(job) for job in jobs]
     try:
         for future in as_completed(futures):

@@ -43,3 +43,22 @@ def test_the_earliest_failure_in_the_list_is_raised_in_either_order():
     for first, second in (("first", "second"), ("second", "first")):
         with pytest.raises(Error, match=f"^{first}$"):
             tools.pool([lambda: fail(first), lambda: fail(second)], workers=2)
+
+
+# pool size from the cores the process may run on
+@pytest.mark.parametrize("allowed, machine", [({3}, 2), ({2, 5}, 1)], ids=["one of two cores", "two cores, one counted"])
+def test_pool_takes_its_size_from_the_affinity(monkeypatch, allowed, machine):
+    sizes = []
+
+    class Recorded(tools.ThreadPoolExecutor):
+        def __init__(self, max_workers):
+            sizes.append(max_workers)
+            super().__init__(max_workers=max_workers)
+
+    monkeypatch.setattr(tools.os, "sched_getaffinity", lambda pid: set(allowed))
+    monkeypatch.setattr(tools.os, "cpu_count", lambda: machine)
+    monkeypatch.setattr(tools, "ThreadPoolExecutor", Recorded)
+    assert tools.cores() == len(allowed)
+    assert tools.pool([lambda value=value: value for value in range(4)]) == [0, 1, 2, 3]
+    assert tools.pool([lambda: 0], workers=3) == [0]
+    assert sizes == [len(allowed), 3]
