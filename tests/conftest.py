@@ -1,4 +1,5 @@
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -42,10 +43,34 @@ def make(target, cwd):
 
 @pytest.fixture(scope="session")
 def built(tmp_path_factory):
-    """A copy of the project after make lib: layouts, extracted netlists and views."""
+    """A project after make lib: layouts, extracted netlists and views, to be read and never written.
+
+    Under make check it is the project of the lib step's build, which
+    GUVORA_BUILT names. make test alone builds a copy of its own.
+    """
+    if "GUVORA_BUILT" in os.environ:
+        return shared_build(os.environ["GUVORA_BUILT"], os.environ.get("GUVORA_LIB_STATUS"))
     copy = copy_project(tmp_path_factory.mktemp("built") / "project")
     done = make("lib", copy)
     assert done.returncode == 0, done.stdout + done.stderr
+    return copy
+
+
+def shared_build(named, status):
+    if status is None or not re.fullmatch(r"[0-9]+", status):
+        pytest.fail(f"GUVORA_LIB_STATUS {status!r} is no exit status of the lib step, so its build {named} cannot be trusted", pytrace=False)
+    if int(status) != 0:
+        pytest.fail(f"the lib step failed with status {status}, so the tests that need its build {named} fail", pytrace=False)
+    build = Path(named).resolve()
+    if build.name != "build" or not build.is_dir():
+        pytest.fail(f"GUVORA_BUILT {named} is no build folder of a project", pytrace=False)
+    return build.parent
+
+
+def writable_copy(built, destination):
+    """A copy of the project and of the built library without build/char, for a test that writes."""
+    copy = copy_project(destination)
+    shutil.copytree(built / "build", copy / "build", ignore=lambda folder, names: ["char"] if Path(folder) == built / "build" else [])
     return copy
 
 

@@ -5,7 +5,7 @@ import pytest
 import yaml
 
 import libertyfile
-from conftest import guvora
+from conftest import guvora, writable_copy
 from guvora import Error, cells, corners, logic
 from guvora.benches import Run, edge as driver_edge, fo4, waveform
 from guvora.benches import grid as grids
@@ -402,8 +402,8 @@ def test_edge_that_stops_short_fails():
         driver_edge.shape(time, 3.3 * np.clip(time / 1e-9, 0, 0.9), 3.3)
 
 
-def test_committed_waveform_is_that_of_guvora_edge(built, grid):
-    done = guvora("edge", cwd=built)
+def test_committed_waveform_is_that_of_guvora_edge(built, grid, tmp_path):
+    done = guvora("edge", cwd=writable_copy(built, tmp_path / "project"))
     assert done.returncode == 0, done.stderr
     line = next(line for line in done.stdout.splitlines() if line.startswith("waveform:"))
     points = [tuple(point) for point in yaml.safe_load(line)["waveform"]]
@@ -487,25 +487,24 @@ def test_fo4_without_a_measurement_fails():
 
 
 # command line
-def test_lib_refuses_an_unknown_corner_and_keeps_the_views(built):
-    views = built / "build" / "views"
+def test_lib_refuses_an_unknown_corner_and_keeps_the_views(built, tmp_path):
+    copy = writable_copy(built, tmp_path / "project")
+    views = copy / "build" / "views"
     before = {path.name: path.read_bytes() for path in views.iterdir()}
-    done = guvora("lib", "--corner", "fast", cwd=built)
+    done = guvora("lib", "--corner", "fast", cwd=copy)
     assert done.returncode == 2
     assert done.stderr.count("\n") == 1 and "unknown corner fast" in done.stderr
     assert {path.name: path.read_bytes() for path in views.iterdir()} == before
 
 
-def test_lib_that_cannot_measure_keeps_the_views(built):
-    views = built / "build" / "views"
+def test_lib_that_cannot_measure_keeps_the_views(built, tmp_path):
+    copy = writable_copy(built, tmp_path / "project")
+    views = copy / "build" / "views"
     before = {path.name: path.read_bytes() for path in views.iterdir()}
-    settings = built / "pdk" / "characterisation.yaml"
+    settings = copy / "pdk" / "characterisation.yaml"
     text = settings.read_text()
-    try:
-        settings.write_text(text.replace("settle: 1.0", "settle: 0.01").replace("settle_per_pf: 80.0", "settle_per_pf: 0.01"))
-        done = guvora("lib", "--corner", "typ", cwd=built)
-    finally:
-        settings.write_text(text)
+    settings.write_text(text.replace("settle: 1.0", "settle: 0.01").replace("settle_per_pf: 80.0", "settle_per_pf: 0.01"))
+    done = guvora("lib", "--corner", "typ", cwd=copy)
     assert done.returncode == 2
     assert done.stderr.count("\n") == 1 and "has not settled" in done.stderr
     assert {path.name: path.read_bytes() for path in views.iterdir()} == before

@@ -18,8 +18,9 @@ def table(vth=None):
 
 
 @pytest.fixture(scope="module")
-def typical():
-    return Session("sg13g2", corner="typ")
+def typical(tmp_path_factory):
+    # make lib builds only the slow tables, and a test must not add the typical ones to build/
+    return Session("sg13g2", corner="typ", build=tmp_path_factory.mktemp("typical"))
 
 
 def test_grid_of_the_architecture():

@@ -136,10 +136,10 @@ def test_swapped_edge_between_the_tools_fails():
 
 # both tools on the extracted cells
 @pytest.fixture(scope="module")
-def simulated(built):
+def simulated(built, tmp_path_factory):
     corner = corners.select(["typ"])[0]
     netlists = {cell: built / "build" / "extracted" / f"{cell}.spice" for cell in path.CELLS}
-    return path.spice(netlists, corner, grids.load(), built / "build" / "paths_test" / "spice")
+    return path.spice(netlists, corner, grids.load(), tmp_path_factory.mktemp("paths_test") / "spice")
 
 
 def test_doubled_capacitance_of_maj3_a_fails_the_path_test(root, built, simulated, tmp_path):
