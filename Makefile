@@ -5,6 +5,14 @@ GUVORA := env PYTHONPATH=. $(PY) -m guvora
 STEP := bash .ci/step
 CELL ?=
 
+# steps of make check
+LIB_STEP = $(MAKE) --no-print-directory lib
+TEST_STEP = bash .ci/tests
+PATHS_STEP = $(MAKE) --no-print-directory paths
+BLOCK_STEP = $(MAKE) --no-print-directory block
+SHUTTLE_STEP = $(MAKE) --no-print-directory shuttle
+SIGNOFF_STEP = $(MAKE) --no-print-directory signoff
+
 .PHONY: lib cell views paths block check test signoff shuttle qcrit
 
 $(VENV)/installed: requirements.txt
@@ -45,12 +53,13 @@ qcrit: $(VENV)/installed
 	$(GUVORA) qcrit
 
 check: $(VENV)/installed
-	@$(STEP) tests $(MAKE) --no-print-directory test
-	@$(STEP) lib $(MAKE) --no-print-directory lib
-	@# signoff runs after a failed path test or block too, so that the routed check gives its reason
+	@# every step runs whatever the earlier ones returned, so that the tests and signoff still report after a failed lib
 	@status=0; \
-	$(STEP) paths $(MAKE) --no-print-directory paths || status=1; \
-	$(STEP) block $(MAKE) --no-print-directory block || status=1; \
-	$(STEP) shuttle $(MAKE) --no-print-directory shuttle || status=1; \
-	$(STEP) signoff $(MAKE) --no-print-directory signoff || status=1; \
+	$(STEP) lib $(LIB_STEP); lib=$$?; \
+	[ $$lib -eq 0 ] || status=1; \
+	env GUVORA_BUILT=$(CURDIR)/build GUVORA_LIB_STATUS=$$lib $(STEP) tests $(TEST_STEP) || status=1; \
+	$(STEP) paths $(PATHS_STEP) || status=1; \
+	$(STEP) block $(BLOCK_STEP) || status=1; \
+	$(STEP) shuttle $(SHUTTLE_STEP) || status=1; \
+	$(STEP) signoff $(SIGNOFF_STEP) || status=1; \
 	exit $$status

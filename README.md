@@ -13,7 +13,22 @@ On a fresh machine with the kit under `$PDK_ROOT`, two commands do all set-up:
 | command | does |
 |---|---|
 | `make lib` | installs klayout, NumPy, PyYAML and pytest into `.venv`, sizes and draws every cell that has a generator, extracts and characterises them at both corners and writes `build/views` (LEF, Liberty of each corner, Verilog) |
-| `make check` | the unit tests, `make lib`, the path test, `make block`, `make shuttle` and `signoff run signoff/guvora.toml` |
+| `make check` | `make lib`, the unit tests on its build, the path test, `make block`, `make shuttle` and `signoff run signoff/guvora.toml`, in that order |
+
+Every step of `make check` runs whatever the earlier steps returned, and
+`signoff run` always runs last. The target fails when any step failed. After
+a failed `make block`, `make shuttle` fails with one line that names the
+missing routed block. The unit
+tests read the lib step's own build (`GUVORA_BUILT` names it and
+`GUVORA_LIB_STATUS` gives its exit status, for the test step only), and each
+test that needs it fails when `make lib` failed. A test that writes works in
+its own copy of the project and of the build. The test step fails when the
+tests added, removed or changed anything under `build/`, even when every test
+passed, and it prints every test that took more than 20 s. `make test` alone
+runs the unit tests on a library that it builds in a copy of the project.
+Each step's command is a make variable (`LIB_STEP`, `TEST_STEP`, `PATHS_STEP`,
+`BLOCK_STEP`, `SHUTTLE_STEP` and `SIGNOFF_STEP`) that a setting on the command
+line replaces.
 
 `make cell CELL=INV_X1` redraws one cell's GDS and schematic and rewrites the
 LEF, and `make views` copies `build/views` to `views/` for commit. `make block`
