@@ -12,12 +12,13 @@ SUMMARY = """20-Dec-2026 02:40:59 | ERROR   | ==================================
 """
 
 
-def test_missing_routed_gds_leaves_the_report(tmp_path):
+@pytest.mark.parametrize("pending", [[], ["--pending", "signoff/pending"]], ids=["alone", "as make shuttle"])
+def test_missing_routed_gds_leaves_the_report(tmp_path, pending):
     build = tmp_path / "build"
     report = build / "shuttle" / "report.txt"
     report.parent.mkdir(parents=True)
     report.write_text("an earlier report\n")
-    done = guvora("--build", str(build), "shuttle")
+    done = guvora("--build", str(build), "shuttle", *pending)
     assert done.returncode == 2
     assert done.stderr.count("\n") == 1 and "block/6_final.gds" in done.stderr, done.stderr
     assert report.read_text() == "an earlier report\n"

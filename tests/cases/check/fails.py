@@ -1,0 +1,2 @@
+def test_fails():
+    assert False, "a planted failure"
