@@ -1,9 +1,11 @@
 """Calls of the tools: ngspice batch runs in their own folders, and signoff extract."""
 
+import locale
 import os
 import re
 import shutil
 import subprocess
+import tempfile
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
@@ -31,31 +33,7 @@ def ngspice(deck, folder, outputs=()):
     The run fails on a non-zero exit, on a fatal line in the log, and when any
     of the files that the deck should write is missing or empty.
     """
-    if shutil.which("ngspice") is None:
-        raise Error("ngspice is not on PATH")
-    folder = Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    (folder / ".spiceinit").write_text(spiceinit())
-    (folder / "deck.sp").write_text(deck)
-
-    # the kit's .spiceinit builds its paths from $PDK
-    environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit.root().parent), OMP_NUM_THREADS="1")
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / "deck.log").write_text(log)
-    where = folder / "deck.log"
-    if done.returncode != 0:
-        raise Error(f"ngspice stopped with status {done.returncode}, see {where}")
-    fatal = FATAL.search(log)
-    if fatal:
-        raise Error(f"ngspice: {fatal.group(0).strip()} ({where})")
-    for name in outputs:
-        path = folder / name
-        if not path.is_file() or path.stat().st_size == 0:
-            raise Error(f"ngspice wrote no {name}, see {where}")
-    return log
+    return ngspice_timed(deck, folder, outputs)[0]
 
 
 def pool(jobs, workers=None):
@@ -106,3 +84,43 @@ def extract(cells, config=SIGNOFF_CONFIG):
             raise Error(f"signoff extract wrote no {path.relative_to(ROOT)}")
         netlists[cell] = path
     return netlists
+
+
+def _decoded(stream):
+    """What a child wrote to a temporary file, read as subprocess.run(text=True) would."""
+    stream.seek(0)
+    return stream.read().decode(locale.getpreferredencoding(False)).replace("\r\n", "\n").replace("\r", "\n")
+
+
+def ngspice_timed(deck, folder, outputs=()):
+    """ngspice(), returning the log and the CPU time, user and system, of that ngspice process in s."""
+    if shutil.which("ngspice") is None:
+        raise Error("ngspice is not on PATH")
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / ".spiceinit").write_text(spiceinit())
+    (folder / "deck.sp").write_text(deck)
+
+    # the kit's .spiceinit builds its paths from $PDK
+    environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit.root().parent), OMP_NUM_THREADS="1")
+    # the child is reaped by wait4, which gives its own resource use, so its output goes to files and not to pipes
+    with tempfile.TemporaryFile() as out, tempfile.TemporaryFile() as err:
+        child = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, stdout=out, stderr=err)
+        _, status, usage = os.wait4(child.pid, 0)
+        child.returncode = os.waitstatus_to_exitcode(status)
+        log = "".join(_decoded(stream) for stream in (out, err))
+    seconds = usage.ru_utime + usage.ru_stime
+    (folder / "deck.log").write_text(log)
+    where = folder / "deck.log"
+    if child.returncode != 0:
+        raise Error(f"ngspice stopped with status {child.returncode}, see {where}")
+    fatal = FATAL.search(log)
+    if fatal:
+        raise Error(f"ngspice: {fatal.group(0).strip()} ({where})")
+    for name in outputs:
+        path = folder / name
+        if not path.is_file() or path.stat().st_size == 0:
+            raise Error(f"ngspice wrote no {name}, see {where}")
+    return log, seconds
