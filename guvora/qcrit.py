@@ -69,8 +69,8 @@ class FlopNodeStrike(rad.FlopStrike):
         lines.append((self.header or self.corner.header()).rstrip())
         lines += [f".include {Path(self.netlist).resolve()}", f"xdut {' '.join(port.lower() for port in self.ports)} {self.cell}", "cq q 0 2f"]
         lines += self.sources()
-        lines.append(".option method=gear reltol=1e-4")
-        return "\n".join(lines + levels_control([net(name, self.ports) for name in names], names, times["strike"], times["stop"])) + "\n"
+        lines.append(f".option {self.options}")
+        return "\n".join(lines + levels_control([net(name, self.ports) for name in names], names, times["strike"], times["stop"], self.max_step)) + "\n"
 
 
 @dataclass(frozen=True)
@@ -87,6 +87,8 @@ class GateStrike:
     node: str
     corner: object
     header: str = None
+    options: str = rad.OPTIONS
+    max_step: float = rad.MAX_STEP_NS
 
     strike_params = rad.FlopStrike.strike_params
 
@@ -131,8 +133,8 @@ class GateStrike:
         ends = self.strike_ends(direction)
         lines = self.circuit(f"strike on {self.node}")
         lines.append(f"istrike {ends[0]} {ends[1]} pwl(0 0 1 0)")
-        lines.append(".option method=gear reltol=1e-4")
-        step = f"{rad.MAX_STEP_NS:g}n"
+        lines.append(f".option {self.options}")
+        step = f"{self.max_step:g}n"
         stop = f"{times['stop']:.12g}"
         extreme = f"meas tran qout {'min' if self.high else 'max'} v({out}) from={times['strike']:.12g} to={stop}"
         lines += [".control", f"let lo = {math.log(bottom):.12g}", f"let hi = {math.log(top):.12g}", "let k = 0", "let charge = 0"]
@@ -177,8 +179,8 @@ class GateStrike:
 
     def levels_deck(self, names):
         times = self.times
-        lines = self.circuit("node levels") + [".option method=gear reltol=1e-4"]
-        return "\n".join(lines + levels_control([net(name, self.ports) for name in names], names, times["strike"], times["stop"])) + "\n"
+        lines = self.circuit("node levels") + [f".option {self.options}"]
+        return "\n".join(lines + levels_control([net(name, self.ports) for name in names], names, times["strike"], times["stop"], self.max_step)) + "\n"
 
     def wave_deck(self, direction):
         """One strike of strike_fc, with the output written as a waveform."""
@@ -190,7 +192,7 @@ class GateStrike:
         lines.append(f"istrike {ends[0]} {ends[1]} pwl(0 0 " + " ".join(f"{time:.12g} {value:.12g}" for time, value in points) + ")")
         out = self.output.lower()
         lines += [
-            ".option method=gear reltol=1e-4",
+            f".option {self.options}",
             ".control",
             "set wr_singlescale",
             "set wr_vecnames",
@@ -204,9 +206,9 @@ class GateStrike:
         return "\n".join(lines) + "\n"
 
 
-def levels_control(nets, names, strike, stop):
-    """A run with no strike that prints every node's voltage at the strike time."""
-    step = f"{rad.MAX_STEP_NS:g}n"
+def levels_control(nets, names, strike, stop, max_step):
+    """A run with no strike that prints every node's voltage at the strike time; max_step in ns."""
+    step = f"{max_step:g}n"
     lines = [".control", f"tran {step} {stop:.12g} 0 {step}"]
     for index, (where, name) in enumerate(zip(nets, names)):
         lines += [f"meas tran level{index} find v({where}) at={strike:.12g}", f'echo "level {name} $&level{index}"']

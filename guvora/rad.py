@@ -24,6 +24,9 @@ JUDGED = 0.95
 RELEASE_NS = 0.5
 EDGE_NS = 1.5
 CLOCK_EDGE_NS = 0.05
+
+# ngspice setting of the strike decks: the .option line and the maximum time step
+OPTIONS = "method=gear reltol=1e-4"
 MAX_STEP_NS = 0.01
 
 # offsets of the points of the strike's current after its start, in units of the fall time constant
@@ -125,6 +128,8 @@ class FlopStrike:
     phase: float
     corner: object
     header: str = None
+    options: str = OPTIONS
+    max_step: float = MAX_STEP_NS
 
     @property
     def vdd(self):
@@ -170,8 +175,8 @@ class FlopStrike:
         node = f"xdut.{self.node}"
         ends = ("0", node) if direction == "up" else (node, "0")
         lines.append(f"istrike {ends[0]} {ends[1]} pwl(0 0 1 0)")
-        lines.append(".option method=gear reltol=1e-4")
-        step = f"{MAX_STEP_NS:g}n"
+        lines.append(f".option {self.options}")
+        step = f"{self.max_step:g}n"
         lines += [".control", f"let lo = {math.log(bottom):.12g}", f"let hi = {math.log(top):.12g}", "let k = 0", "let charge = 0"]
         lines.append("compose times values " + " ".join(f"({time:.12g}) (0)" for time, _ in points))
         lines.append("compose shape values " + " ".join(f"(0) ({value:.12g})" for _, value in points))

@@ -234,6 +234,56 @@ def test_bad_grid_fails(root, tmp_path, old, new, message):
         grids.load(path)
 
 
+# the path_chain entry of the decks: section, as a pattern that later settings still match
+CHAIN = re.compile(r"  path_chain:\n    options: (.*)\n    max_step: (.*)\n")
+
+
+@pytest.mark.parametrize(
+    "entry, message",
+    [
+        ("  path_chains:\n    options: \\1\n    max_step: \\2\n", "decks has no path_chain"),
+        ("  path_chain:\n    options: \\1\n    max_step: \\2\n  strike:\n    options: \\1\n    max_step: \\2\n", "decks has the unknown kind strike"),
+        ("  path_chain:\n    options: \\1\n", "decks path_chain has no max_step"),
+        ("  path_chain:\n    options: \\1\n    max_step: \\2\n    reltol: 1e-3\n", "decks path_chain has the unknown key reltol"),
+        ("  path_chain:\n    options: \\1\n    max_step: 0\n", "decks path_chain max_step is 0, not above 0"),
+        ("  path_chain:\n    options: \\1\n    max_step: fast\n", "decks path_chain max_step is 'fast', not a number"),
+        ("  path_chain:\n    options: 12\n    max_step: \\2\n", "decks path_chain options must be one line"),
+        ("  path_chain:\n    options: \"\"\n    max_step: \\2\n", "decks path_chain options must be one line"),
+        ("  path_chain: 0.005\n", "decks path_chain needs options and max_step"),
+    ],
+)
+def test_bad_decks_section_fails(root, tmp_path, entry, message):
+    text = (root / "pdk" / "characterisation.yaml").read_text()
+    assert CHAIN.search(text)
+    path = tmp_path / "grid.yaml"
+    path.write_text(CHAIN.sub(entry, text))
+    with pytest.raises(Error, match=message) as raised:
+        grids.load(path)
+    assert "\n" not in str(raised.value)
+
+
+def test_missing_decks_section_fails(root, tmp_path):
+    text = (root / "pdk" / "characterisation.yaml").read_text()
+    path = tmp_path / "grid.yaml"
+    path.write_text(text[: text.index("\ndecks:")] + "\n")
+    with pytest.raises(Error, match="has no decks section"):
+        grids.load(path)
+
+
+def test_transient_refuses_the_old_options(root, tmp_path):
+    text = (root / "pdk" / "characterisation.yaml").read_text()
+    path = tmp_path / "grid.yaml"
+    path.write_text(text.replace("  settled_share: 0.01\n", "  settled_share: 0.01\n  options: \"method=gear\"\n", 1))
+    with pytest.raises(Error, match="transient has the unknown key options"):
+        grids.load(path)
+
+
+def test_committed_decks_load(grid):
+    assert list(grid.decks) == grids.DECKS
+    for setting in grid.decks.values():
+        assert "method=" in setting.options and "reltol=" in setting.options and 0 < setting.max_step <= 0.05
+
+
 def test_corners_by_short_name():
     assert [corner.name for corner in corners.select(["slow", "typ"])] == ["slow_3p0V_125C", "typ_3p3V_25C"]
 

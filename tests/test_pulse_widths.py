@@ -23,6 +23,7 @@ START = 0.2
 GAP = 0.8
 SETTLE = 1.0
 MAX_STEP = 0.02
+OPTIONS = "method=gear reltol=1e-4 noinit klu"
 SPACING = 0.01
 COUNT = 16
 
@@ -120,7 +121,7 @@ def sweep_deck(kind, netlist, corner, grid, runs):
     lines = [f"* {CELL} {kind} pulse sweep, {corner.name}", corner.header().rstrip(), f".include {Path(netlist).resolve()}"]
     lines += [f"xdut d clk reset_b q vdd vss {CELL}", f"vvdd vdd 0 {corner.vdd:g}", "vvss vss 0 0"]
     lines += [f"vin_{pin.lower()} {pin.lower()} 0 pwl(0 0 1 0)" for pin, _ in spec.start]
-    lines += [f"cq q 0 {grid.sequential.load:g}p", f".option {grid.options}", ".control", "set wr_singlescale", "set wr_vecnames", f"save {' '.join(COLUMNS)}"]
+    lines += [f"cq q 0 {grid.sequential.load:g}p", f".option {OPTIONS}", ".control", "set wr_singlescale", "set wr_vecnames", f"save {' '.join(COLUMNS)}"]
     for index, width in enumerate(runs):
         edges, _, end = layout(kind, width)
         lines += [f"alter @vin_{pin.lower()}[pwl] = [ {source(level, edges[pin], shape, corner.vdd)} ]" for pin, level in spec.start]

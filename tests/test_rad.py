@@ -98,7 +98,7 @@ def fixed_charges(strike, direction, runs, folder, extra=()):
     _, rise, fall = strike.strike_params()
     edge, period = rad.EDGE_NS * 1e-9, rad.PERIOD_NS * 1e-9
     judge, stop = strike.times["judge"], strike.times["stop"]
-    step = f"{rad.MAX_STEP_NS:g}n"
+    step = f"{strike.max_step:g}n"
 
     phases = sorted({phase for _, phase, _ in runs})
     lines = [circuit, *extra, ".control"]

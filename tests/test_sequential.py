@@ -251,7 +251,7 @@ def second_method(folder, grid, corner, around):
     offsets = [2.5] + [around + step for step in (-0.045, -0.015, 0.015, 0.045)]
     lines = ["* setup of D rising, swept", corner.header().rstrip(), f".include {NETLIST}", "xdut d clk reset_b q vdd vss DFFR_X1"]
     lines += ["vvdd vdd 0 3.3", "vvss vss 0 0", "vrb reset_b 0 pwl(0 0 0.1n 0 0.15n 3.3)", f"vclk clk 0 pwl(0 0 {edge(clock)})"]
-    lines += ["vd d 0 pwl(0 0 1 0)", f"cq q 0 {load}p", f".option {grid.options}", ".control"]
+    lines += ["vd d 0 pwl(0 0 1 0)", f"cq q 0 {load}p", ".option method=gear reltol=1e-4 noinit klu", ".control"]
     for index, offset in enumerate(offsets):
         lines += [f"alter @vd[pwl] = [ 0 0 {edge(clock - offset)} ]", "tran 0.02n 5n 0 0.02n"]
         lines += [f"meas tran q{index} when v(q)=1.65 rise=1", f'echo "offset {offset:.6g} delay $&q{index}"', "destroy all"]

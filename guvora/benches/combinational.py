@@ -161,7 +161,7 @@ class CombinationalTest(Characterisation):
         times, shares = grid.edge(slew)
         ramp = float(times[-1])
         stop = start + ramp + grid.settle + grid.settle_per_pf * load
-        step = min(grid.max_step, slew / (grid.slew_high - grid.slew_low) / grid.steps_per_edge)
+        step = min(grid.decks["combinational_arc"].max_step, slew / (grid.slew_high - grid.slew_low) / grid.steps_per_edge)
         points = [(0, before)] + [(start + time, before + share * (after - before)) for time, share in zip(times, shares)] + [(stop + 1, after)]
         pwl = " ".join(f"{time:.6g}n {value:.6g}" for time, value in points)
         return pwl, f"{load:g}p", f"tran {step:.4g}n {stop:.6g}n 0 {step:.4g}n"
@@ -178,7 +178,7 @@ class CombinationalTest(Characterisation):
             if other != arc.output:
                 lines.append(f"cidle_{other.lower()} {other.lower()} 0 1f")
         lines.append(f"cload {output} 0 1f")
-        lines.append(f".option {grid.options}")
+        lines.append(f".option {grid.decks['combinational_arc'].options}")
         lines += [".control", "set wr_singlescale", "set wr_vecnames", f"save v({pin}) v({output}) i(vin) i(vvdd)"]
         outputs = []
         for output_edge in EDGES:

@@ -10,8 +10,20 @@ from guvora.files import read_yaml
 
 PATH = ROOT / "pdk" / "characterisation.yaml"
 
-TRANSIENT = ["start", "settle", "settle_per_pf", "max_step", "steps_per_edge", "settled_share"]
-SEQUENTIAL = ["constraint_slews", "pulse_slew", "load", "pushout", "steps", "bracket", "pulse_bracket", "far", "history", "settle", "max_step"]
+TRANSIENT = ["start", "settle", "settle_per_pf", "steps_per_edge", "settled_share"]
+SEQUENTIAL = ["constraint_slews", "pulse_slew", "load", "pushout", "steps", "bracket", "pulse_bracket", "far", "history", "settle"]
+
+# kinds of deck, each with its own ngspice options and maximum time step
+DECKS = ["combinational_arc", "flip_flop_arc", "constraint_search", "pulse_search", "path_chain"]
+DECK = ["options", "max_step"]
+
+
+@dataclass(frozen=True)
+class Deck:
+    """The ngspice setting of one kind of deck: the .option line and the maximum time step in ns."""
+
+    options: str
+    max_step: float
 
 
 @dataclass(frozen=True)
@@ -28,7 +40,6 @@ class Sequential:
     far: float
     history: float
     settle: float
-    max_step: float
 
 
 @dataclass(frozen=True)
@@ -41,10 +52,9 @@ class Grid:
     start: float
     settle: float
     settle_per_pf: float
-    max_step: float
     steps_per_edge: int
     settled_share: float
-    options: str
+    decks: dict
     window: float
     capacitance_point: tuple = None
     waveform: tuple = ((0.0, 0.0), (1.0, 1.0))
@@ -121,7 +131,7 @@ def _sequential(data, path, slews, loads, shape, low, high):
     unknown = sorted(set(section) - set(SEQUENTIAL))
     if unknown:
         raise Error(f"{path}: sequential has the unknown key {', '.join(map(str, unknown))}")
-    values = {key: _number(section[key], f"sequential {key}") for key in ("pulse_slew", "load", "pushout", "far", "history", "settle", "max_step")}
+    values = {key: _number(section[key], f"sequential {key}") for key in ("pulse_slew", "load", "pushout", "far", "history", "settle")}
     constraint_slews = _index(section["constraint_slews"], "sequential constraint_slews")
     if len(constraint_slews) != 3:
         raise Error(f"{path}: sequential constraint_slews has {len(constraint_slews)} slews, not the 3 of the 3 by 3 constraint tables")
@@ -144,6 +154,35 @@ def _sequential(data, path, slews, loads, shape, low, high):
     )
 
 
+def _decks(data, path):
+    """The decks: section; every kind and key is needed, and no other."""
+    section = data.get("decks")
+    if not isinstance(section, dict):
+        raise Error(f"{path} has no decks section")
+    missing = [kind for kind in DECKS if kind not in section]
+    if missing:
+        raise Error(f"{path}: decks has no {', '.join(missing)}")
+    unknown = sorted(set(section) - set(DECKS), key=str)
+    if unknown:
+        raise Error(f"{path}: decks has the unknown kind {', '.join(map(str, unknown))}")
+    found = {}
+    for kind in DECKS:
+        entry = section[kind]
+        if not isinstance(entry, dict):
+            raise Error(f"{path}: decks {kind} needs options and max_step")
+        missing = [key for key in DECK if key not in entry]
+        if missing:
+            raise Error(f"{path}: decks {kind} has no {', '.join(missing)}")
+        unknown = sorted(set(entry) - set(DECK), key=str)
+        if unknown:
+            raise Error(f"{path}: decks {kind} has the unknown key {', '.join(map(str, unknown))}")
+        options = entry["options"]
+        if not isinstance(options, str) or not options.strip() or "\n" in options:
+            raise Error(f"{path}: decks {kind} options must be one line of ngspice options")
+        found[kind] = Deck(options, _number(entry["max_step"], f"decks {kind} max_step"))
+    return found
+
+
 def load(path=PATH):
     path = Path(path)
     data = read_yaml(path, "characterisation")
@@ -151,7 +190,6 @@ def load(path=PATH):
         thresholds, transient = data["thresholds"], data["transient"]
         slews, loads = data["slews"], data["loads"]
         values = {key: transient[key] for key in TRANSIENT}
-        options = transient["options"]
         delay, low, high = thresholds["delay"], thresholds["slew_low"], thresholds["slew_high"]
         window = data["capacitance"]["window"]
         point = data["capacitance"].get("point", "mean")
@@ -160,11 +198,12 @@ def load(path=PATH):
     delay, low, high = (_number(value, name) for value, name in ((delay, "delay"), (low, "slew_low"), (high, "slew_high")))
     if not 0 < low < delay < high < 1:
         raise Error(f"{path}: thresholds must lie as 0 < slew_low < delay < slew_high < 1")
+    unknown = sorted(set(transient) - set(TRANSIENT), key=str)
+    if unknown:
+        raise Error(f"{path}: transient has the unknown key {', '.join(map(str, unknown))}")
     values = {key: _number(value, key) for key, value in values.items()}
     if values["settled_share"] >= 0.1:
         raise Error(f"{path}: settled_share {values['settled_share']} is not below 0.1")
-    if not isinstance(options, str):
-        raise Error(f"{path}: transient options must be a string")
     window = _number(window, "capacitance window")
     if not window < 1:
         raise Error(f"{path}: the capacitance window ends at {window}, which is not a share of the swing below 1")
@@ -180,4 +219,4 @@ def load(path=PATH):
     values["steps_per_edge"] = int(values["steps_per_edge"])
     shape = _waveform(data.get("waveform"), path)
     sequential = _sequential(data, path, slews, loads, shape, low, high)
-    return Grid(slews, loads, delay, low, high, options=options, window=window, capacitance_point=point, waveform=shape, sequential=sequential, **values)
+    return Grid(slews, loads, delay, low, high, decks=_decks(data, path), window=window, capacitance_point=point, waveform=shape, sequential=sequential, **values)

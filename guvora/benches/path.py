@@ -18,7 +18,6 @@ INPUT_SLEW_NS = 0.2
 RISE_AT_NS = 0.5
 FALL_AT_NS = 12.0
 STOP_NS = 24.0
-MAX_STEP_PS = 5
 
 
 @dataclass(frozen=True)
@@ -151,7 +150,7 @@ def sta(liberty, folder, chain=CHAIN, slew_ns=INPUT_SLEW_NS):
 def deck(netlists, corner, grid, chain=CHAIN, slew_ns=INPUT_SLEW_NS):
     """The chain in ngspice, its input rising at RISE_AT_NS and falling at FALL_AT_NS with the library's input edge."""
     names = nets(chain)
-    vdd = corner.vdd
+    vdd, setting = corner.vdd, grid.decks["path_chain"]
     lines = [f"* path test chain, {corner.name}", corner.header().rstrip()]
     ports = {}
     for cell in CELLS:
@@ -175,12 +174,12 @@ def deck(netlists, corner, grid, chain=CHAIN, slew_ns=INPUT_SLEW_NS):
     points = edge_points(grid, slew_ns, vdd)
     lines.append(f"vin in 0 pwl({points})")
     lines += [
-        f".option {grid.options}",
+        f".option {setting.options}",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
         f"save {' '.join(f'v({net})' for net in names)}",
-        f"tran 1p {STOP_NS:g}n 0 {MAX_STEP_PS:g}p",
+        f"tran 1p {STOP_NS:g}n 0 {setting.max_step * 1e3:g}p",
         f"wrdata chain.txt {' '.join(f'v({net})' for net in names)}",
         "quit",
         ".endc",

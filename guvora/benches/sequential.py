@@ -374,7 +374,13 @@ class FlipFlopTest(Characterisation):
         return points, values
 
     # decks
-    def _circuit(self, title):
+    def setting(self, kind=None):
+        """The deck setting of a search kind, or of the arc, pins and leakage runs when kind is None."""
+        if kind is None:
+            return self.grid.decks["flip_flop_arc"]
+        return self.grid.decks["pulse_search" if kind in PULSES else "constraint_search"]
+
+    def _circuit(self, title, setting):
         vdd = self.corner.vdd
         lines = [f"* {self.cell} {title}, {self.corner.name}", self.corner.header().rstrip()]
         lines += [
@@ -384,15 +390,17 @@ class FlipFlopTest(Characterisation):
             "vvss vss 0 0",
         ]
         lines += [f"vin_{pin.lower()} {pin.lower()} 0 pwl(0 0 1 0)" for pin in self.inputs]
-        lines += [f"cload {self.output.lower()} 0 1f", f".option {self.grid.options}"]
+        lines += [f"cload {self.output.lower()} 0 1f", f".option {setting.options}"]
         return lines
 
-    def deck(self, title, trials, columns, spread=None):
-        """One ngspice run of trials [(name, trial, load in pF)], each one transient that writes name.txt with columns."""
-        lines = self._circuit(title)
+    def deck(self, title, trials, columns, spread=None, kind=None):
+        """One ngspice run of trials [(name, trial, load in pF)], each one transient that writes name.txt with columns,
+        under the setting of the search kind, or of the arc runs when kind is None."""
+        setting = self.setting(kind)
+        lines = self._circuit(title, setting)
         lines += [".control", "set wr_singlescale", "set wr_vecnames", f"save {' '.join(columns)}"]
         outputs = []
-        step = self.settings.max_step
+        step = setting.max_step
         for name, trial, load in trials:
             placed = self.place(trial, load, spread=spread)
             for pin, level in trial.start:
@@ -468,7 +476,7 @@ class FlipFlopTest(Characterisation):
             power = " ".join(f"- {vdd * level:g} * i(vin_{pin.lower()}_{index})" for pin, level in inputs.items())
             controls += [f"let leakage{index} = - {vdd:g} * i(vvdd_{index}) {power}", f'echo "leakage {index} = $&leakage{index}"']
             controls += [f"let level{index} = v({nodes[self.output]})", f'echo "level {index} {self.output} = $&level{index}"']
-        lines += [".option " + self.grid.options] + controls + ["quit", ".endc", ".end"]
+        lines += [".option " + self.setting().options] + controls + ["quit", ".endc", ".end"]
         return "\n".join(lines) + "\n"
 
     def generate_testbench(self):
@@ -567,8 +575,9 @@ class FlipFlopTest(Characterisation):
         q = f"v({self.output.lower()})"
         low, high = self.whole(kind)
         threshold = grid.delay * vdd
-        step = f"{s.max_step:.4g}n"
-        lines = self._circuit(f"{kind} search at slews {slews[0]:g} and {slews[1]:g} ns")
+        setting = self.setting(kind)
+        step = f"{setting.max_step:.4g}n"
+        lines = self._circuit(f"{kind} search at slews {slews[0]:g} and {slews[1]:g} ns", setting)
         lines += [".control", "set wr_singlescale", "set wr_vecnames", f"save {' '.join(columns)}"]
         # vectors made before the first analysis live in the constant plot, through every destroy all
         lines += ["let limit = 0", "let k = 0", "let x = 0", f"let lo = {low * 1e-9:.12g}", f"let hi = {high * 1e-9:.12g}"]
