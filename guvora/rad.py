@@ -161,14 +161,10 @@ class FlopStrike:
             f"vreset_b reset_b 0 pwl({reset})",
         ]
 
-    def deck(self, direction):
-        """The bisection of one node in one ngspice run: no strike, then the bottom and top of the bracket, then STEPS steps."""
-        charge, rise, fall = self.strike_params()
-        bottom, top = BOTTOM_C, TOP_SHARE * charge
-        times = self.times
-        points = strike_points(1.0, rise, fall, times["strike"])
+    def circuit(self, title, direction):
+        """The deck's lines before its control block, with the strike source at zero."""
         pins = " ".join(port.lower() for port in self.ports)
-        lines = [f"* {self.cell} strike on {self.node}, stored {self.stored}, at {self.phase:g} T, {self.corner.name}"]
+        lines = [f"* {self.cell} {title}, stored {self.stored}, at {self.phase:g} T, {self.corner.name}"]
         lines.append((self.header or self.corner.header()).rstrip())
         lines += [f".include {Path(self.netlist).resolve()}", f"xdut {pins} {self.cell}", "cq q 0 2f"]
         lines += self.sources()
@@ -176,10 +172,27 @@ class FlopStrike:
         ends = ("0", node) if direction == "up" else (node, "0")
         lines.append(f"istrike {ends[0]} {ends[1]} pwl(0 0 1 0)")
         lines.append(f".option {self.options}")
+        return lines
+
+    def shape(self):
+        """The control lines that compose the strike of 1 C as the vectors times and shape."""
+        _, rise, fall = self.strike_params()
+        points = strike_points(1.0, rise, fall, self.times["strike"])
+        return [
+            "compose times values " + " ".join(f"({time:.12g}) (0)" for time, _ in points),
+            "compose shape values " + " ".join(f"(0) ({value:.12g})" for _, value in points),
+        ]
+
+    def deck(self, direction):
+        """The bisection of one node in one ngspice run: no strike, then the bottom and top of the bracket, then STEPS steps."""
+        charge = self.strike_params()[0]
+        bottom, top = BOTTOM_C, TOP_SHARE * charge
+        times = self.times
+        node = f"xdut.{self.node}"
+        lines = self.circuit(f"strike on {self.node}", direction)
         step = f"{self.max_step:g}n"
         lines += [".control", f"let lo = {math.log(bottom):.12g}", f"let hi = {math.log(top):.12g}", "let k = 0", "let charge = 0"]
-        lines.append("compose times values " + " ".join(f"({time:.12g}) (0)" for time, _ in points))
-        lines.append("compose shape values " + " ".join(f"(0) ({value:.12g})" for _, value in points))
+        lines += self.shape()
         judge = f"{times['judge']:.12g}"
         lines += [
             # reference run with no strike: the node's level at the strike and Q at the judging time
@@ -222,6 +235,23 @@ class FlopStrike:
 
     def run(self, folder, direction):
         return tools.ngspice(self.deck(direction), folder)
+
+    def fixed_deck(self, direction, charge):
+        """One strike of charge (C), as a step of the bisection strikes it, writing the struck node and Q to strike.txt."""
+        node = f"xdut.{self.node}"
+        lines = self.circuit(f"strike of {charge * 1e15:.6g} fC on {self.node}", direction)
+        step = f"{self.max_step:g}n"
+        lines += [".control", "set wr_singlescale", "set wr_vecnames", f"save v({node}) v(q)"]
+        lines += self.shape()
+        lines += [
+            f"alter @istrike[pwl] = times + {charge:.12g} * shape",
+            f"tran {step} {self.times['stop']:.12g} 0 {step}",
+            f"wrdata strike.txt v({node}) v(q)",
+            "quit",
+            ".endc",
+            ".end",
+        ]
+        return "\n".join(lines) + "\n"
 
 
 def read_bisection(log, stored, vdd, bottom, top, direction):
