@@ -1,5 +1,6 @@
 """Strikes of guvora.rad: the source, the judge, the node choice and the critical charge of DFFR_X1 at typ."""
 
+import dataclasses
 import math
 import os
 import re
@@ -424,6 +425,17 @@ def test_latch_strikes_cover_both_latches_in_their_hold_phase(corner):
             wanted.append((f"{true}_n", stored, phase, "up" if stored else "down"))
     assert found == sorted(wanted)
     assert {strike.ports for strike, _ in strikes} == {("D", "CLK", "RESET_B", "Q", "VDD", "VSS")}
+
+
+def test_fixed_strike_shares_the_bisection_circuit_and_setting(corner):
+    strike, direction = rad.latch_strikes(cells.generator(CELL), SCHEMATIC, corner)[0]
+    strike = dataclasses.replace(strike, options="method=trap reltol=1e-3", max_step=0.05)
+    bisection, fixed = strike.deck(direction), strike.fixed_deck(direction, 46e-15)
+    body = [deck[deck.index("\n") : deck.index("\nlet lo" if deck is bisection else "\nset wr_singlescale")] for deck in (bisection, fixed)]
+    assert body[0] == body[1]
+    assert ".option method=trap reltol=1e-3\n" in body[0] and "tran 0.05n " in bisection and "tran 0.05n " in fixed
+    assert [line for line in bisection.splitlines() if line.startswith("compose")] == [line for line in fixed.splitlines() if line.startswith("compose")]
+    assert "alter @istrike[pwl] = times + 4.6e-14 * shape" in fixed and f"wrdata strike.txt v(xdut.{strike.node}) v(q)" in fixed
 
 
 @pytest.mark.parametrize(
