@@ -25,9 +25,9 @@ RELEASE_NS = 0.5
 EDGE_NS = 1.5
 CLOCK_EDGE_NS = 0.05
 
-# ngspice setting of the strike decks: the .option line and the maximum time step
-OPTIONS = "method=gear reltol=1e-4"
-MAX_STEP_NS = 0.01
+# ngspice setting of the strike decks, from the options study: the .option line and the maximum time step
+OPTIONS = "method=gear reltol=1e-3"
+MAX_STEP_NS = 0.05
 
 # offsets of the points of the strike's current after its start, in units of the fall time constant
 SAMPLES = np.concatenate(([0.0], np.geomspace(0.005, 12.0, 80)))
