@@ -1,10 +1,14 @@
 """The options study's rules, pick and strike figures, without ngspice."""
 
 import math
+import os
+import subprocess
+import sys
 
 import numpy as np
 import pytest
 
+from conftest import copy_project
 from guvora import Error
 from guvora.scripts.options_study import Result, Setting, candidates, change, excursion, judged, merged, pick, retuned
 
@@ -173,3 +177,13 @@ def test_a_strike_outside_the_run_fails():
     time, value, vdd = struck(1.0, 0.5)
     with pytest.raises(Error, match="outside the run"):
         excursion(time, value, 4e-9, vdd)
+
+
+# the command
+def test_a_build_without_extracted_cells_fails_with_one_line(tmp_path):
+    copy = copy_project(tmp_path / "project")
+    environment = dict(os.environ, PYTHONPATH=".")
+    done = subprocess.run([sys.executable, "-m", "guvora.scripts.options_study"], cwd=copy, env=environment, capture_output=True, text=True, timeout=120)
+    assert done.returncode == 2 and done.stdout == ""
+    assert done.stderr.count("\n") == 1 and "no build/extracted/INV_X1.spice; run make lib first" in done.stderr
+    assert not (copy / "build").exists()

@@ -112,7 +112,8 @@ def option(options, key):
 
 def retuned(options, method, reltol):
     """The options with method and reltol replaced and every other option kept."""
-    option(options, "method"), option(options, "reltol")
+    for key in ("method", "reltol"):
+        option(options, key)
     options = re.sub(r"(^|\s)method=\S+", rf"\g<1>method={method}", options)
     return re.sub(r"(^|\s)reltol=\S+", rf"\g<1>reltol={reltol}", options)
 
