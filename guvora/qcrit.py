@@ -216,22 +216,7 @@ def levels_control(nets, names, strike, stop, max_step):
 
 def read_levels(log, names):
     """{node: V} from a levels run; every node exactly once, as a number."""
-    found = {}
-    for name, value in LEVEL.findall(log):
-        if name in found:
-            raise Error(f"the levels run printed node {name} twice")
-        found[name] = value
-    levels = {}
-    for name in names:
-        if name not in found:
-            raise Error(f"the levels run printed no level of node {name}")
-        try:
-            levels[name] = float(found[name])
-        except ValueError:
-            raise Error(f"the levels run printed {found[name]!r} for node {name}, not a number") from None
-        if not math.isfinite(levels[name]):
-            raise Error(f"the levels run printed {found[name]} for node {name}")
-    return levels
+    return tools.printed(log, LEVEL, names, "the levels run", "level of node")
 
 
 def read_search(log, high, vdd, bottom, top, direction):

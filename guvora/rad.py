@@ -61,13 +61,13 @@ def strike_points(charge, rise, fall, start):
     return list(zip(times, strike_current(times, charge, rise, fall, start)))
 
 
-def nodes(netlist, cell):
-    """Every net of the cell's .subckt that touches a drain or source, the supplies aside, with its diffusions."""
+def devices(netlist, cell):
+    """(nets, kind) of every MOS device of the cell's .subckt, kind 'n' or 'p' and nets as written from the drain on."""
     try:
         lines = Path(netlist).read_text().splitlines()
     except OSError:
         raise Error(f"no netlist {netlist}") from None
-    inside, found = False, {}
+    inside, found = False, []
     for line in lines:
         words = line.split()
         if not words:
@@ -82,15 +82,24 @@ def nodes(netlist, cell):
         models = [word for word in words[1:] if "nmos" in word.lower() or "pmos" in word.lower()]
         if len(words) < 6 or len(models) != 1:
             raise Error(f"{netlist}: cannot read the device line {line.strip()!r}")
-        kind = "n" if "nmos" in models[0].lower() else "p"
-        for net in (words[1], words[3]):
-            if net not in SUPPLIES:
-                n, p = found.get(net, (False, False))
-                found[net] = (n or kind == "n", p or kind == "p")
+        found.append((words[1:5], "n" if "nmos" in models[0].lower() else "p"))
     if not inside:
         raise Error(f"{netlist} holds no .subckt {cell}")
     if not found:
         raise Error(f"{netlist}: .subckt {cell} has no device")
+    return found
+
+
+def nodes(netlist, cell):
+    """Every net of the cell's .subckt that touches a drain or source, the supplies aside, with its diffusions."""
+    found = {}
+    for nets, kind in devices(netlist, cell):
+        for net in (nets[0], nets[2]):
+            if net not in SUPPLIES:
+                n, p = found.get(net, (False, False))
+                found[net] = (n or kind == "n", p or kind == "p")
+    if not found:
+        raise Error(f"{netlist}: .subckt {cell} has no drain or source off the supplies")
     return [Node(name, n, p) for name, (n, p) in sorted(found.items())]
 
 

@@ -1,6 +1,7 @@
 """Calls of the tools: ngspice batch runs in their own folders, and signoff extract."""
 
 import locale
+import math
 import os
 import re
 import shutil
@@ -39,6 +40,26 @@ def ngspice(deck, folder, outputs=()):
 def cores():
     """The cores that this process may run on, fewer than the machine's when it is pinned (taskset)."""
     return len(os.sched_getaffinity(0))
+
+
+def printed(log, pattern, names, run, what):
+    """{name: value} of the lines of an ngspice log that pattern reads as (name, value); every name exactly once, as a finite number."""
+    found = {}
+    for name, value in pattern.findall(log):
+        if name in found:
+            raise Error(f"{run} printed {what} {name} twice")
+        found[name] = value
+    values = {}
+    for name in names:
+        if name not in found:
+            raise Error(f"{run} printed no {what} {name}")
+        try:
+            values[name] = float(found[name])
+        except ValueError:
+            raise Error(f"{run} printed {found[name]!r} for {what} {name}, not a number") from None
+        if not math.isfinite(values[name]):
+            raise Error(f"{run} printed {found[name]} for {what} {name}")
+    return values
 
 
 def pool(jobs, workers=None):

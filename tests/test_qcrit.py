@@ -97,7 +97,7 @@ def test_levels_reader():
         ("level Y 3.3\n", "no level of node n1"),
         ("level Y 3.3\nlevel n1 3.3O\n", "not a number"),
         ("level Y 3.3\nlevel n1\n", "not a number"),
-        ("level Y 3.3\nlevel n1 nan\n", "for node n1"),
+        ("level Y 3.3\nlevel n1 nan\n", "for level of node n1"),
         ("level Y 3.3\nlevel n1 0\nlevel Y 3.3\n", "twice"),
     ],
 )

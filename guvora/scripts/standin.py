@@ -5,14 +5,12 @@ import math
 import os
 import re
 import shlex
-import shutil
 import statistics
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from guvora import ROOT, Error, cells, corners, kit, rad, tools
+from guvora import ROOT, Error, cells, corners, rad, tools
 from guvora.benches import subckt_ports
 from guvora.files import replacing
 
@@ -117,30 +115,7 @@ def netlists_in(build):
 
 def mos_count(netlist, cell):
     """MOS devices of a cell's .subckt in an extracted netlist."""
-    try:
-        lines = Path(netlist).read_text().splitlines()
-    except OSError:
-        raise Error(f"cannot read {netlist}") from None
-    inside, count = False, 0
-    for line in lines:
-        words = line.split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == cell:
-            inside = True
-            continue
-        if inside and words[0].lower() == ".ends":
-            break
-        if inside and words[0].upper().startswith(("X", "M")):
-            models = [word for word in words[1:] if "nmos" in word.lower() or "pmos" in word.lower()]
-            if len(words) < 6 or len(models) != 1:
-                raise Error(f"{netlist}: cannot read the device line {line.strip()!r}")
-            count += 1
-    if not inside:
-        raise Error(f"{netlist} holds no .subckt {cell}")
-    if not count:
-        raise Error(f"{netlist}: .subckt {cell} has no device")
-    return count
+    return len(rad.devices(netlist, cell))
 
 
 def devices(netlists, size):
@@ -276,49 +251,9 @@ def load_deck(netlists, size, corner):
 
 
 # runs
-def timed(deck, folder):
-    """Run one deck in batch mode in its own folder as tools.ngspice does; return the log and ngspice's CPU time (user + system) in s."""
-    if shutil.which("ngspice") is None:
-        raise Error("ngspice is not on PATH")
-    folder = Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    (folder / ".spiceinit").write_text(tools.spiceinit())
-    (folder / "deck.sp").write_text(deck)
-    environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit.root().parent), OMP_NUM_THREADS="1")
-    where = folder / "deck.log"
-    with open(where, "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, stdout=log, stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-    process.returncode = os.waitstatus_to_exitcode(status)
-    text = where.read_text()
-    if process.returncode != 0:
-        raise Error(f"ngspice stopped with status {process.returncode}, see {where}")
-    fatal = tools.FATAL.search(text)
-    if fatal:
-        raise Error(f"ngspice: {fatal.group(0).strip()} ({where})")
-    return text, usage.ru_utime + usage.ru_stime
-
-
 def read_figures(log, names):
     """{name: value} of the figure lines of a log; every name exactly once, as a finite number."""
-    found = {}
-    for name, value in FIGURE.findall(log):
-        if name in found:
-            raise Error(f"the run printed figure {name} twice")
-        found[name] = value
-    figures = {}
-    for name in names:
-        if name not in found:
-            raise Error(f"the run printed no figure {name}")
-        try:
-            figures[name] = float(found[name])
-        except ValueError:
-            raise Error(f"the run printed {found[name]!r} for figure {name}, not a number") from None
-        if not math.isfinite(figures[name]):
-            raise Error(f"the run printed {found[name]} for figure {name}")
-    return figures
+    return tools.printed(log, FIGURE, names, "the run", "figure")
 
 
 def delay_names(size):
@@ -379,7 +314,7 @@ class Job:
 
     def __call__(self):
         try:
-            log, self.cpu = timed(self.deck, self.folder)
+            log, self.cpu = tools.ngspice_timed(self.deck, self.folder)
             if self.kind == "transient":
                 self.figures = read_delays(log, self.size)
             elif self.kind == "strike":
@@ -459,7 +394,7 @@ def main(argv=None):
     counts = {size.name: devices(netlists, size) for size in SIZES}
     chosen = corners.select(CORNERS)
     folder = args.build / "study" / "standin"
-    workers = min(args.workers, len(os.sched_getaffinity(0)))
+    workers = min(args.workers, tools.cores())
     done = tools.pool(jobs(netlists, chosen, folder / "runs", args.repeats), workers)
 
     lines = table(gather(done), counts)
