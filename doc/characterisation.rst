@@ -496,142 +496,142 @@ The ratios below are OpenSTA over ngspice, from ``env PYTHONPATH=.
      - slow slew
    * - u0_fall
      - INV_X1
-     - 1.012
-     - 0.953
+     - 1.013
+     - 0.951
      - 1.007
-     - 0.959
+     - 0.957
    * - u1_rise
      - INV_X1
      - 1.064
-     - 0.901
+     - 0.900
      - 1.039
-     - 0.879
+     - 0.878
    * - u2_rise
      - MAJ3_X1
      - 0.991
-     - 0.998
-     - 0.982
-     - 0.986
+     - 0.988
+     - 0.981
+     - 0.980
    * - u3_fall
      - INV_X1
-     - 1.037
-     - 0.942
-     - 1.030
-     - 0.938
+     - 1.035
+     - 0.939
+     - 1.029
+     - 0.935
    * - u4_fall
      - MAJ3_X1
      - 1.006
-     - 0.891
-     - 1.000
-     - 0.898
+     - 0.888
+     - 0.999
+     - 0.896
    * - u5_rise
      - INV_X1
-     - 0.991
-     - 0.923
+     - 0.990
+     - 0.921
      - 0.979
-     - 0.919
+     - 0.916
    * - u6_rise
      - MAJ3_X1
-     - 1.012
-     - 0.983
+     - 1.011
+     - 0.974
      - 1.006
-     - 0.977
+     - 0.969
    * - u7_rise
      - MAJ3_X1
-     - 1.023
-     - 1.001
-     - 1.019
-     - 1.003
+     - 1.022
+     - 0.996
+     - 1.018
+     - 0.997
    * - u8_fall
      - INV_X1
-     - 1.048
-     - 0.954
-     - 1.044
+     - 1.047
      - 0.952
+     - 1.042
+     - 0.949
    * - u9_fall
      - MAJ3_X1
      - 1.006
-     - 0.990
+     - 0.992
      - 1.003
-     - 1.011
+     - 1.013
    * - u10_rise
      - INV_X1
-     - 1.086
-     - 0.941
-     - 1.077
+     - 1.088
+     - 0.942
+     - 1.079
      - 0.952
    * - path_rise
      -
-     - 1.015
+     - 1.014
      -
      - 1.007
      -
    * - u0_rise
      - INV_X1
      - 1.020
-     - 0.968
-     - 1.011
-     - 0.964
+     - 0.965
+     - 1.012
+     - 0.962
    * - u1_fall
      - INV_X1
      - 1.065
-     - 0.928
+     - 0.926
      - 1.039
-     - 0.914
+     - 0.912
    * - u2_fall
      - MAJ3_X1
      - 1.017
-     - 0.965
+     - 0.961
      - 1.009
-     - 0.962
+     - 0.957
    * - u3_rise
      - INV_X1
-     - 1.086
-     - 1.009
-     - 1.063
-     - 0.998
+     - 1.085
+     - 1.008
+     - 1.061
+     - 0.996
    * - u4_rise
      - MAJ3_X1
      - 1.011
-     - 0.880
+     - 0.877
      - 1.006
-     - 0.870
+     - 0.867
    * - u5_fall
      - INV_X1
      - 0.977
-     - 0.894
+     - 0.892
      - 0.960
-     - 0.891
+     - 0.889
    * - u6_fall
      - MAJ3_X1
      - 1.020
-     - 1.026
+     - 1.027
      - 1.013
-     - 1.048
+     - 1.050
    * - u7_fall
      - MAJ3_X1
-     - 1.039
-     - 0.958
-     - 1.035
-     - 0.960
+     - 1.040
+     - 0.957
+     - 1.036
+     - 0.955
    * - u8_rise
      - INV_X1
-     - 1.076
-     - 0.977
-     - 1.062
-     - 0.973
+     - 1.077
+     - 0.976
+     - 1.061
+     - 0.971
    * - u9_rise
      - MAJ3_X1
-     - 1.015
-     - 0.986
+     - 1.014
+     - 0.979
      - 1.009
-     - 0.983
+     - 0.975
    * - u10_fall
      - INV_X1
-     - 1.043
-     - 0.928
-     - 1.039
-     - 0.927
+     - 1.041
+     - 0.926
+     - 1.037
+     - 0.924
    * - path_fall
      -
      - 1.026

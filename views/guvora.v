@@ -8,7 +8,7 @@ module INV_X1 (A, Y);
   output Y;
   assign Y = ~A;
   specify
-    (A => Y) = (0.150206, 0.137966);
+    (A => Y) = (0.150294, 0.138059);
   endspecify
 endmodule
 `endcelldefine
@@ -25,15 +25,15 @@ module DFFR_X1 (D, CLK, RESET_B, Q);
     else IQ <= D;
   buf (Q, IQ);
   specify
-    (posedge CLK => (Q +: D)) = (0.665826, 0.546886);
-    (negedge RESET_B => (Q +: 1'b0)) = 0.537996;
+    (posedge CLK => (Q +: D)) = (0.665821, 0.546875);
+    (negedge RESET_B => (Q +: 1'b0)) = 0.538001;
     // limits at related slew index 2 and constrained slew index 2 of each constraint table
-    $setuphold(posedge CLK, posedge D, 0.424104, -0.265625);
-    $setuphold(posedge CLK, negedge D, 0.55715, -0.390625);
-    $recrem(posedge RESET_B, posedge CLK, 0.446276, -0.28125);
+    $setuphold(posedge CLK, posedge D, 0.424621, -0.265625);
+    $setuphold(posedge CLK, negedge D, 0.55768, -0.390625);
+    $recrem(posedge RESET_B, posedge CLK, 0.4466, -0.28125);
     $width(posedge CLK, 0.252188);
-    $width(negedge CLK, 0.61853);
-    $width(negedge RESET_B, 0.465156);
+    $width(negedge CLK, 0.631587);
+    $width(negedge RESET_B, 0.4725);
   endspecify
 endmodule
 `endcelldefine
@@ -46,9 +46,9 @@ module MAJ3_X1 (A, B, C, X);
   output X;
   assign X = (((A & B) | (B & C)) | (C & A));
   specify
-    (A => X) = (0.39418, 0.411761);
-    (B => X) = (0.35327, 0.383982);
-    (C => X) = (0.350489, 0.371123);
+    (A => X) = (0.393954, 0.411517);
+    (B => X) = (0.353081, 0.38393);
+    (C => X) = (0.350319, 0.371147);
   endspecify
 endmodule
 `endcelldefine
