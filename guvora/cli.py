@@ -2,7 +2,9 @@
 
 import argparse
 import dataclasses
+import resource
 import sys
+import time
 from pathlib import Path
 
 from guvora import ROOT, Error, cells, corners, lut, rad, sizing, template, tools
@@ -63,6 +65,12 @@ def abstracts(args):
     print(f"{path}: {len(generators)} macros")
 
 
+def children_cpu():
+    """User and system time of every child process that has ended, in s."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def lib(args):
     if args.build.resolve() != (ROOT / BUILD).resolve():
         raise Error("lib works in the project's build/ only, because signoff extract reads build/gds")
@@ -86,7 +94,9 @@ def lib(args):
             continue
         runs = [run for test in batch for run in test.generate_testbench()]
         print(f"characterisation: {len(runs)} ngspice runs for {len({test.cell for test in batch})} cells at {len(chosen)} corners")
+        start, used = time.monotonic(), children_cpu()
         tools.pool(runs)
+        print(f"characterisation: {time.monotonic() - start:.1f} s wall, {children_cpu() - used:.1f} s of ngspice CPU time")
         for test in batch:
             test.check_results()
             test.save()

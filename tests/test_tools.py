@@ -1,5 +1,8 @@
 """The process pool: results in order, and a failure that stops the queue."""
 
+import os
+import subprocess
+import sys
 import threading
 import time
 
@@ -62,3 +65,15 @@ def test_pool_takes_its_size_from_the_affinity(monkeypatch, allowed, machine):
     assert tools.pool([lambda value=value: value for value in range(4)]) == [0, 1, 2, 3]
     assert tools.pool([lambda: 0], workers=3) == [0]
     assert sizes == [len(allowed), 3]
+
+
+# cpu time that guvora lib prints for each batch
+def test_children_cpu_counts_an_ended_child():
+    from guvora import cli
+
+    before = cli.children_cpu()
+    child = subprocess.Popen([sys.executable, "-c", "sum(range(3_000_000))"])
+    _, _, usage = os.wait4(child.pid, 0)
+    spent = cli.children_cpu() - before
+    assert spent > 0
+    assert spent == pytest.approx(usage.ru_utime + usage.ru_stime, abs=0.01)

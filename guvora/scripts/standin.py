@@ -57,7 +57,8 @@ class Size:
         return {FLOP: self.copies, VOTER: self.voters, LOAD: self.voters}
 
 
-SIZES = (Size("triple", 3, 3), Size("double", 2, 1))
+# the single flop scales the characterisation of DFFR_X1 to the stand-ins
+SIZES = (Size("triple", 3, 3), Size("double", 2, 1), Size("single", 1, 0))
 
 
 @dataclass(frozen=True)
@@ -98,7 +99,7 @@ TRANSIENTS = (
     Setting("trap", 1e-4, 20),
     Setting("trap", 1e-4, 50),
 )
-STRIKES = TRANSIENTS[:4]
+STRIKES = TRANSIENTS[:6]
 
 
 # netlists
