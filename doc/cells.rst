@@ -224,25 +224,25 @@ of its two side states at every point.
      - typ_3p3V_25C
      - slow_3p0V_125C
    * - A to X delay, rise / fall (ps)
-     - 485.7 / 510.4
-     - 735.8 / 753.4
+     - 485.2 / 510.1
+     - 735.5 / 753.2
    * - B to X delay, rise / fall (ps)
-     - 436.1 / 470.4
-     - 674.5 / 707.9
+     - 435.7 / 470.1
+     - 674.2 / 707.7
    * - C to X delay, rise / fall (ps)
-     - 441.8 / 470.4
-     - 664.5 / 688.4
+     - 441.5 / 470.2
+     - 664.3 / 688.2
    * - X slew, rise / fall (ps), from A
-     - 206.0 / 202.0
-     - 321.7 / 315.8
+     - 205.4 / 201.2
+     - 321.3 / 315.4
    * - pin capacitance A, B, C (fF), rise / fall
-     - 10.54 / 10.06, 11.35 / 10.85, 4.88 / 4.56
-     - 9.92 / 9.59, 10.72 / 10.33, 4.55 / 4.32
+     - 10.54 / 10.05, 11.35 / 10.85, 4.87 / 4.55
+     - 9.91 / 9.58, 10.71 / 10.32, 4.55 / 4.32
    * - leakage, mean of 8 states (pW)
      - 0.831
      - 153.5
    * - internal energy, rise plus fall from B (fJ)
-     - 243.0
+     - 242.9
      - 191.3
 
 Its wiring capacitance is 8.976 fF, the figure MAJ3_X1.wiring_fF of
@@ -250,12 +250,12 @@ Its wiring capacitance is 8.976 fF, the figure MAJ3_X1.wiring_fF of
 
 C drives one device in each row, A and B two. The spec file bounds the
 internal energy of one rise and one fall at 300 fJ at slow_3p0V_125C, and B's
-190.9 fJ there is the largest. ``guvora point MAJ3_X1 A`` gives the layout
-overhead, the extracted delay over that of the schematic with
-``pre_layout=0``, at the third slew and load: 1.164 (rise) and 1.171 (fall) at
-typ_3p3V_25C, 1.177 and 1.193 at slow_3p0V_125C. The same command with the
-extracted wiring lumped on each net of that schematic comes within 0.5% of
-the extracted delay at this point.
+191.3 fJ there is the largest of the three inputs. ``guvora point MAJ3_X1 A``
+gives the layout overhead, the extracted delay over that of the schematic with
+``pre_layout=0``, at the third slew and load (0.15 ns, 13 fF): 1.214 (rise)
+and 1.230 (fall) at typ_3p3V_25C, 1.223 and 1.247 at slow_3p0V_125C. The same
+command with the extracted wiring lumped on each net of that schematic comes
+within 1.2% of the extracted delay at this point.
 
 As context only, the kit has no majority cell at any voltage. At its own
 1.2 V, MAJ(A, B, C) = NAND(NAND(A, B), O21AI(A, B, C)) takes sg13g2_o21ai_1

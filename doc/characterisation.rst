@@ -82,10 +82,10 @@ With a linear ramp of the same 20 to 80% time, the same window and point
 OpenSTA was 5.3% (typ_3p3V_25C) and 6.4% (slow_3p0V_125C) fast on stage u2
 of the path test, a MAJ3_X1 stage that drives a rising output from pin A.
 With the driver-shaped edge every MAJ3_X1 stage with a rising output lies
-within 2.3% at both corners, so the edge was adopted. The INV_X1 stages pay
+within 2.2% at both corners, so the edge was adopted. The INV_X1 stages pay
 for it: with the ramp they lay between 0.918 and 1.040 of ngspice, and with
-the driver-shaped edge between 0.960 and 1.086. Over both corners the ramp
-left 26 of the 44 stages past 5%, and the driver-shaped edge 22. With the
+the driver-shaped edge between 0.960 and 1.088. Over both corners the ramp
+left 26 of the 44 stages past 5%, and the driver-shaped edge 23. With the
 ramp the fewest was 24, with the grid mean at a window of 0.7.
 
 Pin capacitance
@@ -144,7 +144,7 @@ The tables are 7 slews by 6 loads, with the same indices at both corners.
        there at typ_3p3V_25C
    * - load (pF)
      - 0.002, 0.0065, 0.013, 0.026, 0.045, 0.064
-     - fan-outs of about 0.3, 1, 2, 4, 7 and 10 of INV_X1, whose input is 5.5 fF to 6.3 fF. An X1 cell is meant
+     - fan-outs of about 0.3, 1, 2, 4, 7 and 10 of INV_X1, whose input is 5.5 fF to 6.2 fF. An X1 cell is meant
        to drive up to about ten X1 inputs. The point at 13 fF is the fan-out of two
 
 Each input pin has ``max_transition`` at the last slew and each output has
@@ -177,19 +177,19 @@ build/char/CORNER/INV_X1/figures.json after ``make lib``.
      - energy rise (fJ)
      - energy fall (fJ)
    * - typ_3p3V_25C
-     - 251.6
-     - 231.4
-     - 223.2
-     - 210.0
-     - 62.5
+     - 251.7
+     - 231.5
+     - 222.9
+     - 209.7
+     - 62.7
      - -9.1
    * - slow_3p0V_125C
-     - 335.8
-     - 330.3
-     - 316.0
-     - 298.0
-     - 45.9
-     - -10.6
+     - 335.9
+     - 330.4
+     - 315.7
+     - 297.7
+     - 46.0
+     - -10.7
 
 .. list-table::
    :header-rows: 1
@@ -200,13 +200,13 @@ build/char/CORNER/INV_X1/figures.json after ``make lib``.
      - leakage, A low (pW)
      - leakage, A high (pW)
    * - typ_3p3V_25C
-     - 6.233
-     - 5.789
+     - 6.231
+     - 5.786
      - 0.069
      - 0.640
    * - slow_3p0V_125C
-     - 5.815
-     - 5.494
+     - 5.812
+     - 5.490
      - 10.1
      - 101.0
 
@@ -217,11 +217,12 @@ Each input of MAJ3_X1 moves X only while the other two differ, so each input
 gives two arcs (A under B&!C and under !B&C), six in all, and the leakage
 deck solves eight input states. With INV_X1's arc and leakage deck, ``guvora
 lib`` runs 9 ngspice processes at each corner, 18 in all, each over the 84
-points of its arc's two edges. doc/cells.rst gives MAJ3_X1's figures. The two
-side states of an arc differ by up to a sixth, and the slower one can change
-with the edge. From A at typ_3p3V_25C, 0.3 ns and 26 fF, the rise takes 485.7 ps
-under B&!C and 408.6 ps under !B&C, and the fall 510.4 ps under !B&C and
-457.3 ps under B&!C (``env PYTHONPATH=. .venv/bin/python3 -m guvora point
+points of its arc's two edges. doc/cells.rst gives MAJ3_X1's figures. In the
+Liberty tables the two side states of an arc differ in delay by up to 41%
+(from A at typ_3p3V_25C, 1.5 ns and 2 fF), and the slower one can change with
+the edge. From A at typ_3p3V_25C, 0.3 ns and 26 fF, the rise takes 485.2 ps
+under B&!C and 408.4 ps under !B&C, and the fall 510.1 ps under !B&C and
+457.1 ps under B&!C (``env PYTHONPATH=. .venv/bin/python3 -m guvora point
 MAJ3_X1 A --slew 5 --load 4``).
 
 ``guvora point CELL PIN [--slew N] [--load N] [--corner C]`` runs the arcs
@@ -294,11 +295,14 @@ every step's waveform again in Python and stops on a verdict that differs
 from the one ngspice printed. The value lies between the last failing and
 the first passing offset, 16 ps apart for constraints and 7 ps for pulses,
 and is interpolated in delay where the failing offset only missed the
-push-out. The transients run with a maximum step of 20 ps. At the middle
-point at typ_3p3V_25C on the trial schematic, a 1 ps maximum step moved the
-setup of D rising from 366.9 to 367.4 ps, left hold, removal and the RESET_B
-width unchanged, and moved CLK to Q delays by at most 1.3 ps and slews by 1.7
-to 2.3 ps.
+push-out. The CLK and RESET_B arcs run with gear integration, a relative
+tolerance of 1e-3 and a maximum step of 20 ps, and the constraint and pulse
+searches with the same options and a maximum step of 50 ps (``decks`` in
+pdk/characterisation.yaml). Under the earlier setting of every flip-flop deck
+(gear, 1e-4 and 20 ps), a 1 ps maximum step at the middle point at
+typ_3p3V_25C on the trial schematic moved the setup of D rising from 366.9 to
+367.4 ps, left hold, removal and the RESET_B width unchanged, and moved CLK to
+Q delays by at most 1.3 ps and slews by 1.7 to 2.3 ps.
 
 The master closes one inverter delay after the CLK rise, while a change of D
 needs two NAND stages to reach it, so a D edge shortly before the CLK rise
@@ -318,19 +322,19 @@ lib``:
      - typ_3p3V_25C
      - slow_3p0V_125C
    * - setup, D rising / falling
-     - 424.1 / 557.1
-     - 687.2 / 843.7
+     - 424.6 / 557.7
+     - 689.6 / 843.4
    * - hold, D rising / falling
      - -265.6 / -390.6
      - -421.9 / -609.4
    * - recovery / removal of RESET_B
-     - 446.3 / -281.3
-     - 736.1 / -484.4
+     - 446.6 / -281.3
+     - 739.0 / -484.4
    * - minimum pulse width, CLK high / CLK low
-     - 252.2 / 618.5
-     - 401.9 / 1007.9
+     - 252.2 / 631.6
+     - 403.5 / 1016.7
    * - minimum pulse width of RESET_B, CLK low / CLK high (published)
-     - 296.3 / 465.2
+     - 296.3 / 472.5
      - 465.2 / 736.9
 
 sign-off re-simulates every setup, hold, recovery and removal at one grid
@@ -344,9 +348,10 @@ minimum pulse widths unsimulated. The tests add:
 - each pulse width at typ_3p3V_25C against a deck of the test's own that
   sweeps the width in 16 steps of 10 ps around the present value
   (tests/test_pulse_widths.py), to 17.3 ps, the sweep's step plus the
-  search's last bracket. The four widths agreed within 5 ps, and the two
-  RESET_B widths differ by about 170 ps, so a swapped clock level fails. A
-  width that moves out of its window fails the test until the window is moved;
+  search's last bracket. The four widths agreed within 12 ps (CLK low,
+  631.6 ps against 620 ps in the sweep), and the two RESET_B widths differ by
+  about 175 ps, so a swapped clock level fails. A width that moves out of
+  its window fails the test until the window is moved;
 - the picking of the larger RESET_B width and of the constraint value, with
   unequal values in both orders, and a failed run, a missing measurement and a
   bracket that never flips, none of which writes a value.
@@ -358,8 +363,8 @@ FO4 delay
 copies of itself, on the extracted netlist and on the schematic with and
 without the models' own layout estimate (``pre_layout``). The second stage is
 measured, and the third gives the loads of the second their own load. The
-figures below are from ``env PYTHONPATH=. .venv/bin/python3 -m guvora fo4`` in a
-clean clone after its ``.ci/run``.
+figures below are from ``env PYTHONPATH=. .venv/bin/python3 -m guvora fo4``
+after ``make lib``.
 
 .. list-table::
    :header-rows: 1
@@ -399,7 +404,7 @@ models' own estimate (the schematic column) is pessimistic for this layout. A
 test holds that the extracted FO4 delays lie within 3% of the Liberty tables at
 the chain's input slew and four times the pin capacitance. At slow_3p0V_125C
 they do (1.010 fall, 1.003 rise, table over chain). At typ_3p3V_25C the fall
-table gives 199.4 ps against 192.2 ps in the chain (1.038), so that case stays
+table gives 199.5 ps against 192.2 ps in the chain (1.038), so that case stays
 in as a strict expected failure and a row of signoff/pending.
 
 Path test
@@ -639,13 +644,13 @@ The ratios below are OpenSTA over ngspice, from ``env PYTHONPATH=.
      - 1.017
      -
 
-Every MAJ3_X1 stage's delay lies within 5% (0.982 to 1.039). The misses are
-of two kinds. INV_X1 stages run up to 8.6% slow on delay, and lay between
+Every MAJ3_X1 stage's delay lies within 5% (0.981 to 1.040). The misses are
+of two kinds. INV_X1 stages run up to 8.8% slow on delay, and lay between
 0.918 and 1.040 with the ramp, so the driver-shaped edge that brings MAJ3_X1
 within 5% costs them. Slews run up to 13% short, most on u4 (three inputs),
 u1 (two inputs) and u5 (MAJ3_X1's B), because the charge that the loads draw
 after the capacitance window still stretches these edges. Of the 44 stages,
-22 are past 5% and listed (8 on delay, 17 on slew). The library of the
+23 are past 5% and listed (8 on delay, 18 on slew). The library of the
 previous method (5 by 5, linear ramp, charge to the end of the run, no
 conditional arcs), run with a linear ramp into the chain, put 27 stages past
 5% and the falling path 7.2% (typ_3p3V_25C) and 6.8% (slow_3p0V_125C) slow,
@@ -679,8 +684,9 @@ add what signoff does not hold tightly:
 - each ``specify`` delay against its default table at the middle slew and the
   third load, and the conditional arcs against their states, their default
   and OpenSTA under case analysis (tests/test_conditional_arcs.py);
-- MAJ3_X1's delay from C at typ_3p3V_25C, the fifth slew and the first load,
-  against the lumped schematic to 5% (tests/test_maj3.py). The two edges
-  differ there by a fifth, so a swapped edge or the faster side state fails;
+- MAJ3_X1's delay from C at typ_3p3V_25C, the last slew (1.5 ns) and the
+  first load, against the lumped schematic to 5% (tests/test_maj3.py). The
+  two edges differ there by a fifth, so a swapped edge or the faster side
+  state fails;
 - synthetic edges with known delay, slew, energy and charge for one point, and
   for every way in which a measurement can fail.
