@@ -31,7 +31,9 @@ top (4 strike_fc, 2000 fC) must. Exactly 8 steps then bisect the bracket in
 log Q, which leaves it about 3% wide, and the figure is the middle of the last
 bracket in log Q. A node that upsets at the bottom or not at the top is a
 failed item, and a run that stops, a missing line or a line that is not
-numbers fails the search. The transients run with a maximum step of 10 ps.
+numbers fails the search. The transients run with method gear and reltol
+1e-3 under a maximum step of 50 ps (``OPTIONS`` and ``MAX_STEP_NS`` in
+guvora/rad.py), the setting that the options study of doc/budget.rst chose.
 
 Bench dffr_seu
 --------------

@@ -281,12 +281,12 @@ and its groups carry n = 2. The sizing log, from
    MAJ3_X1: out pull-down 1 x 0.875 um, out pull-up 1 x 2.005 um, maj pull-down 1 x 0.735 um, maj pull-up 1 x 1.670 um, 13 sites, 31.45 um2 against the bound of 31.5 um2
 
 The estimate of the inverter's gates is above what characterisation measures
-of a similar inverter (INV_X1's pin is 6.5 fF at typ_3p3V_25C, where the
+of a similar inverter (INV_X1's pin is 6.2 fF at typ_3p3V_25C, where the
 estimate gives 9.6 fF), because W L Cox holds only in strong inversion. The
 stage is therefore wider than its target needs. The square-law delay errs the
 other way. At slow_3p0V_125C, the spec's load and a 30 ps input slew, the
-worst characterised delay is 865 ps for MAJ3_X1 against its 490 ps target,
-and 238 ps for INV_X1 against 180 ps (views/guvora_slow_3p0V_125C.lib,
+worst characterised delay is 870 ps for MAJ3_X1 against its 490 ps target,
+and 243 ps for INV_X1 against 180 ps (views/guvora_slow_3p0V_125C.lib,
 linear in load between table points). The loop with extraction is meant to
 close that gap. The test
 ``test_first_step_of_the_nmos_stack_by_hand`` in tests/test_maj3.py
