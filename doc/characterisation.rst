@@ -297,8 +297,8 @@ the first passing offset, 16 ps apart for constraints and 7 ps for pulses,
 and is interpolated in delay where the failing offset only missed the
 push-out. The CLK and RESET_B arcs run with gear integration, a relative
 tolerance of 1e-3 and a maximum step of 20 ps, and the constraint and pulse
-searches with the same options and a maximum step of 50 ps (``decks`` in
-pdk/characterisation.yaml). Under the earlier setting of every flip-flop deck
+searches with trapezoidal integration, the same tolerance and a maximum step
+of 50 ps (``decks`` in pdk/characterisation.yaml). Under the earlier setting of every flip-flop deck
 (gear, 1e-4 and 20 ps), a 1 ps maximum step at the middle point at
 typ_3p3V_25C on the trial schematic moved the setup of D rising from 366.9 to
 367.4 ps, left hold, removal and the RESET_B width unchanged, and moved CLK to
@@ -322,19 +322,19 @@ lib``:
      - typ_3p3V_25C
      - slow_3p0V_125C
    * - setup, D rising / falling
-     - 424.6 / 557.7
-     - 689.6 / 843.4
+     - 422.9 / 557.0
+     - 687.6 / 843.6
    * - hold, D rising / falling
      - -265.6 / -390.6
      - -421.9 / -609.4
    * - recovery / removal of RESET_B
-     - 446.6 / -281.3
-     - 739.0 / -484.4
+     - 445.0 / -281.3
+     - 736.6 / -484.4
    * - minimum pulse width, CLK high / CLK low
-     - 252.2 / 631.6
-     - 403.5 / 1016.7
+     - 252.2 / 621.5
+     - 401.8 / 1009.3
    * - minimum pulse width of RESET_B, CLK low / CLK high (published)
-     - 296.3 / 472.5
+     - 296.3 / 465.2
      - 465.2 / 736.9
 
 sign-off re-simulates every setup, hold, recovery and removal at one grid
@@ -348,9 +348,9 @@ minimum pulse widths unsimulated. The tests add:
 - each pulse width at typ_3p3V_25C against a deck of the test's own that
   sweeps the width in 16 steps of 10 ps around the present value
   (tests/test_pulse_widths.py), to 17.3 ps, the sweep's step plus the
-  search's last bracket. The four widths agreed within 12 ps (CLK low,
-  631.6 ps against 620 ps in the sweep), and the two RESET_B widths differ by
-  about 175 ps, so a swapped clock level fails. A width that moves out of
+  search's last bracket. The four widths agreed within 5 ps (RESET_B with
+  CLK high, 465.2 ps against 470 ps in the sweep), and the two RESET_B widths
+  differ by about 170 ps, so a swapped clock level fails. A width that moves out of
   its window fails the test until the window is moved;
 - the picking of the larger RESET_B width and of the constraint value, with
   unequal values in both orders, and a failed run, a missing measurement and a

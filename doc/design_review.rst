@@ -209,6 +209,38 @@ S1 has not been simulated.
        and given once, in pdk/characterisation.yaml and as signoff's ``[models] waveform``.
      - ``tests/test_characterisation.py``: ``test_committed_waveform_is_that_of_signoff``, ``test_committed_waveform_is_that_of_guvora_edge``
        and the window test with both edges. signoff arcs passes on INV_X1 and MAJ3_X1 at both corners with the waveform.
+   * - F2
+     - With ``make lib`` at the front of ``make check``, one failed ngspice run or a new spec miss without its row would end the target
+       at its first step, so neither the unit tests nor ``signoff run`` would report anything.
+     - medium
+     - ``make check`` runs the lib step, the unit tests, the path test, ``make block``, ``make shuttle`` and ``signoff run`` in that order,
+       each whatever the earlier ones returned, and exits non-zero when any failed. A test that needs the library fails, never skips,
+       when the lib step failed, and ``make shuttle`` stops with one line that names a missing routed block.
+     - ``tests/test_check.py``: ``test_check_runs_every_step_in_order`` (stand-in steps with none, all and each one failing in turn,
+       the order, the signoff step last and the exit status) and ``test_failed_lib_step_fails_the_tests_that_need_it``.
+       ``tests/test_shuttle.py``: ``test_missing_routed_gds_leaves_the_report``, also with the pending list as ``make shuttle`` passes it.
+   * - F3
+     - A test that wrote into the lib step's build (``make cell`` in the shared build, or a table built on first use)
+       would change the build that ``make block`` and signoff judge, and CI runs as root, so write bits protect nothing.
+     - medium
+     - The test step gets the lib step's build in ``GUVORA_BUILT`` and a test that writes works in its own copy of the project and
+       of that build without build/char. ``.ci/tests`` takes a checksum list of build/ before and after pytest and fails on any
+       file added, removed or changed, even when every test passed.
+     - ``tests/test_check.py``: ``test_write_into_the_build_fails_the_step``, ``test_reading_tests_pass_and_print_their_durations``,
+       ``test_missing_build_fails_the_step`` and ``test_session_on_a_named_build_runs_no_make``. The first full run on a shared build
+       caught the typical look-up tables that ``tests/test_lut.py`` built into build/lut, and that fixture now has a build of its own.
+   * - F5
+     - A critical charge from 8 bisection steps is resolved only to a factor of about 1.03, so a rule of 1% on searched figures either
+       keeps the 1 ps step or passes a hidden error of 3%.
+     - low
+     - The options study holds a continuous figure within 1% or 2 ps of a run at reltol 1e-4 with a 1 ps maximum step, and a searched
+       figure by the tight run's own decisions at 0.97 and 1.03 times its value. The cheapest setting that holds every figure of a kind of
+       deck is kept (doc/budget.rst).
+     - ``tests/test_options_study.py`` holds the rules (0.9% and 1.1%, 1.5 ps and 2.5 ps, a decision that differs at either factor,
+       unequal costs in both orders, a missing or garbled figure). The study itself is a script and is not run in CI.
+       Its first run judged only the two setups at the constraint point and picked gear with reltol 1e-3, under which the hold of D rising
+       still passes at 1.03 times the tight value, so the constraint and pulse kinds now judge every constraint and every pulse width at their
+       points, and the searches run trapezoidal.
 
 Cases found while building
 --------------------------

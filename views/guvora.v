@@ -28,12 +28,12 @@ module DFFR_X1 (D, CLK, RESET_B, Q);
     (posedge CLK => (Q +: D)) = (0.665821, 0.546875);
     (negedge RESET_B => (Q +: 1'b0)) = 0.538001;
     // limits at related slew index 2 and constrained slew index 2 of each constraint table
-    $setuphold(posedge CLK, posedge D, 0.424621, -0.265625);
-    $setuphold(posedge CLK, negedge D, 0.55768, -0.390625);
-    $recrem(posedge RESET_B, posedge CLK, 0.4466, -0.28125);
+    $setuphold(posedge CLK, posedge D, 0.422901, -0.265625);
+    $setuphold(posedge CLK, negedge D, 0.556981, -0.390625);
+    $recrem(posedge RESET_B, posedge CLK, 0.444985, -0.28125);
     $width(posedge CLK, 0.252188);
-    $width(negedge CLK, 0.631587);
-    $width(negedge RESET_B, 0.4725);
+    $width(negedge CLK, 0.621494);
+    $width(negedge RESET_B, 0.465156);
   endspecify
 endmodule
 `endcelldefine

@@ -16,7 +16,7 @@ from guvora.benches import grid as grids
 from guvora.benches import path as path_test
 from guvora.benches import waveform
 from guvora.benches.combinational import EDGES, CombinationalTest, measure
-from guvora.benches.sequential import FlipFlopTest, passes
+from guvora.benches.sequential import CONSTRAINTS, PULSES, FlipFlopTest, passes
 from guvora.cli import generators_of_library
 
 FOLDER = ROOT / "build" / "study" / "options"
@@ -26,9 +26,11 @@ CORNER = "typ_3p3V_25C"
 # the Liberty's middle point, in ns and pF
 SLEW = 0.2
 LOAD = 0.013
-CONSTRAINT_KINDS = ("setup_rise", "setup_fall")
+# every constraint and pulse kind, since a setting can hold one kind and miss another (the hold of D rising
+# missed under gear with reltol 1e-3 where both setups held)
+CONSTRAINT_KINDS = CONSTRAINTS
 CONSTRAINT_POINT = "1_1"
-PULSE_KINDS = ("clock_high", "reset_clock_low")
+PULSE_KINDS = PULSES
 
 # the settings: the tight run, and every candidate beside today's
 TIGHT_STEP = 0.001
@@ -490,6 +492,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="options_study")
     parser.add_argument("--workers", type=int, default=WORKERS, help=f"ngspice runs at once (default {WORKERS})")
     parser.add_argument("--repeats", type=int, default=REPEATS, help=f"runs of each candidate whose median CPU time is its cost (default {REPEATS})")
+    parser.add_argument("--kind", action="append", choices=[kind.name for kind in KINDS], help="study this kind of deck only (default every kind)")
     args = parser.parse_args(argv)
     if args.workers < 1 or args.repeats < 1:
         raise Error("--workers and --repeats must be at least 1")
@@ -502,7 +505,7 @@ def main(argv=None):
         raise Error(f"the grid has no point at {SLEW:g} ns and {LOAD:g} pF")
     corner = corners.select([CORNER])[0]
     generators = {generator.name: generator for generator in generators_of_library(template.load(), ROOT / "build")}
-    kinds = [kind(grid, generators, netlists, corner) for kind in KINDS]
+    kinds = [kind(grid, generators, netlists, corner) for kind in KINDS if not args.kind or kind.name in args.kind]
 
     # the tight run and every candidate, each candidate's runs again for its cost
     plan = []
