@@ -1,28 +1,22 @@
 CI time budget
 ==============
 
-CI must end within 60 minutes on two cores. Each step below is given as its
-count of tool runs times the measured cost of one, in CPU seconds. A step that
-keeps both cores busy (``guvora lib`` and its pool of ngspice runs, and
-``signoff run``) takes half its CPU time on two cores. The install and the
-table builds run on one core, so they take their CPU time. The unit tests run
-on one core except for their two ``make lib`` runs, and their row gives the
-measured wall-clock time.
+CI must end within 60 minutes on two cores. ``make check`` characterises the
+library once, in its lib step, and the unit tests read that build. The ngspice
+pool starts as many runs as the process has cores (``os.sched_getaffinity``),
+so a run pinned to two cores keeps two simulations going. Each step below is
+given as its count of tool runs times the measured cost of one, in CPU
+seconds. A step that keeps both cores busy (the pool of ``guvora lib``, the
+kit's DRC deck of the shuttle tile and ``signoff run``) takes about half its
+CPU time on two cores. The unit tests and the install run mostly on one core.
 
-The costs were measured on 2026-12-19 and 2026-12-20 on a machine of this
-project's kind, with the work pinned to two cores: the CI steps by ``.ci/run``
-on a clean clone (``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run``), each part
-of ``guvora lib`` by ``taskset -c 0,1 bash .ci/step NAME COMMAND``, and each
-signoff check by ``taskset -c 0,1 bash .ci/step CHECK signoff run
-signoff/guvora.toml --only CHECK``. A signoff run spends about 1.1 s of CPU time
-on start-up and reading the configuration, which is taken off each check's
-time before it is divided by the count of runs. The rows of the unit tests,
-``guvora lib``, the path test, the block and the shuttle tile are from the
-clean-clone run of 2026-12-20 that brought DFFR_X1 and the block's stage 2
-(commit d46a766), and the signoff checks from that of 2026-12-19, except the
-routed check, which is from the run of 2026-12-20 that brought the 7 by 6
-grid. The rows of the later runs give their wall-clock time in that run as
-their two-core time.
+The figures were measured on 2026-12-20 on a machine of this project's kind,
+with the work pinned to two cores. The steps are from ``.ci/run`` on a clean
+clone of commit 11d9af5 (``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run``),
+which ended SIGNOFF OPEN in 689 s. The two batches of ``guvora lib`` are the
+wall and ngspice CPU times that it prints for each. The signoff checks named
+below were timed alone in a build of the same commit by ``taskset -c 0,1 bash
+.ci/step CHECK signoff run signoff/guvora.toml --only CHECK``.
 
 Steps
 -----
@@ -37,111 +31,287 @@ Steps
      - two cores (s)
    * - install (venv and pip)
      - 1
-     - 19.2
-     - 19.2
-     - 20
-   * - unit tests
-     - 465 tests, one ``make lib`` in a copy of the project, the table builds of each fresh build folder,
-       iverilog over the adder's 2^17 inputs and the accumulator's 128 cycles, four pulse-width sweeps and one setup sweep of DFFR_X1,
-       OpenROAD's timer once, OpenSTA six times and the path test's chain once
-     - 2.69
-     - 1252.6
-     - 711
-   * - ``guvora cell``: look-up tables
-     - 2 (MN33 and MP33 at slow_3p0V_125C, built on first use, one after the other)
-     - 0.7
-     - 1.4
-     - 1.4
-   * - ``guvora cell``: sizing and drawing
-     - 3 cells
-     - 0.27
-     - 0.8
-     - 0.8
-   * - ``guvora lib``: extraction, arc and leakage decks of the combinational cells
-     - 1 run of ``signoff extract`` (2.5 CPU s), 14 arc decks (INV_X1 at two corners, MAJ3_X1's six arcs at two corners,
-       84 transients each) and 4 leakage decks
-     - arc deck about 13
-     - 185.5
-     - 95
-   * - ``guvora lib``: DFFR_X1 at two corners, waveforms read, views written
-     - 126 ngspice runs: at each corner 3 arc decks of 42 transients, 54 constraint searches and 4 pulse searches of about
-       10 transients each, one pin deck and one leakage deck
-     - 8.3 (the step's 1233.7 s less 188.0 s of the rows above, over 126)
-     - 1046
-     - 530
-   * - ``make paths``: the chain in OpenSTA and in ngspice at both corners
-     - 2 ngspice runs of 16 cells over 24 ns with a 5 ps step limit, 2 OpenSTA runs
-     - 12.8
-     - 25.6
-     - 14
-   * - ``make block``: ``guvora platform``, ORFS from synthesis to the final GDS, and the timer at both corners
-     - 1 ORFS run of stage 2, 49 cells and 1992 FILL
-     - 128.2
-     - 128.2
-     - 100
-   * - ``make shuttle``: tile, seal ring, fillers, two shape counts and the kit's full deck with density
-     - 4 KLayout scripts (25.7 s) and 1 run of the deck with two processes (293.4 s)
-     - 319.1
-     - 319.1
-     - 177
-   * - ``signoff run``: every check, DFFR_X1's constraints simulated again at one grid point of each table at both corners
-     - 1 run
-     - 267.8
-     - 267.8
-     - 139
+     - 11.5
+     - 11.5
+     - 12
+   * - ``guvora cell``, ``signoff extract`` and the views
+     - the tables of MN33 and MP33 at slow_3p0V_125C, 3 cells sized and drawn, 1 extraction
+     - 12.4
+     - 12.4
+     - 11
+   * - ``guvora lib``: INV_X1 and MAJ3_X1
+     - 18 ngspice runs: 7 arc decks of 84 transients and 2 leakage decks at each corner
+     - 4.5
+     - 81.0
+     - 43
+   * - ``guvora lib``: DFFR_X1
+     - 126 ngspice runs: at each corner 3 arc decks of 42 transients, 54 constraint searches and
+       4 pulse searches of about 10 transients each, one pins deck and one leakage deck
+     - 3.3
+     - 416.5
+     - 209
+   * - unit tests on the lib step's build
+     - 674 tests, with ngspice runs of their own (second simulations of the pulse widths, a setup, the FO4 chain,
+       an off-grid point and a hand-calculated energy), iverilog over the adder and the accumulator, OpenROAD's timer
+       once, OpenSTA six times and the path test's typical chain
+     - 0.21
+     - 144.8
+     - 128
+   * - ``make paths``
+     - 2 ngspice runs of the chain's 16 cells over 24 ns, 2 OpenSTA runs
+     - 7.4
+     - 14.7
+     - 7
+   * - ``make block``
+     - 1 ORFS run of stage 2 and the timer at both corners
+     - 67.6
+     - 67.6
+     - 53
+   * - ``make shuttle``
+     - 5 KLayout and kit scripts (13.3 s) and 1 run of the kit's full deck with density on two processes (158.9 s)
+     - 172.7
+     - 172.7
+     - 96
+   * - ``signoff run``
+     - 1 run of every check, among them ``arcs`` (63.7 CPU s alone), ``logic`` (21.5 CPU s) and ``spec`` with the bench
+       dffr_seu (74.2 CPU s, 16 bisections of 10 transients)
+     - 243.8
+     - 243.8
+     - 130
    * - total
      -
      -
-     - 3246
-     - 1788
+     - 1165
+     - 689
 
-``.ci/run`` on a clean clone of d46a766, pinned to two cores
-(``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run``), took 1788 s of
-wall-clock time in all (install 20 s, tests 711 s, ``make lib`` 627 s,
-``make paths`` 14 s, ``make block`` 100 s, ``make shuttle`` 177 s, signoff
-139 s), about 30 minutes of the 60. DFFR_X1 more than doubled the two largest
-steps. ``make lib`` went from 98 s to 627 s, and the unit tests from 247 s
-to 711 s, because their ``make lib`` in a copy of the project now
-characterises the flip-flop too. The test of a copy's own code runs ``guvora
-cell FILL`` instead of a second ``make lib``, and after a failed run the pool
-drops the runs that have not started, so the test of a library that cannot be
-measured stops after the combinational cells' decks.
+The same command on a clean clone of commit 70d226d, on the same machine and
+on the same day, took 1279 s: install 14 s, tests 552 s, lib 376 s, paths 8 s,
+block 56 s, shuttle 106 s and signoff 167 s. Its unit tests ran a second
+``make lib`` in a copy of the project (376 s of their 552 s in a run of the
+tests alone), and its pool started eight ngspice runs on the two cores. The lib step's CPU time fell from 743 s to
+510 s with the deck settings below. Every item that signoff passed in the
+earlier run passed again, at both corners, and none changed its status.
 
-Of the flip-flop's 126 runs, the 108 constraint searches take about three
-quarters of its CPU time. Each search is one ngspice process of about ten
-transients (the reference and eight bisection steps, and the ends when no
-step failed or none passed). At the middle point at typ_3p3V_25C on the trial
-schematic one search took 7.9 s of CPU time on average, and one arc deck of
-42 transients about 43 s (``FlipFlopTest`` run alone, 584 s for one corner).
-A search started from its neighbour's bracket would save about three steps,
-but the rows of a table would then run one after another.
+The wall-clock times of a step vary by about a fifth from run to run. An
+earlier clean clone of commit 5f5c41f, which differed from 11d9af5 in the
+searches' integration method, the lib step's time lines, the study scripts and
+the documents, took 643 s in all, with the unit tests in 98 s and ``signoff run`` in 91 s.
 
-The shuttle's deck keeps both cores busy for most of its time. ``make lib``'s
-combinational row is from the run of 2026-12-20 that brought the 7 by 6 grid
-(188.0 s of CPU time for the step, of which the cell step is about 2.5 s),
-and the flip-flop's row is the rest of this run's step. An arc deck's cost is
-known only roughly: one of MAJ3_X1's decks of 50 transients, run again alone
-on one core, took between 4.1 s and 6.7 s of CPU time in six runs. Within one
-``signoff run`` the checks overlap, so the check is given as one row. The
-costs of ``guvora cell`` were measured in a clone with ``taskset -c 0,1 bash
-.ci/step cell env PYTHONPATH=. .venv/bin/python3 -m guvora cell INV_X1 FILL
-MAJ3_X1`` with the tables in place. The table builds were measured before
-MAJ3_X1 existed (2.1 s for the command with build/lut removed, 0.7 s with the
-tables in place).
+Unit tests
+----------
+
+No unit test took 20 s or more in the run above (``.ci/tests`` prints every
+such test with ``--durations-min=20``). The largest earlier cost, 376 s in the
+setup of the ``built`` fixture, is gone, because the fixture hands the tests
+the lib step's build. No unit test simulates a deck of the lib step. The
+ngspice runs that the tests make are second simulations by design (their own
+sweeps, chains and hand calculations), and the path test's typical chain is the
+one that ``make paths`` runs after the tests. ``make test`` alone still builds
+a library of its own, which takes as long as the lib step.
+
+ngspice settings
+----------------
+
+Each kind of deck has its own ngspice options and maximum step (``decks`` in
+pdk/characterisation.yaml, and ``OPTIONS`` and ``MAX_STEP_NS`` in guvora/rad.py
+for the strike decks). They were chosen by ``env PYTHONPATH=.
+.venv/bin/python3 -m guvora.scripts.options_study``. The study runs one point
+of each kind at typ_3p3V_25C under a tight setting (gear, reltol 1e-4, a 1 ps
+maximum step) and under every combination of gear or trapezoidal integration,
+reltol 1e-4 or 1e-3 and a maximum step of the earlier value, 20 ps or 50 ps.
+A continuous figure (a delay, a slew, an energy, a charge, a struck node's
+peak excursion and its recovery at half the critical charge) holds when it
+lies within 1% or 2 ps of the tight run. A searched figure (a constraint, a
+pulse width, a critical charge) holds when the setting decides a single run at
+0.97 and at 1.03 times the tight run's value as the tight setting does. Of the
+settings that hold every figure of a kind, the one of least CPU time is kept,
+a setting's cost being the median of five runs of its point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - kind
+     - point
+     - earlier setting
+     - chosen setting
+     - largest change of the chosen setting
+     - CPU s, tight / earlier / chosen
+   * - combinational arc
+     - MAJ3_X1, A to X with B low and C high, 0.2 ns and 13 fF, both edges
+     - gear, 1e-4, 20 ps (misses: rise energy +2.85%, rise slew +2.1 ps)
+     - trapezoidal, 1e-3, 20 ps
+     - rise slew +0.96% (+1.3 ps)
+     - 1.9 / 0.35 / 0.31
+   * - flip-flop arc
+     - DFFR_X1, CLK to Q rise and fall, 0.2 ns and 13 fF
+     - gear, 1e-4, 20 ps
+     - gear, 1e-3, 20 ps
+     - fall slew +1.13% (+1.8 ps)
+     - 10.5 / 1.52 / 1.46
+   * - constraint search
+     - DFFR_X1, every setup, hold, recovery and removal at the middle point (0.2 ns on both slews)
+     - gear, 1e-4, 20 ps (misses: the hold of D rising passes at 1.03 times)
+     - trapezoidal, 1e-3, 50 ps
+     - the tight run's decisions
+     - 158.2 / 21.0 / 16.1
+   * - pulse-width search
+     - DFFR_X1, the widths of CLK high and low and of RESET_B with CLK low and high, 0.03 ns edges
+     - gear, 1e-4, 20 ps
+     - trapezoidal, 1e-3, 50 ps
+     - the tight run's decisions
+     - 109.0 / 15.6 / 11.7
+   * - critical-charge bisection
+     - DFFR_X1's master struck towards VDD at 0.25 T with 0 stored (92.6 fC tight)
+     - gear, 1e-4, 10 ps
+     - gear, 1e-3, 50 ps
+     - recovery +0.1 ps, excursion -0.03%, and the tight run's decisions
+     - 41.5 / 8.2 / 4.2
+   * - path test's chain
+     - 11 stages, delay and slew of each for both input edges (44 figures)
+     - gear, 1e-4, 5 ps
+     - trapezoidal, 1e-3, 5 ps
+     - a slew +0.25% (+0.2 ps)
+     - 27.1 / 6.9 / 5.6
+
+The four rows of the combinational arc, the flip-flop arc, the critical charge
+and the path chain are from one run of the study at commit 6500f11 with three
+workers. The two search rows are from a run of ``options_study --kind
+constraint_search --kind pulse_search --workers 5`` with the script of commit
+11d9af5, after
+the first run had judged only the two setups and picked gear with reltol 1e-3
+for the searches. Under that setting the hold of D rising still passes at 1.03
+times the tight value (-273.6 ps) where the tight run fails, and so does it
+under the earlier setting, while every trapezoidal setting decides as the tight
+run does. The hold of D falling and the removal pass at both factors under
+every setting. A search resolves its value only to its last bracket of 15.6
+ps, which is wider than 3% of these two, so the point at 1.03 times can lie on
+the passing side, and their decisions show less than the others.
+
+Every maximum step of 20 ps or 50 ps misses on the chain, by up to 30% on a
+slew, and gear at 50 ps misses on the flip-flop's slews by up to 5.4%. The
+costs of a kind's candidates lie within a few tens of percent of one another,
+and three runs of the study picked differently for four kinds among settings
+that all held, so the choice between two holding settings is a matter of
+noise. The path test's stage ratios and signoff's items were judged again on
+the library that these settings give (doc/characterisation.rst, section Path
+test, and the run above).
+
+TMRDFFR_X1
+----------
+
+TMRDFFR_X1 is projected from one stand-in, three extracted DFFR_X1 whose Q
+outputs feed three MAJ3_X1 voters, each loaded by an INV_X1 (168 devices), and
+a smaller one of two DFFR_X1 and one voter (98 devices). ``taskset -c 0,1 bash
+.ci/step standin env PYTHONPATH=. .venv/bin/python3 -m guvora.scripts.standin
+--repeats 1`` at commit 1e60a5b ran each at both corners and under each
+setting, beside one DFFR_X1 alone (42 devices). A 40 ns transient with a 5 ns
+clock costs, in CPU seconds:
+
+.. list-table::
+   :header-rows: 1
+
+   * - netlist
+     - gear, 1e-4, 1 ps
+     - gear, 1e-4, 10 ps
+     - gear, 1e-4, 20 ps
+     - gear, 1e-3, 20 ps
+     - trapezoidal, 1e-4, 50 ps
+   * - DFFR_X1 (42)
+     - 22.7 / 24.3
+     - 4.9 / 5.1
+     - 1.9 / 2.2
+     - 1.6 / 2.1
+     - 1.2 / 1.2
+   * - two copies (98)
+     - 56.0 / 55.1
+     - 10.8 / 11.2
+     - 4.5 / 4.6
+     - 3.2 / 3.9
+     - 2.9 / 2.2
+   * - three copies (168)
+     - 78.5 / 82.1
+     - 14.8 / 12.1
+     - 8.4 / 10.5
+     - 7.8 / 7.9
+     - 4.6 / 4.2
+
+Each cell gives typ_3p3V_25C / slow_3p0V_125C. Against the 1 ps run every
+CLK to Q delay of these settings stayed within 1% or 2 ps, the largest change
+being 3.7 ps (0.57%). Gear with reltol 1e-3 at 50 ps missed by up to 15.4 ps
+(2.4%) at typ_3p3V_25C. A strike of 500 fC on one copy's slave, from the state
+settled at 0.15 T to 0.95 T, costs 1.67 / 1.39 CPU s on three copies under the
+strike decks' setting (gear, 1e-3, 50 ps), with 0.5 s of it spent reading the
+netlist, and its figures stay within 0.1 ps of the 1 ps run. The three copies
+cost 3.7 to 4.9 times one DFFR_X1 under the flip-flop arcs' setting and under
+trapezoidal integration at 50 ps with reltol 1e-4, the nearest measured to the
+searches' setting. That is about their ratio of devices, so the
+characterisation is projected at 4 times DFFR_X1's. The drawn checks, the
+fault's build and the block are estimates, not measurements.
+
+.. list-table::
+   :header-rows: 1
+
+   * - TMRDFFR_X1 item
+     - runs
+     - cost of one (CPU s)
+     - CPU s
+     - two cores (s)
+   * - characterisation at both corners, read on Q and on QA, QB and QC
+     - the 126 runs of DFFR_X1 at 4 times their cost
+     - 13.2
+     - 1666
+     - 833
+   * - strike bench tmr_seu
+     - about 900 strikes in 8 processes (corner, state and phase)
+     - 1.53
+     - 1381
+     - 690
+   * - capture and reset benches
+     - 1 run of 40 ns and 2 of 10 ns at each corner
+     - 7.9
+     - 24
+     - 12
+   * - fault tmr_clock_cut
+     - ``make cell``, one extraction and the capture bench at both corners
+     - 26
+     - 26
+     - 13
+   * - signoff's drawn, logic and arcs checks on the cell
+     - DFFR_X1's share of ``logic`` and ``arcs`` (their 85 CPU s less about 10 s for INV_X1 and MAJ3_X1) at 4 times, and an estimated
+       60 CPU s of drawn checks on a cell five times DFFR_X1's area
+     - 360
+     - 360
+     - 180
+   * - block stage 3 and its shuttle tile
+     - ORFS, the routed check and the kit's deck on a block about three times the area of stage 2, estimated
+     - 290
+     - 290
+     - 145
+   * - total added
+     -
+     -
+     - 3747
+     - 1873
+
+With today's 689 s, CI would take about 2560 s on two cores, 43 minutes, which
+leaves about 17 minutes under the 60. The characterisation and the strike bench
+make up four fifths of the addition. Constraint searches that start from the
+neighbouring grid point's bracket would save about three of their ten
+transients, about 375 CPU s (190 s on two cores) for TMRDFFR_X1 at both corners, and are
+the first reserve if the drawn cell costs more than its stand-in.
 
 Growth
 ------
 
-Each new row cell adds one kit DRC run of about 7 CPU seconds, its extraction
-and match, and a larger abutment array. A combinational cell adds one arc deck
-per sensitised side state of each input at each corner (84 transients, about
-13 CPU seconds on average in the last run) and a leakage deck, and signoff's
-logic and arcs checks about 2 to 3 CPU seconds per corner. A flip-flop adds, at each corner, three arc decks, 58
-searches and two decks of its own, about 1050 CPU seconds for DFFR_X1 at
-both corners (530 s on two cores), and TMRDFFR_X1's netlist is about 3.5 times larger. A
-cell in the path test's chain adds a few stages to its two ngspice runs. The benches and the faults are added to this table with their counts and measured costs as they are built.
-Each stage of the block adds cells to one ORFS run, whose cost lies mostly in
-detailed routing, and to the kit's DRC and LVS of the routed check. The
-shuttle deck's cost follows the tile's area, which the block sets. Sizing needs the tables
-of MN33 and MP33 at slow_3p0V_125C only, which are built once in each build
-folder.
+Each new row cell adds one kit DRC run, its extraction and match, and a larger
+abutment array. A combinational cell adds one arc deck per sensitised side state
+of each input at each corner (84 transients, about 4.5 CPU s on average in
+the run above) and a leakage deck, and signoff's logic and arcs checks a few
+CPU seconds per corner. A flip-flop adds, at each corner, three arc decks, 58
+searches and two decks of its own, about 420 CPU s for DFFR_X1 at both
+corners (210 s on two cores). A cell in the path test's chain adds a few
+stages to its two ngspice runs. Each stage of the block adds cells to one ORFS
+run, whose cost lies mostly in detailed routing, and to the kit's DRC and LVS
+of the routed check. The shuttle deck's cost follows the tile's area, which
+the block sets. Sizing needs the tables of MN33 and MP33 at slow_3p0V_125C
+only, which are built once in each build folder.

@@ -54,6 +54,10 @@ finds the critical charge of DFFR_X1's four latch nodes by bisection
 (`doc/radiation.rst`). It runs under `signoff run`, which gives it the
 corner, the models and the extracted netlist. `make qcrit` maps the critical
 charge of every node of INV_X1, MAJ3_X1 and DFFR_X1 into doc/qcrit.rst.
+`env PYTHONPATH=. .venv/bin/python3 -m guvora.scripts.options_study` compares
+the ngspice settings of each kind of deck with a 1 ps run and picks the
+cheapest that holds, and `guvora.scripts.standin` times a stand-in of
+TMRDFFR_X1's size (`doc/budget.rst`).
 
 The sizing framework (described in `doc/sizing.rst`) has three commands of
 its own, written here as `guvora` for `env PYTHONPATH=. .venv/bin/python3 -m guvora`:
