@@ -119,18 +119,23 @@ def _pair(value, where, positive):
     return (low, high)
 
 
+def _exact_keys(section, wanted, path, where, noun="key"):
+    """Refuse a section that lacks one of the wanted keys or holds any other."""
+    missing = [key for key in wanted if key not in section]
+    if missing:
+        raise Error(f"{path}: {where} has no {', '.join(missing)}")
+    unknown = sorted(set(section) - set(wanted), key=str)
+    if unknown:
+        raise Error(f"{path}: {where} has the unknown {noun} {', '.join(map(str, unknown))}")
+
+
 def _sequential(data, path, slews, loads, shape, low, high):
     """The sequential: section; every key is needed, slews and load lie inside the grid's index, and the shortest
     pulse is no shorter than its edges, so that a bisection moves the second edge without overlap."""
     section = data.get("sequential")
     if not isinstance(section, dict):
         raise Error(f"{path} has no sequential section")
-    missing = [key for key in SEQUENTIAL if key not in section]
-    if missing:
-        raise Error(f"{path}: sequential has no {', '.join(missing)}")
-    unknown = sorted(set(section) - set(SEQUENTIAL))
-    if unknown:
-        raise Error(f"{path}: sequential has the unknown key {', '.join(map(str, unknown))}")
+    _exact_keys(section, SEQUENTIAL, path, "sequential")
     values = {key: _number(section[key], f"sequential {key}") for key in ("pulse_slew", "load", "pushout", "far", "history", "settle")}
     constraint_slews = _index(section["constraint_slews"], "sequential constraint_slews")
     if len(constraint_slews) != 3:
@@ -159,23 +164,13 @@ def _decks(data, path):
     section = data.get("decks")
     if not isinstance(section, dict):
         raise Error(f"{path} has no decks section")
-    missing = [kind for kind in DECKS if kind not in section]
-    if missing:
-        raise Error(f"{path}: decks has no {', '.join(missing)}")
-    unknown = sorted(set(section) - set(DECKS), key=str)
-    if unknown:
-        raise Error(f"{path}: decks has the unknown kind {', '.join(map(str, unknown))}")
+    _exact_keys(section, DECKS, path, "decks", "kind")
     found = {}
     for kind in DECKS:
         entry = section[kind]
         if not isinstance(entry, dict):
             raise Error(f"{path}: decks {kind} needs options and max_step")
-        missing = [key for key in DECK if key not in entry]
-        if missing:
-            raise Error(f"{path}: decks {kind} has no {', '.join(missing)}")
-        unknown = sorted(set(entry) - set(DECK), key=str)
-        if unknown:
-            raise Error(f"{path}: decks {kind} has the unknown key {', '.join(map(str, unknown))}")
+        _exact_keys(entry, DECK, path, f"decks {kind}")
         options = entry["options"]
         if not isinstance(options, str) or not options.strip() or "\n" in options:
             raise Error(f"{path}: decks {kind} options must be one line of ngspice options")
