@@ -18,12 +18,16 @@ class CellGenerator:
     sequential = None
     lef_class = "CORE"
     spec_name = None
-    one_finger = "this generator"
+    # sized from cells/NAME.sizes.yaml, the record that guvora loop writes; a
+    # generator without a record is sized by the square law from its spec
+    recorded = True
 
     def __init__(self, name, spec=None, layout_template=None, build=BUILD, session=None):
         self.name = name
         self.template = layout_template or template.load()
+        self.spec_given = spec is not None
         self.spec_path = Path(spec) if spec else ROOT / "specs" / (self.spec_name or f"{name.lower()}.yaml")
+        self.record_path = sizing.record_path(ROOT, name)
         self.build = Path(build)
         self.sites = None
         self.sizing = None
@@ -47,18 +51,34 @@ class CellGenerator:
     def netlist_path(self, build=BUILD):
         return Path(build) / "spice" / f"{self.name}.spice"
 
-    def size_circuit(self, spec=None):
-        raise NotImplementedError
+    def size_circuit(self, spec=None, log=None, sizes=None):
+        """Size the cell and place its columns. Returns MOS, resistor and capacitor area in um2.
 
-    def size_groups(self, spec=None, log=None):
-        """Run the sizing loop on the generator's groups; a generator that draws one finger refuses more."""
+        sizes maps each group to (finger width in nm, fingers). Without it, a
+        spec given here or to the constructor, or a generator without a
+        record, is sized by the square law; otherwise the record gives them.
+        """
+        if sizes is None:
+            if spec is not None or self.spec_given or not self.recorded:
+                sizes = self.square_law(spec, log)
+            else:
+                sizes = sizing.read_record(self.record_path, self.name, [group.name for group in self.groups()])
+        self.sizes = dict(sizes)
+        return self.apply(self.sizes)
+
+    def square_law(self, spec=None, log=None):
+        """The sizing loop of the square law on the generator's groups: {group: (finger width in nm, fingers)}."""
         targets = sizing.read_targets(spec or self.spec_path, self.name)
         corner = corners.select([sizing.CORNER])[0]
         self.sizing = sizing.size(self.session, corner, self.groups(), targets, log)
-        for group, fingers in self.sizing.fingers.items():
-            if fingers > 1:
-                raise Error(f"{self.name}: the {group} needs {fingers} fingers, and {self.one_finger} draws one")
-        return self.sizing.widths
+        return {name: (self.sizing.widths[name], self.sizing.fingers[name]) for name in self.sizing.widths}
+
+    def groups(self):
+        return []
+
+    def apply(self, sizes):
+        """Take the sizes and place the columns; returns the areas of size_circuit."""
+        raise NotImplementedError
 
     def generate_netlist(self, path=None):
         raise NotImplementedError

@@ -73,7 +73,8 @@ class FlipFlop(CellGenerator):
     sequential = {"clocked_on": "CLK", "next_state": "D", "clear": "!RESET_B", "output": "Q", "clock": "CLK", "data": "D", "reset": "RESET_B"}
     storage = {"master": ("master", "master_n"), "slave": ("slave", "slave_n")}
     spec_name = "dffr_x1.yaml"
-    one_finger = "the flip-flop layout"
+    # sized by the square law from its spec: the loop measures combinational arcs only
+    recorded = False
 
     def __init__(self, name, spec=None, layout_template=None, build=None, session=None, feedback="keeper"):
         kwargs = {} if build is None else {"build": build}
@@ -110,9 +111,13 @@ class FlipFlop(CellGenerator):
             sizing.Group("latch pull-up", "MP33", t.pmos_length, "fall", finger_nm=t.pmos_width, share=share, load=self.latch_load),
         ]
 
-    def size_circuit(self, spec=None, log=None):
-        """Size the latch and output groups from the spec's targets. Returns MOS, resistor and capacitor area in um2."""
-        widths = self.size_groups(spec, log)
+    def apply(self, sizes):
+        """The latch and output groups at their sizes. Returns MOS, resistor and capacitor area in um2."""
+        for group, (_, fingers) in sizes.items():
+            if fingers > 1:
+                raise Error(f"{self.name}: the {group} needs {fingers} fingers, and the flip-flop layout draws one")
+        widths = {group: width for group, (width, _) in sizes.items()}
+        self.drawn = {group: (width, 1) for group, width in widths.items()}
         self.widths = {group: (widths[f"{group} pull-down"], widths[f"{group} pull-up"]) for group in ("latch", "out")}
         self.rows = Rows(self.name, self.template, self.columns())
         self.sites = self.rows.sites

@@ -7,7 +7,9 @@ class Fill(CellGenerator):
     pins = {"VDD": "INOUT", "VSS": "INOUT"}
     lef_class = "CORE SPACER"
 
-    def size_circuit(self, spec=None, log=None):
+    recorded = False
+
+    def size_circuit(self, spec=None, log=None, sizes=None):
         self.sites = 1
         return {"mos_um2": 0.0, "resistor_um2": 0.0, "capacitor_um2": 0.0}
 

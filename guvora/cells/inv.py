@@ -9,7 +9,6 @@ from guvora.rules import RULES
 class Inverter(CellGenerator):
     pins = {"A": "INPUT", "Y": "OUTPUT", "VDD": "INOUT", "VSS": "INOUT"}
     functions = {"Y": "!A"}
-    one_finger = "an inverter of this family"
 
     def groups(self):
         t = self.template
@@ -18,11 +17,14 @@ class Inverter(CellGenerator):
             sizing.Group("pull-up", "MP33", t.pmos_length, "rise", finger_nm=t.pmos_width),
         ]
 
-    def size_circuit(self, spec=None, log=None):
-        """Size both devices from the spec's targets. Returns MOS, resistor and capacitor area in um2."""
-        widths = self.size_groups(spec, log)
+    def apply(self, sizes):
+        """Both devices at their sizes. Returns MOS, resistor and capacitor area in um2."""
         t = self.template
-        self.nmos_width, self.pmos_width = widths["pull-down"], widths["pull-up"]
+        for group, (_, fingers) in sizes.items():
+            if fingers > 1:
+                raise Error(f"{self.name}: the {group} needs {fingers} fingers, and the inverter layout draws one")
+        self.nmos_width, self.pmos_width = sizes["pull-down"][0], sizes["pull-up"][0]
+        self.drawn = {"pull-down": (self.nmos_width, 1), "pull-up": (self.pmos_width, 1)}
         self.nmos_length, self.pmos_length = t.nmos_length, t.pmos_length
         self.place()
         mos = (self.nmos_width * self.nmos_length + self.pmos_width * self.pmos_length) / 1e6

@@ -35,7 +35,6 @@ class Majority(CellGenerator):
     pins = {"A": "INPUT", "B": "INPUT", "C": "INPUT", "X": "OUTPUT", "VDD": "INOUT", "VSS": "INOUT"}
     functions = {"X": "(A&B)|(B&C)|(C&A)"}
     spec_name = "maj3.yaml"
-    one_finger = "the majority layout"
 
     def inverter_load(self, result):
         """The inverter's gates, which the majority stage drives, by the square law's estimate, in F."""
@@ -53,10 +52,14 @@ class Majority(CellGenerator):
             sizing.Group("maj pull-up", "MP33", t.pmos_length, "fall", series=2, finger_nm=t.pmos_width, share=rest, load=self.inverter_load),
         ]
 
-    def size_circuit(self, spec=None, log=None):
-        """Size the four groups from the spec's targets. Returns MOS, resistor and capacitor area in um2."""
-        widths = self.size_groups(spec, log)
+    def apply(self, sizes):
+        """The four groups at their sizes. Returns MOS, resistor and capacitor area in um2."""
         t = self.template
+        for group, (_, fingers) in sizes.items():
+            if fingers > 1:
+                raise Error(f"{self.name}: the {group} needs {fingers} fingers, and the majority layout draws one")
+        widths = {group: width for group, (width, _) in sizes.items()}
+        self.drawn = {group: (width, 1) for group, width in widths.items()}
         self.widths = {
             "maj": (widths["maj pull-down"], widths["maj pull-up"]),
             "out": (widths["out pull-down"], widths["out pull-up"]),
