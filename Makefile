@@ -22,7 +22,7 @@ $(VENV)/installed: requirements.txt
 
 lib: $(VENV)/installed
 	$(GUVORA) cell $$($(GUVORA) cells)
-	$(GUVORA) lib
+	$(GUVORA) lib --pending signoff/pending
 
 cell: $(VENV)/installed
 	@test -n "$(CELL)" || { echo "make cell: give CELL=NAME" >&2; exit 2; }

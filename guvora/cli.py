@@ -8,6 +8,7 @@ import time
 from pathlib import Path
 
 from guvora import ROOT, Error, cells, corners, lut, rad, sizing, template, tools
+from guvora import loop as layout_loop
 from guvora import block as routed_block
 from guvora import platform as flow_platform
 from guvora import pdk as layer
@@ -43,13 +44,15 @@ def draw(args):
         print(f"{generator.name}: {generator.sites} sites, {gds} and {netlist}")
         if generator.sizing:
             print(f"{generator.name}: sizing {generator.sizing.reason}")
+        else:
+            print(f"{generator.name}: sizes from {generator.record_path.relative_to(ROOT)}")
     # a cell whose sizing ran out of steps is drawn, and the command reports the miss
     return 1 if any(generator.sizing and not generator.sizing.converged for generator in generators) else 0
 
 
-def generators_of_library(layout_template, build=BUILD):
+def generators_of_library(layout_template, build=BUILD, names=None):
     generators = []
-    for name in cells.built():
+    for name in names or cells.built():
         generator = cells.generator(name, layout_template=layout_template, build=build)
         generator.size_circuit()
         generators.append(generator)
@@ -74,8 +77,12 @@ def children_cpu():
 def lib(args):
     if args.build.resolve() != (ROOT / BUILD).resolve():
         raise Error("lib works in the project's build/ only, because signoff extract reads build/gds")
+    for name in args.cell or []:
+        if name not in cells.built():
+            raise Error(f"unknown cell {name}" if name not in cells.LIBRARY else f"{name} has no generator yet")
+    rows = layout_loop.listed(args.pending) if args.pending else None
     layout_template = template.load()
-    generators = generators_of_library(layout_template, args.build)
+    generators = generators_of_library(layout_template, args.build, args.cell)
     chosen = corners.select(args.corner)
     grid = grids.load()
 
@@ -87,13 +94,25 @@ def lib(args):
         for corner in chosen
         for generator in logic_cells
     ]
+
+    # the spec's figures of every cell built from its record, measured as guvora loop measures them
+    specified = [generator for generator in logic_cells if generator.spec_path.is_file()]
+    points = {
+        generator.name: layout_loop.Point(generator, netlists[generator.name], sizing.read_targets(generator.spec_path, generator.name), args.build / "char" / "spec" / generator.name, grid)
+        for generator in specified
+        if generator.recorded
+    }
+    unrecorded = [generator.name for generator in specified if not generator.recorded]
+
     # the combinational cells go first, so that a table they cannot measure stops the run before the flip-flops' searches
     models = {}
-    for batch in ([test for test in tests if not isinstance(test, FlipFlopTest)], [test for test in tests if isinstance(test, FlipFlopTest)]):
-        if not batch:
+    for number, batch in enumerate(([test for test in tests if not isinstance(test, FlipFlopTest)], [test for test in tests if isinstance(test, FlipFlopTest)])):
+        extra = [run for point in points.values() for run in point.runs()] if number == 0 else []
+        if not batch and not extra:
             continue
-        runs = [run for test in batch for run in test.generate_testbench()]
-        print(f"characterisation: {len(runs)} ngspice runs for {len({test.cell for test in batch})} cells at {len(chosen)} corners")
+        runs = [run for test in batch for run in test.generate_testbench()] + extra
+        cells_named = {test.cell for test in batch} | (set(points) if extra else set())
+        print(f"characterisation: {len(runs)} ngspice runs for {len(cells_named)} cells at {len(chosen)} corners" + (f", {len(extra)} of them the spec's figures at {sizing.CORNER}" if extra else ""))
         start, used = time.monotonic(), children_cpu()
         tools.pool(runs)
         print(f"characterisation: {time.monotonic() - start:.1f} s wall, {children_cpu() - used:.1f} s of ngspice CPU time")
@@ -124,6 +143,32 @@ def lib(args):
             verilog.write(new[-1], typical, grid, modules)
     for path in paths:
         print(path)
+
+    # the spec's figures, judged against the loop rows of the pending list
+    measured = {}
+    for name, point in points.items():
+        figures, arcs = point.read()
+        goal = layout_loop.wanted(point.targets)
+        measured[name] = (figures, goal)
+        for figure in layout_loop.FIGURES:
+            state = "missed" if figure in layout_loop.misses(figures, goal) else "met"
+            where = f" ({arcs[figure]})" if figure in arcs else ""
+            print(f"spec {name} {figure}: {layout_loop.shown(figure, figures[figure])} against {goal[figure]:g}, {state}{where}")
+    for name in unrecorded:
+        print(f"spec {name}: sized by the square law from its spec, with no record")
+    if rows is None:
+        return 0
+    problems = layout_loop.judge(measured, unrecorded, rows)
+    for problem in problems:
+        print(f"guvora: {problem}", file=sys.stderr)
+    if problems:
+        return 1
+    print(f"every spec miss stands in {args.pending}")
+    return 0
+
+
+def run_loop(args):
+    return layout_loop.run(args.cell, args.spec, args.max_iter, args.start, build=args.build)
 
 
 def fo4(args):
@@ -368,7 +413,15 @@ def main(argv=None):
     one.set_defaults(run=draw)
     views = commands.add_parser("lib", help="extract, characterise and write the library views in build/views")
     views.add_argument("--corner", action="append", help="typ or slow, or a full corner name (default every corner)")
+    views.add_argument("--cell", action="append", help="a cell to build alone (default every cell with a generator)")
+    views.add_argument("--pending", type=Path, help="fail unless every spec miss is a loop:CELL:FIGURE row of this list with its measured value")
     views.set_defaults(run=lib)
+    closing = commands.add_parser("loop", help="size, draw, extract and simulate a cell until its spec is met; writes cells/CELL.sizes.yaml")
+    closing.add_argument("cell")
+    closing.add_argument("spec", type=Path)
+    closing.add_argument("--max-iter", type=int, help="iterations at most (default the spec's iterations)")
+    closing.add_argument("--start", choices=layout_loop.STARTS, default="record", help="first sizes: the cell's record or the spec's square law (default record)")
+    closing.set_defaults(run=run_loop)
     lef_only = commands.add_parser("lef", help="write BUILD/views/guvora.lef alone")
     lef_only.set_defaults(run=abstracts)
     chain = commands.add_parser("fo4", help="FO4 delay of INV_X1, extracted and schematic")

@@ -94,19 +94,20 @@ def pool(jobs, workers=None):
     return results
 
 
-def extract(cells, config=SIGNOFF_CONFIG):
-    """Run signoff extract for the cells; return the extracted netlist of each."""
+def extract(cells, config=SIGNOFF_CONFIG, root=ROOT):
+    """Run signoff extract for the cells in the project at root; return the extracted netlist of each."""
     if shutil.which("signoff") is None:
         raise Error("signoff is not on PATH")
-    done = subprocess.run(["signoff", "extract", str(Path(config).relative_to(ROOT)), *cells], cwd=ROOT, capture_output=True, text=True)
+    root = Path(root)
+    done = subprocess.run(["signoff", "extract", str(Path(config).relative_to(root)), *cells], cwd=root, capture_output=True, text=True)
     if done.returncode != 0:
         lines = (done.stdout + done.stderr).strip().splitlines()
         raise Error(f"signoff extract failed: {lines[-1] if lines else 'no output'}")
     netlists = {}
     for cell in cells:
-        path = ROOT / "build" / "extracted" / f"{cell}.spice"
+        path = root / "build" / "extracted" / f"{cell}.spice"
         if not path.is_file():
-            raise Error(f"signoff extract wrote no {path.relative_to(ROOT)}")
+            raise Error(f"signoff extract wrote no {path.relative_to(root)}")
         netlists[cell] = path
     return netlists
 
