@@ -184,14 +184,16 @@ A spec file (specs/CELL.yaml) holds the targets only.
    * - ``load_ff``
      - the load that the output drives, in fF
    * - ``delay_ps``
-     - the delay of the worst arc at slow_3p0V_125C, in ps, as the square law
-       gives it for a step input
+     - the delay of the worst arc at slow_3p0V_125C, in ps, on the extracted
+       cell at ``load_ff`` and the smallest input slew of the characterisation
+       tables (30 ps), which is the figure that the Liberty file publishes
    * - ``balance``
      - output rise delay over fall delay. The worse edge takes ``delay_ps``
    * - ``area_um2``
      - upper bound on the cell area
    * - ``energy_fj``
-     - upper bound on the switching energy, judged after extraction
+     - upper bound on the internal energy of one output rise and one fall
+       (the load's C VDD² left out), on the extracted cell at the same point
    * - ``tolerance``
      - share of a width within which the loop ends (default 0.01)
    * - ``iterations``
@@ -218,10 +220,90 @@ moved by more than the larger of the tolerance share and one 5 nm step, or
 when the counter runs out. The last line of the log names which.
 ``guvora size CELL SPEC`` prints the log, with the load (C) and delay (t) of
 every group, and the cell's area against its bound, and exits with status 1
-when the counter ran out or the area is over its bound. The energy bound is
-read and checked for sense, and doc/cells.rst sets it beside the
-characterised energy. No check judges it until the loop with extraction
-exists.
+when the counter ran out or the area is over its bound. The square law takes
+the spec's delay for a step input and its gate estimate in strong inversion,
+so its widths are a start for the layout loop and no more.
+
+Layout loop
+-----------
+
+``guvora loop CELL SPEC [--max-iter N] [--start record|square-law]`` closes a
+combinational cell against its spec on the drawn cell. Each iteration takes
+the present sizes, writes the schematic and the GDS, runs ``signoff extract``
+on them and simulates every arc of the extracted netlist, in every side state,
+at slow_3p0V_125C, at the spec's load and with the smallest slew of the
+characterisation tables. The decks are the characterisation's own
+(``combinational_arc`` in pdk/characterisation.yaml), so a figure of the loop
+is a point that the Liberty file interpolates.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - measured
+     - target
+   * - ``rise_delay_ps``, ``fall_delay_ps``
+     - the worst output rise and the worst output fall over every arc
+     - ``delay_ps``, with the faster edge divided by ``balance``
+   * - ``energy_fj``
+     - the largest over the arcs of the supply energy of one rise and one
+       fall, less the load's C VDD² on the rise
+     - ``energy_fj``
+   * - ``area_um2``
+     - the cell's boundary, sites times 0.48 um by 5.04 um
+     - ``area_um2``
+
+A figure meets its target when it is no larger. While a figure misses, every
+group is scaled by measured over wanted delay of the output edge that its
+switching makes, so a group on a slow edge widens and one on a fast edge
+narrows. The new width is snapped to the 5 nm grid and split into fingers past
+the template's row, and the placer draws each finger as its own gate column.
+The loop ends on the first of these:
+
+.. list-table::
+   :header-rows: 1
+
+   * - end
+     - when
+     - exit status
+   * - met
+     - every figure meets its target
+     - 0
+   * - no progress
+     - the worst figure, as measured over target, improved by less than the
+       spec's ``tolerance`` on the iteration before
+     - 1
+   * - counter reached
+     - the iteration was the last that ``--max-iter`` (default the spec's
+       ``iterations``) allows
+     - 1
+
+Widening every stage of a path moves its delay less with each step, as the
+drain capacitance grows with the current, so a target near the cell's reach
+ends on no progress rather than creeping to the counter. On exit 1 the best
+iteration is kept, with the fewest misses and then the least worst delay, and
+each miss is printed on its own line. Either way the loop writes that
+iteration's GDS, schematic and extracted netlist to build/ and its sizes to
+the cell's record, cells/CELL.sizes.yaml, a generated file that names the
+command and is committed. The log has one line for each iteration with every
+figure beside its target and every group's width and fingers, and its last
+line names what ended the loop. A garbled spec, a missing record, a sequential
+cell or a failed extraction or simulation stops the loop with one line and
+status 2 before anything is written. The iterations run in a temporary
+project of their own, so build/ is written only at the end.
+
+The loop starts from the record, or from the square law of the spec with
+``--start square-law`` for a cell that has none. Only the loop, run by hand,
+resizes a cell and rewrites its record. ``make lib`` draws every cell from
+its record, measures the same figures once on the extracted netlist that it
+characterises, and prints each one with its target. A miss fails ``make lib``
+unless signoff/pending holds the row ``loop:CELL:FIGURE`` whose reason gives
+the measured value as printed (``measured 849.7 ps``), and a row under a
+figure that is met fails it too. A build therefore gives the committed views
+whatever the spec says, and every miss stands in the list of open items.
+DFFR_X1 keeps no record. Its generator is sized by the square law from its
+spec on every build, because the loop measures combinational arcs only, and
+the row ``loop:DFFR_X1:record`` says so.
 
 INV_X1
 ------
