@@ -58,7 +58,8 @@ def generators_of_library(layout_template, build=BUILD):
 
 def abstracts(args):
     layout_template = template.load()
-    generators = generators_of_library(layout_template, args.build)
+    # the abstract is read from each drawn GDS, so a cell drawn from another spec than its record gets its own
+    generators = [cells.generator(name, layout_template=layout_template, build=args.build) for name in cells.built()]
     path = args.build / "views" / "guvora.lef"
     with replacing(path) as (new,):
         lef.write(new, layout_template, generators, args.build / "gds")

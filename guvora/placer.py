@@ -7,13 +7,19 @@ poly line, and a shared column is diffusion between two gates in series that
 no contact reaches. The placer spaces the columns by the kit's rules, draws
 diffusion, poly and contacts, and returns where everything lies, so that the
 generator draws only its Metal1 wiring.
+
+A device of several fingers is a run of gate columns of one net with source
+and drain contact columns between them, which fingers() writes out. The
+gates of one input are joined by a poly strip in the N to P gap, so that one
+gate contact serves them all, and Metal1 of a drain column crosses the gap
+over the strip.
 """
 
 from dataclasses import dataclass
 
 from guvora import Error
 from guvora.layout import snap
-from guvora.rules import RULES
+from guvora.rules import GRID, RULES
 
 
 @dataclass(frozen=True)
@@ -39,6 +45,33 @@ class Shared:
 @dataclass(frozen=True)
 class Break:
     """A gap in the diffusion of both rows between two contact columns."""
+
+
+def fingers(gate, count, source, drain):
+    """Columns of one device of count fingers: source, gate, drain, gate, source and so on."""
+    if not isinstance(count, int) or count < 1:
+        raise Error(f"a device has a whole number of fingers from 1 up, not {count!r}")
+    columns = [source]
+    for number in range(count):
+        columns += [gate, drain if number % 2 == 0 else source]
+    return columns
+
+
+def split(total_nm, count, least=RULES["Act.a"]):
+    """Width of each of count equal fingers that together take total_nm, to the nearest grid step, and no less than least."""
+    width = GRID * ((2 * total_nm + GRID * count) // (2 * GRID * count))
+    return max(width, -(-least // GRID) * GRID)
+
+
+def share(n, p, least=(RULES["Act.a"], RULES["Act.a"])):
+    """Fingers and finger widths of one gate whose rows are sized apart.
+
+    n and p are (finger width in nm, fingers) of the two rows. The gate takes
+    the larger count, and each row's whole width is split over it; returns
+    (fingers, n finger width, p finger width).
+    """
+    count = max(n[1], p[1])
+    return count, split(n[0] * n[1], count, least[0]), split(p[0] * p[1], count, least[1])
 
 
 def spacing(left, right, length):
@@ -157,6 +190,26 @@ class Rows:
                 cap = RULES["M1.c1"]
                 metal[(index, row)] = (x1, y1 - cap, x2, y2 + cap)
         return metal
+
+    def join(self, canvas, indices, bottom):
+        """A GatPoly strip across the N to P gap that joins the gate columns, around a gate contact whose lower edge is at bottom.
+
+        The strip encloses the contact by Cnt.d and keeps Gat.d from both
+        rows. It must not cross a gate of another net.
+        """
+        t, size, enclosure = self.template, RULES["Cnt.a"], RULES["Cnt.d"]
+        indices = sorted(indices)
+        nets = {self.columns[index].net for index in indices if isinstance(self.columns[index], Gate)}
+        if len(nets) != 1 or any(not isinstance(self.columns[index], Gate) for index in indices):
+            raise Error(f"{self.name}: columns {indices} are not gates of one net")
+        crossed = [index for index in self.gates() if indices[0] < index < indices[-1] and index not in indices]
+        if crossed:
+            raise Error(f"{self.name}: a poly strip over columns {indices} would cross the gate of column {crossed[0]}")
+        clear = max(RULES["Cnt.e"], enclosure + RULES["Gat.d"])
+        if bottom < t.nmos_top + clear or bottom + size > t.pmos_bottom - clear:
+            raise Error(f"{self.name}: a poly strip around a contact at {bottom} nm is nearer than Gat.d or Cnt.e to a diffusion")
+        half = self.length // 2
+        canvas.box("GatPoly", self.x[indices[0]] - half, bottom - enclosure, self.x[indices[-1]] + half, bottom + size + enclosure)
 
     def gate_contact(self, canvas, index, bottom):
         """One contact on the poly of a gate column, its lower edge at bottom, in the N to P gap."""

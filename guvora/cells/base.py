@@ -94,6 +94,30 @@ class CellGenerator:
     def area_um2(self):
         return self.width * self.template.height / 1e6
 
+    def check_tracks(self, pin, left, right):
+        """A pin's Metal1 from left to right must take a Via1, with its endcap, on the template's number of tracks."""
+        reach = RULES["V1.a"] // 2 + RULES["V1.c1"]
+        tracks = [x for x in self.template.metal2_tracks(self.width) if left + reach <= x <= right - reach]
+        if len(tracks) < self.template.pin_tracks:
+            raise Error(f"{self.name}: pin {pin} reaches {len(tracks)} Metal2 tracks, fewer than {self.template.pin_tracks}")
+
+    def reach_tracks(self, pin, left, right):
+        """A bar from left to right stretched, nearest track first, until it reaches the template's number of tracks.
+
+        The bar keeps half of M1.b from the cell's sides. Returns (left, right).
+        """
+        reach, edge = RULES["V1.a"] // 2 + RULES["V1.c1"], RULES["M1.b"] // 2
+        tracks = [x for x in self.template.metal2_tracks(self.width) if edge <= x - reach and x + reach <= self.width - edge]
+        while True:
+            inside = [x for x in tracks if left + reach <= x <= right - reach]
+            outside = [x for x in tracks if x not in inside]
+            if len(inside) >= self.template.pin_tracks or not outside:
+                break
+            nearest = min(outside, key=lambda x: (max(left - (x - reach), x + reach - right), x))
+            left, right = min(left, nearest - reach), max(right, nearest + reach)
+        self.check_tracks(pin, left, right)
+        return left, right
+
     def frame(self):
         """A canvas holding rails, ties, wells, implants, oxide, marker and boundary."""
         t, width, height = self.template, self.width, self.template.height

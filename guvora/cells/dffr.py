@@ -275,10 +275,3 @@ class FlipFlop(CellGenerator):
         y = (q_box[1] + q_box[3]) // 2
         canvas.pin("Q", left, y - half_wide, right, y - half_wide + wide)
         canvas.write(path)
-
-    def check_tracks(self, pin, left, right):
-        """A pin's Metal1 from left to right must take a Via1, with its endcap, on the template's number of tracks."""
-        reach = RULES["V1.a"] // 2 + RULES["V1.c1"]
-        tracks = [x for x in self.template.metal2_tracks(self.width) if left + reach <= x <= right - reach]
-        if len(tracks) < self.template.pin_tracks:
-            raise Error(f"{self.name}: pin {pin} reaches {len(tracks)} Metal2 tracks, fewer than {self.template.pin_tracks}")

@@ -1,9 +1,19 @@
-"""Inverters: one NMOS and one PMOS column sharing a gate."""
+"""Inverters: one gate column for each finger, with supply and output contact columns between them.
 
-from guvora import Error, sizing
+The fingers alternate their source and drain columns, so every other contact
+column joins Y and the rest go to the rails. A poly strip in the N to P gap
+joins the gates to one contact under the A bar, left of the first Y column.
+Y columns cross the gap on Metal1 and are joined by a bar above the A bar,
+which the p-row supply contacts beneath keep clear of.
+"""
+
+from guvora import sizing
 from guvora.cells.base import CellGenerator
-from guvora.layout import snap
+from guvora.placer import Contact, Gate, Rows, fingers, share
 from guvora.rules import RULES
+
+SUPPLY = Contact("VSS", "VDD")
+OUTPUT = Contact("Y", "Y")
 
 
 class Inverter(CellGenerator):
@@ -18,80 +28,70 @@ class Inverter(CellGenerator):
         ]
 
     def apply(self, sizes):
-        """Both devices at their sizes. Returns MOS, resistor and capacitor area in um2."""
+        """Both groups at their sizes, on as many fingers as the larger count. Returns MOS, resistor and capacitor area in um2."""
         t = self.template
-        for group, (_, fingers) in sizes.items():
-            if fingers > 1:
-                raise Error(f"{self.name}: the {group} needs {fingers} fingers, and the inverter layout draws one")
-        self.nmos_width, self.pmos_width = sizes["pull-down"][0], sizes["pull-up"][0]
-        self.drawn = {"pull-down": (self.nmos_width, 1), "pull-up": (self.pmos_width, 1)}
-        self.nmos_length, self.pmos_length = t.nmos_length, t.pmos_length
-        self.place()
-        mos = (self.nmos_width * self.nmos_length + self.pmos_width * self.pmos_length) / 1e6
+        least = (self.session.device("MN33").w_nm[0], self.session.device("MP33").w_nm[0])
+        count, self.nmos_width, self.pmos_width = share(sizes["pull-down"], sizes["pull-up"], least)
+        self.fingers = count
+        self.drawn = {"pull-down": (self.nmos_width, count), "pull-up": (self.pmos_width, count)}
+        self.rows = Rows(self.name, t, fingers(Gate("A", self.nmos_width, self.pmos_width), count, SUPPLY, OUTPUT))
+        self.sites = self.rows.sites
+        mos = count * (self.nmos_width * t.nmos_length + self.pmos_width * t.pmos_length) / 1e6
         return {"mos_um2": mos, "resistor_um2": 0.0, "capacitor_um2": 0.0}
 
-    def place(self):
-        """Contact columns, gate and cell width, in nm."""
-        t, contact = self.template, RULES["Cnt.a"]
-        self.pitch = max(self.nmos_length, self.pmos_length) + 2 * RULES["Cnt.f"] + contact
-        active = self.pitch + contact + 2 * RULES["Cnt.c"]
-        self.sites = -(-(active + RULES["Act.b"]) // t.site_width)
-        self.active_left = snap((self.width - active) // 2)
-        self.active_right = self.active_left + active
-        self.source_x = self.active_left + RULES["Cnt.c"] + contact // 2
-        self.drain_x = self.source_x + self.pitch
-        self.gate_x = (self.source_x + self.drain_x) // 2
-
     def generate_netlist(self, path):
+        t = self.template
         n, p = self.nmos_width / 1000, self.pmos_width / 1000
-        ln, lp = self.nmos_length / 1000, self.pmos_length / 1000
-        path.write_text(
-            f"* {self.name}, written by guvora from {self.spec_path.name}\n"
-            f".subckt {self.name} A Y VDD VSS\n"
-            f"XMN0 Y A VSS VSS {self.model('MN33')} w={n:g}u l={ln:g}u ng=1 m=1\n"
-            f"XMP0 Y A VDD VDD {self.model('MP33')} w={p:g}u l={lp:g}u ng=1 m=1\n"
-            f".ends {self.name}\n"
-        )
+        ln, lp = t.nmos_length / 1000, t.pmos_length / 1000
+        lines = [f"* {self.name}, written by guvora from {self.spec_path.name}", f".subckt {self.name} A Y VDD VSS"]
+        for finger in range(self.fingers):
+            lines.append(f"XMN{finger} Y A VSS VSS {self.model('MN33')} w={n:g}u l={ln:g}u ng=1 m=1")
+        for finger in range(self.fingers):
+            lines.append(f"XMP{finger} Y A VDD VDD {self.model('MP33')} w={p:g}u l={lp:g}u ng=1 m=1")
+        lines.append(f".ends {self.name}")
+        path.write_text("\n".join(lines) + "\n")
+
+    def levels(self):
+        """(bottom, top) of the A bar and the Y bar in the N to P gap, in nm; each takes a Via1 with V1.c."""
+        t, r = self.template, RULES
+        pad = r["V1.a"] + 2 * r["V1.c"]
+        a_bottom = t.nmos_top + r["M1.b"]
+        y_bottom = a_bottom + pad + r["M1.b"]
+        return (a_bottom, a_bottom + pad), (y_bottom, y_bottom + pad)
 
     def generate_layout(self, path):
-        t, canvas = self.template, self.frame()
-        contact, reach, endcap = RULES["Cnt.a"], RULES["Cnt.c"], RULES["M1.c1"]
-        half = contact // 2
-        n_bottom, n_top = t.nmos_top - self.nmos_width, t.nmos_top
-        p_bottom, p_top = t.pmos_bottom, t.pmos_bottom + self.pmos_width
+        t, r, rows = self.template, RULES, self.rows
+        canvas = self.frame()
+        half, space, cap = r["Cnt.a"] // 2, r["M1.b"], r["M1.c1"]
+        x, columns = rows.x, rows.columns
+        a_level, y_level = self.levels()
+        outputs = [index for index, column in enumerate(columns) if column == OUTPUT]
+        supplies = [index for index, column in enumerate(columns) if column == SUPPLY]
 
-        # diffusions and gates
-        canvas.box("Activ", self.active_left, n_bottom, self.active_right, n_top)
-        canvas.box("Activ", self.active_left, p_bottom, self.active_right, p_top)
-        mid = t.well_edge
-        ext = RULES["Gat.c"]
-        canvas.box("GatPoly", self.gate_x - self.nmos_length // 2, n_bottom - ext, self.gate_x + self.nmos_length // 2, mid)
-        canvas.box("GatPoly", self.gate_x - self.pmos_length // 2, mid, self.gate_x + self.pmos_length // 2, p_top + ext)
+        # the Y bar first, since p-row supply contacts near it are cut short
+        y_left, y_right = self.reach_tracks("Y", x[outputs[0]] - half, x[outputs[-1]] + half)
+        clear = y_level[1] + space + cap
+        bands = {(index, "p"): (clear, t.height) for index in supplies if x[index] + half + space > y_left and x[index] - half - space < y_right}
+        metal = rows.draw(canvas, bands)
 
-        # source and drain contacts
-        for x in (self.source_x, self.drain_x):
-            canvas.contacts(x - half, n_bottom + reach, x + half, n_top - reach)
-            canvas.contacts(x - half, p_bottom + reach, x + half, p_top - reach)
+        # supplies to the rails
+        for index in supplies:
+            n_box, p_box = metal[(index, "n")], metal[(index, "p")]
+            canvas.box("Metal1", n_box[0], 0, n_box[2], n_box[3])
+            canvas.box("Metal1", p_box[0], p_box[1], p_box[2], t.height)
 
-        # sources to the rails
-        half_rail = t.rail_width // 2
-        canvas.box("Metal1", self.source_x - half, -half_rail, self.source_x + half, n_top - reach + endcap)
-        canvas.box("Metal1", self.source_x - half, p_bottom + reach - endcap, self.source_x + half, t.height + half_rail)
+        # gates joined in the gap, contacted left of the first Y column
+        gates = rows.gates()
+        contact = a_level[0] + (a_level[1] - a_level[0] - r["Cnt.a"]) // 2
+        if len(gates) > 1:
+            rows.join(canvas, gates, contact)
+        rows.gate_contact(canvas, gates[0], contact)
+        a_left, a_right = space // 2, x[outputs[0]] - half - space
+        self.check_tracks("A", a_left, a_right)
+        canvas.pin("A", a_left, a_level[0], a_right, a_level[1])
 
-        # gate contact in the N to P gap, under the input pad
-        canvas.contacts(self.gate_x - half, mid - half, self.gate_x + half, mid + half)
-        pad = half + endcap
-        tracks = t.metal2_tracks(self.width)
-        via = RULES["V1.a"] // 2 + RULES["V1.c1"]
-        left = min(tracks[0] - via, self.source_x - half)
-        canvas.pin("A", left, mid - pad, self.gate_x + pad, mid + pad)
-
-        # output: drains joined, with a bar that two Metal2 tracks reach
-        y_low, y_high = n_bottom + reach - endcap, p_top - reach + endcap
-        canvas.pin("Y", self.drain_x - half, y_low, self.drain_x + half, y_high)
-        right_tracks = [x for x in tracks if x > self.gate_x]
-        if len(right_tracks) < t.pin_tracks:
-            raise Error(f"{self.name}: fewer than {t.pin_tracks} Metal2 tracks reach Y")
-        bar = snap((p_bottom + p_top) // 2)
-        canvas.pin("Y", right_tracks[0] - via, bar - pad, right_tracks[-1] + via, bar + pad, label=False)
+        # drains across the gap, and the bar that joins them
+        for index in outputs:
+            canvas.box("Metal1", metal[(index, "n")][0], metal[(index, "n")][1], metal[(index, "p")][2], metal[(index, "p")][3])
+        canvas.pin("Y", y_left, y_level[0], y_right, y_level[1])
         canvas.write(path)

@@ -234,10 +234,3 @@ class Majority(CellGenerator):
         low, high = min(v1, r1) - r["M2.c1"], max(v2, r2) + r["M2.c1"]
         half = max(via + 2 * r["M2.c"], r["M2.a"]) // 2
         canvas.box("Metal2", track - half, low, track + half, high)
-
-    def check_tracks(self, pin, left, right):
-        """A pin's Metal1 from left to right must take a Via1, with its endcap, on the template's number of tracks."""
-        reach = RULES["V1.a"] // 2 + RULES["V1.c1"]
-        tracks = [x for x in self.template.metal2_tracks(self.width) if left + reach <= x <= right - reach]
-        if len(tracks) < self.template.pin_tracks:
-            raise Error(f"{self.name}: pin {pin} reaches {len(tracks)} Metal2 tracks, fewer than {self.template.pin_tracks}")
