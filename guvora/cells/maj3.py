@@ -7,11 +7,16 @@ series on every path, where the series-parallel dual would have three on
 one. Both networks then share one gate order, so one Euler path serves both
 rows: C, A, B in series to VSS, B and A in parallel to VSS, and the output
 inverter beside the last VSS column.
+
+The output inverter takes any number of fingers, which alternate X and
+supply columns to the right. Its gates are joined by a poly strip at the
+lower gate height, and its drains by a bar in the gap at the upper one. The
+stage is drawn with one finger.
 """
 
 from guvora import Error, sizing
 from guvora.cells.base import CellGenerator
-from guvora.placer import Contact, Gate, Rows, Shared
+from guvora.placer import Contact, Gate, Rows, Shared, fingers, share
 from guvora.rules import GRID, RULES
 
 # the share of the worst arc's delay that the output inverter takes; the
@@ -23,8 +28,13 @@ OUTPUT_SHARE = 0.7
 # series share diffusion that no contact reaches
 PATH = [
     ("n2", "p2"), ("C", "maj"), ("xn", "xn"), ("A", "maj"), None, ("B", "maj"), ("VSS", "VDD"),
-    ("B", "maj"), ("n2", "p2"), ("A", "maj"), ("VSS", "VDD"), ("xn", "out"), ("X", "X"),
+    ("B", "maj"), ("n2", "p2"), ("A", "maj"), ("VSS", "VDD"),
 ]
+
+# the output inverter's fingers start from the stage's last supply column
+SUPPLY = Contact("VSS", "VDD")
+OUTPUT = Contact("X", "X")
+INVERTER = len(PATH) - 1
 
 
 # drain, gate and source of the stage's devices in one row
@@ -55,20 +65,25 @@ class Majority(CellGenerator):
     def apply(self, sizes):
         """The four groups at their sizes. Returns MOS, resistor and capacitor area in um2."""
         t = self.template
-        for group, (_, fingers) in sizes.items():
-            if fingers > 1:
-                raise Error(f"{self.name}: the {group} needs {fingers} fingers, and the majority layout draws one")
-        widths = {group: width for group, (width, _) in sizes.items()}
-        self.drawn = {group: (width, 1) for group, width in widths.items()}
+        for group in ("maj pull-down", "maj pull-up"):
+            if sizes[group][1] > 1:
+                raise Error(f"{self.name}: the {group} needs {sizes[group][1]} fingers, and the majority stage is drawn with one")
+        least = (self.session.device("MN33").w_nm[0], self.session.device("MP33").w_nm[0])
+        self.fingers, out_n, out_p = share(sizes["out pull-down"], sizes["out pull-up"], least)
         self.widths = {
-            "maj": (widths["maj pull-down"], widths["maj pull-up"]),
-            "out": (widths["out pull-down"], widths["out pull-up"]),
+            "maj": (sizes["maj pull-down"][0], sizes["maj pull-up"][0]),
+            "out": (out_n, out_p),
+        }
+        self.drawn = {
+            "out pull-down": (out_n, self.fingers),
+            "out pull-up": (out_p, self.fingers),
+            "maj pull-down": (sizes["maj pull-down"][0], 1),
+            "maj pull-up": (sizes["maj pull-up"][0], 1),
         }
         self.rows = Rows(self.name, t, self.columns())
         self.sites = self.rows.sites
-        n = 5 * widths["maj pull-down"] + widths["out pull-down"]
-        p = 5 * widths["maj pull-up"] + widths["out pull-up"]
-        mos = (n * t.nmos_length + p * t.pmos_length) / 1e6
+        gates = [self.rows.columns[index] for index in self.rows.gates()]
+        mos = sum(gate.n_nm * t.nmos_length + gate.p_nm * t.pmos_length for gate in gates) / 1e6
         return {"mos_um2": mos, "resistor_um2": 0.0, "capacitor_um2": 0.0}
 
     def columns(self):
@@ -80,7 +95,7 @@ class Majority(CellGenerator):
                 found.append(Gate(entry[0], *self.widths[entry[1]]))
             else:
                 found.append(Contact(*entry))
-        return found
+        return found + fingers(Gate("xn", *self.widths["out"]), self.fingers, SUPPLY, OUTPUT)[1:]
 
     def generate_netlist(self, path):
         t = self.template
@@ -94,8 +109,9 @@ class Majority(CellGenerator):
             for index, terminals in enumerate(NETWORK):
                 nodes = " ".join(names.get(net, net) for net in (*terminals, rail))
                 devices.append((f"{prefix}{index}", nodes, model, w, l))
-        devices.append(("XMN5", "X xn VSS VSS", nmos, on, ln))
-        devices.append(("XMP5", "X xn VDD VDD", pmos, op, lp))
+        for finger in range(self.fingers):
+            devices.append((f"XMN{5 + finger}", "X xn VSS VSS", nmos, on, ln))
+            devices.append((f"XMP{5 + finger}", "X xn VDD VDD", pmos, op, lp))
         lines = [f"* {self.name}, written by guvora from {self.spec_path.name}", f".subckt {self.name} A B C X VDD VSS"]
         lines += [f"{name} {nodes} {model} w={w:g}u l={l:g}u ng=1 m=1" for name, nodes, model, w, l in devices]
         lines.append(f".ends {self.name}")
@@ -105,13 +121,13 @@ class Majority(CellGenerator):
         """y of the horizontal Metal1 lines, in nm, each as (bottom, top).
 
         Gate contacts sit in the N to P gap at two heights, as near to either
-        row as Cnt.e allows: the lower one (gate) carries A, the upper (upper)
-        carries B. Lines that take a via are a Via1 with its V1.c enclosure
-        high. Above the lower gate line, over the top of the NMOS row, runs
-        XN to the inverter (n_top); below the upper one, over the bottom of
-        the PMOS row, XN again (p_bottom) and then the output bar (output).
-        n2 runs under the NMOS row (n_channel) and p2 over the PMOS row
-        (p_channel), M1.e away from the rails.
+        row as Cnt.e allows: the lower one (gate) carries A and C, the upper
+        (upper) carries B and joins the inverter's further drains. Lines that
+        take a via are a Via1 with its V1.c enclosure high. Over the bottom of
+        the PMOS row run XN to the inverter (p_bottom) and then the output bar
+        of a one-finger inverter (output). n2 runs under the NMOS row
+        (n_channel) and p2 over the PMOS row (p_channel), M1.e away from the
+        rails.
         """
         t, r = self.template, RULES
         pad, space, line = r["V1.a"] + 2 * r["V1.c"], r["M1.b"], r["M1.a"]
@@ -123,7 +139,6 @@ class Majority(CellGenerator):
         }
         if levels["upper"][0] - levels["gate"][1] < space:
             raise Error(f"{self.name}: the N to P gap holds no two lines of gate contacts")
-        levels["n_top"] = (levels["gate"][0] - space - line, levels["gate"][0] - space)
         levels["p_bottom"] = (levels["upper"][1] + space, levels["upper"][1] + space + line)
         levels["output"] = (levels["p_bottom"][1] + space, levels["p_bottom"][1] + space + pad)
         rail = t.rail_width // 2 + r["M1.e"]
@@ -137,9 +152,11 @@ class Majority(CellGenerator):
         level = self.levels()
         space, cap, half = r["M1.b"], r["M1.c1"], r["Cnt.a"] // 2
         big = 10**6
+        gate = INVERTER + 1
+        outputs = [index for index, column in enumerate(rows.columns) if column == OUTPUT]
+        supplies = [index for index, column in enumerate(rows.columns) if column == SUPPLY and index > INVERTER]
 
         # where each contact column's contacts may lie, by what passes above or below it
-        under_n_top = level["n_top"][0] - space - cap
         over_n_channel = level["n_channel"][1] + space + cap
         over_p_bottom = level["p_bottom"][1] + space + cap
         over_output = level["output"][1] + space + cap
@@ -148,12 +165,15 @@ class Majority(CellGenerator):
         over_upper = level["upper"][1] + space + cap
         bands = {
             (0, "n"): (0, under_gate), (0, "p"): (over_upper, big),
-            (2, "n"): (over_n_channel, under_gate), (2, "p"): (over_upper, under_p_channel),
-            (6, "n"): (over_n_channel, under_n_top), (6, "p"): (over_p_bottom, under_p_channel),
-            (8, "n"): (0, under_n_top), (8, "p"): (over_p_bottom, big),
-            (10, "n"): (0, under_n_top), (10, "p"): (over_output, big),
-            (12, "n"): (0, big), (12, "p"): (0, big),
+            (2, "n"): (over_n_channel, big), (2, "p"): (0, under_p_channel),
+            (6, "n"): (over_n_channel, under_gate), (6, "p"): (over_p_bottom, under_p_channel),
+            (8, "n"): (0, under_gate), (8, "p"): (over_p_bottom, big),
+            (INVERTER, "n"): (0, big), (INVERTER, "p"): (over_output if self.fingers == 1 else over_p_bottom, big),
         }
+        for index in outputs:
+            bands[(index, "n")], bands[(index, "p")] = (0, big), (0, big)
+        for index in supplies:
+            bands[(index, "n")], bands[(index, "p")] = (0, big), (over_upper, big)
         metal = rows.draw(canvas, bands)
         x = rows.x
 
@@ -172,22 +192,23 @@ class Majority(CellGenerator):
         wire(x[0] - half, x[8] + half, level["n_channel"])
         wire(x[0] - half, x[8] + half, level["p_channel"])
 
-        # XN from both rows along the row edges to the inverter's gate, contacted at both gate heights
-        column(2, "n", level["n_top"][0], level["n_top"][1])
-        column(2, "p", level["p_bottom"][0], level["p_bottom"][1])
-        wire(x[2] - half, x[11] + half, level["n_top"])
-        wire(x[2] - half, x[11] + half, level["p_bottom"])
-        canvas.box("Metal1", x[11] - half, level["n_top"][0], x[11] + half, level["p_bottom"][1])
+        # XN across the gap, then over the bottom of the PMOS row to the inverter's gate, contacted at both gate heights
+        canvas.box("Metal1", x[2] - half, metal[(2, "n")][1], x[2] + half, metal[(2, "p")][3])
+        wire(x[2] - half, x[gate] + half, level["p_bottom"])
+        canvas.box("Metal1", x[gate] - half, level["gate"][0], x[gate] + half, level["p_bottom"][1])
         for bottom in (level["gate"][1] - r["Cnt.a"], level["upper"][0]):
-            rows.gate_contact(canvas, 11, bottom)
+            rows.gate_contact(canvas, gate, bottom)
+        if self.fingers > 1:
+            rows.join(canvas, [index for index in rows.gates() if index >= gate], level["gate"][1] - r["Cnt.a"])
 
         # supplies: the outer columns by Metal1 to the rails, the middle ones by Metal2 over the channels
-        column(10, "n", 0, 0)
-        column(10, "p", t.height, t.height)
+        for index in [INVERTER] + supplies:
+            column(index, "n", 0, 0)
+            column(index, "p", t.height, t.height)
         self.metal2_strap(canvas, metal[(6, "n")], 0)
         self.metal2_strap(canvas, metal[(6, "p")], t.height)
 
-        # inputs: A on the lower gate line, B on the upper, C on its own pad at the left edge
+        # inputs: A on the lower gate line, B on the upper, C on its own pad left of XN
         edge = r["M1.b"] // 2
         a_left, a_right = x[3] - half - cap, x[9] + half + cap
         for index in (3, 9):
@@ -195,12 +216,15 @@ class Majority(CellGenerator):
         for index in (5, 7):
             rows.gate_contact(canvas, index, level["upper"][0])
         rows.gate_contact(canvas, 1, level["gate"][1] - r["Cnt.a"])
-        bars = {"A": (a_left, a_right, "gate"), "B": (a_left, a_right, "upper"), "C": (edge, a_left - space, "gate")}
+        bars = {"A": (a_left, a_right, "gate"), "B": (a_left, a_right, "upper"), "C": (edge, x[2] - half - space, "gate")}
 
-        # output: both drains joined across the gap, and a bar over the PMOS row that two tracks reach
-        n_box, p_box = metal[(12, "n")], metal[(12, "p")]
-        canvas.box("Metal1", n_box[0], n_box[1], n_box[2], p_box[3])
-        bars["X"] = (metal[(8, "p")][2] + space, self.width - edge, "output")
+        # output: drains joined across the gap, and one bar that two tracks reach, over the PMOS row or in the gap to the drains further right
+        for index in outputs:
+            column(index, "n", metal[(index, "p")][1], metal[(index, "p")][3])
+        if self.fingers == 1:
+            bars["X"] = (metal[(8, "p")][2] + space, self.width - edge, "output")
+        else:
+            bars["X"] = (x[outputs[0]] - half, self.width - edge, "upper")
         for pin, (left, right, name) in bars.items():
             self.check_tracks(pin, left, right)
             canvas.pin(pin, left, level[name][0], right, level[name][1])
@@ -225,7 +249,7 @@ class Majority(CellGenerator):
         width = max(via + 2 * end, -(-r["M1.d"] // (pad[3] - pad[1])))
         width += -width % (2 * GRID)
         left = min(pad[0], track - width // 2)
-        canvas.box("Metal1", left, pad[1], max(pad[2], left + width), pad[3])
+        canvas.box("Metal1", left, pad[1], max(pad[2], left + width, track + width // 2), pad[3])
         canvas.box("Via1", track - via // 2, v1, track + via // 2, v2)
         # via centred on the rail, where a flipped neighbour's strap on the same track meets it
         r1, r2 = rail_y - via // 2, rail_y + via // 2
