@@ -74,10 +74,10 @@ def writable_copy(built, destination):
     return copy
 
 
-def draw_into(tmp_path_factory, cell):
+def draw_into(tmp_path_factory, cell, *options):
     """A build folder holding one drawn cell, for tests that must leave it as it is."""
     build = tmp_path_factory.mktemp(f"drawn_{cell}") / "build"
-    first = guvora("--build", str(build), "cell", cell)
+    first = guvora("--build", str(build), "cell", cell, *options)
     assert first.returncode == 0, first.stderr
     return build
 

@@ -69,7 +69,8 @@ def test_gate_load_by_the_process_specification():
 
 @pytest.fixture(scope="module")
 def drawn(tmp_path_factory):
-    return draw_into(tmp_path_factory, "MAJ3_X1")
+    # sized from the spec, so that the lookup tables which a spec refused by the layout needs are built already
+    return draw_into(tmp_path_factory, "MAJ3_X1", "--spec", "specs/maj3.yaml")
 
 
 @pytest.mark.parametrize(
@@ -78,12 +79,25 @@ def drawn(tmp_path_factory):
         ("maj3_no_load.yaml", "has no load_ff"),
         ("maj3_zero_delay.yaml", "delay_ps must be above 0, not 0"),
         ("maj3_negative_energy.yaml", "energy_fj must be above 0, not -300"),
-        ("maj3_two_fingers.yaml", "the out pull-down needs 2 fingers"),
-        ("maj3_narrow.yaml", "no contact fits on VSS in the n row of column 6"),
+        ("maj3_narrow.yaml", "no contact fits on VDD in the p row of column 10"),
     ],
 )
 def test_bad_spec_gives_one_line_and_keeps_the_build(drawn, cases, case, message):
     refused_without_change(drawn, "MAJ3_X1", cases / case, message)
+
+
+def test_two_finger_case_draws_the_output_inverter_on_two_fingers(cases, slow_session):
+    generator = sized(cases / "maj3_two_fingers.yaml", slow_session)
+    assert generator.sizing.fingers["out pull-down"] == 2
+    assert generator.drawn["out pull-down"] == (505, 2)
+    assert [generator.rows.columns[index].net for index in generator.rows.gates()][-2:] == ["xn", "xn"]
+
+
+def test_stage_of_two_fingers_is_refused(slow_session):
+    generator = cells.generator("MAJ3_X1", session=slow_session)
+    sizes = {"out pull-down": (875, 1), "out pull-up": (2005, 1), "maj pull-down": (600, 2), "maj pull-up": (1670, 1)}
+    with pytest.raises(Error, match="the maj pull-down needs 2 fingers, and the majority stage is drawn with one"):
+        generator.size_circuit(sizes=sizes)
 
 
 def test_size_logs_every_step_of_every_group(root):

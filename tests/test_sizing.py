@@ -127,9 +127,11 @@ def test_bad_spec_gives_one_line_and_keeps_the_build(drawn, cases, case, message
     refused_without_change(drawn, "INV_X1", cases / case, message)
 
 
-def test_two_fingers_are_refused_by_the_inverter(cases, slow_session):
-    with pytest.raises(Error, match="the pull-down needs 2 fingers"):
-        sized(cases / "inv_x1_two_fingers.yaml", slow_session)
+def test_two_fingers_are_drawn_by_the_inverter(cases, slow_session):
+    generator = sized(cases / "inv_x1_two_fingers.yaml", slow_session)
+    assert generator.sizing.fingers == {"pull-down": 2, "pull-up": 2}
+    assert generator.drawn == {"pull-down": (675, 2), "pull-up": (1530, 2)}
+    assert len(generator.rows.gates()) == 2
 
 
 def test_size_prints_every_step(root):

@@ -1,5 +1,5 @@
-# MAJ3_X1 targets at which the majority stage's NMOS is narrower than the
-# contacts under the XN line need
+# MAJ3_X1 targets at which the majority stage's PMOS is narrower than the
+# contacts under the output bar need
 cell: MAJ3_X1
 load_ff: 40
 delay_ps: 600
