@@ -10,16 +10,65 @@ below are from the committed spec files, and figures from views/ as
 INV_X1
 ------
 
-Y = !A, one MN33 of 0.895 um by 0.60 um and one MP33 of 2.055 um by 0.50 um,
-4 sites (1.92 um, 9.68 um²). The width follows from one contacted column of
-diffusion, as doc/template.rst gives it. INV_X1 is still drawn by
-coordinates in guvora/cells/inv.py, and not yet by the shared placer.
+Y = !A, one MN33 of 0.895 um by 0.60 um and one MP33 of 2.055 um by 0.50 um
+at the committed spec, 4 sites (1.92 um, 9.68 um²).
+
+The generator lists its columns for the shared placer (guvora/placer.py), one
+gate column for each finger: a supply column (VSS in the NMOS row, VDD in the
+PMOS row), gate A, an output column Y, gate A, a supply column, and so on.
+The gate takes the larger finger count of its two groups, and each group's
+width is split equally over it on the 5 nm grid. The netlist holds one device
+for each finger, at the drawn width.
+
+.. list-table::
+   :header-rows: 1
+
+   * - fingers
+     - sites
+     - spec file
+     - W x L of one finger (um)
+   * - 1
+     - 4 (1.92 um)
+     - specs/inv_x1.yaml
+     - 0.895 x 0.60, 2.055 x 0.50
+   * - 2
+     - 6 (2.88 um)
+     - tests/cases/inv_x1_two_fingers.yaml
+     - 0.675 x 0.60, 1.530 x 0.50
+   * - 3
+     - 8 (3.84 um)
+     - tests/cases/inv_x1_three_fingers.yaml
+     - 0.725 x 0.60, 1.640 x 0.50
+
+A GatPoly strip in the N to P gap joins the gates under one gate contact on
+the first gate, and keeps Gat.d from both rows. The A pin is a Metal1 bar on
+the lower line of the gap (1.66 to 1.87 um), M1.b over the NMOS row, from the
+left edge to M1.b short of the first Y column. Every Y column crosses the gap
+on Metal1, and the Y pin is a bar on the upper line (2.05 to 2.26 um) that
+joins them and is stretched, nearest track first, to two Metal2 tracks. A
+supply column under or beside that bar keeps its VDD contacts above 2.49 um,
+which needs 0.42 um of PMOS in each finger. Supply columns reach the rails on
+Metal1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin, one finger
+     - Metal1 (um)
+     - Metal2 tracks reached (um)
+   * - A
+     - 0.09 to 1.19, lower line
+     - 0.24, 0.72
+   * - Y
+     - 1.055 to 1.825, upper line
+     - 1.20, 1.68
 
 MAJ3_X1
 -------
 
 X = AB + BC + CA, with pins A, B, C and X. An inverting majority stage
-drives the internal net XN, and an output inverter drives X.
+drives the internal net XN, and an output inverter drives X. The output
+inverter takes any number of fingers, and the stage one.
 
 .. list-table::
    :header-rows: 1
@@ -33,7 +82,7 @@ drives the internal net XN, and an output inverter drives X.
    * - XMP0 to XMP4
      - pull-up of XN: the same network in PMOS
      - 1.670 x 0.50
-   * - XMN5, XMP5
+   * - XMN5, XMP5, and XMN6, XMP6 and so on for further fingers
      - output inverter
      - 0.875 x 0.60, 2.005 x 0.50
 
@@ -142,21 +191,18 @@ Metal1 runs in horizontal lines at fixed heights.
    * - under the NMOS row
      - 0.44 to 0.60
      - n2, columns 0 to 8
-   * - over the NMOS row's top
-     - 1.23 to 1.39
-     - XN, columns 2 to 11
    * - lower gate line
      - 1.57 to 1.78
      - A (gates 3 and 9), and C at the left edge
    * - upper gate line
      - 1.98 to 2.19
-     - B (gates 5 and 7)
+     - B (gates 5 and 7), and X of an inverter of two or more fingers
    * - over the PMOS row's bottom
      - 2.37 to 2.53
      - XN, columns 2 to 11
    * - output bar
      - 2.71 to 2.92
-     - X, from column 8 to the right edge
+     - X of a one-finger inverter, from column 8 to the right edge
    * - over the PMOS row
      - 4.44 to 4.60
      - p2, columns 0 to 8
@@ -164,15 +210,28 @@ Metal1 runs in horizontal lines at fixed heights.
 Gate contacts sit in the N to P gap on two lines, each as near to its row as
 Cnt.e allows (0.14 um), 0.20 um apart. The lines that a via must land on are
 0.21 um high, a Via1 with V1.c above and below. The lines next to the rails
-keep M1.e (0.22 um), because the rails are wider than 0.3 um. The inverter's
-gate has a contact on both gate lines under one vertical bar, which joins the
-two XN lines, so XN needs no line across the gap at column 2.
+keep M1.e (0.22 um), because the rails are wider than 0.3 um. XN crosses the
+gap on Metal1 at column 2, left of the A and B bars, and reaches the
+inverter's gate on the line over the PMOS row. The inverter's gate has a
+contact on both gate lines under one vertical bar.
 
 Contacts lie only where the lines above and below leave room. In the NMOS
-row, columns 6, 8 and 10 hold contacts up to 1.00 um, under the XN line, and
-column 6 also keeps above the n2 line. This needs 0.70 um of NMOS in the
-stage, the least width that the layout draws. A narrower stage stops
+row, columns 6 and 8 hold contacts up to 1.34 um, M1.b under the lower gate
+line, and column 6 also keeps above the n2 line, which needs 0.35 um of NMOS
+in the stage. In the PMOS row, columns 6 and 8 keep above the XN line, and
+column 10 also above the output bar of a one-finger inverter, from 3.15 um.
+That takes 1.08 um of PMOS in the narrower of the stage and the inverter, or
+0.69 um when the inverter has two or more fingers. A narrower device stops
 ``guvora cell`` with one line naming the column.
+
+Each further finger of the output inverter adds a gate column and a contact
+column to the right, X and supply in turn. A GatPoly strip on the lower gate
+line joins the inverter's gates, and the X columns cross the gap and are
+joined by the X pin on the upper gate line, from the first X column to the
+right edge. Supply columns under it keep their VDD contacts above 2.42 um.
+With tests/cases/maj3_two_fingers.yaml the inverter is two fingers of
+0.505 x 0.60 um and 1.140 x 0.50 um, and the cell is 15 sites (7.20 um,
+36.29 um²), where X reaches the tracks at 6.48 and 6.96 um.
 
 The middle supply column (6) cannot reach its rail on Metal1, because the n2
 and p2 lines pass between. Its contacts reach the rail through Via1 and a
@@ -199,15 +258,14 @@ tracks, and the generator stops on a pin that does not.
      - 1.585 to 4.655, upper gate line
      - 2.16, 2.64, 3.12, 3.60, 4.08
    * - C
-     - 0.09 to 1.405, lower gate line
-     - 0.24, 0.72, 1.20
+     - 0.09 to 0.965, lower gate line
+     - 0.24, 0.72
    * - X
      - 4.295 to 6.15, output bar
      - 4.56, 5.04, 5.52, 6.00
 
-Limits of this generator: every device has one finger, and ``guvora cell``
-stops with one line when the sizing asks for a second. The spec file's delay
-target keeps the inverter's NMOS within one finger.
+Limits of this generator: the stage's devices have one finger, and ``guvora
+cell`` stops with one line when the sizing asks for a second in a stage group.
 
 Figures
 ~~~~~~~
@@ -245,7 +303,7 @@ of its two side states at every point.
      - 242.9
      - 191.3
 
-Its wiring capacitance is 8.976 fF, the figure MAJ3_X1.wiring_fF of
+Its wiring capacitance is 8.164 fF, the figure MAJ3_X1.wiring_fF of
 ``signoff run signoff/guvora.toml`` (signoff's pex check).
 
 C drives one device in each row, A and B two. The spec file bounds the

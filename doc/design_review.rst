@@ -282,19 +282,19 @@ Cases found while building
      - The pull-up is the mirror of the pull-down, which majority allows because it is self-dual. Every path holds two devices, and both rows share one gate order.
      - Signoff lvs and logic pass on MAJ3_X1 at both corners.
    * - B6
-     - Under the XN line, a MAJ3_X1 stage NMOS narrower than 0.70 um leaves no room for a contact in its middle VSS column.
+     - Under the output bar of a one-finger inverter, MAJ3_X1's PMOS narrower than 1.08 um in the stage or the inverter leaves no room for a contact in the outer VDD column.
      - medium
-     - The generator stops with one line naming the column, and specs/maj3.yaml keeps the stage at 0.735 um.
+     - The generator stops with one line naming the column, and specs/maj3.yaml keeps the stage at 1.670 um.
      - ``tests/test_maj3.py``: ``test_bad_spec_gives_one_line_and_keeps_the_build`` with ``maj3_narrow.yaml``.
    * - B7
-     - MAJ3_X1's output inverter past 0.90 um of NMOS needs a second finger, which the majority layout does not draw.
+     - MAJ3_X1's output inverter past 0.90 um of NMOS needs a second finger.
      - low
-     - ``guvora cell`` stops with one line, and specs/maj3.yaml keeps the inverter at 0.875 um. Fingers in the majority layout are not built yet.
-     - ``tests/test_maj3.py``: ``test_bad_spec_gives_one_line_and_keeps_the_build`` with ``maj3_two_fingers.yaml``.
+     - The output inverter is drawn on as many fingers as its groups ask. A stage group of more than one finger still stops ``guvora cell`` with one line.
+     - ``tests/test_fingers.py``: ``test_case_passes_drc_lvs_and_lef`` with ``maj3_two_fingers.yaml``; ``tests/test_maj3.py``: ``test_stage_of_two_fingers_is_refused``.
    * - B8
      - With Cnt.c at its value outside DigiBnd (0.07 um), MAJ3_X1's diffusion is 6.05 um long and needs 14 sites.
      - low
-     - The placer ends the diffusion at Cnt.c of DigiBnd (0.05 um), the rule that holds inside every cell, which gives 13 sites. INV_X1 keeps the 0.07 um, which changes none of its 4 sites.
+     - The placer ends the diffusion at Cnt.c of DigiBnd (0.05 um), the rule that holds inside every cell, which gives 13 sites. INV_X1, now drawn by the placer too, stays at 4 sites.
      - Signoff drc passes on MAJ3_X1 (the kit deck runs Cnt.c.digibnd inside DigiBnd).
    * - B9
      - The kit's power grid joins the rails to each TopMetal1 strap through a via stack with a 1.84 um Metal2 pad on the rail. The placer does not see the stacks,

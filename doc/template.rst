@@ -154,10 +154,10 @@ INV_X1
    * - A
      - Metal1 pad in the gap, Metal2 tracks at 0.24 and 0.72
    * - Y
-     - drains joined on Metal1 at x 1.45, with a bar in the PMOS row under the tracks at 1.20 and 1.68
+     - drain column at x 1.45 across the gap, with a bar on the gap's upper line under the tracks at 1.20 and 1.68
 
 Area and wiring capacitance are the figures INV_X1.area_um2 and
 INV_X1.wiring_fF of ``signoff run signoff/guvora.toml`` in ``.ci/run`` on a
 clean clone, 2026-12-19. The widths come from the square-law sizing of the
 targets in specs/inv_x1.yaml (described in doc/sizing.rst). A cell of 3 sites cannot hold the device, because
-the diffusion of one column is 1.28 wide and Act.b asks 0.21 between cells.
+the diffusion of one column is 1.24 wide and Act.b asks 0.21 between cells.

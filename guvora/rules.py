@@ -4,7 +4,7 @@ Values are in nm, from the SG13G2 Layout Rules, Rev. 0.4, sections 5 and 8.1.
 Where section 8.1 relaxes a rule inside DigiBnd, the relaxed value is given
 under the kit deck's name for it (Cnt.c.digibnd), because every cell lies
 under DigiBnd. Cnt.c keeps the value outside DigiBnd, which the template's
-ties and INV_X1 were drawn to.
+ties were drawn to.
 """
 
 GRID = 5
