@@ -58,7 +58,7 @@ def generators_of_library(layout_template, build=BUILD):
 
 def abstracts(args):
     layout_template = template.load()
-    # the abstract is read from each drawn GDS, so a cell drawn from another spec than its record gets its own
+    # the abstract is read from each drawn GDS, so the cells are not sized here
     generators = [cells.generator(name, layout_template=layout_template, build=args.build) for name in cells.built()]
     path = args.build / "views" / "guvora.lef"
     with replacing(path) as (new,):
