@@ -61,7 +61,8 @@ def generators_of_library(layout_template, build=BUILD, names=None):
 
 def abstracts(args):
     layout_template = template.load()
-    generators = generators_of_library(layout_template, args.build)
+    # the abstract is read from each drawn GDS, so the cells are not sized here
+    generators = [cells.generator(name, layout_template=layout_template, build=args.build) for name in cells.built()]
     path = args.build / "views" / "guvora.lef"
     with replacing(path) as (new,):
         lef.write(new, layout_template, generators, args.build / "gds")
