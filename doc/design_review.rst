@@ -103,8 +103,8 @@ A finding is covered by a named test or signoff check that runs, or else by its 
      - A spec miss in the sizing loop could cost a cell its layout.
      - low
      - ``guvora loop`` writes its best result and exits with status 1 on misses.
-     - Not built yet. ``guvora loop`` comes with the layout loop. Until then ``guvora size`` and ``guvora cell`` exit with status 1
-       when the counter runs out, after drawing (``tests/test_sizing.py``, ``test_counter_runs_out``).
+     - ``tests/test_loop.py``: ``test_a_spec_that_no_size_meets_ends_on_no_progress`` and
+       ``test_the_counter_ends_the_loop_and_the_best_iteration_is_written`` (exit 1, the record and the build written, each miss printed).
    * - L2
      - On narrow devices 1% is less than one 5 nm step, so the sizing cycles until the counter runs out.
      - low
@@ -238,6 +238,15 @@ S1 has not been simulated.
        deck is kept (doc/budget.rst).
      - ``tests/test_options_study.py`` holds the rules (0.9% and 1.1%, 1.5 ps and 2.5 ps, a decision that differs at either factor,
        unequal costs in both orders, a missing or garbled figure). The study itself is a script and is not run in CI.
+   * - T3
+     - A loop that misses creeps to its counter and commits that record. A build whose loop starts from it misses again, resizes, writes views that
+       differ from the committed ones and stops on exit 1, and every landing grows the record.
+     - high
+     - ``make lib`` builds every cell from its record and never resizes. A miss needs its ``loop:CELL:FIGURE`` row with the measured value, and a row
+       under a met figure fails the build. Only ``guvora loop``, run by hand, resizes, and it ends on no progress when the worst figure improves by less
+       than the spec's tolerance.
+     - ``tests/test_loop.py``: ``test_build_from_the_record_needs_a_row_for_each_miss`` (the same INV_X1 views from a tightened spec, failing only
+       for the rows), ``test_a_spec_that_no_size_meets_ends_on_no_progress`` and the row cases of ``loop.judge``.
        Its first run judged only the two setups at the constraint point and picked gear with reltol 1e-3, under which the hold of D rising
        still passes at 1.03 times the tight value, so the constraint and pulse kinds now judge every constraint and every pulse width at their
        points, and the searches run trapezoidal.
@@ -284,13 +293,17 @@ Cases found while building
    * - B6
      - Under the output bar of a one-finger inverter, MAJ3_X1's PMOS narrower than 1.08 um in the stage or the inverter leaves no room for a contact in the outer VDD column.
      - medium
-     - The generator stops with one line naming the column, and specs/maj3.yaml keeps the stage at 1.670 um.
-     - ``tests/test_maj3.py``: ``test_bad_spec_gives_one_line_and_keeps_the_build`` with ``maj3_narrow.yaml``.
+     - The sizing and the loop hold the stage's and the inverter's PMOS at 1.08 um or more, and the stage's NMOS at 0.36 um or more, where its n2 contact
+       still fits. The generator stops with one line naming the column when sizes from elsewhere are narrower.
+     - ``tests/test_maj3.py``: ``test_narrow_spec_is_held_at_the_least_widths_and_draws`` with ``maj3_narrow.yaml``, and
+       ``test_fit_holds_a_group_at_its_least_width`` (below, at and past the least width).
    * - B7
      - MAJ3_X1's output inverter past 0.90 um of NMOS needs a second finger.
      - low
-     - The output inverter is drawn on as many fingers as its groups ask. A stage group of more than one finger still stops ``guvora cell`` with one line.
-     - ``tests/test_fingers.py``: ``test_case_passes_drc_lvs_and_lef`` with ``maj3_two_fingers.yaml``; ``tests/test_maj3.py``: ``test_stage_of_two_fingers_is_refused``.
+     - The output inverter is drawn on as many fingers as its groups ask. The sizing and the loop hold each stage group to one finger of the row's width,
+       and the generator stops with one line when sizes from elsewhere give the stage a second finger.
+     - ``tests/test_fingers.py``: ``test_case_passes_drc_lvs_and_lef`` with ``maj3_two_fingers.yaml``; ``tests/test_maj3.py``: ``test_stage_of_two_fingers_is_refused``
+       and ``test_fit_clips_a_one_finger_group_at_the_row``.
    * - B8
      - With Cnt.c at its value outside DigiBnd (0.07 um), MAJ3_X1's diffusion is 6.05 um long and needs 14 sites.
      - low
@@ -322,10 +335,30 @@ Cases found while building
      - DFFR_X1's CLK to Q at slow_3p0V_125C with a 30 ps clock edge at the spec's 52 fF is 1454.9 ps rising and 1211.9 ps falling in the Liberty,
        against the spec file's 1200 ps, which the square law met. The three NAND stages before the inverter are slower than their share.
      - medium
-     - ``guvora loop`` will resize on the extracted netlist. Until then the spec's delay is a target of the square law only.
-     - Not built yet (``guvora loop``). Nothing in CI compares the Liberty with the spec file.
+     - ``guvora loop`` resizes on the extracted netlist, but it measures combinational arcs only. DFFR_X1 keeps no record and is sized by the square law
+       from its spec until its core is replaced, whose targets are characterisation figures.
+     - Pending: ``loop:DFFR_X1:record``, which ``make lib`` requires while DFFR_X1 keeps no record.
    * - B13
      - With the flip-flop's Liberty, OpenSTA's ``all_registers -data_pins`` does not list RESET_B, and the block's timer script found no recovery or removal.
      - medium
      - block/slack.tcl reads recovery and removal at ``all_registers -async_pins``, and ``guvora block`` stops when a register lacks either.
      - ``tests/test_block.py`` parser cases, and the routed stage 2 of ``make block``, which prints recovery and removal at both corners.
+   * - B14
+     - Once MAJ3_X1's output inverter reaches the widest finger of its row, the loop widens the majority stage only by the whole cell's measured over
+       wanted delay, about 1.005, while the stage must take the whole miss. Two runs ended at 793 ps against the 790 ps target, on no progress.
+     - medium
+     - The misses stand as ``loop:MAJ3_X1:rise_delay_ps`` and ``loop:MAJ3_X1:fall_delay_ps`` with their measured values. A resize that gives a clipped
+       group's share of the miss to the other groups of its edge is not built.
+     - Pending: ``loop:MAJ3_X1:rise_delay_ps``, ``loop:MAJ3_X1:fall_delay_ps``.
+   * - B15
+     - Near its target a converging loop improves the worst figure by less than 1% an iteration, so the default tolerance ended INV_X1 on no progress
+       at 243.5 ps against 243 ps in a run from the square law.
+     - low
+     - specs/inv_x1.yaml and specs/maj3.yaml set ``tolerance`` to 0.002, with the reason in the file.
+     - ``tests/test_loop.py``: ``test_too_small_a_start_is_resized_until_met``.
+   * - B16
+     - A resize that adds a finger where the area bound has no room for it gives a cell with one miss fewer, the area, than its narrower iterations,
+       and the best iteration then takes the wider cell.
+     - medium
+     - The loop keeps a group's number of fingers where a new finger would take the cell past its area bound, and draws it at the widest finger of the row.
+     - ``tests/test_loop.py``: ``test_a_finger_past_the_area_bound_is_not_added``.

@@ -44,7 +44,7 @@ def draw(args):
         print(f"{generator.name}: {generator.sites} sites, {gds} and {netlist}")
         if generator.sizing:
             print(f"{generator.name}: sizing {generator.sizing.reason}")
-        else:
+        elif generator.recorded:
             print(f"{generator.name}: sizes from {generator.record_path.relative_to(ROOT)}")
     # a cell whose sizing ran out of steps is drawn, and the command reports the miss
     return 1 if any(generator.sizing and not generator.sizing.converged for generator in generators) else 0

@@ -116,14 +116,28 @@ def best(iterations):
 
 
 def resize(generator, sizes, figures, targets):
-    """Each group scaled by measured over wanted delay of the output edge that it makes, refitted to fingers."""
-    resized = {}
-    for group in generator.groups():
+    """Each group scaled by measured over wanted delay of the output edge that it makes, refitted to fingers.
+
+    Where the new fingers would take the cell past the area bound, every
+    group keeps its present number of fingers, each as wide as the row allows.
+    """
+    groups = generator.groups()
+    resized, devices = {}, {}
+    for group in groups:
         width, fingers = sizes[group.name]
         name = f"{group.edge}_delay_ps"
         ratio = figures[name] / targets[name]
-        device = generator.session.device(group.generic)
-        resized[group.name] = sizing.fit(width * fingers * ratio, device, group.finger_nm)
+        devices[group.name] = generator.session.device(group.generic)
+        resized[group.name] = sizing.fit(width * fingers * ratio, devices[group.name], group.finger_nm, group.most_fingers, group.least_nm)
+
+    added = any(resized[group.name][1] > sizes[group.name][1] for group in groups)
+    if added and "area_um2" in targets:
+        generator.size_circuit(sizes=resized)
+        if generator.area_um2 > targets["area_um2"]:
+            for group in groups:
+                width, fingers = resized[group.name]
+                if fingers > sizes[group.name][1]:
+                    resized[group.name] = sizing.fit(width * fingers, devices[group.name], group.finger_nm, sizes[group.name][1], group.least_nm)
     return resized
 
 
@@ -212,7 +226,7 @@ def run(cell, spec, max_iter=None, start="record", log=print, root=ROOT, build=P
             for kind, path in zip(("gds", "spice", "extracted"), new):
                 shutil.copy(chosen.files[kind], path)
         command = f"guvora loop {cell} {relative(spec, root)} --max-iter {limit}, started from the {start}"
-        figures = {name: (chosen.figures[name], goal[name]) for name in FIGURES}
+        figures = {name: (round(chosen.figures[name], FIGURES[name][1]), goal[name]) for name in FIGURES}
         sizing.write_record(generator.record_path, cell, relative(spec, root), ended, chosen.sizes, figures, command)
 
     for name in chosen.misses:

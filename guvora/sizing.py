@@ -42,7 +42,10 @@ class Group:
     edge is the edge of the cell's output that the group's switching makes,
     share the part of that edge's delay given to the group's stage, and load
     the capacitance that the stage drives, in F, from the present result
-    (None: the spec's load).
+    (None: the spec's load). A group of most_fingers is clipped to that many
+    fingers of the row's width where its layout draws no more, and one of
+    least_nm is held at that finger width where a narrower one leaves no room
+    for its contacts.
     """
 
     name: str
@@ -53,6 +56,8 @@ class Group:
     finger_nm: int = None
     share: float = 1.0
     load: object = None
+    most_fingers: int = None
+    least_nm: int = None
 
 
 @dataclass(frozen=True)
@@ -133,11 +138,13 @@ def width_for(current, length_nm, series, vth, ucox, vdd):
     return 2 * current * length_nm * series / (ucox * (vdd - vth) ** 2)
 
 
-def fit(width_nm, device, finger_nm):
-    """Snap a wanted width to the grid, clip it to the device limits, and split it into fingers."""
+def fit(width_nm, device, finger_nm, most=None, least=None):
+    """Snap a wanted width to the grid, clip it to the device limits and to least, and split it into fingers, at most most of them."""
     widest = min(device.w_nm[1], finger_nm or device.w_nm[1])
     fingers = max(1, math.ceil(width_nm / widest - 1e-9))
-    finger = min(max(snap(width_nm / fingers), device.w_nm[0]), widest)
+    if most is not None:
+        fingers = min(fingers, most)
+    finger = min(max(snap(width_nm / fingers), device.w_nm[0], least or 0), widest)
     return finger, fingers
 
 
@@ -150,7 +157,7 @@ def size(session, corner, groups, targets, log=None):
     result = Result({}, {})
     for group in groups:
         device = devices[group.name]
-        result.widths[group.name], result.fingers[group.name] = fit(targets.start * device.w_nm[0], device, group.finger_nm)
+        result.widths[group.name], result.fingers[group.name] = fit(targets.start * device.w_nm[0], device, group.finger_nm, group.most_fingers, group.least_nm)
 
     log(f"{targets.cell} at {corner.name}: load {targets.load_f * 1e15:g} fF, VDD {vdd:g} V, fall {wanted['fall'] * 1e12:g} ps, rise {wanted['rise'] * 1e12:g} ps")
     log(f"{'step':>4} {'group':14} {'device':6} {'W um':>9} {'L um':>6} {'vth V':>7} {'uCox uA/V2':>10} {'C fF':>6} {'t ps':>6} {'I uA':>7} {'next W um':>12}")
@@ -163,7 +170,7 @@ def size(session, corner, groups, targets, log=None):
             load = targets.load_f if group.load is None else group.load(result)
             delay = wanted[group.edge] * group.share
             current = load * vdd / (2 * delay)
-            new_finger, new_fingers = fit(width_for(current, group.length_nm, group.series, vth, ucox, vdd), devices[group.name], group.finger_nm)
+            new_finger, new_fingers = fit(width_for(current, group.length_nm, group.series, vth, ucox, vdd), devices[group.name], group.finger_nm, group.most_fingers, group.least_nm)
             old_total, new_total = finger * fingers, new_finger * new_fingers
             change = abs(new_total - old_total)
             allowed = max(targets.tolerance * old_total, GRID_NM)
@@ -241,6 +248,6 @@ def write_record(path, cell, spec, ended, sizes, figures, command):
     lines += [f"  {name}: {{width_um: {width / 1000:.3f}, fingers: {fingers}}}" for name, (width, fingers) in sizes.items()]
     lines.append("# measured at the slow corner on the extracted netlist of these sizes, beside the spec's target")
     lines.append("figures:")
-    lines += [f"  {name}: {{measured: {measured:.4g}, target: {target:g}}}" for name, (measured, target) in figures.items()]
+    lines += [f"  {name}: {{measured: {measured:g}, target: {target:g}}}" for name, (measured, target) in figures.items()]
     with replacing(path) as (new,):
         new.write_text("\n".join(lines) + "\n")

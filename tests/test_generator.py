@@ -6,11 +6,12 @@ from guvora import Error, cells, template
 from guvora.views import lef
 
 
-def test_committed_spec_sizes():
+def test_committed_record_sizes():
     generator = cells.generator("INV_X1")
     area = generator.size_circuit()
+    assert generator.sizing is None
     assert generator.sites == 4
-    assert area["mos_um2"] == pytest.approx(0.895 * 0.60 + 2.055 * 0.50)
+    assert area["mos_um2"] == pytest.approx(0.895 * 0.60 + 2.060 * 0.50)
 
 
 def test_netlist_takes_its_models_through_the_map(tmp_path):
@@ -19,7 +20,7 @@ def test_netlist_takes_its_models_through_the_map(tmp_path):
     path = tmp_path / "INV_X1.spice"
     generator.generate_netlist(path)
     devices = [line.split()[5:8] for line in path.read_text().splitlines() if line.startswith("XM")]
-    assert devices == [["sg13_hv_nmos", "w=0.895u", "l=0.6u"], ["sg13_hv_pmos", "w=2.055u", "l=0.5u"]]
+    assert devices == [["sg13_hv_nmos", "w=0.895u", "l=0.6u"], ["sg13_hv_pmos", "w=2.06u", "l=0.5u"]]
 
 
 def test_spec_for_another_cell_fails(tmp_path, root):
@@ -62,7 +63,7 @@ def test_layout_has_the_template_frame(tmp_path):
     assert bbox(44, 0) == db.Box(-270, -420, 1920 + 270, t.height + 420)
     assert bbox(31, 0) == db.Box(-240, t.well_edge, 1920 + 240, t.height + 390)
     gates = db.Region(top.begin_shapes_rec(layout.find_layer(5, 0))) & db.Region(top.begin_shapes_rec(layout.find_layer(1, 0)))
-    assert sorted((box.width(), box.height()) for box in (polygon.bbox() for polygon in gates.merged().each())) == [(500, 2055), (600, 895)]
+    assert sorted((box.width(), box.height()) for box in (polygon.bbox() for polygon in gates.merged().each())) == [(500, 2060), (600, 895)]
 
 
 def test_lef_refuses_a_label_off_metal(tmp_path):

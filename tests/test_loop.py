@@ -246,7 +246,8 @@ def test_build_from_the_record_needs_a_row_for_each_miss(built, tmp_path):
         theirs = libertyfile.parse((built / "build" / "views" / name).read_text()).one("cell", "INV_X1")
         assert repr_group(ours) == repr_group(theirs)
     assert macro(project / "build" / "views" / "guvora.lef", "INV_X1") == macro(built / "build" / "views" / "guvora.lef", "INV_X1")
-    assert (project / "build" / "gds" / "INV_X1.gds").read_bytes() == (built / "build" / "gds" / "INV_X1.gds").read_bytes()
+    for folder in ("spice", "extracted"):
+        assert (project / "build" / folder / "INV_X1.spice").read_text() == (built / "build" / folder / "INV_X1.spice").read_text(), folder
 
 
 def repr_group(group):
@@ -280,3 +281,14 @@ def test_worst_delay_of_maj3_agrees_with_the_liberty_table(built, tmp_path):
         timing = default_arc(library.one("cell", "MAJ3_X1").one("pin", "X"), pin)
         expected = interpolate(timing.one(table).table(), slews, loads, min(grid.slews), targets.load_f * 1e12)
         assert figures[name] / 1e3 == pytest.approx(expected, rel=0.02), name
+
+
+@pytest.mark.parametrize("bound, expected", [(9.7, (900, 1)), (20.0, (550, 2))])
+def test_a_finger_past_the_area_bound_is_not_added(bound, expected):
+    generator = cells.generator("INV_X1")
+    sizes = {"pull-down": (895, 1), "pull-up": (2060, 1)}
+    figures = {"rise_delay_ps": 243.0, "fall_delay_ps": 300.0}
+    goal = {"rise_delay_ps": 243.0, "fall_delay_ps": 243.0, "area_um2": bound}
+    resized = loop.resize(generator, sizes, figures, goal)
+    assert resized["pull-down"] == expected
+    assert resized["pull-up"] == (2060, 1)

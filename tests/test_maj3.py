@@ -5,7 +5,7 @@ import pytest
 
 import libertyfile
 from conftest import draw_into, guvora, refused_without_change
-from guvora import Error, Session, cells, corners, pdk
+from guvora import Error, Session, cells, corners, pdk, sizing
 from guvora.benches import grid as grids
 from guvora.benches import lumped
 from guvora.benches.combinational import Arc, slowest
@@ -27,9 +27,9 @@ def sized(spec, session):
     return generator
 
 
-def test_first_step_of_the_nmos_stack_by_hand(root, slow_session):
+def test_first_step_of_the_nmos_stack_by_hand(cases, slow_session):
     """W = 2 I L n / (uCox (VDD - vth)^2) with n = 2, at the load of the inverter's gates."""
-    generator = sized(root / "specs" / "maj3.yaml", slow_session)
+    generator = sized(cases / "maj3_square_law.yaml", slow_session)
     steps = {step.group: step for step in generator.sizing.steps if step.step == 1}
     vdd, ln, lp = 3.0, 0.60e-6, 0.50e-6
     # the inverter's widths after its own first step, which the stage then drives
@@ -53,8 +53,8 @@ def test_first_step_of_the_nmos_stack_by_hand(root, slow_session):
     assert abs(2 * current * ln * 2 / (pucox * (vdd - pvth) ** 2) * 1e9 - step.next_nm) > 300
 
 
-def test_committed_spec_fits_one_finger_and_thirteen_sites(root, slow_session):
-    generator = sized(root / "specs" / "maj3.yaml", slow_session)
+def test_square_law_example_fits_one_finger_and_thirteen_sites(cases, slow_session):
+    generator = sized(cases / "maj3_square_law.yaml", slow_session)
     assert generator.sizing.converged
     assert set(generator.sizing.fingers.values()) == {1}
     assert generator.sites == 13
@@ -79,7 +79,6 @@ def drawn(tmp_path_factory):
         ("maj3_no_load.yaml", "has no load_ff"),
         ("maj3_zero_delay.yaml", "delay_ps must be above 0, not 0"),
         ("maj3_negative_energy.yaml", "energy_fj must be above 0, not -300"),
-        ("maj3_narrow.yaml", "no contact fits on VDD in the p row of column 10"),
     ],
 )
 def test_bad_spec_gives_one_line_and_keeps_the_build(drawn, cases, case, message):
@@ -100,8 +99,8 @@ def test_stage_of_two_fingers_is_refused(slow_session):
         generator.size_circuit(sizes=sizes)
 
 
-def test_size_logs_every_step_of_every_group(root):
-    done = guvora("size", "MAJ3_X1", "specs/maj3.yaml")
+def test_size_logs_every_step_of_every_group(cases):
+    done = guvora("size", "MAJ3_X1", str(cases / "maj3_square_law.yaml"))
     assert done.returncode == 0, done.stderr
     lines = done.stdout.splitlines()
     rows = [line for line in lines if line.split()[:1] and line.split()[0].isdigit()]
@@ -233,3 +232,24 @@ def test_delay_against_the_lumped_schematic(root, built, tmp_path):
     for edge in ("rise", "fall"):
         assert found[edge][0][0] == pytest.approx(table[edge], rel=0.05), edge
     assert abs(table["rise"] - table["fall"]) > 2 * 0.05 * max(table.values())
+
+
+# least widths and the one-finger stage
+def test_narrow_spec_is_held_at_the_least_widths_and_draws(cases, slow_session, tmp_path):
+    generator = sized(cases / "maj3_narrow.yaml", slow_session)
+    assert generator.sizes["maj pull-up"] == (1080, 1)
+    assert generator.sizes["out pull-up"][0] >= 1080
+    generator.generate_layout(tmp_path / "MAJ3_X1.gds")
+
+
+@pytest.mark.parametrize("width, expected", [(300, 360), (355, 360), (365, 365)])
+def test_fit_holds_a_group_at_its_least_width(slow_session, width, expected):
+    device = slow_session.device("MN33")
+    assert sizing.fit(width, device, 900, 1, 360) == (expected, 1)
+
+
+@pytest.mark.parametrize("width, expected", [(900, (900, 1)), (905, (900, 1)), (2000, (900, 1))])
+def test_fit_clips_a_one_finger_group_at_the_row(slow_session, width, expected):
+    device = slow_session.device("MN33")
+    assert sizing.fit(width, device, 900, 1) == expected
+    assert sizing.fit(width, device, 900)[1] == (1 if width <= 900 else 2 if width <= 1800 else 3)

@@ -22,8 +22,8 @@ def sized(spec, session):
     return generator
 
 
-def test_first_step_of_inv_x1_by_hand(root, slow_session, slow):
-    generator = sized(root / "specs" / "inv_x1.yaml", slow_session)
+def test_first_step_of_inv_x1_by_hand(cases, slow_session, slow):
+    generator = sized(cases / "inv_x1_square_law.yaml", slow_session)
     steps = {step.group: step for step in generator.sizing.steps if step.step == 1}
     vdd = 3.0
     current = 28e-15 * vdd / (2 * 180e-12)
@@ -42,8 +42,8 @@ def test_first_step_of_inv_x1_by_hand(root, slow_session, slow):
     assert 1900 < steps["pull-up"].next_nm < 2100
 
 
-def test_committed_spec_converges(root, slow_session):
-    generator = sized(root / "specs" / "inv_x1.yaml", slow_session)
+def test_square_law_example_converges(cases, slow_session):
+    generator = sized(cases / "inv_x1_square_law.yaml", slow_session)
     assert generator.sizing.converged
     assert "tolerance reached" in generator.sizing.reason
     assert (generator.nmos_width, generator.pmos_width) == (895, 2055)
@@ -134,8 +134,8 @@ def test_two_fingers_are_drawn_by_the_inverter(cases, slow_session):
     assert len(generator.rows.gates()) == 2
 
 
-def test_size_prints_every_step(root):
-    done = guvora("size", "INV_X1", "specs/inv_x1.yaml")
+def test_size_prints_every_step(cases):
+    done = guvora("size", "INV_X1", str(cases / "inv_x1_square_law.yaml"))
     assert done.returncode == 0, done.stderr
     lines = done.stdout.splitlines()
     rows = [line for line in lines if line.split()[:1] and line.split()[0].isdigit()]

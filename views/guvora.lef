@@ -24,7 +24,7 @@ MACRO INV_X1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.095 1.75 1.09 2.01 ;
+        RECT 0.09 1.66 1.19 1.87 ;
     END
   END A
   PIN Y
@@ -32,9 +32,9 @@ MACRO INV_X1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.055 3.175 1.825 3.435 ;
-        RECT 1.37 0.605 1.53 3.175 ;
-        RECT 1.37 3.435 1.53 4.315 ;
+        RECT 1.055 2.05 1.825 2.26 ;
+        RECT 1.37 0.73 1.53 2.05 ;
+        RECT 1.37 2.26 1.53 4.29 ;
     END
   END Y
   PIN VDD
@@ -44,7 +44,7 @@ MACRO INV_X1
     PORT
       LAYER Metal1 ;
         RECT 0 4.82 1.92 5.26 ;
-        RECT 0.39 2.3 0.55 4.82 ;
+        RECT 0.39 2.33 0.55 4.82 ;
     END
   END VDD
   PIN VSS
@@ -54,7 +54,7 @@ MACRO INV_X1
     PORT
       LAYER Metal1 ;
         RECT 0 -0.22 1.92 0.22 ;
-        RECT 0.39 0.22 0.55 1.46 ;
+        RECT 0.39 0.22 0.55 1.33 ;
     END
   END VSS
 END INV_X1
@@ -249,7 +249,7 @@ MACRO MAJ3_X1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.09 1.57 1.405 1.78 ;
+        RECT 0.09 1.57 0.965 1.78 ;
     END
   END C
   PIN X
@@ -258,7 +258,7 @@ MACRO MAJ3_X1
     PORT
       LAYER Metal1 ;
         RECT 4.295 2.71 5.915 2.92 ;
-        RECT 5.915 0.74 6.075 4.26 ;
+        RECT 5.915 0.73 6.075 4.35 ;
         RECT 6.075 2.71 6.15 2.92 ;
     END
   END X
@@ -269,7 +269,7 @@ MACRO MAJ3_X1
     PORT
       LAYER Metal1 ;
         RECT 0 4.82 6.24 5.26 ;
-        RECT 4.935 3.225 5.095 4.82 ;
+        RECT 4.935 3.2 5.095 4.82 ;
     END
   END VDD
   PIN VSS
@@ -279,27 +279,26 @@ MACRO MAJ3_X1
     PORT
       LAYER Metal1 ;
         RECT 0 -0.22 6.24 0.22 ;
-        RECT 4.935 0.22 5.095 1.025 ;
+        RECT 4.935 0.22 5.095 1.39 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
       RECT 0.165 0.44 3.955 0.6 ;
-      RECT 0.165 0.6 0.325 1.365 ;
-      RECT 0.165 2.52 0.325 4.44 ;
+      RECT 0.165 0.6 0.325 1.345 ;
+      RECT 0.165 2.495 0.325 4.44 ;
       RECT 0.165 4.44 3.955 4.6 ;
-      RECT 1.145 0.785 1.305 1.39 ;
-      RECT 1.145 2.37 1.305 3.8 ;
-      RECT 1.305 1.23 5.425 1.39 ;
-      RECT 1.305 2.37 5.585 2.53 ;
-      RECT 2.945 0.785 3.295 1.045 ;
-      RECT 2.975 2.86 3.265 3.8 ;
-      RECT 3.955 0.44 4.115 1.025 ;
-      RECT 3.955 2.86 4.115 4.6 ;
-      RECT 5.425 1.23 5.585 2.37 ;
+      RECT 1.145 0.83 1.305 2.37 ;
+      RECT 1.145 2.37 1.305 4.24 ;
+      RECT 1.305 2.37 5.425 2.53 ;
+      RECT 2.975 0.785 3.265 1.385 ;
+      RECT 2.975 2.835 3.265 4.115 ;
+      RECT 3.955 0.44 4.115 1.345 ;
+      RECT 3.955 2.835 4.115 4.6 ;
+      RECT 5.425 1.57 5.585 2.53 ;
     LAYER Metal2 ;
       RECT 3.02 -0.145 3.22 1.035 ;
-      RECT 3.02 3.55 3.22 5.185 ;
+      RECT 3.02 3.865 3.22 5.185 ;
   END
 END MAJ3_X1
 

@@ -8,7 +8,7 @@ module INV_X1 (A, Y);
   output Y;
   assign Y = ~A;
   specify
-    (A => Y) = (0.150294, 0.138059);
+    (A => Y) = (0.150235, 0.138229);
   endspecify
 endmodule
 `endcelldefine
@@ -25,14 +25,14 @@ module DFFR_X1 (D, CLK, RESET_B, Q);
     else IQ <= D;
   buf (Q, IQ);
   specify
-    (posedge CLK => (Q +: D)) = (0.665821, 0.546875);
-    (negedge RESET_B => (Q +: 1'b0)) = 0.538001;
+    (posedge CLK => (Q +: D)) = (0.665899, 0.546881);
+    (negedge RESET_B => (Q +: 1'b0)) = 0.538266;
     // limits at related slew index 2 and constrained slew index 2 of each constraint table
-    $setuphold(posedge CLK, posedge D, 0.422901, -0.265625);
-    $setuphold(posedge CLK, negedge D, 0.556981, -0.390625);
-    $recrem(posedge RESET_B, posedge CLK, 0.444985, -0.28125);
+    $setuphold(posedge CLK, posedge D, 0.424086, -0.265625);
+    $setuphold(posedge CLK, negedge D, 0.557252, -0.390625);
+    $recrem(posedge RESET_B, posedge CLK, 0.445693, -0.28125);
     $width(posedge CLK, 0.252188);
-    $width(negedge CLK, 0.621494);
+    $width(negedge CLK, 0.619365);
     $width(negedge RESET_B, 0.465156);
   endspecify
 endmodule
@@ -46,9 +46,9 @@ module MAJ3_X1 (A, B, C, X);
   output X;
   assign X = (((A & B) | (B & C)) | (C & A));
   specify
-    (A => X) = (0.393954, 0.411517);
-    (B => X) = (0.353081, 0.38393);
-    (C => X) = (0.350319, 0.371147);
+    (A => X) = (0.37353, 0.370297);
+    (B => X) = (0.338181, 0.350833);
+    (C => X) = (0.336957, 0.337589);
   endspecify
 endmodule
 `endcelldefine

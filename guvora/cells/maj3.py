@@ -23,6 +23,13 @@ from guvora.rules import GRID, RULES
 # majority stage, which drives only the inverter, takes the rest
 OUTPUT_SHARE = 0.7
 
+# Least finger widths in nm at which the placer finds room for a contact: n2 at
+# the left end of the NMOS row, and VDD beside the output inverter under the
+# output bar, whose diffusion is the narrower of the stage's and the
+# inverter's PMOS.
+LEAST_STAGE_NMOS = 360
+LEAST_PMOS = 1080
+
 # columns of the Euler path, left to right: (NMOS net, PMOS net) for a
 # contact, the gate's net and its group for a gate, None where two gates in
 # series share diffusion that no contact reaches
@@ -57,9 +64,9 @@ class Majority(CellGenerator):
         rest = 1 - OUTPUT_SHARE
         return [
             sizing.Group("out pull-down", "MN33", t.nmos_length, "fall", finger_nm=t.nmos_width, share=OUTPUT_SHARE),
-            sizing.Group("out pull-up", "MP33", t.pmos_length, "rise", finger_nm=t.pmos_width, share=OUTPUT_SHARE),
-            sizing.Group("maj pull-down", "MN33", t.nmos_length, "rise", series=2, finger_nm=t.nmos_width, share=rest, load=self.inverter_load),
-            sizing.Group("maj pull-up", "MP33", t.pmos_length, "fall", series=2, finger_nm=t.pmos_width, share=rest, load=self.inverter_load),
+            sizing.Group("out pull-up", "MP33", t.pmos_length, "rise", finger_nm=t.pmos_width, share=OUTPUT_SHARE, least_nm=LEAST_PMOS),
+            sizing.Group("maj pull-down", "MN33", t.nmos_length, "rise", series=2, finger_nm=t.nmos_width, share=rest, load=self.inverter_load, most_fingers=1, least_nm=LEAST_STAGE_NMOS),
+            sizing.Group("maj pull-up", "MP33", t.pmos_length, "fall", series=2, finger_nm=t.pmos_width, share=rest, load=self.inverter_load, most_fingers=1, least_nm=LEAST_PMOS),
         ]
 
     def apply(self, sizes):
