@@ -269,7 +269,7 @@ MACRO MAJ3_X1
     PORT
       LAYER Metal1 ;
         RECT 0 4.82 6.24 5.26 ;
-        RECT 4.935 3.2 5.095 4.82 ;
+        RECT 4.935 3.195 5.095 4.82 ;
     END
   END VDD
   PIN VSS
@@ -279,26 +279,26 @@ MACRO MAJ3_X1
     PORT
       LAYER Metal1 ;
         RECT 0 -0.22 6.24 0.22 ;
-        RECT 4.935 0.22 5.095 1.39 ;
+        RECT 4.935 0.22 5.095 1.395 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
       RECT 0.165 0.44 3.955 0.6 ;
-      RECT 0.165 0.6 0.325 1.345 ;
-      RECT 0.165 2.495 0.325 4.44 ;
+      RECT 0.165 0.6 0.325 1.35 ;
+      RECT 0.165 2.49 0.325 4.44 ;
       RECT 0.165 4.44 3.955 4.6 ;
       RECT 1.145 0.83 1.305 2.37 ;
-      RECT 1.145 2.37 1.305 4.24 ;
+      RECT 1.145 2.37 1.305 4.065 ;
       RECT 1.305 2.37 5.425 2.53 ;
       RECT 2.975 0.785 3.265 1.385 ;
-      RECT 2.975 2.835 3.265 4.115 ;
-      RECT 3.955 0.44 4.115 1.345 ;
-      RECT 3.955 2.835 4.115 4.6 ;
+      RECT 2.975 2.83 3.265 4.11 ;
+      RECT 3.955 0.44 4.115 1.35 ;
+      RECT 3.955 2.83 4.115 4.6 ;
       RECT 5.425 1.57 5.585 2.53 ;
     LAYER Metal2 ;
       RECT 3.02 -0.145 3.22 1.035 ;
-      RECT 3.02 3.865 3.22 5.185 ;
+      RECT 3.02 3.86 3.22 5.185 ;
   END
 END MAJ3_X1
 

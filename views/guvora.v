@@ -46,9 +46,9 @@ module MAJ3_X1 (A, B, C, X);
   output X;
   assign X = (((A & B) | (B & C)) | (C & A));
   specify
-    (A => X) = (0.37353, 0.370297);
-    (B => X) = (0.338181, 0.350833);
-    (C => X) = (0.336957, 0.337589);
+    (A => X) = (0.37425, 0.370293);
+    (B => X) = (0.3389, 0.350901);
+    (C => X) = (0.337309, 0.337615);
   endspecify
 endmodule
 `endcelldefine
