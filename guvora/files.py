@@ -44,3 +44,13 @@ def read_yaml(path, what):
     if not isinstance(data, dict):
         raise Error(f"{what}: {path.name} does not hold a table")
     return data
+
+
+def pending_rows(path, prefix):
+    """(line number, line) of every row of a pending list that starts with prefix."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise Error(f"cannot read the pending list {path}: {error.strerror}") from None
+    return [(number, line.rstrip()) for number, line in enumerate(text.splitlines(), 1) if line.startswith(prefix)]

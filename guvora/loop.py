@@ -11,7 +11,7 @@ from guvora.benches import Run, waveform
 from guvora.benches import grid as grids
 from guvora.benches.combinational import EDGES, CombinationalTest
 from guvora.benches.combinational import measure as transient
-from guvora.files import replacing
+from guvora.files import pending_rows, replacing
 
 # the spec's figures, each with its unit and the precision that the build prints and a row quotes
 FIGURES = {"rise_delay_ps": ("ps", 1), "fall_delay_ps": ("ps", 1), "energy_fj": ("fJ", 1), "area_um2": ("um2", 2)}
@@ -242,15 +242,9 @@ ROW = re.compile(r"loop:([A-Z0-9_]+):(\w+)\s+(\S.*)")
 def listed(pending):
     """{(cell, figure): reason} of the loop rows of a pending list."""
     path = Path(pending)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise Error(f"cannot read the pending list {path}: {error.strerror}") from None
     rows = {}
-    for number, text_line in enumerate(text.splitlines(), 1):
-        if not text_line.startswith("loop:"):
-            continue
-        match = ROW.fullmatch(text_line.rstrip())
+    for number, text_line in pending_rows(path, "loop:"):
+        match = ROW.fullmatch(text_line)
         if not match or (match.group(2) not in FIGURES and match.group(2) != "record"):
             raise Error(f"{path.name} line {number}: a loop row is loop:CELL:FIGURE with a figure of {', '.join(FIGURES)} or record, and a reason")
         rows[(match.group(1), match.group(2))] = match.group(3)

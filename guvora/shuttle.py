@@ -12,7 +12,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from guvora import ROOT, Error, kit
-from guvora.files import replacing
+from guvora.files import pending_rows, replacing
 
 SCRIPTS = ROOT / "guvora" / "scripts"
 ROUTED = Path("block") / "6_final.gds"
@@ -161,14 +161,8 @@ def check_agreement(text, status, found):
 def pending_rules(path):
     """The rules that signoff/pending keeps open as shuttle:RULE rows."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise Error(f"cannot read {path}: {error.strerror}") from None
     rules = set()
-    for number, line in enumerate(text.splitlines(), 1):
-        if not line.startswith("shuttle:"):
-            continue
+    for number, line in pending_rows(path, "shuttle:"):
         match = re.fullmatch(r"shuttle:([\w.]+)\s+\S.*", line)
         if not match:
             raise Error(f"{path.name} line {number}: a shuttle row needs a rule and a reason")

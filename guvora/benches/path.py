@@ -9,6 +9,7 @@ from pathlib import Path
 
 from guvora import Error
 from guvora.benches import Run, subckt_ports, waveform
+from guvora.files import pending_rows
 
 # limits of the test
 PATH_LIMIT = 0.03
@@ -283,15 +284,9 @@ def past(row):
 
 def listed(pending):
     """Rows paths:CORNER:STAGE of a pending file, as (corner, stage)."""
-    try:
-        lines = Path(pending).read_text().splitlines()
-    except OSError:
-        raise Error(f"cannot read the pending list {pending}") from None
     rows = set()
-    for line in lines:
+    for _, line in pending_rows(pending, "paths:"):
         words = line.split()
-        if not words or words[0].startswith("#") or not words[0].startswith("paths:"):
-            continue
         parts = words[0].split(":")
         if len(parts) != 3 or not all(parts) or len(words) < 2:
             raise Error(f"{pending}: {words[0]} is not a row paths:CORNER:STAGE with a reason")

@@ -12,7 +12,7 @@ On a fresh machine with the kit under `$PDK_ROOT`, two commands do all set-up:
 
 | command | does |
 |---|---|
-| `make lib` | installs klayout, NumPy, PyYAML and pytest into `.venv`, sizes and draws every cell that has a generator, extracts and characterises them at both corners and writes `build/views` (LEF, Liberty of each corner, Verilog) |
+| `make lib` | installs klayout, NumPy, PyYAML and pytest into `.venv`, draws every cell that has a generator from its sizing record, extracts and characterises them at both corners, writes `build/views` (LEF, Liberty of each corner, Verilog) and judges each cell's spec figures against signoff/pending |
 | `make check` | `make lib`, the unit tests on its build, the path test, `make block`, `make shuttle` and `signoff run signoff/guvora.toml`, in that order |
 
 Every step of `make check` runs whatever the earlier steps returned, and
@@ -59,7 +59,14 @@ the ngspice settings of each kind of deck with a 1 ps run and picks the
 cheapest that holds, and `guvora.scripts.standin` times a stand-in of
 TMRDFFR_X1's size (`doc/budget.rst`).
 
-The sizing framework (described in `doc/sizing.rst`) has three commands of
+`make lib` never resizes a cell. It draws INV_X1 and MAJ3_X1 from
+`cells/CELL.sizes.yaml`, the records that `guvora loop` writes, measures each
+spec's delay, energy and area on the extracted cell as the loop does, and
+fails on a miss that has no `loop:CELL:FIGURE` row in `signoff/pending` with
+its measured value, or on a row under a met figure. DFFR_X1 is still sized by
+the square law from its spec on every build.
+
+The sizing framework (described in `doc/sizing.rst`) has four commands of
 its own, written here as `guvora` for `env PYTHONPATH=. .venv/bin/python3 -m guvora`:
 
 | command | result |
@@ -69,6 +76,7 @@ its own, written here as `guvora` for `env PYTHONPATH=. .venv/bin/python3 -m guv
 | `guvora size INV_X1 specs/inv_x1.yaml` | square-law sizing from the tables, one log line for each device group and step |
 | `guvora size MAJ3_X1 specs/maj3.yaml` | the same for MAJ3_X1, whose majority stage drives its output inverter |
 | `guvora size DFFR_X1 specs/dffr_x1.yaml` | the same for DFFR_X1's output inverter and latch gates |
+| `guvora loop MAJ3_X1 specs/maj3.yaml --max-iter 8` | sizes, draws, extracts and simulates the cell at the slow corner and resizes it until its spec is met (exit 0) or the loop ends with misses (exit 1, each printed); writes the best iteration to `build/` and its sizes to `cells/MAJ3_X1.sizes.yaml`. `--start square-law` begins from the square law in place of the record. Run by hand only |
 
 In Python, `guvora.Session('sg13g2', corner='typ').lookup('MN33', 'vth', 10e-6, 0.45e-6)`
 reads a table, building it on first use.
@@ -77,8 +85,8 @@ The state of each cell, from `signoff run signoff/guvora.toml` in `.ci/run`:
 
 | cell | function | state |
 |---|---|---|
-| INV_X1 | Y = !A | sized from `specs/inv_x1.yaml`, drawn and characterised, signoff drc, abutment, lvs, pex, lef, original, logic, liberty, arcs and rebuilt pass |
-| MAJ3_X1 | X = AB + BC + CA | sized from `specs/maj3.yaml`, drawn on 13 sites and characterised, signoff drc, abutment, lvs, pex, lef, original, logic, liberty, arcs and rebuilt pass |
+| INV_X1 | Y = !A | closed against `specs/inv_x1.yaml` by `guvora loop` (every figure met), drawn by the column placer on 4 sites and characterised, signoff drc, abutment, lvs, pex, lef, original, logic, liberty, arcs and rebuilt pass |
+| MAJ3_X1 | X = AB + BC + CA | sized by `guvora loop` against `specs/maj3.yaml`, whose delay it misses by 4.4 ps (two `loop:` rows), drawn on 13 sites and characterised, signoff drc, abutment, lvs, pex, lef, original, logic, liberty, arcs and rebuilt pass |
 | FILL | none, one site | drawn, signoff drc, abutment, lvs, pex, lef and liberty pass, and its supply bench stands in for logic |
 | DFFR_X1 | D flip-flop on the rising edge of CLK, cleared while RESET_B is low | sized from `specs/dffr_x1.yaml`, drawn on 48 sites and characterised with sequential arcs, signoff drc, abutment, lvs, pex, lef, original, logic, liberty, arcs and rebuilt pass |
 | INV_X4, BUF_X2, TIEHI, TIELO, TAP, TFILT_X1, TMRDFFR_X1 | see the architecture | not drawn yet |
