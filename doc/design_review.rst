@@ -243,7 +243,7 @@ S1 has not been simulated.
        differ from the committed ones and stops on exit 1, and every landing grows the record.
      - high
      - ``make lib`` builds every cell from its record and never resizes. A miss needs its ``loop:CELL:FIGURE`` row with the measured value, and a row
-       under a met figure fails the build. Only ``guvora loop``, run by hand, resizes, and it ends on no progress when the worst figure improves by less
+       under a met figure fails the build. Only ``guvora loop`` resizes, and no build or CI step runs it. It ends on no progress when the worst figure improves by less
        than the spec's tolerance.
      - ``tests/test_loop.py``: ``test_build_from_the_record_needs_a_row_for_each_miss`` (the same INV_X1 views from a tightened spec, failing only
        for the rows), ``test_a_spec_that_no_size_meets_ends_on_no_progress`` and the row cases of ``loop.judge``.

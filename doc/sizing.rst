@@ -293,8 +293,8 @@ status 2 before anything is written. The iterations run in a temporary
 project of their own, so build/ is written only at the end.
 
 The loop starts from the record, or from the square law of the spec with
-``--start square-law`` for a cell that has none. Only the loop, run by hand,
-resizes a cell and rewrites its record. ``make lib`` draws every cell from
+``--start square-law`` for a cell that has none. Only the loop resizes a
+cell and rewrites its record, and no build or CI step runs it. ``make lib`` draws every cell from
 its record, measures the same figures once on the extracted netlist that it
 characterises, and prints each one with its target. A miss fails ``make lib``
 unless signoff/pending holds the row ``loop:CELL:FIGURE`` whose reason gives
@@ -311,7 +311,7 @@ Square-law example
 The square law's own figures are shown on the targets that the spec files
 held before the layout loop existed, now tests/cases/inv_x1_square_law.yaml
 (180 ps into 28 fF) and tests/cases/maj3_square_law.yaml (490 ps into 52 fF),
-which the unit tests recompute by hand. From
+which the unit tests recompute from the process specification. From
 ``env PYTHONPATH=. .venv/bin/python3 -m guvora size INV_X1 tests/cases/inv_x1_square_law.yaml``:
 
 .. code-block:: text

@@ -94,17 +94,28 @@ def test_a_missing_record_exits_2(project):
     assert digest(project) == before
 
 
-def test_a_failed_extraction_exits_2_and_replaces_nothing(project, tmp_path):
-    tools = tmp_path / "bin"
-    tools.mkdir()
-    fake = tools / "signoff"
-    fake.write_text("#!/bin/sh\necho 'extract: the layout of INV_X1 cannot be read' >&2\nexit 1\n")
+def failing(tmp_path, tool, message):
+    """An environment whose tool prints message and exits with status 1."""
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    fake = folder / tool
+    fake.write_text(f"#!/bin/sh\necho '{message}' >&2\nexit 1\n")
     fake.chmod(0o755)
-    environment = dict(os.environ, PATH=f"{tools}:{os.environ['PATH']}")
+    return dict(os.environ, PATH=f"{folder}:{os.environ['PATH']}")
+
+
+@pytest.mark.parametrize(
+    "tool, message, expected",
+    [
+        ("signoff", "extract: the layout of INV_X1 cannot be read", "signoff extract failed: extract: the layout of INV_X1 cannot be read"),
+        ("ngspice", "no simulation", "ngspice stopped with status 1"),
+    ],
+)
+def test_a_failed_extraction_or_simulation_exits_2_and_replaces_nothing(project, tmp_path, tool, message, expected):
     before = digest(project)
-    done = guvora("loop", "INV_X1", "specs/inv_x1.yaml", cwd=project, environment=environment)
+    done = guvora("loop", "INV_X1", "specs/inv_x1.yaml", cwd=project, environment=failing(tmp_path, tool, message))
     assert done.returncode == 2
-    assert "signoff extract failed: extract: the layout of INV_X1 cannot be read" in done.stderr
+    assert expected in done.stderr and done.stderr.count("\n") == 1, done.stderr
     assert digest(project) == before
 
 
@@ -292,20 +303,6 @@ def test_a_finger_past_the_area_bound_is_not_added(bound, expected):
     resized = loop.resize(generator, sizes, figures, goal)
     assert resized["pull-down"] == expected
     assert resized["pull-up"] == (2060, 1)
-
-
-def test_a_failed_simulation_exits_2_and_replaces_nothing(project, tmp_path):
-    tools = tmp_path / "bin"
-    tools.mkdir()
-    fake = tools / "ngspice"
-    fake.write_text("#!/bin/sh\necho 'no simulation' >&2\nexit 1\n")
-    fake.chmod(0o755)
-    environment = dict(os.environ, PATH=f"{tools}:{os.environ['PATH']}")
-    before = digest(project)
-    done = guvora("loop", "INV_X1", "specs/inv_x1.yaml", cwd=project, environment=environment)
-    assert done.returncode == 2
-    assert "ngspice stopped with status 1" in done.stderr and done.stderr.count("\n") == 1
-    assert digest(project) == before
 
 
 # the record

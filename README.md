@@ -76,7 +76,7 @@ its own, written here as `guvora` for `env PYTHONPATH=. .venv/bin/python3 -m guv
 | `guvora size INV_X1 specs/inv_x1.yaml` | square-law sizing from the tables, one log line for each device group and step |
 | `guvora size MAJ3_X1 specs/maj3.yaml` | the same for MAJ3_X1, whose majority stage drives its output inverter |
 | `guvora size DFFR_X1 specs/dffr_x1.yaml` | the same for DFFR_X1's output inverter and latch gates |
-| `guvora loop MAJ3_X1 specs/maj3.yaml --max-iter 8` | sizes, draws, extracts and simulates the cell at the slow corner and resizes it until its spec is met (exit 0) or the loop ends with misses (exit 1, each printed); writes the best iteration to `build/` and its sizes to `cells/MAJ3_X1.sizes.yaml`. `--start square-law` begins from the square law in place of the record. Run by hand only |
+| `guvora loop MAJ3_X1 specs/maj3.yaml --max-iter 8` | sizes, draws, extracts and simulates the cell at the slow corner and resizes it until its spec is met (exit 0) or the loop ends with misses (exit 1, each printed); writes the best iteration to `build/` and its sizes to `cells/MAJ3_X1.sizes.yaml`. `--start square-law` begins from the square law in place of the record. Neither `make lib` nor CI runs it |
 
 In Python, `guvora.Session('sg13g2', corner='typ').lookup('MN33', 'vth', 10e-6, 0.45e-6)`
 reads a table, building it on first use.
