@@ -320,12 +320,10 @@ cells fill 29% of the 2800 sites of the core (1954.7 um² of cells in
 Figures
 -------
 
-The figures of stage 2 are those that ``make block`` printed in the
-clean-clone CI run of commit d46a766 on two cores
-(``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run``), and the routed check is
-from ``signoff run signoff/guvora.toml`` in the same run. A run of
-``make block`` from the working tree with the same views printed the same
-figures.
+The figures of stage 2 are those that ``make block`` printed on commit
+f24b2ab, after the resize of INV_X1 and MAJ3_X1, run on cores 2 to 7
+(``taskset -c 2-7``). The routed check is from ``signoff run
+signoff/guvora.toml --only routed`` on the database of that run.
 
 .. list-table::
    :header-rows: 1
@@ -343,11 +341,11 @@ figures.
    * - utilisation
      - 0.289
    * - wirelength
-     - 1744 um
+     - 1746 um
    * - cell pins
      - 164, every one with an access point
    * - detailed-route violations
-     - 11 after the first pass, 0 after the last (20 passes)
+     - 15 after the first pass, 0 after the second (2 passes)
    * - routed drc
      - no violation in the kit's KLayout deck
    * - routed lvs
@@ -387,47 +385,51 @@ output.
      - typ_3p3V_25C
      - slow_3p0V_125C
    * - worst setup slack (ns)
-     - 11.765
-     - 9.427
+     - 11.939
+     - 9.667
    * - worst hold slack (ns)
-     - 1.630
-     - 2.544
+     - 1.618
+     - 2.523
    * - register to register hold slack (ns), at ``carry_state/D``
-     - 1.630
-     - 2.544
-   * - recovery slack (ns), at ``slice[0].state/RESET_B``
-     - 15.327
-     - 14.937
-   * - removal slack (ns), at ``slice[2].state/RESET_B``
-     - 4.485
-     - 4.796
+     - 1.618
+     - 2.523
+   * - recovery slack (ns), at ``slice[5].state/RESET_B``
+     - 15.324
+     - 14.934
+   * - removal slack (ns), at ``slice[0].state/RESET_B``
+     - 4.484
+     - 4.794
    * - clock skew (ps)
-     - 5.8
-     - 5.5
+     - 3.9
+     - 3.7
 
 The worst setup path at the slow corner runs from A[0] through the eight carry
 gates, the last carry-out inverter and the last sum gate to D of
 ``slice[7].state``. The path from ``slice[0].state`` along the same gates has
-11.20 ns of slack, because its 0.80 ns of clock latency and 1.56 ns of
-clock-to-Q delay take less than the 4 ns input delay. ``report_checks`` on the
-database of the working-tree run shows why that delay is long. The INV_X1 that drives CLK in the
-SDC sees about 0.12 pF and gives a clock edge of 1.16 ns at the slow corner,
-and Q[0] drives 53 fF with the output load. The worst hold path is the single
-MAJ3_X1 from Q[7] to ``carry_state``, at both corners.
+11.39 ns of slack, because its 0.82 ns of clock latency and 1.60 ns of
+clock-to-Q delay take less than the 4 ns input delay. ``report_checks`` with
+the slow Liberty and 6_final.spef on the database of the run of commit f24b2ab
+shows why that delay is long. The INV_X1 that drives CLK in the SDC sees
+0.118 pF and gives a clock edge of 1.18 ns at the slow corner, and Q[0] drives
+58 fF with the output load. The worst hold path is the single MAJ3_X1 from
+Q[7] to ``carry_state``, at both corners.
 
-In the two-core CI run ``make block`` took 100 s of wall-clock time and
-128.2 s of CPU time. In the run from the working tree on eight cores the ORFS
-stages took 36.6 s and 91.2 s, of which detailed routing took 19.8 s and
-62.0 s.
+In the run of commit f24b2ab on six cores the ORFS stages took 17.8 s of
+wall-clock time and 29.0 s of CPU time, of which detailed routing took 4.1 s
+and 7.4 s. ngspice runs of the path test and the FO4 chain shared those cores
+for part of that time. The two-core CI run of commit d46a766, before the
+resize, took 100 s of wall-clock time and 128.2 s of CPU time for ``make
+block``, and has not been repeated.
 
 Stage 1 figures
 ~~~~~~~~~~~~~~~
 
 The figures below are those that ``make block`` printed for stage 1, from the
-clean-clone CI run (``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` on
-2026-12-20) with the library of 7 by 6 tables, conditional arcs and the
-capacitance window of 0.65. The routed check is from ``signoff run`` in the
-same run.
+clean-clone CI run of commit 57ad7cc (``HOME=$(mktemp -d) taskset -c 0,1 bash
+.ci/run`` on 2026-12-20) with the library of 7 by 6 tables, conditional arcs
+and the capacitance window of 0.65. The routed check is from ``signoff run``
+in the same run. They are from the run before the resize of INV_X1 and
+MAJ3_X1, and were not run again, because ``make block`` now routes stage 2.
 
 .. list-table::
    :header-rows: 1
@@ -496,7 +498,8 @@ window, and the target prints it.
 
 ``make shuttle`` passes only when the rules that fire are exactly the
 ``shuttle:RULE`` rows of signoff/pending, and it runs in ``make check``. In
-the clean-clone CI run of 2026-12-20, on stage 1, the fillers added 7024 shapes, and only
+the run of ``make shuttle`` on commit f24b2ab, on the routed stage 2 of the
+run above, the tile was 244 by 244 um, the fillers added 6980 shapes, and only
 the minimum density rules fired, each once over the whole tile. No spacing,
 width, via or seal-ring rule fired.
 
@@ -509,15 +512,15 @@ width, via or seal-ring rule fired.
      - minimum
    * - AFil.g
      - Activ
-     - 21.02 %
+     - 21.58 %
      - 35 %
    * - GFil.g
      - GatPoly
-     - 9.40 %
+     - 9.90 %
      - 15 %
    * - M1.j to M5.j
      - Metal1 to Metal5
-     - 21.12 %, 24.25 %, 21.86 %, 22.88 %, 22.55 %
+     - 21.25 %, 22.50 %, 20.70 %, 21.90 %, 22.55 %
      - 35 %
    * - TM1.c, TM2.c
      - TopMetal1, TopMetal2

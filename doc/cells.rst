@@ -2,16 +2,18 @@ Cells
 =====
 
 Every cell is drawn by its generator in guvora/cells/ on the template of
-doc/template.rst, sized from its spec file in specs/ (doc/sizing.rst) and
-characterised on its extracted netlist (doc/characterisation.rst). Widths
-below are from the committed spec files, and figures from views/ as
-``guvora lib`` writes them.
+doc/template.rst and characterised on its extracted netlist
+(doc/characterisation.rst). INV_X1 and MAJ3_X1 are sized by ``guvora loop``,
+which writes their widths to cells/CELL.sizes.yaml (Sizing framework, section
+Layout loop), and ``make lib`` builds them from that record without resizing.
+DFFR_X1 keeps no record and is sized by the square law from its spec file on
+every build. Figures are from views/ as ``guvora lib`` writes them.
 
 INV_X1
 ------
 
-Y = !A, one MN33 of 0.895 um by 0.60 um and one MP33 of 2.055 um by 0.50 um
-at the committed spec, 4 sites (1.92 um, 9.68 um²).
+Y = !A, one MN33 of 0.895 um by 0.60 um and one MP33 of 2.060 um by 0.50 um
+from cells/INV_X1.sizes.yaml, 4 sites (1.92 um, 9.68 um²).
 
 The generator lists its columns for the shared placer (guvora/placer.py), one
 gate column for each finger: a supply column (VSS in the NMOS row, VDD in the
@@ -25,12 +27,12 @@ for each finger, at the drawn width.
 
    * - fingers
      - sites
-     - spec file
+     - sizes from
      - W x L of one finger (um)
    * - 1
      - 4 (1.92 um)
-     - specs/inv_x1.yaml
-     - 0.895 x 0.60, 2.055 x 0.50
+     - cells/INV_X1.sizes.yaml
+     - 0.895 x 0.60, 2.060 x 0.50
    * - 2
      - 6 (2.88 um)
      - tests/cases/inv_x1_two_fingers.yaml
@@ -63,12 +65,17 @@ Metal1.
      - 1.055 to 1.825, upper line
      - 1.20, 1.68
 
+Its wiring capacitance is 1.330 fF, the figure INV_X1.wiring_fF of ``signoff
+run signoff/guvora.toml --only pex`` on commit f24b2ab. Characterisation,
+section INV_X1, gives its delays, slews, energy, pin capacitance and leakage.
+
 MAJ3_X1
 -------
 
 X = AB + BC + CA, with pins A, B, C and X. An inverting majority stage
 drives the internal net XN, and an output inverter drives X. The output
-inverter takes any number of fingers, and the stage one.
+inverter takes any number of fingers, and the stage one. The widths below are
+from cells/MAJ3_X1.sizes.yaml, one finger in each group.
 
 .. list-table::
    :header-rows: 1
@@ -78,13 +85,13 @@ inverter takes any number of fingers, and the stage one.
      - W x L (um)
    * - XMN0 to XMN4
      - pull-down of XN: A in series with B, in parallel with C in series with A and B in parallel
-     - 0.735 x 0.60
+     - 0.770 x 0.60
    * - XMP0 to XMP4
      - pull-up of XN: the same network in PMOS
-     - 1.670 x 0.50
+     - 1.955 x 0.50
    * - XMN5, XMP5, and XMN6, XMP6 and so on for further fingers
      - output inverter
-     - 0.875 x 0.60, 2.005 x 0.50
+     - 0.900 x 0.60, 2.180 x 0.50
 
 The pull-up is the mirror of the pull-down, not its series-parallel dual.
 Majority is self-dual, so the mirror conducts exactly when the pull-down does
@@ -102,7 +109,9 @@ rest. The stage's groups have two devices in series (n = 2), and their load is
 the inverter's gate capacitance by the square law's estimate, W L Cox plus
 the overlap at both ends, from the gate oxide and Miller capacitance of the
 SG13G2 Process Specification (sections 2.4, 2.5 and 2.16). doc/sizing.rst
-gives the spec file's targets and the log.
+gives the spec file's targets and the log. These square-law widths are where
+``guvora loop`` can start, and the cell is built from the widths that the loop
+wrote to cells/MAJ3_X1.sizes.yaml after drawing, extracting and simulating it.
 
 Layout
 ~~~~~~
@@ -271,9 +280,9 @@ Figures
 ~~~~~~~
 
 From views/guvora_typ_3p3V_25C.lib and views/guvora_slow_3p0V_125C.lib,
-written by ``guvora lib``. Delays and slews are at the fifth slew (300 ps) and
-fourth load (26 fF), from the default arc of each input, which holds the slower
-of its two side states at every point.
+written by ``make lib`` on commit f24b2ab. Delays and slews are at the fifth
+slew (300 ps) and fourth load (26 fF), from the default arc of each input,
+which holds the slower of its two side states at every point.
 
 .. list-table::
    :header-rows: 1
@@ -282,38 +291,39 @@ of its two side states at every point.
      - typ_3p3V_25C
      - slow_3p0V_125C
    * - A to X delay, rise / fall (ps)
-     - 485.2 / 510.1
-     - 735.5 / 753.2
+     - 460.9 / 464.4
+     - 695.4 / 679.7
    * - B to X delay, rise / fall (ps)
-     - 435.7 / 470.1
-     - 674.2 / 707.7
+     - 417.0 / 433.4
+     - 643.5 / 647.3
    * - C to X delay, rise / fall (ps)
-     - 441.5 / 470.2
-     - 664.3 / 688.2
+     - 423.6 / 431.0
+     - 635.6 / 627.6
    * - X slew, rise / fall (ps), from A
-     - 205.4 / 201.2
-     - 321.3 / 315.4
+     - 190.7 / 190.8
+     - 297.8 / 299.7
    * - pin capacitance A, B, C (fF), rise / fall
-     - 10.54 / 10.05, 11.35 / 10.85, 4.87 / 4.55
-     - 9.91 / 9.58, 10.71 / 10.32, 4.55 / 4.32
+     - 11.27 / 10.50, 12.55 / 11.86, 5.37 / 4.90
+     - 10.60 / 10.02, 11.84 / 11.28, 4.99 / 4.64
    * - leakage, mean of 8 states (pW)
-     - 0.831
-     - 153.5
+     - 0.923
+     - 172.4
    * - internal energy, rise plus fall from B (fJ)
-     - 242.9
-     - 191.3
+     - 247.8
+     - 194.2
 
-Its wiring capacitance is 8.164 fF, the figure MAJ3_X1.wiring_fF of
-``signoff run signoff/guvora.toml`` (signoff's pex check).
+Its wiring capacitance is 8.345 fF, the figure MAJ3_X1.wiring_fF of ``signoff
+run signoff/guvora.toml --only pex`` (signoff's pex check) on commit f24b2ab.
 
 C drives one device in each row, A and B two. The spec file bounds the
 internal energy of one rise and one fall at 300 fJ at slow_3p0V_125C, and B's
-191.3 fJ there is the largest of the three inputs. ``guvora point MAJ3_X1 A``
-gives the layout overhead, the extracted delay over that of the schematic with
-``pre_layout=0``, at the third slew and load (0.15 ns, 13 fF): 1.214 (rise)
-and 1.230 (fall) at typ_3p3V_25C, 1.223 and 1.247 at slow_3p0V_125C. The same
-command with the extracted wiring lumped on each net of that schematic comes
-within 1.2% of the extracted delay at this point.
+194.2 fJ there is the largest of the three inputs (A 186.8 fJ, C 170.7 fJ).
+``guvora point MAJ3_X1 A`` gives the layout overhead, the extracted delay over
+that of the schematic with ``pre_layout=0``, at the third slew and load
+(0.15 ns, 13 fF). On commit f24b2ab it gave 1.130 (rise) and 1.156 (fall) at
+typ_3p3V_25C, and 1.133 and 1.163 at slow_3p0V_125C. The same command with
+the extracted wiring lumped on each net of that schematic comes within 1.9% of
+the extracted delay at this point.
 
 As context only, the kit has no majority cell at any voltage. At its own
 1.2 V, MAJ(A, B, C) = NAND(NAND(A, B), O21AI(A, B, C)) takes sg13g2_o21ai_1

@@ -77,16 +77,20 @@ points are given to signoff as ``[models] waveform``. The characteriser scales
 the shape so that its 20 to 80% time is the slew index and mirrors it for a
 falling input.
 
-With a linear ramp of the same 20 to 80% time, the same window and point
-(``capacitance_study --ramp --run``, then ``guvora paths`` on its copy),
-OpenSTA was 5.3% (typ_3p3V_25C) and 6.4% (slow_3p0V_125C) fast on stage u2
-of the path test, a MAJ3_X1 stage that drives a rising output from pin A.
-With the driver-shaped edge every MAJ3_X1 stage with a rising output lies
-within 2.2% at both corners, so the edge was adopted. The INV_X1 stages pay
-for it: with the ramp they lay between 0.918 and 1.040 of ngspice, and with
-the driver-shaped edge between 0.960 and 1.088. Over both corners the ramp
-left 26 of the 44 stages past 5%, and the driver-shaped edge 23. With the
-ramp the fewest was 24, with the grid mean at a window of 0.7.
+The figures below are from the cells of commit f24b2ab. With a linear ramp
+of the same 20 to 80% time, the same window and point
+(``capacitance_study --ramp --run``, then ``guvora paths --liberty
+build/study/ramp/w0.65_3_2`` with a copy of pdk/characterisation.yaml that
+has no ``waveform``, so that the ramp also drives the chain), OpenSTA was
+5.2% (typ_3p3V_25C) and 6.4% (slow_3p0V_125C) fast on stage u2 of the path
+test, a MAJ3_X1 stage that drives a rising output from pin A. With the
+driver-shaped edge (``make paths``) every MAJ3_X1 stage with a rising output
+lies within 2.3% at both corners, so the edge was kept after the resize. The
+INV_X1 stages pay for it: with the ramp they lie between 0.915 and 1.041 of
+ngspice, and with the driver-shaped edge between 0.964 and 1.087. Over both
+corners the ramp left 27 of the 44 stages past 5%, and the driver-shaped edge
+25. With the ramp the fewest was 25, at a window of 0.8 at the fourth slew
+and second load and at a window of 0.95 at the second slew and first load.
 
 Pin capacitance
 ---------------
@@ -104,13 +108,25 @@ The window and the point were chosen on the path test by ``env PYTHONPATH=.
 .venv/bin/python3 -m guvora.scripts.capacitance_study --run``, which rebuilds
 library copies from one characterisation's waveforms for windows of 0.5 to
 0.95 and, for each, the grid mean and six grid points near the X1 paths, and
-runs the chain on each copy. A window of 0.65 at 0.15 ns and 6.5 fF and a
-window of 0.7 at 0.1 ns and 2 fF gave the fewest stages past 5% (22 of 44),
+runs the chain on each copy. In the study's run on commit e87598d, before
+the resize of INV_X1 and MAJ3_X1, a window of 0.65 at 0.15 ns and 6.5 fF and
+a window of 0.7 at 0.1 ns and 2 fF gave the fewest stages past 5% (22 of 44),
 with every path within 3% at both corners, and the first was taken because its
 point lies where X1 paths run. From 0.6 to 0.95 the other choices left 23 to
 27 stages past 5%, and the point at the first slew (0.03 ns) 29 to 36. The
 grid mean at 0.7 put the typical falling path 3.5% slow, and a window of 0.5
 left 29 to 39 stages past 5%.
+
+The study was run again on the cells of commit f24b2ab, and the window and
+point were kept. The chosen window and point leave 25 of 44 stages past 5%,
+with every path within 3% at both corners (the typical falling path is the
+largest, at 1.028). Three other choices leave 24. The same window at 0.1 ns
+and 2 fF keeps every path within 3% (1.025), while the grid mean at 0.75 and
+a window of 0.8 at 0.2 ns and 6.5 fF put the typical falling path 4.0% and
+4.1% slow. From 0.6 to 0.95 the other choices left 24 to 32 stages past 5%,
+and the point at the first slew 30 to 38. The grid mean at 0.7 put the
+typical falling path 3.6% slow, and a window of 0.5 left 30 to 40 stages past
+5%.
 
 A receiver capacitance split at the input's 50% crossing was not kept. OpenSTA
 3.1.0 reads a ``receiver_capacitance`` group without a warning but none of its
@@ -144,7 +160,7 @@ The tables are 7 slews by 6 loads, with the same indices at both corners.
        there at typ_3p3V_25C
    * - load (pF)
      - 0.002, 0.0065, 0.013, 0.026, 0.045, 0.064
-     - fan-outs of about 0.3, 1, 2, 4, 7 and 10 of INV_X1, whose input is 5.5 fF to 6.2 fF. An X1 cell is meant
+     - fan-outs of about 0.3, 1, 2, 4, 7 and 10 of INV_X1, whose input is 5.5 fF to 6.3 fF. An X1 cell is meant
        to drive up to about ten X1 inputs. The point at 13 fF is the fan-out of two
 
 Each input pin has ``max_transition`` at the last slew and each output has
@@ -154,7 +170,10 @@ their range.
 Between the indices, at 0.17 ns and 10 fF, INV_X1's interpolated delay lies
 within 1% of ngspice on the extracted netlist at both corners (0.992 rise and
 0.991 fall at typ_3p3V_25C, 0.993 and 0.994 at slow_3p0V_125C, table over
-ngspice), and its slew within 0.4%.
+ngspice), and its slew within 0.3%. These ratios are from ``CombinationalTest``
+run at that one point on build/extracted/INV_X1.spice, as
+tests/test_characterisation.py runs it, against the tables of views/, after
+``make lib`` on commit f24b2ab.
 
 The ``specify`` delay of each path in build/views/guvora.v is the typical
 Liberty value of that arc's default table at the middle slew (0.2 ns) and the
@@ -163,8 +182,10 @@ third load (13 fF), written with the same digits.
 INV_X1
 ------
 
-Figures of INV_X1 at the fifth slew (0.3 ns) and fourth load (26 fF), read from
-build/char/CORNER/INV_X1/figures.json after ``make lib``.
+INV_X1 is built from its record, cells/INV_X1.sizes.yaml (pull-down 0.895 um,
+pull-up 2.060 um, one finger). The figures below are at the fifth slew
+(0.3 ns) and fourth load (26 fF), read from
+build/char/CORNER/INV_X1/figures.json after ``make lib`` on commit f24b2ab.
 
 .. list-table::
    :header-rows: 1
@@ -177,19 +198,19 @@ build/char/CORNER/INV_X1/figures.json after ``make lib``.
      - energy rise (fJ)
      - energy fall (fJ)
    * - typ_3p3V_25C
-     - 251.7
-     - 231.5
-     - 222.9
+     - 251.6
+     - 231.7
+     - 222.6
      - 209.7
-     - 62.7
-     - -9.1
+     - 63.1
+     - -9.6
    * - slow_3p0V_125C
-     - 335.9
-     - 330.4
-     - 315.7
-     - 297.7
-     - 46.0
-     - -10.7
+     - 335.8
+     - 330.9
+     - 315.1
+     - 297.8
+     - 46.4
+     - -11.1
 
 .. list-table::
    :header-rows: 1
@@ -200,15 +221,15 @@ build/char/CORNER/INV_X1/figures.json after ``make lib``.
      - leakage, A low (pW)
      - leakage, A high (pW)
    * - typ_3p3V_25C
-     - 6.231
-     - 5.786
+     - 6.273
+     - 5.823
      - 0.069
-     - 0.640
+     - 0.642
    * - slow_3p0V_125C
-     - 5.812
-     - 5.490
+     - 5.847
+     - 5.523
      - 10.1
-     - 101.0
+     - 101.2
 
 MAJ3_X1
 -------
@@ -217,13 +238,14 @@ Each input of MAJ3_X1 moves X only while the other two differ, so each input
 gives two arcs (A under B&!C and under !B&C), six in all, and the leakage
 deck solves eight input states. With INV_X1's arc and leakage deck, ``guvora
 lib`` runs 9 ngspice processes at each corner, 18 in all, each over the 84
-points of its arc's two edges. doc/cells.rst gives MAJ3_X1's figures. In the
-Liberty tables the two side states of an arc differ in delay by up to 41%
-(from A at typ_3p3V_25C, 1.5 ns and 2 fF), and the slower one can change with
-the edge. From A at typ_3p3V_25C, 0.3 ns and 26 fF, the rise takes 485.2 ps
-under B&!C and 408.4 ps under !B&C, and the fall 510.1 ps under !B&C and
-457.1 ps under B&!C (``env PYTHONPATH=. .venv/bin/python3 -m guvora point
-MAJ3_X1 A --slew 5 --load 4``).
+points of its arc's two edges. Cells, section MAJ3_X1, gives MAJ3_X1's
+figures. In the Liberty tables of commit f24b2ab the two side states of an arc
+differ in delay by up to 43% (from A at typ_3p3V_25C, 1.5 ns and 2 fF), and
+the slower one can change with the edge. From A at typ_3p3V_25C, 0.3 ns and
+26 fF, the rise takes 460.9 ps under B&!C and 381.3 ps under !B&C, and the
+fall 464.4 ps under !B&C and 415.4 ps under B&!C (``env PYTHONPATH=.
+.venv/bin/python3 -m guvora point MAJ3_X1 A --slew 5 --load 4`` on commit
+f24b2ab).
 
 ``guvora point CELL PIN [--slew N] [--load N] [--corner C]`` runs the arcs
 of one input at one grid point (indices from 1, default the third of each) on three
@@ -312,8 +334,9 @@ above zero at every point, and the Liberty writer refuses a table where they
 do not.
 
 Figures at the middle point of the constraint tables (CLK and constrained
-edges of 0.2 ns), from build/char/CORNER/DFFR_X1/figures.json of ``guvora
-lib``:
+edges of 0.2 ns), from build/char/CORNER/DFFR_X1/figures.json of ``make lib``
+on commit f24b2ab. DFFR_X1 kept its sizes, and against the views of commit
+2aaea16, before the new input edge, no figure moved by more than 2.1 ps:
 
 .. list-table::
    :header-rows: 1
@@ -322,17 +345,17 @@ lib``:
      - typ_3p3V_25C
      - slow_3p0V_125C
    * - setup, D rising / falling
-     - 422.9 / 557.0
-     - 687.6 / 843.6
+     - 424.1 / 557.3
+     - 687.8 / 845.1
    * - hold, D rising / falling
      - -265.6 / -390.6
      - -421.9 / -609.4
    * - recovery / removal of RESET_B
-     - 445.0 / -281.3
+     - 445.7 / -281.3
      - 736.6 / -484.4
    * - minimum pulse width, CLK high / CLK low
-     - 252.2 / 621.5
-     - 401.8 / 1009.3
+     - 252.2 / 619.4
+     - 401.4 / 1007.6
    * - minimum pulse width of RESET_B, CLK low / CLK high (published)
      - 296.3 / 465.2
      - 465.2 / 736.9
@@ -343,13 +366,16 @@ minimum pulse widths unsimulated. The tests add:
 
 - setup of D rising at the middle point against a deck that sweeps the D edge
   and reads where CLK to Q has grown by 10% (tests/test_sequential.py), to
-  10 ps. Setup of D falling differs from it there by 37 ps, so a swapped edge
-  fails;
+  10 ps. Setup of D falling differs from it there by 35 ps, so a swapped edge
+  fails (368.4 ps rising and 403.0 ps falling on the trial schematic, and
+  367.6 ps from the sweep, from the test's search and sweep functions run
+  outside pytest on commit f24b2ab);
 - each pulse width at typ_3p3V_25C against a deck of the test's own that
   sweeps the width in 16 steps of 10 ps around the present value
   (tests/test_pulse_widths.py), to 17.3 ps, the sweep's step plus the
-  search's last bracket. The four widths agreed within 5 ps (RESET_B with
-  CLK high, 465.2 ps against 470 ps in the sweep), and the two RESET_B widths
+  search's last bracket. On commit f24b2ab the four widths agreed within
+  5 ps (RESET_B with CLK high, 465.2 ps against 470 ps in the sweep, from the
+  test's sweep function run outside pytest), and the two RESET_B widths
   differ by about 170 ps, so a swapped clock level fails. A width that moves out of
   its window fails the test until the window is moved;
 - the picking of the larger RESET_B width and of the constraint value, with
@@ -364,7 +390,7 @@ copies of itself, on the extracted netlist and on the schematic with and
 without the models' own layout estimate (``pre_layout``). The second stage is
 measured, and the third gives the loads of the second their own load. The
 figures below are from ``env PYTHONPATH=. .venv/bin/python3 -m guvora fo4``
-after ``make lib``.
+after ``make lib`` on commit f24b2ab.
 
 .. list-table::
    :header-rows: 1
@@ -375,37 +401,41 @@ after ``make lib``.
      - rise (ps)
    * - typ_3p3V_25C
      - extracted
-     - 192.2
-     - 209.0
+     - 193.9
+     - 210.7
    * - typ_3p3V_25C
      - schematic
-     - 220.7
+     - 220.9
      - 249.0
    * - typ_3p3V_25C
      - schematic, pre_layout=0
-     - 167.4
+     - 167.5
      - 183.4
    * - slow_3p0V_125C
      - extracted
-     - 303.2
-     - 310.1
+     - 306.0
+     - 312.7
    * - slow_3p0V_125C
      - schematic
-     - 347.5
+     - 347.7
      - 367.6
    * - slow_3p0V_125C
      - schematic, pre_layout=0
-     - 262.7
+     - 262.8
      - 270.2
 
 The layout overhead of INV_X1, its extracted FO4 delay over the schematic delay
-with ``pre_layout=0``, is 1.148 (fall) and 1.140 (rise) at typ_3p3V_25C. The
+with ``pre_layout=0``, is 1.158 (fall) and 1.149 (rise) at typ_3p3V_25C. The
 models' own estimate (the schematic column) is pessimistic for this layout. A
 test holds that the extracted FO4 delays lie within 3% of the Liberty tables at
-the chain's input slew and four times the pin capacitance. At slow_3p0V_125C
-they do (1.010 fall, 1.003 rise, table over chain). At typ_3p3V_25C the fall
-table gives 199.5 ps against 192.2 ps in the chain (1.038), so that case stays
-in as a strict expected failure and a row of signoff/pending.
+the chain's input slew and four times the pin capacitance. The ratios below
+were read from views/guvora_CORNER.lib of commit f24b2ab as the test reads
+them, at the chain's input slews of this run (197.6 ps at typ_3p3V_25C and
+296.5 ps at slow_3p0V_125C). At slow_3p0V_125C both edges lie within 3%
+(1.008 fall, 1.001 rise, table over chain). At typ_3p3V_25C the rise does too
+(1.016), but the fall table gives 201.1 ps against 193.9 ps in the chain
+(1.037), so that case stays in as a strict expected failure and a row of
+signoff/pending.
 
 Path test
 ---------
@@ -487,8 +517,10 @@ and a row under a stage within its limit fails the test, as does a row for a
 stage that the chain lacks. ``make paths`` runs it with ``--pending
 signoff/pending``, and ``make check`` runs it after the library.
 
-The ratios below are OpenSTA over ngspice, from ``env PYTHONPATH=.
-.venv/bin/python3 -m guvora paths`` after ``make lib``.
+The ratios below are OpenSTA over ngspice, from ``make paths`` (``env
+PYTHONPATH=. .venv/bin/python3 -m guvora paths --pending signoff/pending``)
+after ``make lib`` on commit f24b2ab. The run passed, since every stage past
+its limit has its row.
 
 .. list-table::
    :header-rows: 1
@@ -501,156 +533,158 @@ The ratios below are OpenSTA over ngspice, from ``env PYTHONPATH=.
      - slow slew
    * - u0_fall
      - INV_X1
-     - 1.013
+     - 1.014
      - 0.951
      - 1.007
      - 0.957
    * - u1_rise
      - INV_X1
-     - 1.064
-     - 0.900
-     - 1.039
-     - 0.878
+     - 1.063
+     - 0.905
+     - 1.038
+     - 0.882
    * - u2_rise
      - MAJ3_X1
-     - 0.991
-     - 0.988
-     - 0.981
+     - 0.994
+     - 0.994
+     - 0.985
      - 0.980
    * - u3_fall
      - INV_X1
-     - 1.035
-     - 0.939
-     - 1.029
-     - 0.935
+     - 1.032
+     - 0.930
+     - 1.026
+     - 0.926
    * - u4_fall
      - MAJ3_X1
-     - 1.006
-     - 0.888
-     - 0.999
-     - 0.896
+     - 1.009
+     - 0.891
+     - 1.002
+     - 0.897
    * - u5_rise
      - INV_X1
-     - 0.990
-     - 0.921
-     - 0.979
-     - 0.916
+     - 0.992
+     - 0.926
+     - 0.978
+     - 0.919
    * - u6_rise
      - MAJ3_X1
-     - 1.011
-     - 0.974
+     - 1.012
+     - 0.978
      - 1.006
-     - 0.969
+     - 0.967
    * - u7_rise
      - MAJ3_X1
-     - 1.022
+     - 1.023
+     - 0.998
+     - 1.019
      - 0.996
-     - 1.018
-     - 0.997
    * - u8_fall
      - INV_X1
-     - 1.047
-     - 0.952
-     - 1.042
-     - 0.949
+     - 1.050
+     - 0.940
+     - 1.044
+     - 0.935
    * - u9_fall
      - MAJ3_X1
      - 1.006
-     - 0.992
-     - 1.003
-     - 1.013
+     - 1.004
+     - 1.002
+     - 1.024
    * - u10_rise
      - INV_X1
-     - 1.088
-     - 0.942
-     - 1.079
-     - 0.952
+     - 1.087
+     - 0.931
+     - 1.078
+     - 0.940
    * - path_rise
      -
-     - 1.014
+     - 1.016
      -
-     - 1.007
+     - 1.008
      -
    * - u0_rise
      - INV_X1
-     - 1.020
-     - 0.965
-     - 1.012
-     - 0.962
+     - 1.022
+     - 0.964
+     - 1.013
+     - 0.961
    * - u1_fall
      - INV_X1
-     - 1.065
-     - 0.926
-     - 1.039
-     - 0.912
+     - 1.067
+     - 0.931
+     - 1.041
+     - 0.917
    * - u2_fall
      - MAJ3_X1
-     - 1.017
-     - 0.961
-     - 1.009
-     - 0.957
+     - 1.018
+     - 0.960
+     - 1.010
+     - 0.959
    * - u3_rise
      - INV_X1
-     - 1.085
-     - 1.008
-     - 1.061
-     - 0.996
+     - 1.078
+     - 1.004
+     - 1.058
+     - 0.992
    * - u4_rise
      - MAJ3_X1
-     - 1.011
+     - 1.013
      - 0.877
-     - 1.006
-     - 0.867
+     - 1.008
+     - 0.865
    * - u5_fall
      - INV_X1
-     - 0.977
-     - 0.892
-     - 0.960
+     - 0.984
      - 0.889
+     - 0.964
+     - 0.885
    * - u6_fall
      - MAJ3_X1
      - 1.020
-     - 1.027
+     - 1.042
      - 1.013
-     - 1.050
+     - 1.061
    * - u7_fall
      - MAJ3_X1
      - 1.040
-     - 0.957
+     - 0.960
      - 1.036
-     - 0.955
+     - 0.960
    * - u8_rise
      - INV_X1
-     - 1.077
-     - 0.976
-     - 1.061
+     - 1.074
      - 0.971
+     - 1.059
+     - 0.965
    * - u9_rise
      - MAJ3_X1
-     - 1.014
-     - 0.979
+     - 1.015
+     - 0.978
      - 1.009
-     - 0.975
+     - 0.972
    * - u10_fall
      - INV_X1
      - 1.041
-     - 0.926
-     - 1.037
-     - 0.924
+     - 0.922
+     - 1.038
+     - 0.916
    * - path_fall
      -
-     - 1.026
+     - 1.028
      -
-     - 1.017
+     - 1.018
      -
 
-Every MAJ3_X1 stage's delay lies within 5% (0.981 to 1.040). The misses are
-of two kinds. INV_X1 stages run up to 8.8% slow on delay, and lay between
-0.918 and 1.040 with the ramp, so the driver-shaped edge that brings MAJ3_X1
-within 5% costs them. Slews run up to 13% short, most on u4 (three inputs),
+Every MAJ3_X1 stage's delay lies within 5% (0.985 to 1.040). The misses are
+of two kinds. INV_X1 stages run up to 8.7% slow on delay, and lie between
+0.915 and 1.041 with the ramp, so the driver-shaped edge that brings MAJ3_X1
+within 5% costs them. Slews run up to 13.5% short, most on u4 (three inputs),
 u1 (two inputs) and u5 (MAJ3_X1's B), because the charge that the loads draw
 after the capacitance window still stretches these edges. Of the 44 stages,
-23 are past 5% and listed (8 on delay, 18 on slew). The library of the
+25 are past 5% and listed (9 on delay, 21 on slew). One of them is long
+rather than short: the slew of u6_fall at slow_3p0V_125C is 6.1% above
+ngspice, and its cause has not been studied. The library of the
 previous method (5 by 5, linear ramp, charge to the end of the run, no
 conditional arcs), run with a linear ramp into the chain, put 27 stages past
 5% and the falling path 7.2% (typ_3p3V_25C) and 6.8% (slow_3p0V_125C) slow,
@@ -659,8 +693,11 @@ because each MAJ3_X1 stage took its slower side state.
 OpenSTA 3.1.0 takes the delay of the conditional arc that case analysis
 selects, but the slew that it carries to the next stage was seen to be the
 larger one of the arcs that the case analysis disabled, in a two-arc library
-whose tables were scaled by 1.2 and 0.8. The side states of MAJ3_X1 differ in
-output slew by less than 2%, so the chain is hardly touched.
+whose tables were scaled by 1.2 and 0.8. On the library of commit 0037825
+the side states of MAJ3_X1 were found to differ in output slew by less than
+2%, so the chain was hardly touched. In the Liberty of commit f24b2ab they
+differ by up to 16% (from C on a falling output, at 1.5 ns and 2 fF), and
+how much of that reaches the chain has not been checked.
 
 Checks
 ------
