@@ -12,11 +12,14 @@ CPU time on two cores. The unit tests and the install run mostly on one core.
 
 The figures were measured on 2026-12-20 on a machine of this project's kind,
 with the work pinned to two cores. The steps are from ``.ci/run`` on a clean
-clone of commit 11d9af5 (``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run``),
-which ended SIGNOFF OPEN in 689 s. The two batches of ``guvora lib`` are the
-wall and ngspice CPU times that it prints for each. The signoff checks named
-below were timed alone in a build of the same commit by ``taskset -c 0,1 bash
-.ci/step CHECK signoff run signoff/guvora.toml --only CHECK``.
+clone of commit f24b2ab (``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run``),
+which took 730 s and whose ``signoff run`` ended SIGNOFF OPEN. Its test step
+failed three cases of ``test_bad_grid_fails`` that still named the points of
+the input edge before it was regenerated, and a later commit mends them. The
+two batches of ``guvora lib`` are the wall and ngspice CPU times that it
+prints for each. The signoff checks named below were timed alone in a build of
+commit 11d9af5 by ``taskset -c 0,1 bash .ci/step CHECK signoff run
+signoff/guvora.toml --only CHECK``.
 
 Steps
 -----
@@ -31,59 +34,70 @@ Steps
      - two cores (s)
    * - install (venv and pip)
      - 1
-     - 11.5
-     - 11.5
-     - 12
+     - 10.4
+     - 10.4
+     - 11
    * - ``guvora cell``, ``signoff extract`` and the views
-     - the tables of MN33 and MP33 at slow_3p0V_125C, 3 cells sized and drawn, 1 extraction
-     - 12.4
-     - 12.4
+     - the tables of MN33 and MP33 at slow_3p0V_125C, 3 cells drawn (INV_X1 and MAJ3_X1 from their records), 1 extraction
+     - 12.3
+     - 12.3
      - 11
    * - ``guvora lib``: INV_X1 and MAJ3_X1
-     - 18 ngspice runs: 7 arc decks of 84 transients and 2 leakage decks at each corner
-     - 4.5
-     - 81.0
+     - 25 ngspice runs: 7 arc decks of 84 transients and 2 leakage decks at each corner, and the 7 arc decks of the
+       spec's figures at slow_3p0V_125C (one point of 2 transients each, 3.6 CPU s together alone on one core)
+     - 3.4
+     - 85.2
      - 43
    * - ``guvora lib``: DFFR_X1
      - 126 ngspice runs: at each corner 3 arc decks of 42 transients, 54 constraint searches and
        4 pulse searches of about 10 transients each, one pins deck and one leakage deck
-     - 3.3
-     - 416.5
-     - 209
+     - 3.6
+     - 453.1
+     - 228
    * - unit tests on the lib step's build
-     - 674 tests, with ngspice runs of their own (second simulations of the pulse widths, a setup, the FO4 chain,
-       an off-grid point and a hand-calculated energy), iverilog over the adder and the accumulator, OpenROAD's timer
-       once, OpenSTA six times and the path test's typical chain
-     - 0.21
-     - 144.8
-     - 128
+     - 735 tests, with ngspice runs of their own (second simulations of the pulse widths, a setup, the FO4 chain,
+       an off-grid point, a hand-calculated energy and MAJ3_X1's spec point against the Liberty), 4 runs of
+       ``guvora loop`` of up to eight iterations and 7 that stop on bad input or a failing tool, in copies of the
+       project, three finger cases through signoff's
+       drc, lvs and lef, iverilog over the adder and the accumulator, OpenROAD's timer once, OpenSTA six times
+       and the path test's typical chain
+     - 0.31
+     - 231.5
+     - 189
    * - ``make paths``
      - 2 ngspice runs of the chain's 16 cells over 24 ns, 2 OpenSTA runs
-     - 7.4
-     - 14.7
-     - 7
+     - 4.6
+     - 9.2
+     - 5
    * - ``make block``
      - 1 ORFS run of stage 2 and the timer at both corners
-     - 67.6
-     - 67.6
-     - 53
+     - 38.7
+     - 38.7
+     - 35
    * - ``make shuttle``
-     - 5 KLayout and kit scripts (13.3 s) and 1 run of the kit's full deck with density on two processes (158.9 s)
-     - 172.7
-     - 172.7
-     - 96
+     - 5 KLayout and kit scripts (13.0 s) and 1 run of the kit's full deck with density on two processes (157.4 s)
+     - 170.9
+     - 170.9
+     - 95
    * - ``signoff run``
      - 1 run of every check, among them ``arcs`` (63.7 CPU s alone), ``logic`` (21.5 CPU s) and ``spec`` with the bench
        dffr_seu (74.2 CPU s, 16 bisections of 10 transients)
-     - 243.8
-     - 243.8
-     - 130
+     - 215.8
+     - 215.8
+     - 113
    * - total
      -
      -
-     - 1165
-     - 689
+     - 1227
+     - 730
 
+``guvora loop`` itself is never part of CI. One iteration of it takes about
+2 s for INV_X1 and 4 s for MAJ3_X1 on six cores (an extraction and the
+iteration's 1 or 6 arc decks), so the 11 iterations that wrote MAJ3_X1's record
+took under a minute.
+
+The run of commit 11d9af5, before the layout loop, took 689 s: install 12 s,
+lib 263 s, tests 128 s, paths 7 s, block 53 s, shuttle 96 s and signoff 130 s.
 The same command on a clean clone of commit 70d226d, on the same machine and
 on the same day, took 1279 s: install 14 s, tests 552 s, lib 376 s, paths 8 s,
 block 56 s, shuttle 106 s and signoff 167 s. Its unit tests ran a second
@@ -293,8 +307,8 @@ fault's build and the block are estimates, not measurements.
      - 3747
      - 1873
 
-With today's 689 s, CI would take about 2560 s on two cores, 43 minutes, which
-leaves about 17 minutes under the 60. The characterisation and the strike bench
+With the 730 s of the run of f24b2ab, CI would take about 2600 s on two cores,
+44 minutes, which leaves about 16 minutes under the 60. The characterisation and the strike bench
 make up four fifths of the addition. Constraint searches that start from the
 neighbouring grid point's bracket would save about three of their ten
 transients, about 375 CPU s (190 s on two cores) for TMRDFFR_X1 at both corners, and are
@@ -306,7 +320,8 @@ Growth
 Each new row cell adds one kit DRC run, its extraction and match, and a larger
 abutment array. A combinational cell adds one arc deck per sensitised side state
 of each input at each corner (84 transients, about 4.5 CPU s on average in
-the run above) and a leakage deck, and signoff's logic and arcs checks a few
+the run of 11d9af5), one deck of two transients for each such arc at
+slow_3p0V_125C if its spec is judged, and a leakage deck, and signoff's logic and arcs checks a few
 CPU seconds per corner. A flip-flop adds, at each corner, three arc decks, 58
 searches and two decks of its own, about 420 CPU s for DFFR_X1 at both
 corners (210 s on two cores). A cell in the path test's chain adds a few
