@@ -61,8 +61,11 @@ class Canvas:
             self.cell.shapes(self.index["Metal1.text"]).insert(db.Text(name, db.Trans(x, y)))
 
     def write(self, path):
+        # no time stamps, so that one drawing always gives the same bytes
         path.parent.mkdir(parents=True, exist_ok=True)
-        self.layout.write(str(path))
+        options = db.SaveLayoutOptions()
+        options.gds2_write_timestamps = False
+        self.layout.write(str(path), options)
 
 
 def snap(value, grid=5):

@@ -8,6 +8,14 @@ no contact reaches. The placer spaces the columns by the kit's rules, draws
 diffusion, poly and contacts, and returns where everything lies, so that the
 generator draws only its Metal1 wiring.
 
+A split column is a gate column whose rows take different nets, as a
+transmission gate or a clocked inverter needs. The poly of each row ends in
+the N to P gap in a head that holds its own contact, the NMOS head on the
+left of the column and the PMOS head on the right, so that a Metal1 column
+from each head runs over its own row to a Via1. The placer keeps a split
+column far enough from its neighbours for the heads, their Metal1 and their
+vias.
+
 A device of several fingers is a run of gate columns of one net with source
 and drain contact columns between them, which fingers() writes out. The
 gates of one input are joined by a poly strip in the N to P gap, so that one
@@ -35,6 +43,24 @@ class Gate:
     net: str
     n_nm: int
     p_nm: int
+
+
+@dataclass(frozen=True)
+class Split:
+    n_net: str
+    p_net: str
+    n_nm: int
+    p_nm: int
+
+
+GATES = (Gate, Split)
+
+
+def gate_net(column, row):
+    """The net on the gate of a gate or split column in a row, n or p."""
+    if isinstance(column, Split):
+        return column.n_net if row == "n" else column.p_net
+    return column.net
 
 
 @dataclass(frozen=True)
@@ -74,15 +100,34 @@ def share(n, p, least=(RULES["Act.a"], RULES["Act.a"])):
     return count, split(n[0] * n[1], count, least[0]), split(p[0] * p[1], count, least[1])
 
 
+def head_offset():
+    """x of a split column's head centres from the column's centre: the two poly heads keep Gat.b apart."""
+    return RULES["Cnt.a"] // 2 + RULES["Cnt.d"] + RULES["Gat.b"] // 2
+
+
+def head_metal():
+    """Half width of the Metal1 over a head, which takes a Via1 with its enclosure and covers the contact."""
+    return max(RULES["V1.a"] // 2 + RULES["V1.c"], RULES["Cnt.a"] // 2)
+
+
 def spacing(left, right, length):
     """Centre to centre distance of two neighbouring columns, in nm."""
     contact = RULES["Cnt.a"] // 2 + RULES["Cnt.f"] + length // 2
     end = RULES["Cnt.a"] // 2 + RULES["Cnt.c.digibnd"]
+    shared = length // 2 + RULES["Gat.b1"] // 2
+    # a head's Metal1 keeps M1.b from a contact column's Metal1, and its poly Gat.b from the
+    # poly of a gate beyond a shared column, whose own heads may face it
+    heads = head_offset() + 2 * head_metal() + RULES["M1.b"]
+    beside_shared = head_offset() + RULES["Cnt.a"] // 2 + RULES["Cnt.d"] + RULES["Gat.b"] // 2
     pairs = {
         (Contact, Gate): contact,
         (Gate, Contact): contact,
-        (Gate, Shared): length // 2 + RULES["Gat.b1"] // 2,
-        (Shared, Gate): length // 2 + RULES["Gat.b1"] // 2,
+        (Gate, Shared): shared,
+        (Shared, Gate): shared,
+        (Contact, Split): max(contact, heads),
+        (Split, Contact): max(contact, heads),
+        (Split, Shared): max(shared, beside_shared),
+        (Shared, Split): max(shared, beside_shared),
         (Contact, Break): end + RULES["Act.b"] // 2,
         (Break, Contact): end + RULES["Act.b"] - RULES["Act.b"] // 2,
     }
@@ -113,20 +158,22 @@ class Rows:
         self.active_right = self.active_left + active
         self.x = [self.active_left + end + offset for offset in offsets]
         for index, column in enumerate(self.columns):
-            if isinstance(column, Gate):
+            if isinstance(column, GATES):
                 for row, width, limit in (("n", column.n_nm, template.nmos_width), ("p", column.p_nm, template.pmos_width)):
                     if not RULES["Act.a"] <= width <= limit:
-                        raise Error(f"{name}: the {row}-row gate {column.net} of column {index} is {width} nm wide, outside {RULES['Act.a']} to {limit} nm")
+                        raise Error(f"{name}: the {row}-row gate {gate_net(column, row)} of column {index} is {width} nm wide, outside {RULES['Act.a']} to {limit} nm")
+        if any(isinstance(column, Split) for column in self.columns):
+            self.head_rows()
 
     def gates(self):
-        return [index for index, column in enumerate(self.columns) if isinstance(column, Gate)]
+        return [index for index, column in enumerate(self.columns) if isinstance(column, GATES)]
 
     def widths(self, index, row):
         """Width of the diffusion under a column in a row: the narrower of its gates."""
         column = self.columns[index]
-        if isinstance(column, Gate):
+        if isinstance(column, GATES):
             return getattr(column, f"{row}_nm")
-        neighbours = [self.columns[j] for j in (index - 1, index + 1) if 0 <= j < len(self.columns) and isinstance(self.columns[j], Gate)]
+        neighbours = [self.columns[j] for j in (index - 1, index + 1) if 0 <= j < len(self.columns) and isinstance(self.columns[j], GATES)]
         return min(getattr(gate, f"{row}_nm") for gate in neighbours)
 
     def diffusion(self, index, row):
@@ -151,24 +198,31 @@ class Rows:
         # between two gates, so that where two widths meet, the wider one ends
         # inside the column, Act.c past its own gate and beyond Gat.d from the
         # other; at the row ends it runs to the active edge.
+        # Beside a split column the contact column stands further off, and the
+        # diffusion runs past the contact column's centre by as much as it would
+        # beside a plain gate.
         last = len(self.columns) - 1
         end = RULES["Cnt.a"] // 2 + RULES["Cnt.c.digibnd"]
+        past = self.length // 2 + RULES["Act.c"] - spacing(Gate(None, 0, 0), Contact(None, None), self.length)
         for index in self.gates():
             left, right = self.x[index - 1], self.x[index + 1]
-            edge = self.length // 2 + RULES["Act.c"]
             if index - 1 == 0 or isinstance(self.columns[index - 2], Break):
                 left = self.x[index - 1] - end
             elif isinstance(self.columns[index - 1], Contact):
-                left = self.x[index] - edge
+                left = self.x[index - 1] - past
             if index + 1 == last or isinstance(self.columns[index + 2], Break):
                 right = self.x[index + 1] + end
             elif isinstance(self.columns[index + 1], Contact):
-                right = self.x[index] + edge
+                right = self.x[index + 1] + past
             n_bottom, n_top = self.diffusion(index, "n")
             p_bottom, p_top = self.diffusion(index, "p")
             canvas.box("Activ", left, n_bottom, right, n_top)
             canvas.box("Activ", left, p_bottom, right, p_top)
             x, ln, lp, ext = self.x[index], t.nmos_length, t.pmos_length, RULES["Gat.c"]
+            if isinstance(self.columns[index], Split):
+                canvas.box("GatPoly", x - ln // 2, n_bottom - ext, x + ln // 2, t.nmos_top + ext)
+                canvas.box("GatPoly", x - lp // 2, t.pmos_bottom - ext, x + lp // 2, p_top + ext)
+                continue
             canvas.box("GatPoly", x - ln // 2, n_bottom - ext, x + ln // 2, t.well_edge)
             canvas.box("GatPoly", x - lp // 2, t.well_edge, x + lp // 2, p_top + ext)
 
@@ -189,7 +243,33 @@ class Rows:
                 x1, y1, x2, y2 = canvas.contacts(x - half, low, x + half, high)
                 cap = RULES["M1.c1"]
                 metal[(index, row)] = (x1, y1 - cap, x2, y2 + cap)
+
+        # heads of the split columns, each with its contact, under metal keys (column, "n_gate") and (column, "p_gate")
+        size, enclosure, offset, half = RULES["Cnt.a"], RULES["Cnt.d"], head_offset(), head_metal()
+        for index in self.gates():
+            if not isinstance(self.columns[index], Split):
+                continue
+            for row, (bottom, top), side in zip(("n", "p"), self.head_rows(), (-1, 1)):
+                x = self.x[index] + side * offset
+                canvas.box("GatPoly", x - size // 2 - enclosure, bottom - enclosure, x + size // 2 + enclosure, top + enclosure)
+                canvas.box("Cont", x - size // 2, bottom, x + size // 2, top)
+                cap = max(RULES["M1.c1"], RULES["V1.c"])
+                metal[(index, f"{row}_gate")] = (x - half, bottom - cap, x + half, top + cap)
         return metal
+
+    def head_rows(self):
+        """(bottom, top) of the NMOS and of the PMOS head contact of a split column, in nm.
+
+        The NMOS head keeps Gat.b below the PMOS poly's end and the PMOS head Gat.b
+        above the NMOS poly's end; each contact keeps Cnt.e from the diffusion.
+        """
+        t, size, enclosure, ext, space = self.template, RULES["Cnt.a"], RULES["Cnt.d"], RULES["Gat.c"], RULES["Gat.b"]
+        n_top = t.pmos_bottom - ext - space - enclosure
+        p_bottom = t.nmos_top + ext + space + enclosure
+        clear = max(RULES["Cnt.e"], enclosure + RULES["Gat.d"])
+        if n_top - size < t.nmos_top + clear or p_bottom + size > t.pmos_bottom - clear:
+            raise Error(f"{self.name}: the N to P gap of {t.np_gap} nm holds no head of a split column")
+        return (n_top - size, n_top), (p_bottom, p_bottom + size)
 
     def join(self, canvas, indices, bottom):
         """A GatPoly strip across the N to P gap that joins the gate columns, around a gate contact whose lower edge is at bottom.
