@@ -103,6 +103,25 @@ def nodes(netlist, cell):
     return [Node(name, n, p) for name, (n, p) in sorted(found.items())]
 
 
+def diffusion_inputs(netlist, cell, inputs):
+    """The inputs of the cell's .subckt that are a drain or source of any MOS device, in the order given.
+
+    Every input must be a port of the .subckt. Nets are compared without
+    case, as SPICE reads them.
+    """
+    from guvora.benches import subckt_ports
+
+    if not inputs:
+        raise Error(f"{netlist}: no input of {cell} to check")
+    found = devices(netlist, cell)
+    ports = {port.lower() for port in subckt_ports(netlist, cell)}
+    for pin in inputs:
+        if pin.lower() not in ports:
+            raise Error(f"{netlist}: .subckt {cell} has no port {pin}")
+    diffusions = {net.lower() for nets, _ in found for net in (nets[0], nets[2])}
+    return [pin for pin in inputs if pin.lower() in diffusions]
+
+
 def polarity(node, level, vdd):
     """'down' for a high node with an n-diffusion, 'up' for a low node with a p-diffusion, else None."""
     if level > 0.9 * vdd:

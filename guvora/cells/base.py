@@ -146,3 +146,53 @@ class CellGenerator:
         canvas.box("ThickGateOx", -t.oxide_side, -t.oxide_bottom, width + t.oxide_side, height + t.oxide_top)
         canvas.box("DigiBnd", -t.marker_side, -t.marker_bottom, width + t.marker_side, height + t.marker_top)
         return canvas
+
+
+def check_lanes(cell, segments):
+    """Refuse two nets whose Metal2 boxes on one horizontal lane overlap or lie nearer than M2.b.
+
+    segments are (net, lane y, left, right) of the drawn boxes, in nm. Boxes
+    of one net may touch or overlap.
+    """
+    space, lanes = RULES["M2.b"], {}
+    for net, y, left, right in segments:
+        if not left < right:
+            raise Error(f"{cell}: the Metal2 box of {net} on the lane at y {y} nm runs from {left} to {right} nm")
+        lanes.setdefault(y, []).append((left, right, net))
+
+    for y, boxes in sorted(lanes.items()):
+        boxes.sort()
+        for number, (left, right, net) in enumerate(boxes):
+            for other_left, _, other in boxes[number + 1:]:
+                gap = other_left - right
+                if gap >= space:
+                    break
+                if other == net:
+                    continue
+                if gap < 0:
+                    how = "overlap"
+                elif gap == 0:
+                    how = "touch"
+                else:
+                    how = f"lie {gap} nm apart, under M2.b ({space} nm),"
+                raise Error(f"{cell}: nets {net} and {other} {how} on the Metal2 lane at y {y} nm")
+
+
+def pin_gates(cell, rows, net, counts):
+    """Indices of the gate columns of net that a pin takes, each by its count from the left, from 0.
+
+    A column is a gate of net when its net, or for split poly its n_net or
+    p_net, is net.
+    """
+    found = [index for index, column in enumerate(rows.columns) if any(hasattr(column, name) and getattr(column, name) == net for name in ("net", "n_net", "p_net"))]
+    if not counts:
+        raise Error(f"{cell}: the pin of {net} takes no gate")
+    chosen = []
+    for count in counts:
+        if not isinstance(count, int) or count < 0:
+            raise Error(f"{cell}: the pin of {net} takes gate {count!r}, which is no count from 0")
+        if count >= len(found):
+            have = f"{len(found)} gate" + ("" if len(found) == 1 else "s")
+            raise Error(f"{cell}: the pin of {net} takes gate {count} of {net} from the left, counted from 0, and the cell has {have} of {net}")
+        chosen.append(found[count])
+    return chosen
