@@ -8,7 +8,7 @@ import pytest
 
 from conftest import draw_into, refused_without_change
 from guvora import Error, Session, cells, corners, tools
-from guvora.cells.dffr import PAIRS, FlipFlop, gate_columns
+from guvora.cells.dffr import FlipFlop
 from guvora.placer import Contact
 from guvora.template import load as load_template
 

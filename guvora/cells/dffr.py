@@ -1,70 +1,70 @@
-"""The flip-flop family: a static master-slave D flip-flop of NAND gates with asynchronous clear.
+"""The flip-flop family: a master-slave D flip-flop of clocked inverters and transmission gates with asynchronous clear.
 
-Each latch is a gated SR latch of four NAND gates. The master is open while
-CLK is low and the slave while CLK is high, so each needs one clock phase
-and the inverted clock reaches only the master. RESET_B enters the master's
-set gate and both latches' holding gates, which forces master, slave and Q
-to 0 at either clock level, and a CLK rise while RESET_B is low finds the
-master already cleared. Every device column has one gate net in both rows,
-so the shared placer draws the core without split poly.
+CLK drives one local inverter (clk_n), and a second gives clk_p, so the pin
+sees one inverter's gates and the clock's energy does not depend on the
+stored value. D enters on the gates of an input inverter (d_n), so that no
+input pin touches a diffusion. A clocked inverter passes d_n into the master
+while CLK is low, and the master holds through a NAND of RESET_B and a
+clocked inverter while CLK is high. A transmission gate passes master_n into
+the slave while CLK is high, and the slave holds through an inverter and a
+clocked NAND of RESET_B while CLK is low. RESET_B low forces master_n and
+slave_n to 1 at either clock level, so a CLK rise during the clear passes the
+value that the slave already holds. The slave's reset pull-up is not clocked.
+Q is inverted from slave_n by its own inverter, outside the loop.
 
-The gates are drawn in pairs that share their supply column, each gate's
-output at the outer end of its pair, with a diffusion break between pairs.
-Nets run on Metal2 lanes above and below the gap between the rows and reach
-their terminals by Metal1 columns.
+The clocked devices put clk_n on one row and clk_p on the other, so they are
+split-poly columns of the placer. Nets run on Metal2 lanes below and above
+the gap between the rows and reach their terminals by Metal1 columns.
 """
 
 from guvora import Error, sizing
-from guvora.cells.base import CellGenerator
-from guvora.placer import Break, Contact, Gate, Rows
+from guvora.cells.base import CellGenerator, check_lanes, pin_gates
+from guvora.placer import Break, Contact, Gate, Rows, Shared, Split, gate_net
 from guvora.rules import RULES
 
-# the share of the CLK to Q delay given to the output inverter; the three
-# NAND stages before it share the rest
+# the share of the CLK to Q delay given to the output inverter; the two clock
+# inverters and the slave's transmission gate share the rest
 OUTPUT_SHARE = 0.4
 LATCH_STAGES = 3
 
-# gates as (output, inputs from the output column inwards, sizing group), in pairs
-PAIRS = [
-    (("master_n", ("master", "rm", "RESET_B"), "latch"), ("master", ("sm", "master_n"), "latch")),
-    (("rm", ("sm", "clk_n"), "latch"), ("sm", ("clk_n", "D", "RESET_B"), "latch")),
-    (("clk_n", ("CLK",), "latch"), ("ss", ("master", "CLK"), "latch")),
-    (("rs", ("CLK", "ss"), "latch"), ("slave", ("slave_n", "ss"), "latch")),
-    (("slave_n", ("slave", "rs", "RESET_B"), "latch"), ("Q", ("slave_n",), "out")),
-]
+SUPPLY = ("VSS", "VDD")
 
-# Metal2 lane of each net, by its offset from the row it is drawn against: low
-# lanes lie below the gap and take the nets that an n-row contact reaches,
-# high lanes lie over the p-row
+# groups of columns left to right, with a diffusion break between groups: a
+# tuple is a contact (NMOS net, PMOS net), a gate names its net, a split column
+# is ("split", NMOS gate, PMOS gate), and "shared" is diffusion between two
+# gates in series that no contact reaches
+CLOCK = [("clk_n", "clk_n"), "CLK", SUPPLY, "clk_n", ("clk_p", "clk_p")]
+MASTER = [
+    ("d_n", "d_n"), "D", SUPPLY, "d_n", "shared", ("split", "clk_n", "clk_p"), ("master", "master"),
+    ("split", "clk_p", "clk_n"), "shared", "master_n", SUPPLY, "RESET_B", (None, "master_n"), "master", ("master_n", "VDD"),
+]
+SLAVE = [
+    ("master_n", "master_n"), ("split", "clk_p", "clk_n"), ("slave_n", "slave_n"), ("split", "clk_n", "clk_p"), "shared",
+    "slave", (None, "VDD"), "RESET_B", ("VSS", "slave_n"),
+]
+OUTPUT = [("slave", "slave"), "slave_n", SUPPLY, ("slave_n", "out"), ("Q", "Q")]
+# with feedback from an input, the slave's holding NAND takes FB and the slave
+# node's inverter goes; Q's inverter is then the slave's only output
+OUTPUT_FB = [SUPPLY, ("slave_n", "out"), ("Q", "Q")]
+
+# Metal2 lane of each net. A terminal that cannot reach the first lane (an
+# NMOS contact below a PMOS contact of another net, or a PMOS contact above an
+# NMOS one) takes the second, and the gate or crossing contact of the net
+# nearest to it joins both.
 LANES = {
-    "master": ("low", 0), "rs": ("low", 0),
-    "rm": ("low", 1), "ss": ("low", 1),
-    "slave": ("low", 2), "FB": ("low", 2),
-    "RESET_B": ("high", 0),
-    "master_n": ("high", 1), "sm": ("high", 1), "CLK": ("high", 1), "slave_n": ("high", 1),
-    "clk_n": ("high", 2),
+    "clk_n": (("high", 1), ("low", 0)),
+    "clk_p": (("high", 2),),
+    "master": (("high", 3),),
+    "RESET_B": (("high", 4),),
+    "d_n": (("high", 0), ("low", 1)),
+    "master_n": (("high", 0), ("low", 0)),
+    "slave_n": (("high", 0),),
+    "slave": (("low", 1),),
+    "FB": (("low", 1),),
 }
 
 # input pins drawn as bars over the gate contacts of these gates, found by net and count from the left
-PIN_GATES = {"D": ("D", 0), "CLK": ("CLK", 0, 1), "RESET_B": ("RESET_B", 2)}
-
-
-def gate_columns(output, inputs, group, mirrored):
-    """Columns of one NAND (or inverter) with its output at the left end, or the right when mirrored.
-
-    The NMOS stack runs from the output through the inputs to VSS. The PMOS
-    devices are in parallel, so their contacts alternate between the output
-    and VDD, ending on VDD at the supply end.
-    """
-    count = len(inputs)
-    columns = []
-    for index in range(count + 1):
-        n = output if index == 0 else "VSS" if index == count else None
-        p = "VDD" if (count - index) % 2 == 0 else output
-        columns.append(Contact(n, p))
-        if index < count:
-            columns.append((inputs[index], group))
-    return columns[::-1] if mirrored else columns
+PIN_GATES = {"D": ("D", 0), "CLK": ("CLK", 0), "RESET_B": ("RESET_B", 0)}
 
 
 class FlipFlop(CellGenerator):
@@ -83,19 +83,19 @@ class FlipFlop(CellGenerator):
             raise Error(f"{name}: feedback is 'keeper' or 'input', not {feedback!r}")
         self.feedback = feedback
         if feedback == "input":
-            # the slave's holding gate takes FB in place of the slave node, so a copy of a
+            # the slave's holding NAND takes FB in place of the slave node, so a copy of a
             # triplicated flip-flop holds the filtered vote instead of its own state
             self.pins = {**self.pins, "FB": "INPUT"}
+            self.storage = {"master": ("master", "master_n"), "slave": ("Q", "slave_n")}
 
-    def pairs(self):
+    def groups_of_columns(self):
         if self.feedback == "keeper":
-            return PAIRS
-        first, (output, inputs, group) = PAIRS[-1]
-        return PAIRS[:-1] + [((first[0], ("FB",) + first[1][1:], first[2]), (output, inputs, group))]
+            return [CLOCK, MASTER, SLAVE, OUTPUT]
+        return [CLOCK, MASTER, [("FB" if entry == "slave" else entry) for entry in SLAVE], OUTPUT_FB]
 
     # sizing
     def latch_load(self, result):
-        """A latch gate drives one latch gate and, at the slave, the output inverter, by the square law's estimate, in F."""
+        """A latch stage drives two clocked gates or, at the slave, the two inverters on slave_n, by the square law's estimate, in F."""
         t = self.template
         n, p = self.session.device("MN33"), self.session.device("MP33")
         gate = lambda group: n.gate_capacitance(result.total_nm(f"{group} pull-down"), t.nmos_length) + p.gate_capacitance(result.total_nm(f"{group} pull-up"), t.pmos_length)
@@ -107,8 +107,8 @@ class FlipFlop(CellGenerator):
         return [
             sizing.Group("out pull-down", "MN33", t.nmos_length, "fall", finger_nm=t.nmos_width, share=OUTPUT_SHARE),
             sizing.Group("out pull-up", "MP33", t.pmos_length, "rise", finger_nm=t.pmos_width, share=OUTPUT_SHARE),
-            sizing.Group("latch pull-down", "MN33", t.nmos_length, "rise", series=3, finger_nm=t.nmos_width, share=share, load=self.latch_load),
-            sizing.Group("latch pull-up", "MP33", t.pmos_length, "fall", finger_nm=t.pmos_width, share=share, load=self.latch_load),
+            sizing.Group("latch pull-down", "MN33", t.nmos_length, "rise", series=2, finger_nm=t.nmos_width, share=share, load=self.latch_load),
+            sizing.Group("latch pull-up", "MP33", t.pmos_length, "fall", series=2, finger_nm=t.pmos_width, share=share, load=self.latch_load),
         ]
 
     def apply(self, sizes):
@@ -122,18 +122,29 @@ class FlipFlop(CellGenerator):
         self.rows = Rows(self.name, self.template, self.columns())
         self.sites = self.rows.sites
         t = self.template
-        mos = sum(gate.n_nm * t.nmos_length + gate.p_nm * t.pmos_length for gate in map(self.rows.columns.__getitem__, self.rows.gates())) / 1e6
+        mos = sum(column.n_nm * t.nmos_length + column.p_nm * t.pmos_length for column in map(self.rows.columns.__getitem__, self.rows.gates())) / 1e6
         return {"mos_um2": mos, "resistor_um2": 0.0, "capacitor_um2": 0.0}
 
     def columns(self):
         found = []
-        for number, (left, right) in enumerate(self.pairs()):
+        for number, group in enumerate(self.groups_of_columns()):
             if number:
                 found.append(Break())
-            first = gate_columns(*left, mirrored=False)
-            second = gate_columns(*right, mirrored=True)
-            found += first + second[1:]
-        return [Gate(entry[0], *self.widths[entry[1]]) if isinstance(entry, tuple) else entry for entry in found]
+            for entry in group:
+                found.append(self.column(entry))
+        return found
+
+    def column(self, entry):
+        latch = self.widths["latch"]
+        if entry == "shared":
+            return Shared()
+        if isinstance(entry, str):
+            return Gate(entry, *latch)
+        if entry[0] == "split":
+            return Split(entry[1], entry[2], *latch)
+        if entry[1] == "out":
+            return Gate(entry[0], *self.widths["out"])
+        return Contact(*entry)
 
     # schematic
     def devices(self):
@@ -144,7 +155,7 @@ class FlipFlop(CellGenerator):
 
         def net(index, row):
             column = columns[index]
-            value = getattr(column, row)
+            value = getattr(column, row, None)
             if value is None:
                 value = inner.setdefault((index, row), f"{row}{len([key for key in inner if key[1] == row]) + 1}")
             return value
@@ -153,7 +164,7 @@ class FlipFlop(CellGenerator):
             gate = columns[index]
             for row, model, width, length, rail in (("n", nmos, gate.n_nm, t.nmos_length, "VSS"), ("p", pmos, gate.p_nm, t.pmos_length, "VDD")):
                 prefix = "XMN" if row == "n" else "XMP"
-                found.append((f"{prefix}{index}", net(index - 1, row), gate.net, net(index + 1, row), rail, model, width, length))
+                found.append((f"{prefix}{index}", net(index - 1, row), gate_net(gate, row), net(index + 1, row), rail, model, width, length))
         return found
 
     def generate_netlist(self, path):
@@ -165,30 +176,84 @@ class FlipFlop(CellGenerator):
         path.write_text("\n".join(lines) + "\n")
 
     # layout
-    def lane_y(self, net):
-        """Centre of a net's Metal2 lane, in nm."""
+    def lane_y(self, lane):
+        """Centre of a Metal2 lane, in nm: low lanes from the top of the NMOS row down, high lanes from the bottom of the PMOS row up."""
         t, r = self.template, RULES
-        side, number = LANES[net]
+        side, number = lane
         pitch = r["M2.a"] + r["M2.b"]
         if side == "low":
-            return t.nmos_top + 80 - (2 - number) * pitch
+            return t.nmos_top - 330 - number * pitch
         return t.pmos_bottom + 100 + number * pitch
 
-    def terminals(self):
-        """Every place a net meets the wiring: (net, column, kind) with kind gate, n, p or both."""
-        found = []
+    def terminals(self, bars):
+        """Every place a net meets the wiring: (net, column, kind, x) with kind gate, n, p, both, or n_gate and p_gate for the heads of a split column.
+
+        A contact column of one net on both rows crosses the gap as kind both,
+        unless a pin's bar lies over it, when its rows are kinds n and p.
+        """
+        found, x = [], self.rows.x
+        offset = RULES["Cnt.a"] // 2 + RULES["Cnt.d"] + RULES["Gat.b"] // 2
         for index, column in enumerate(self.rows.columns):
             if isinstance(column, Gate):
-                found.append((column.net, index, "gate"))
+                found.append((column.net, index, "gate", x[index]))
+            elif isinstance(column, Split):
+                found.append((column.n_net, index, "n_gate", x[index] - offset))
+                found.append((column.p_net, index, "p_gate", x[index] + offset))
             elif isinstance(column, Contact):
-                if column.n == column.p:
-                    found.append((column.n, index, "both"))
+                covered = any(left < x[index] < right for left, right in bars.values())
+                if column.n == column.p and not covered:
+                    found.append((column.n, index, "both", x[index]))
                     continue
                 for row in ("n", "p"):
                     net = getattr(column, row)
-                    if net is not None and net not in ("VDD", "VSS"):
-                        found.append((net, index, row))
+                    if net is not None and net not in SUPPLY:
+                        found.append((net, index, row, x[index]))
         return found
+
+    def assign(self, terminals):
+        """{(net, column, kind): [lanes]}: each terminal's lanes, the second lane of a net joined by its nearest terminal that reaches both."""
+        reaches = {"n": ("low",), "p": ("high",)}
+        chosen = {}
+        for net, index, kind, x in terminals:
+            if net not in LANES and [name for name, *_ in terminals].count(net) == 1:
+                chosen[(net, index, kind)] = []
+                continue
+            if net not in LANES:
+                raise Error(f"{self.name}: net {net} has no Metal2 lane")
+            sides = reaches.get(kind, ("low", "high"))
+            lanes = [lane for lane in LANES[net] if lane[0] in sides]
+            if not lanes:
+                raise Error(f"{self.name}: the {kind} terminal of {net} in column {index} reaches none of its lanes")
+            chosen[(net, index, kind)] = [lanes[0]]
+        for net, lanes in LANES.items():
+            for second in lanes[1:]:
+                alone = [(index, x) for (name, index, kind, x) in terminals if name == net and chosen[(name, index, kind)] == [second]]
+                if not alone:
+                    continue
+                joiners = [(abs(x - alone[0][1]), name, index, kind) for name, index, kind, x in terminals if name == net and kind not in ("n", "p")]
+                if not joiners:
+                    raise Error(f"{self.name}: nothing joins the lanes of {net}")
+                _, name, index, kind = min(joiners)
+                chosen[(name, index, kind)] = [lane for lane in lanes if lane in (chosen[(name, index, kind)][0], second)]
+        return chosen
+
+    def pin_bars(self, wide):
+        """{pin: (left, right)} of each input's Metal1 bar in the gap: over its gate and the columns either side, to the next Metal1 in the gap or the cell's edge."""
+        rows, x, r = self.rows, self.rows.x, RULES
+        bars = {}
+        for pin, (net, *counts) in PIN_GATES.items():
+            index = pin_gates(self.name, rows, net, counts)[0]
+
+            def edge(step):
+                found = index + 2 * step
+                while 0 <= found < len(rows.columns) and isinstance(rows.columns[found], (Break, Shared)):
+                    found += step
+                if not 0 <= found < len(rows.columns):
+                    return r["M1.b"] // 2 if step < 0 else self.width - r["M1.b"] // 2
+                return x[found] - step * (wide // 2 + r["M1.b"])
+
+            bars[pin] = (edge(-1), edge(1))
+        return bars
 
     def generate_layout(self, path):
         t, r, rows = self.template, RULES, self.rows
@@ -213,57 +278,55 @@ class FlipFlop(CellGenerator):
                     box = metal[(index, "p")]
                     canvas.box("Metal1", box[0], box[1], box[2], t.height)
 
-        # gate contacts
+        # gate contacts, the two gates of slave_n on one poly strip and one contact
+        joined = [index for index in rows.gates() if isinstance(rows.columns[index], Gate) and rows.columns[index].net == "slave_n"]
         for index in rows.gates():
-            rows.gate_contact(canvas, index, gate_bottom)
+            if isinstance(rows.columns[index], Gate) and index not in joined[1:]:
+                rows.gate_contact(canvas, index, gate_bottom)
+        if len(joined) > 1:
+            rows.join(canvas, joined, gate_bottom)
 
-        # every terminal reaches its lane by a Metal1 column and a Via1
-        lanes = {}
-        for net, index, kind in self.terminals():
-            if net not in LANES:
-                if kind == "gate":
-                    canvas.box("Metal1", x[index] - half_wide, gate_bottom - via_cap, x[index] + half_wide, gate_top + via_cap)
-                elif kind == "both":
-                    n_box, p_box = metal[(index, "n")], metal[(index, "p")]
-                    canvas.box("Metal1", n_box[0], n_box[1], n_box[2], p_box[3])
-                continue
-            y = self.lane_y(net)
-            v1, v2 = y - half_via, y + half_via
+        # every terminal reaches its lanes by a Metal1 column and a Via1 on each
+        bars = self.pin_bars(wide)
+        terminals = self.terminals(bars)
+        lanes = self.assign(terminals)
+        places = {}
+        for net, index, kind, at in terminals:
             if kind == "gate":
                 low, high = gate_bottom - via_cap, gate_top + via_cap
             elif kind == "both":
                 low, high = metal[(index, "n")][1], metal[(index, "p")][3]
             else:
                 low, high = metal[(index, kind)][1], metal[(index, kind)][3]
-            low, high = min(low, v1 - via_cap), max(high, v2 + via_cap)
-            canvas.box("Metal1", x[index] - half_wide, low, x[index] + half_wide, high)
-            canvas.box("Via1", x[index] - half_via, v1, x[index] + half_via, v2)
-            lanes.setdefault(net, []).append(x[index])
+            # the second gate of slave_n is reached through the poly strip
+            if index in joined[1:]:
+                continue
+            for lane in lanes[(net, index, kind)]:
+                y = self.lane_y(lane)
+                low, high = min(low, y - half_via - via_cap), max(high, y + half_via + via_cap)
+                canvas.box("Via1", at - half_via, y - half_via, at + half_via, y + half_via)
+                places.setdefault((net, lane), []).append(at)
+            canvas.box("Metal1", at - half_wide, low, at + half_wide, high)
 
         # lanes
         half_lane = max(r["V1.a"] + 2 * r["M2.c"], r["M2.a"]) // 2
-        for net, places in lanes.items():
-            y = self.lane_y(net)
-            left, right = min(places) - half_via - r["M2.c1"], max(places) + half_via + r["M2.c1"]
+        segments = []
+        for (net, lane), found in sorted(places.items()):
+            y = self.lane_y(lane)
+            left, right = min(found) - half_via - r["M2.c1"], max(found) + half_via + r["M2.c1"]
             # a net of one terminal (FB of the core) gets a pad of the least Metal2 area for the cell that wires it
             short = -(-r["M2.d"] // (2 * half_lane)) - (right - left)
             if short > 0:
                 short += short % 10
                 left, right = left - short // 2, right + short // 2
+            segments.append((net, y, left, right))
+        check_lanes(self.name, segments)
+        for net, y, left, right in segments:
             canvas.box("Metal2", left, y - half_lane, right, y + half_lane)
 
         # input pins over their gate contacts, output bar over the n-row
         bar_low, bar_high = t.well_edge - wide // 2, t.well_edge - wide // 2 + wide
-        for pin, (net, *counts) in PIN_GATES.items():
-            if pin not in self.pins:
-                continue
-            gates = [index for index in rows.gates() if rows.columns[index].net == net]
-            chosen = [gates[count] for count in counts]
-            left, right = x[min(chosen)] - half_wide, x[max(chosen)] + half_wide
-            if len(chosen) == 1:
-                index = chosen[0]
-                left = x[index - 2] + half_wide + r["M1.b"]
-                right = x[index + 2] - half_wide - r["M1.b"]
+        for pin, (left, right) in bars.items():
             self.check_tracks(pin, left, right)
             canvas.pin(pin, left, bar_low, right, bar_high)
 
