@@ -305,6 +305,49 @@ DFFR_X1 keeps no record. Its generator is sized by the square law from its
 spec on every build, because the loop measures combinational arcs only, and
 the row ``loop:DFFR_X1:record`` says so.
 
+The targets of DFFR_X1's core are the ``targets`` section of
+specs/dffr_x1.yaml, which the square law does not read. Each target gives its
+limit, an upper bound in the unit of the figure's name, and its statistic,
+and a simulated figure also gives its corner and its point. ``make lib``
+measures them (guvora/core.py) after the characterisation, from the
+schematic, the drawn cell and the figures file that FlipFlopTest writes for
+that corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - read from
+     - statistic
+   * - ``devices``
+     - the MOS devices of build/spice/DFFR_X1.spice, each counted m times
+     - count
+   * - ``sites``
+     - the width of the drawn cell
+     - count
+   * - ``clk_to_q_ps``
+     - the CLK to Q delay tables at the spec's CLK slew and Q load
+     - mean of rise and fall
+   * - ``clk_capacitance_ff``
+     - the pin capacitance of CLK
+     - worst of rise and fall
+   * - ``clock_energy_fj``
+     - ``clock_energy_stored_j``, the energy of one CLK cycle that leaves Q unchanged
+     - worst of stored 0 and 1
+   * - ``setup_rise_ps``, ``setup_fall_ps``
+     - the setup tables of D at the spec's CLK and D slews
+     - value
+
+A table point must be a point of the file's own index, or the build stops.
+The pin capacitance and the clock energy have no table. They come from the
+pins run, which is made at the capacitance point of
+pdk/characterisation.yaml, so their spec names that point and the build stops
+when the two differ. Every figure is printed beside its limit and judged by
+the rules of the spec's figures above, under rows ``loop:DFFR_X1:FIGURE``. A
+figures file that is missing, or a figure in it that is missing or is not a
+number, stops ``make lib`` with one line and status 2, and so does a run
+without the corner of the targets when a pending list is given.
+
 Square-law example
 ------------------
 

@@ -7,7 +7,7 @@ import sys
 import time
 from pathlib import Path
 
-from guvora import ROOT, Error, cells, corners, lut, rad, sizing, template, tools
+from guvora import ROOT, Error, cells, core, corners, lut, rad, sizing, template, tools
 from guvora import loop as layout_loop
 from guvora import block as routed_block
 from guvora import platform as flow_platform
@@ -86,9 +86,18 @@ def lib(args):
     generators = generators_of_library(layout_template, args.build, args.cell)
     chosen = corners.select(args.corner)
     grid = grids.load()
+    logic_cells = [generator for generator in generators if generator.functions or generator.sequential]
+
+    # a flip-flop core's targets, whose corners this run must characterise
+    cores = {generator.name: core.read(generator.spec_path, generator.name) for generator in logic_cells if generator.spec_path.is_file()}
+    cores = {name: targets for name, targets in cores.items() if targets}
+    characterised = {corner.name for corner in chosen}
+    for name, targets in cores.items():
+        absent = sorted({target.corner for target in targets.values() if target.corner} - characterised)
+        if absent and rows is not None:
+            raise Error(f"{name}: its targets are at {', '.join(absent)}, which this run does not characterise")
 
     # extraction and characterisation
-    logic_cells = [generator for generator in generators if generator.functions or generator.sequential]
     netlists = tools.extract([generator.name for generator in logic_cells]) if logic_cells else {}
     tests = [
         (FlipFlopTest if generator.sequential else CombinationalTest)(generator, netlists[generator.name], corner, grid, folder=args.build / "char")
@@ -157,6 +166,15 @@ def lib(args):
             print(f"spec {name} {figure}: {layout_loop.shown(figure, figures[figure])} against {goal[figure]:g}, {state}{where}")
     for name in unrecorded:
         print(f"spec {name}: sized by the square law from its spec, with no record")
+    for generator in logic_cells:
+        targets = cores.get(generator.name)
+        if not targets:
+            continue
+        if {target.corner for target in targets.values() if target.corner} - characterised:
+            print(f"spec {generator.name}: its targets are not measured in a run without their corner")
+            continue
+        files = {test.corner.name: test.folder / "figures.json" for test in tests if test.cell == generator.name}
+        measured[generator.name] = core.check(generator, targets, files, args.build, grid)
     if rows is None:
         return 0
     problems = layout_loop.judge(measured, unrecorded, rows)

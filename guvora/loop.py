@@ -6,7 +6,7 @@ import tempfile
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from guvora import ROOT, Error, cells, corners, sizing, tools
+from guvora import ROOT, Error, cells, core, corners, sizing, tools
 from guvora.benches import Run, waveform
 from guvora.benches import grid as grids
 from guvora.benches.combinational import EDGES, CombinationalTest
@@ -30,6 +30,8 @@ def wanted(targets):
 
 
 def shown(name, value):
+    if name in core.FIGURES:
+        return core.shown(name, value)
     unit, digits = FIGURES[name]
     return f"{value:.{digits}f} {unit}"
 
@@ -235,8 +237,10 @@ def run(cell, spec, max_iter=None, start="record", log=print, root=ROOT, build=P
     return 1 if chosen.misses else 0
 
 
-# rows loop:CELL:FIGURE of signoff/pending, and loop:CELL:record for a cell that keeps no record
+# rows loop:CELL:FIGURE of signoff/pending, for the spec's figures and a flip-flop core's targets,
+# and loop:CELL:record for a cell that keeps no record
 ROW = re.compile(r"loop:([A-Z0-9_]+):(\w+)\s+(\S.*)")
+NAMES = (*FIGURES, *core.FIGURES)
 
 
 def listed(pending):
@@ -245,34 +249,41 @@ def listed(pending):
     rows = {}
     for number, text_line in pending_rows(path, "loop:"):
         match = ROW.fullmatch(text_line)
-        if not match or (match.group(2) not in FIGURES and match.group(2) != "record"):
-            raise Error(f"{path.name} line {number}: a loop row is loop:CELL:FIGURE with a figure of {', '.join(FIGURES)} or record, and a reason")
+        if not match or (match.group(2) not in NAMES and match.group(2) != "record"):
+            raise Error(f"{path.name} line {number}: a loop row is loop:CELL:FIGURE with a figure of {', '.join(NAMES)} or record, and a reason")
         rows[(match.group(1), match.group(2))] = match.group(3)
     return rows
 
 
 def judge(measured, unrecorded, rows):
-    """Problem lines: a miss without its row or its measured value, a row under a met figure, a record row that is wrong.
+    """Problem lines: a miss without its row or its measured value, a row under a met figure or under no figure, a record row that is wrong.
 
-    measured maps each cell to ({figure: value}, {figure: target}); unrecorded
-    lists the cells of the build that keep no record.
+    measured maps each cell to ({figure: value}, {figure: target}), the spec's
+    figures of a cell built from its record or the core targets of a cell
+    sized by the square law; unrecorded lists the cells of the build that
+    keep no record.
     """
     problems = []
     for cell, (figures, targets) in measured.items():
-        for name in FIGURES:
+        for name in targets:
             row = rows.get((cell, name))
             value = shown(name, figures[name])
-            if name in misses(figures, targets):
+            if figures[name] > targets[name]:
                 if row is None:
                     problems.append(f"loop:{cell}:{name} misses, {value} against {targets[name]:g}, and is not listed")
                 elif f"measured {value}" not in row:
                     problems.append(f"loop:{cell}:{name} is listed without its measured value, {value}")
             elif row is not None:
                 problems.append(f"loop:{cell}:{name} is listed but met, {value} against {targets[name]:g}")
-        if (cell, "record") in rows:
-            problems.append(f"loop:{cell}:record is listed, but {cell} is built from its record")
+        if cell not in unrecorded:
+            if (cell, "record") in rows:
+                problems.append(f"loop:{cell}:record is listed, but {cell} is built from its record")
+            problems += [f"loop:{cell}:{name} is listed, but {cell} has no target {name}" for (row_cell, name) in rows if row_cell == cell and name != "record" and name not in targets]
     for cell in unrecorded:
         if (cell, "record") not in rows:
             problems.append(f"{cell} keeps no record, and loop:{cell}:record is not listed")
-        problems += [f"loop:{cell}:{name} is listed, but {cell} keeps no record" for (row_cell, name) in rows if row_cell == cell and name != "record"]
+        targets = measured.get(cell, ({}, {}))[1]
+        for row_cell, name in rows:
+            if row_cell == cell and name != "record" and name not in targets:
+                problems.append(f"loop:{cell}:{name} is listed, but {cell} keeps no record" if name in FIGURES else f"loop:{cell}:{name} is listed, but {cell} has no target {name}")
     return problems

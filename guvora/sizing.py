@@ -14,6 +14,8 @@ GRID_NM = 5
 
 REQUIRED = {"cell", "load_ff", "delay_ps", "balance", "area_um2", "energy_fj"}
 OPTIONAL = {"tolerance": 0.01, "iterations": 8, "start": 2}
+# a flip-flop's targets section, which guvora.core reads and the square law does not use
+SECTIONS = {"targets"}
 
 
 @dataclass(frozen=True)
@@ -102,7 +104,7 @@ def read_targets(path, cell):
     path = Path(path)
     where = f"{cell} spec {path.name}"
     data = read_yaml(path, f"{cell} spec")
-    unknown = set(data) - REQUIRED - set(OPTIONAL)
+    unknown = set(data) - REQUIRED - set(OPTIONAL) - SECTIONS
     if unknown:
         raise Error(f"{where}: unknown key {sorted(unknown)[0]}; a spec file holds targets only")
     missing = REQUIRED - set(data)

@@ -64,7 +64,11 @@ TMRDFFR_X1's size (`doc/budget.rst`).
 spec's delay, energy and area on the extracted cell as the loop does, and
 fails on a miss that has no `loop:CELL:FIGURE` row in `signoff/pending` with
 its measured value, or on a row under a met figure. DFFR_X1 is still sized by
-the square law from its spec on every build.
+the square law from its spec on every build. The targets of its core (device
+count, sites, CLK to Q, CLK capacitance, clock energy and setup, in the
+`targets` section of `specs/dffr_x1.yaml`) are measured from its schematic,
+its drawn cell and its typ_3p3V_25C characterisation, and judged by the same
+`loop:DFFR_X1:FIGURE` rows (`doc/sizing.rst`).
 
 The sizing framework (described in `doc/sizing.rst`) has four commands of
 its own, written here as `guvora` for `env PYTHONPATH=. .venv/bin/python3 -m guvora`:
