@@ -81,6 +81,10 @@ PULSES = ("clock_high", "clock_low", "reset_clock_low", "reset_clock_high")
 
 
 @dataclass(frozen=True)
+# Newton iterations of the leakage operating point
+LEAKAGE_ITERATIONS = 500
+
+
 class Trial:
     """One transient from the reset state: the history that sets the flop, then the measured edges.
 
@@ -476,7 +480,9 @@ class FlipFlopTest(Characterisation):
             power = " ".join(f"- {vdd * level:g} * i(vin_{pin.lower()}_{index})" for pin, level in inputs.items())
             controls += [f"let leakage{index} = - {vdd:g} * i(vvdd_{index}) {power}", f'echo "leakage {index} = $&leakage{index}"']
             controls += [f"let level{index} = v({nodes[self.output]})", f'echo "level {index} {self.output} = $&level{index}"']
-        lines += [".option " + self.setting().options] + controls + ["quit", ".endc", ".end"]
+        # After its 100 iterations the operating point falls back to gmin stepping, which loses
+        # the nodesets of latches whose feedback is clocked, so Newton gets room to converge from them.
+        lines += [".option " + self.setting().options + f" itl1={LEAKAGE_ITERATIONS}"] + controls + ["quit", ".endc", ".end"]
         return "\n".join(lines) + "\n"
 
     def generate_testbench(self):
