@@ -1,4 +1,4 @@
-"""DFFR_X1: the NAND gates read back from the drawn columns, the feedback option, pins and a transient of the schematic."""
+"""DFFR_X1: the devices read back from the drawn columns, the feedback option, pins and a transient of the schematic."""
 
 import re
 import shutil
@@ -24,45 +24,55 @@ def sized(session, **options):
     return generator
 
 
-def nands(devices):
-    """Each output's NMOS chain to VSS (gates from the output down) and its PMOS gates to VDD."""
-    nmos = [device for device in devices if device[0].startswith("XMN")]
-    pmos = [device for device in devices if device[0].startswith("XMP")]
-    found = {}
-    drivers = {net for name, drain, gate, source, *_ in pmos for net in (drain, source) if net != "VDD"}
-    for output in drivers:
-        chain, node, used = [], output, set()
-        while node != "VSS":
-            step = [device for device in nmos if node in (device[1], device[3]) and device[0] not in used]
-            if len(step) != 1:
-                raise AssertionError(f"{output}: the NMOS stack branches or ends at {node}")
-            name, drain, gate, source = step[0][:4]
-            used.add(name)
-            chain.append(gate)
-            node = source if drain == node else drain
-        parallel = sorted(gate for name, drain, gate, source, *_ in pmos if {drain, source} == {output, "VDD"})
-        found[output] = (tuple(chain), parallel)
-    return found
+# every device of the core as (row, gate, {drain, source}), with "*" for a node inside a stack
+CORE = [
+    ("n", "CLK", {"clk_n", "VSS"}), ("p", "CLK", {"clk_n", "VDD"}),
+    ("n", "clk_n", {"clk_p", "VSS"}), ("p", "clk_n", {"clk_p", "VDD"}),
+    ("n", "D", {"d_n", "VSS"}), ("p", "D", {"d_n", "VDD"}),
+    # clocked inverter into the master, open while CLK is low
+    ("n", "d_n", {"VSS", "*"}), ("n", "clk_n", {"*", "master"}), ("p", "d_n", {"VDD", "*"}), ("p", "clk_p", {"*", "master"}),
+    # NAND of master and RESET_B
+    ("n", "RESET_B", {"VSS", "*"}), ("n", "master", {"*", "master_n"}), ("p", "RESET_B", {"VDD", "master_n"}), ("p", "master", {"VDD", "master_n"}),
+    # the master's clocked feedback, on while CLK is high
+    ("n", "clk_p", {"master", "*"}), ("n", "master_n", {"*", "VSS"}), ("p", "clk_n", {"master", "*"}), ("p", "master_n", {"*", "VDD"}),
+    # transmission gate into the slave, open while CLK is high
+    ("n", "clk_p", {"master_n", "slave_n"}), ("p", "clk_n", {"master_n", "slave_n"}),
+    # the slave's clocked NAND of slave and RESET_B, on while CLK is low, with an unclocked reset pull-up
+    ("n", "clk_n", {"slave_n", "*"}), ("n", "slave", {"*"}), ("n", "RESET_B", {"*", "VSS"}),
+    ("p", "clk_p", {"slave_n", "*"}), ("p", "slave", {"*", "VDD"}), ("p", "RESET_B", {"VDD", "slave_n"}),
+    ("n", "slave_n", {"slave", "VSS"}), ("p", "slave_n", {"slave", "VDD"}),
+    ("n", "slave_n", {"Q", "VSS"}), ("p", "slave_n", {"Q", "VDD"}),
+]
 
 
-def test_columns_draw_the_nand_gates_of_the_design(slow_session):
+def read_back(devices, ports):
+    """The devices as (row, gate, {drain, source}) with every net that is not a named node as "*", sorted."""
+    named = set(ports) | {"clk_n", "clk_p", "d_n", "master", "master_n", "slave", "slave_n"}
+    found = []
+    for name, drain, gate, source, *_ in devices:
+        found.append((name[2].lower(), gate, frozenset(net if net in named else "*" for net in (drain, source))))
+    return sorted(found, key=repr)
+
+
+def wanted(table):
+    return sorted(((row, gate, frozenset(nets)) for row, gate, nets in table), key=repr)
+
+
+def test_columns_draw_the_devices_of_the_core(slow_session):
     generator = sized(slow_session)
-    found = nands(generator.devices())
-    wanted = {output: inputs for pair in PAIRS for output, inputs, _ in pair}
-    assert set(found) == set(wanted)
-    for output, inputs in wanted.items():
-        chain, parallel = found[output]
-        assert chain == inputs, output
-        assert parallel == sorted(inputs), output
+    assert read_back(generator.devices(), generator.pins) == wanted(CORE)
+    assert len(generator.devices()) == 30
 
 
-def test_nand3_columns_share_the_supply_and_alternate_the_pmos_contacts():
-    columns = gate_columns("y", ("a", "b", "c"), "latch", mirrored=False)
-    contacts = [column for column in columns if isinstance(column, Contact)]
-    assert contacts == [Contact("y", "y"), Contact(None, "VDD"), Contact(None, "y"), Contact("VSS", "VDD")]
-    assert [column[0] for column in columns if isinstance(column, tuple)] == ["a", "b", "c"]
-    mirrored = gate_columns("y", ("a", "b", "c"), "latch", mirrored=True)
-    assert mirrored == columns[::-1]
+def test_every_inner_node_joins_two_devices_of_one_row(slow_session):
+    generator = sized(slow_session)
+    named = set(generator.pins) | {"clk_n", "clk_p", "d_n", "master", "master_n", "slave", "slave_n"}
+    ends = {}
+    for name, drain, gate, source, *_ in generator.devices():
+        for net in (drain, source):
+            if net not in named:
+                ends.setdefault(net, []).append(name[2])
+    assert ends and all(len(rows) == 2 and len(set(rows)) == 1 for rows in ends.values())
 
 
 def test_storage_nodes_are_nets_of_the_schematic(slow_session, tmp_path):
@@ -75,16 +85,14 @@ def test_storage_nodes_are_nets_of_the_schematic(slow_session, tmp_path):
     assert re.search(r"^\.subckt DFFR_X1 D CLK RESET_B Q VDD VSS$", path.read_text(), re.M)
 
 
-def test_feedback_from_an_input_replaces_the_slave_node_at_the_holding_gate(slow_session, tmp_path):
+def test_feedback_from_an_input_replaces_the_slave_node_at_the_holding_nand(slow_session, tmp_path):
     generator = sized(slow_session, feedback="input")
-    found = nands(generator.devices())
-    assert found["slave_n"][0] == ("FB", "rs", "RESET_B")
-    assert found["slave"][0] == ("slave_n", "ss")
+    table = [(row, "FB" if gate == "slave" else gate, nets) for row, gate, nets in CORE if "slave" not in nets]
+    assert read_back(generator.devices(), generator.pins) == wanted(table)
     path = tmp_path / "core.spice"
     generator.generate_netlist(path)
     assert ".subckt DFFR_X1 D CLK RESET_B Q VDD VSS FB" in path.read_text()
-    keeper = nands(sized(slow_session).devices())
-    assert keeper["slave_n"][0] == ("slave", "rs", "RESET_B")
+    assert generator.storage["slave"] == ("Q", "slave_n")
 
 
 def test_unknown_feedback_is_refused(slow_session):
@@ -92,12 +100,12 @@ def test_unknown_feedback_is_refused(slow_session):
         FlipFlop("DFFR_X1", session=slow_session, feedback="vote")
 
 
-def test_committed_spec_fits_one_finger_and_48_sites(slow_session):
+def test_committed_spec_fits_one_finger_and_36_sites(slow_session):
     generator = sized(slow_session)
     assert generator.sizing.converged
     assert set(generator.sizing.fingers.values()) == {1}
-    assert generator.sites == 48
-    assert generator.area_um2 == pytest.approx(116.12, abs=0.01)
+    assert generator.sites == 36
+    assert generator.area_um2 == pytest.approx(87.09, abs=0.01)
 
 
 def test_pins_reaching_too_few_tracks_are_refused(slow_session, tmp_path):

@@ -80,11 +80,11 @@ CONSTRAINTS = ("setup_rise", "setup_fall", "hold_rise", "hold_fall", "recovery",
 PULSES = ("clock_high", "clock_low", "reset_clock_low", "reset_clock_high")
 
 
-@dataclass(frozen=True)
 # Newton iterations of the leakage operating point
 LEAKAGE_ITERATIONS = 500
 
 
+@dataclass(frozen=True)
 class Trial:
     """One transient from the reset state: the history that sets the flop, then the measured edges.
 
