@@ -121,7 +121,6 @@ def drawn(tmp_path_factory):
     return draw_into(tmp_path_factory, "DFFR_X1")
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason="the flip-flop generator still picks its pin gates by list index and stops with an IndexError")
 def test_a_missing_pin_gate_gives_exit_2_and_one_line(drawn, root, tmp_path):
     copy = copy_project(tmp_path / "copy")
     subprocess.run(["patch", "-p1", "-s", "-i", str(root / "tests" / "faults" / "dffr_x1_no_d_gate.patch")], cwd=copy, check=True)
