@@ -297,7 +297,12 @@ section of pdk/characterisation.yaml.
      - 1 deck
 
 The constraint tables take the first, middle and last slews of the index
-(0.03, 0.2 and 1.5 ns), so that OpenSTA interpolates inside them. A
+(0.03, 0.2 and 1.5 ns), so that OpenSTA interpolates inside them. In every
+setup and hold run CLK is high after the history and falls at the quick slew
+2 ns before the capture edge (both at 50%), and at the middle point each
+setup and hold is searched again with CLK low for 0.8 ns, the larger value
+being published in Liberty and both being kept in figures.json
+(``low_phases`` in pdk/characterisation.yaml). A
 constraint is the offset of the constrained edge to the CLK edge, both at
 50%, positive when the constrained edge comes first for setup and recovery
 and when it comes after CLK for hold and removal. The flop passes an offset

@@ -41,9 +41,10 @@ def constraint(base, clock_step, pin_step):
 
 
 def make_results(grid):
-    """SI figures as FlipFlopTest.check_results() gives them; rise and fall differ in every pair, and the middle hold is negative."""
+    """SI figures as FlipFlopTest.check_results() gives them; rise and fall differ in every pair, and the middle hold is negative.
+    At the middle point the setup takes its 2 ns low phase and the hold its 0.8 ns one."""
     ns, pj, ff = 1e-9, 1e-12, 1e-15
-    return {
+    results = {
         "timing": {
             ("CLK", "Q"): {
                 "type": "rising_edge",
@@ -78,8 +79,15 @@ def make_results(grid):
             "RESET_B": {"rise": 2.5 * ff, "fall": 2.7 * ff, "capacitance": 2.7 * ff},
         },
         "clock_energy": {"rise": 21e-15, "fall": 17e-15},
+        "clock_energy_stored": {0: 36e-15, 1: 40e-15},
         "leakage": [{"when": "!CLK&!D&RESET_B&!Q", "power": 110e-12}, {"when": "!CLK&D&RESET_B&Q", "power": 160e-12}],
     }
+    tables = results["constraints"]
+    results["constraint_phases"] = {
+        ("D", "setup"): {edge: {2.0: tables[("D", "setup")][edge][1, 1], 0.8: tables[("D", "setup")][edge][1, 1] - 0.034 * ns} for edge in ("rise", "fall")},
+        ("D", "hold"): {edge: {2.0: tables[("D", "hold")][edge][1, 1] - 0.016 * ns, 0.8: tables[("D", "hold")][edge][1, 1]} for edge in ("rise", "fall")},
+    }
+    return results
 
 
 @pytest.fixture(scope="module")
@@ -290,6 +298,16 @@ def test_published_reset_width_is_the_pulse_entry(cell, results):
     assert published != pytest.approx(detail["clk_low"] * 1e9)
 
 
+def test_middle_setup_and_hold_are_the_larger_low_phase(cell, results):
+    d = cell.one("pin", "D")
+    for timing_type, kind in (("setup_rising", "setup"), ("hold_rising", "hold")):
+        for edge in ("rise", "fall"):
+            middle = float(timing(d, "CLK", timing_type).one(f"{edge}_constraint").table()[1][1])
+            cases = results["constraint_phases"][("D", kind)][edge]
+            assert middle == pytest.approx(max(cases.values()) * 1e9, rel=1e-5)
+            assert middle != pytest.approx(min(cases.values()) * 1e9, rel=1e-5)
+
+
 def test_leakage_per_state_and_the_mean(cell, results):
     states = {group.attributes["when"]: float(group.attributes["value"]) for group in cell.find("leakage_power")}
     assert states == {state["when"]: pytest.approx(state["power"] * 1e12) for state in results["leakage"]}
@@ -435,6 +453,12 @@ def with_nan(table):
         (("constraints", ("D", "hold"), "rise"), lambda table: table - 0.3e-9, r"setup plus hold of the rise is -?[0-9.]+ ns at row 1, column 1, a window below 0"),
         (("capacitance", "CLK", "fall"), "a lot", r"capacitance CLK fall is not a table of numbers"),
         (("leakage",), [], r"leakage is not a list of states"),
+        (("constraint_phases", ("D", "setup"), "fall", 0.8), lambda value: value + 0.035e-9, r"constraints \(D, setup\) fall is 0.221 ns at the middle point, below its case with CLK low for 0.8 ns of 0.222 ns"),
+        (("constraint_phases", ("D", "hold"), "rise", 2.0), lambda value: value + 0.017e-9, r"constraints \(D, hold\) rise is -0.057 ns at the middle point, below its case with CLK low for 2 ns of -0.056 ns"),
+        (("constraint_phases", ("D", "hold"), "rise", 0.8), float("nan"), r"constraint_phases \(D, hold\) rise at 0.8 ns is nan"),
+        (("constraint_phases", ("D", "hold"), "fall"), {}, r"constraint_phases \(D, hold\) fall is not a dictionary of values by low phase in ns"),
+        (("constraint_phases", ("RESET_B", "recovery")), {"rise": {2.0: 0.1e-9}}, r"constraint_phases holds \('RESET_B', 'recovery'\), which is no setup or hold of D by edge"),
+        (("constraint_phases",), [0.2e-9], r"constraint_phases is not a dictionary of constraints by low phase"),
     ],
 )
 def test_garbled_results_fail_with_one_line(grid, results, path, value, message):

@@ -11,7 +11,7 @@ from guvora.files import read_yaml
 PATH = ROOT / "pdk" / "characterisation.yaml"
 
 TRANSIENT = ["start", "settle", "settle_per_pf", "steps_per_edge", "settled_share"]
-SEQUENTIAL = ["constraint_slews", "pulse_slew", "load", "pushout", "steps", "bracket", "pulse_bracket", "far", "history", "settle"]
+SEQUENTIAL = ["constraint_slews", "low_phases", "pulse_slew", "load", "pushout", "steps", "bracket", "pulse_bracket", "far", "history", "settle"]
 
 # kinds of deck, each with its own ngspice options and maximum time step
 DECKS = ["combinational_arc", "flip_flop_arc", "constraint_search", "pulse_search", "path_chain"]
@@ -31,6 +31,7 @@ class Sequential:
     """The flip-flop settings: constraint table slews, search and transient, in ns and pF."""
 
     constraint_slews: tuple
+    low_phases: tuple
     pulse_slew: float
     load: float
     pushout: float
@@ -129,7 +130,32 @@ def _exact_keys(section, wanted, path, where, noun="key"):
         raise Error(f"{path}: {where} has the unknown {noun} {', '.join(map(str, unknown))}")
 
 
-def _sequential(data, path, slews, loads, shape, low, high):
+def _parts(shape, low, delay, high, slew):
+    """(time from the start of an input edge to its delay crossing, from there to its end) in ns at a slew."""
+    times, shares = np.array([point[0] for point in shape]), np.array([point[1] for point in shape])
+    times = (times - times[0]) * slew / (np.interp(high, shares, times) - np.interp(low, shares, times))
+    middle = float(np.interp(delay, shares, times))
+    return middle, float(times[-1]) - middle
+
+
+def _low_phases(value, path, slews, constraint_slews, shape, low, delay, high):
+    """The CLK low phases before the capture edge of setup and hold, the first being the tables'. Each must hold the
+    quick CLK fall after its 50% crossing and the capture rise before it, at the largest CLK slew that it runs with."""
+    if not isinstance(value, list) or not value:
+        raise Error(f"{path}: sequential low_phases needs a list of CLK low times in ns, the first for the tables")
+    phases = tuple(_number(entry, "sequential low_phases entry") for entry in value)
+    if len(set(phases)) != len(phases):
+        raise Error(f"{path}: sequential low_phases {', '.join(f'{phase:g}' for phase in phases)} repeats a phase")
+    fall = _parts(shape, low, delay, high, slews[0])[1]
+    for position, phase in enumerate(phases):
+        slew = constraint_slews[-1] if position == 0 else constraint_slews[len(constraint_slews) // 2]
+        need = fall + _parts(shape, low, delay, high, slew)[0]
+        if phase <= need:
+            raise Error(f"{path}: sequential low_phases entry {phase:g} ns is no longer than the CLK edges around it at {slew:g} ns, {need:.3g} ns from 50% to 50%")
+    return phases
+
+
+def _sequential(data, path, slews, loads, shape, low, delay, high):
     """The sequential: section; every key is needed, slews and load lie inside the grid's index, and the shortest
     pulse is no shorter than its edges, so that a bisection moves the second edge without overlap."""
     section = data.get("sequential")
@@ -146,12 +172,12 @@ def _sequential(data, path, slews, loads, shape, low, high):
     if not values["pushout"] < 1:
         raise Error(f"{path}: sequential pushout {values['pushout']:g} is not a share below 1")
     pulse_bracket = _pair(section["pulse_bracket"], "sequential pulse_bracket", positive=True)
-    times, shares = np.array([point[0] for point in shape]), np.array([point[1] for point in shape])
-    ramp = (times[-1] - times[0]) * values["pulse_slew"] / (np.interp(high, shares, times) - np.interp(low, shares, times))
+    ramp = sum(_parts(shape, low, delay, high, values["pulse_slew"]))
     if pulse_bracket[0] < ramp:
         raise Error(f"{path}: sequential pulse_bracket starts at {pulse_bracket[0]:g} ns, shorter than its edges of {ramp:.3g} ns at the pulse_slew")
     return Sequential(
         constraint_slews=constraint_slews,
+        low_phases=_low_phases(section["low_phases"], path, slews, constraint_slews, shape, low, delay, high),
         steps=_count(section["steps"], "sequential steps", 1),
         bracket=_pair(section["bracket"], "sequential bracket", positive=False),
         pulse_bracket=pulse_bracket,
@@ -213,5 +239,5 @@ def load(path=PATH):
         raise Error(f"{path}: the capacitance point must be mean or [slew index, load index] from 1")
     values["steps_per_edge"] = int(values["steps_per_edge"])
     shape = _waveform(data.get("waveform"), path)
-    sequential = _sequential(data, path, slews, loads, shape, low, high)
+    sequential = _sequential(data, path, slews, loads, shape, low, delay, high)
     return Grid(slews, loads, delay, low, high, decks=_decks(data, path), window=window, capacitance_point=point, waveform=shape, sequential=sequential, **values)

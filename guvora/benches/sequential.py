@@ -15,8 +15,9 @@ process that tools.pool runs beside the others:
     leakage
         one operating point of a copy of the cell in each state, held by
         nodesets on the storage nodes that the generator names
-    KIND/I_J and KIND/pulse
-        one search each: the reference run with the edge far away, then a
+    KIND/I_J, KIND/I_J_lowP and KIND/pulse
+        one search each (lowP: a setup or hold at the middle point with CLK
+        low for P ns): the reference run with the edge far away, then a
         bisection of the bracket in the control block, each step one
         transient that judges itself and moves the bracket; the runs at
         the bracket's ends follow when the steps saw no failure or no pass
@@ -44,12 +45,17 @@ dictionary that liberty.flop() and verilog.flop() read:
     constraints, (3, 3) arrays, rows CLK slew, columns constrained pin slew
         ("D", "setup"), ("D", "hold"): {"rise": ..., "fall": ...}
         ("RESET_B", "recovery"), ("RESET_B", "removal"): {"rise": ...}
+    constraint_phases: ("D", "setup"), ("D", "hold"): {"rise": {low phase in
+        ns: s}, "fall": ...} at the middle point, the published entry being
+        the largest
     constraint_slews: the three slews of both constraint axes, in ns
     pulse: ("CLK", "high"), ("CLK", "low"), ("RESET_B", "low") in s
     pulse_detail: ("RESET_B", "low"): {"clk_low": s, "clk_high": s}, the
         published width being the larger
     capacitance: pin -> {"rise", "fall", "capacitance"} for D, CLK, RESET_B
     clock_energy: {"rise": J, "fall": J} of CLK edges that leave Q unchanged
+    clock_energy_stored: {0: J, 1: J}, one CLK rise and one fall that leave
+        Q at that level
     leakage: [{"when": ..., "power": W}] with Q stored 0 and 1
 
 The generator handed in has name, pins (D CLK RESET_B Q VDD VSS), area_um2,
@@ -78,6 +84,9 @@ ENDS = 0.1
 # the searches: constraints on a (CLK slew, constrained slew) grid, and pulse widths
 CONSTRAINTS = ("setup_rise", "setup_fall", "hold_rise", "hold_fall", "recovery", "removal")
 PULSES = ("clock_high", "clock_low", "reset_clock_low", "reset_clock_high")
+
+# the searches that hold CLK low for a set phase before the capture edge
+PHASED = ("setup_rise", "setup_fall", "hold_rise", "hold_fall")
 
 
 @dataclass(frozen=True)
@@ -121,6 +130,20 @@ class Outcome:
 
     works: bool
     delay: float
+
+
+def clock_energies(energy, where, output):
+    """From {(edge, stored level): [J]} of CLK edges that leave Q alone, the energy of each edge as the mean over the
+    stored levels of each one's mean, and that of a whole CLK cycle (one rise and one fall) at each stored level."""
+    means = {}
+    for edge, stored in itertools.product(("rise", "fall"), (0, 1)):
+        values = energy.get((edge, stored))
+        if not values:
+            raise Error(f"{where} has no CLK {edge} that leaves {output} at {stored}")
+        means[edge, stored] = float(np.mean(values))
+    by_edge = {edge: float(np.mean([means[edge, 0], means[edge, 1]])) for edge in ("rise", "fall")}
+    by_stored = {stored: means["rise", stored] + means["fall", stored] for stored in (0, 1)}
+    return by_edge, by_stored
 
 
 def widest(cases):
@@ -267,21 +290,31 @@ class FlipFlopTest(Characterisation):
         self.results = None
 
     # trials
-    def trial(self, kind, offset, slews):
-        """The run of a constraint or pulse kind at offset (ns); slews (ns) are (CLK, constrained pin), or the pulse slew twice."""
+    def trial(self, kind, offset, slews, phase=None):
+        """The run of a constraint or pulse kind at offset (ns); slews (ns) are (CLK, constrained pin), or the pulse slew twice.
+
+        A setup or hold run leaves CLK high after its history and lets it fall
+        phase ns (the tables' low phase when None) before the capture rise,
+        both at 50%, so that CLK has been low for the same time at every
+        offset. The fall takes the quick slew, because a fall at the CLK slew
+        of 1.5 ns lasts 4.4 ns past its 50% crossing and would never let CLK
+        reach 0 in a 2 ns phase.
+        """
         clock, data, reset = self.clock, self.data, self.reset
         low = ((reset, 0), (clock, 0), (data, 0))
         high = ((reset, 0), (clock, 0), (data, 1))
         related, constrained = slews
+        phase = self.settings.low_phases[0] if phase is None else phase
+        fall = (clock, -phase, self.grid.slews[0])
         trials = {
-            # D rises offset before the CLK rise, which takes it: Q 0 to 1
-            "setup_rise": lambda: Trial(low, (reset,), ((data, -offset, constrained), (clock, 0.0, related)), 1, 0, 1),
-            # D falls offset before the CLK rise after Q was set to 1: Q 1 to 0
-            "setup_fall": lambda: Trial(high, (reset, clock, clock), ((data, -offset, constrained), (clock, 0.0, related)), 1, 1, 0),
-            # D rises offset after the CLK rise that takes its 0, after Q was set to 1 and CLK and D fell together: Q 1 to 0
-            "hold_rise": lambda: Trial(high, (reset, clock, (clock, data)), ((clock, 0.0, related), (data, offset, constrained)), 0, 1, 0),
-            # D falls offset after the CLK rise that takes its 1: Q 0 to 1
-            "hold_fall": lambda: Trial(high, (reset,), ((clock, 0.0, related), (data, offset, constrained)), 0, 0, 1),
+            # CLK takes D=0, falls, D rises offset before the CLK rise, which takes it: Q 0 to 1
+            "setup_rise": lambda: Trial(low, (reset, clock), (fall, (data, -offset, constrained), (clock, 0.0, related)), 2, 0, 1),
+            # CLK takes D=1, falls, D falls offset before the CLK rise: Q 1 to 0
+            "setup_fall": lambda: Trial(high, (reset, clock), (fall, (data, -offset, constrained), (clock, 0.0, related)), 2, 1, 0),
+            # CLK takes D=1 and D falls, CLK falls and the CLK rise takes D=0, D rises offset after it: Q 1 to 0
+            "hold_rise": lambda: Trial(high, (reset, clock, data), (fall, (clock, 0.0, related), (data, offset, constrained)), 1, 1, 0),
+            # CLK takes D=0 and D rises, CLK falls and the CLK rise takes D=1, D falls offset after it: Q 0 to 1
+            "hold_fall": lambda: Trial(low, (reset, clock, data), (fall, (clock, 0.0, related), (data, offset, constrained)), 1, 0, 1),
             # RESET_B rises offset before the CLK rise, which takes D=1: Q 0 to 1
             "recovery": lambda: Trial(high, (), ((reset, -offset, constrained), (clock, 0.0, related)), 1, 0, 1),
             # RESET_B rises offset after the CLK rise, which must not take D=1: Q stays 0
@@ -511,19 +544,38 @@ class FlipFlopTest(Characterisation):
         return self.whole(kind)[1] + self.settings.far
 
     def search_slews(self, label):
-        """(CLK slew, constrained slew) in ns of a search point: i_j on the constraint grid, or the pulse slew."""
+        """(CLK slew, constrained slew) in ns of a search point: i_j on the constraint grid, i_j_lowP at a low phase of
+        P ns, or the pulse slew."""
         if label == "pulse":
             return (self.settings.pulse_slew,) * 2
-        i, j = (int(index) for index in label.split("_"))
+        i, j = (int(index) for index in label.split("_")[:2])
         return self.settings.constraint_slews[i], self.settings.constraint_slews[j]
 
+    def search_phase(self, label):
+        """The CLK low phase (ns) of a search point, None for the tables' own."""
+        words = label.split("_")
+        if len(words) < 3:
+            return None
+        phases = {f"low{phase:g}": phase for phase in self.settings.low_phases[1:]}
+        if len(words) != 3 or words[2] not in phases:
+            others = ", ".join(f"{phase:g} ns" for phase in phases.values()) or "none"
+            raise Error(f"{self.cell}: search point {label} names none of the other low phases ({others})")
+        return phases[words[2]]
+
+    def phase_label(self, phase):
+        """The label of a setup or hold search at the middle point of the tables under another low phase (ns)."""
+        middle = len(self.settings.constraint_slews) // 2
+        return f"{middle}_{middle}_low{phase:g}"
+
     def searches(self):
-        """(kind, label) of every search: each constraint at each point of its grid, each pulse once."""
+        """(kind, label) of every search: each constraint at each point of its grid, each setup and hold at the middle
+        point under every other low phase, and each pulse once."""
         size = len(self.settings.constraint_slews)
         found = [(kind, f"{i}_{j}") for kind in CONSTRAINTS for i in range(size) for j in range(size)]
+        found += [(kind, self.phase_label(phase)) for kind in PHASED for phase in self.settings.low_phases[1:]]
         return found + [(kind, "pulse") for kind in PULSES]
 
-    def bisection(self, kind, slews):
+    def bisection(self, kind, slews, phase=None):
         """Each source of a bisection step as a linear function of the offset x and of the block's shift, both in s.
 
         The runs at both ends of the bracket are laid out with the block far
@@ -536,7 +588,7 @@ class FlipFlopTest(Characterisation):
         """
         low, high = self.whole(kind)
         load = self.settings.load
-        trials = [self.trial(kind, offset, slews) for offset in (low, high)]
+        trials = [self.trial(kind, offset, slews, phase) for offset in (low, high)]
         far = 1e3 + max(self.place(trial, load).end for trial in trials)
         placed = [self.place(trial, load, far) for trial in trials]
 
@@ -570,21 +622,21 @@ class FlipFlopTest(Characterisation):
         control block, each step one transient that judges itself as judge() does and writes stepK; the ends of the
         bracket run after the steps when the steps saw no failure or no pass. Returns the deck and its outputs."""
         s, grid, vdd = self.settings, self.grid, self.corner.vdd
-        slews = self.search_slews(label)
+        slews, phase = self.search_slews(label), self.search_phase(label)
         load, columns = s.load, self.search_columns()
         q = f"v({self.output.lower()})"
         low, high = self.whole(kind)
         threshold = grid.delay * vdd
         setting = self.setting(kind)
         step = f"{setting.max_step:.4g}n"
-        lines = self._circuit(f"{kind} search at slews {slews[0]:g} and {slews[1]:g} ns", setting)
+        lines = self._circuit(f"{kind} search {self.point_text(label)}", setting)
         lines += [".control", "set wr_singlescale", "set wr_vecnames", f"save {' '.join(columns)}"]
         # vectors made before the first analysis live in the constant plot, through every destroy all
         lines += ["let limit = 0", "let k = 0", "let x = 0", f"let lo = {low * 1e-9:.12g}", f"let hi = {high * 1e-9:.12g}"]
         lines += ["let seenpass = 0", "let seenfail = 0", "let run = 0", "let shift = 0", "let tstop = 0", "let tlim = 0", f"alter cload = {load:g}p"]
         outputs = []
         if self.pushed(kind):
-            trial = self.trial(kind, self.far(kind), slews)
+            trial = self.trial(kind, self.far(kind), slews, phase)
             placed = self.place(trial, load)
             lines += [f"alter @vin_{pin.lower()}[pwl] = [ {self._pwl(level, placed.edges[pin])} ]" for pin, level in trial.start]
             lines += [f"tran {step} {placed.end:.6g}n 0 {step}", f"wrdata reference.txt {' '.join(columns)}"]
@@ -594,14 +646,14 @@ class FlipFlopTest(Characterisation):
                 "destroy all",
             ]
             outputs.append("reference.txt")
-        sources, starts, ends, (reference, moving), begin = self.bisection(kind, slews)
+        sources, starts, ends, (reference, moving), begin = self.bisection(kind, slews, phase)
         for pin, (times, values, moves, block) in sources.items():
             name = pin.lower()
             # each value in parentheses, since compose reads "0 -1" as one difference
             lines.append(f"compose base_{name} values " + " ".join(f"({time * 1e-9:.12g}) ({vdd * value:.6g})" for time, value in zip(times, values)))
             lines.append(f"compose move_{name} values " + " ".join(f"({move:g}) (0)" for move in moves))
             lines.append(f"compose block_{name} values " + " ".join(f"({int(flag)}) (0)" for flag in block))
-        trial = self.trial(kind, low, slews)
+        trial = self.trial(kind, low, slews, phase)
         target = trial.after * vdd
 
         def largest(terms):
@@ -686,7 +738,7 @@ class FlipFlopTest(Characterisation):
         differs from the run's is an error.
         """
         s = self.settings
-        slews = self.search_slews(label)
+        slews, phase = self.search_slews(label), self.search_phase(label)
         folder = self.folder / kind / label
         path = folder / "deck.log"
         if not path.is_file():
@@ -701,10 +753,10 @@ class FlipFlopTest(Characterisation):
                     raise Error(f"{self.cell}: {kind} search {label}: cannot read {line.strip()!r}") from None
         limit = None
         if self.pushed(kind):
-            trial = self.trial(kind, self.far(kind), slews)
+            trial = self.trial(kind, self.far(kind), slews, phase)
             outcome = self.outcome(folder / "reference.txt", trial, self.place(trial, s.load))
             if not outcome.works or outcome.delay is None:
-                raise Error(f"{self.cell}: {kind} at slews {slews[0]:g} and {slews[1]:g} ns fails with the edge far away ({folder})")
+                raise Error(f"{self.cell}: {kind} {self.point_text(label)} fails with the edge far away ({folder})")
             limit = (1 + s.pushout) * outcome.delay
         low, high = self.whole(kind)
         lo, hi = low, high
@@ -716,7 +768,7 @@ class FlipFlopTest(Characterisation):
                 continue
             if k not in verdicts:
                 raise Error(f"{self.cell}: {kind} search {label} printed no verdict for step {k} ({path})")
-            trial = self.trial(kind, x, slews)
+            trial = self.trial(kind, x, slews, phase)
             outcome = self.outcome(folder / f"step{k}", trial, self.place(trial, s.load))
             verdict = passes(outcome, limit)
             if verdict != verdicts[k]:
@@ -733,9 +785,12 @@ class FlipFlopTest(Characterisation):
         try:
             return constraint_value(points, limit)[0]
         except Error as error:
-            slews = self.search_slews(label)
             low, high = self.whole(kind)
-            raise Error(f"{self.cell}: {kind} at slews {slews[0]:g} and {slews[1]:g} ns, bracket {low:g} to {high:g} ns: {error}") from None
+            raise Error(f"{self.cell}: {kind} {self.point_text(label)}, bracket {low:g} to {high:g} ns: {error}") from None
+
+    def point_text(self, label):
+        slews, phase = self.search_slews(label), self.search_phase(label)
+        return f"at slews {slews[0]:g} and {slews[1]:g} ns" + (f" with CLK low for {phase:g} ns" if phase is not None else "")
 
     def outcome(self, path, trial, placed):
         return judge(waveform.read(path, self.search_columns()), trial, placed, self.output, self.corner.vdd, self.grid)
@@ -799,8 +854,8 @@ class FlipFlopTest(Characterisation):
         return figures
 
     def read_pins(self, powers):
-        """Pin capacitance of each input and the internal energy of CLK edges that leave Q alone, from the pins runs,
-        each energy less the static power of the state before its edge (powers, by when)."""
+        """Pin capacitance of each input, and the internal energy of CLK edges that leave Q alone, by edge and by stored
+        level, from the pins runs, each energy less the static power of the state before its edge (powers, by when)."""
         grid, vdd = self.grid, self.corner.vdd
         load = self.capacitance_load()
         columns = self.pins_columns()
@@ -836,14 +891,7 @@ class FlipFlopTest(Characterisation):
             if not rise or not fall:
                 raise Error(f"{self.cell}: the pins run moves {pin} only one way")
             capacitance[pin] = pin_capacitance(float(np.mean(rise)), float(np.mean(fall)))
-        # the mean over the stored levels of each one's mean
-        clock_energy = {}
-        for edge in ("rise", "fall"):
-            states = [np.mean(values) for (key, _), values in sorted(energy.items()) if key == edge]
-            if not states:
-                raise Error(f"{self.cell}: the pins run has no CLK {edge} that leaves {self.output} alone")
-            clock_energy[edge] = float(np.mean(states))
-        return capacitance, clock_energy
+        return (capacitance, *clock_energies(energy, f"{self.cell}: the pins run", self.output))
 
     def read_leakage(self, log):
         values, levels = {}, {}
@@ -889,33 +937,56 @@ class FlipFlopTest(Characterisation):
                 **{f"{key}_fall": arcs["clear"][key] for key in ("delay", "slew", "energy")},
             },
         }
-        size = len(s.constraint_slews)
-        found = {}
+        constraints, phases = self.publish_constraints({(kind, label): self.value(kind, label) for kind, label in self.searches() if kind in CONSTRAINTS})
+        pulse, detail = self.publish_pulses({kind: self.value(kind, "pulse") for kind in PULSES})
+        capacitance, clock_energy, stored_energy = self.read_pins(powers)
+        self.results = {
+            "timing": timing,
+            "constraints": constraints,
+            "constraint_phases": phases,
+            "constraint_slews": tuple(s.constraint_slews),
+            "pulse": pulse,
+            "pulse_detail": detail,
+            "capacitance": capacitance,
+            "clock_energy": clock_energy,
+            "clock_energy_stored": stored_energy,
+            "leakage": leakage,
+        }
+        return self.results
+
+    def publish_constraints(self, values):
+        """(constraints, constraint_phases) of the results from {(kind, label): s} of every constraint search.
+
+        Every table entry is the search at the tables' low phase, except that
+        at the middle point a setup or hold takes the largest over the low
+        phases, and constraint_phases keeps each phase's value there.
+        """
+        s = self.settings
+        size, middle = len(s.constraint_slews), len(s.constraint_slews) // 2
+
+        def get(kind, label):
+            if (kind, label) not in values:
+                raise Error(f"{self.cell}: no {kind} search {self.point_text(label)}")
+            return values[kind, label]
+
+        found, cases = {}, {}
         for kind in CONSTRAINTS:
-            table = np.zeros((size, size))
-            for i in range(size):
-                for j in range(size):
-                    table[i, j] = self.value(kind, f"{i}_{j}")
-            found[kind] = table
+            found[kind] = np.array([[get(kind, f"{i}_{j}") for j in range(size)] for i in range(size)], dtype=float)
+            if kind in PHASED:
+                cases[kind] = {s.low_phases[0]: found[kind][middle, middle]}
+                cases[kind].update({phase: get(kind, self.phase_label(phase)) for phase in s.low_phases[1:]})
+                found[kind][middle, middle] = max(cases[kind].values())
         constraints = {
             (self.data, "setup"): {"rise": found["setup_rise"], "fall": found["setup_fall"]},
             (self.data, "hold"): {"rise": found["hold_rise"], "fall": found["hold_fall"]},
             (self.reset, "recovery"): {"rise": found["recovery"]},
             (self.reset, "removal"): {"rise": found["removal"]},
         }
-        pulse, detail = self.publish_pulses({kind: self.value(kind, "pulse") for kind in PULSES})
-        capacitance, clock_energy = self.read_pins(powers)
-        self.results = {
-            "timing": timing,
-            "constraints": constraints,
-            "constraint_slews": tuple(s.constraint_slews),
-            "pulse": pulse,
-            "pulse_detail": detail,
-            "capacitance": capacitance,
-            "clock_energy": clock_energy,
-            "leakage": leakage,
+        phases = {
+            (self.data, "setup"): {"rise": cases["setup_rise"], "fall": cases["setup_fall"]},
+            (self.data, "hold"): {"rise": cases["hold_rise"], "fall": cases["hold_fall"]},
         }
-        return self.results
+        return constraints, phases
 
     def publish_pulses(self, widths):
         """(pulse, pulse_detail) of the results from the width of each pulse kind in s: the RESET_B width is the larger
@@ -947,10 +1018,15 @@ class FlipFlopTest(Characterisation):
             "constraint_slews_s": [slew * 1e-9 for slew in results["constraint_slews"]],
             "timing": timing,
             "constraints_s": plain(results["constraints"]),
+            "constraints_low_phase_s": {
+                "/".join(key): {edge: {str(float(phase)): value for phase, value in cases.items()} for edge, cases in edges.items()}
+                for key, edges in results["constraint_phases"].items()
+            },
             "pulse_s": plain(results["pulse"]),
             "pulse_detail_s": plain(results["pulse_detail"]),
             "capacitance_f": plain(results["capacitance"]),
             "clock_energy_j": plain(results["clock_energy"]),
+            "clock_energy_stored_j": {str(stored): energy for stored, energy in results["clock_energy_stored"].items()},
             "leakage_w": results["leakage"],
         }
 

@@ -211,8 +211,9 @@ def flop_figures(name, pins, sequential, results, grid):
     A rising-edge D flip-flop with active-low clear, results as
     guvora.benches.sequential describes them. A missing or misshapen figure,
     a value that is not finite, a width or capacitance that is not above 0,
-    or a setup and hold (recovery and removal) whose window is below 0
-    raises Error with one line.
+    a published setup or hold below one of its low phases, or a setup and
+    hold (recovery and removal) whose window is below 0 raises Error with
+    one line.
     """
     roles = {role: _entry(name, sequential, role, "sequential") for role in ("clock", "data", "reset", "output", "clocked_on", "next_state", "clear")}
     clock, data, reset, output = (roles[role] for role in ("clock", "data", "reset", "output"))
@@ -250,6 +251,23 @@ def flop_figures(name, pins, sequential, results, grid):
             if (window < 0).any():
                 row, column = np.argwhere(window < 0)[0]
                 raise Error(f"{name}: {early} plus {late} of the {edge} is {window[row, column]:.4g} ns at row {row + 1}, column {column + 1}, a window below 0")
+
+    # the middle entry of a setup or hold table is the largest over the low phases
+    phases = results.get("constraint_phases", {})
+    if not isinstance(phases, dict):
+        raise Error(f"{name}: constraint_phases is not a dictionary of constraints by low phase")
+    for key, edges in phases.items():
+        if key not in ((data, "setup"), (data, "hold")) or not isinstance(edges, dict):
+            raise Error(f"{name}: constraint_phases holds {key!r}, which is no setup or hold of {data} by edge")
+        pin, kind = key
+        for edge, cases in edges.items():
+            published = _entry(name, figures[kind], edge, f"constraints ({pin}, {kind})")[1, 1]
+            if not isinstance(cases, dict) or not cases or not all(isinstance(phase, (int, float)) and not isinstance(phase, bool) for phase in cases):
+                raise Error(f"{name}: constraint_phases ({pin}, {kind}) {edge} is not a dictionary of values by low phase in ns")
+            for phase, value in cases.items():
+                value = float(_array(name, value, (), f"constraint_phases ({pin}, {kind}) {edge} at {phase:g} ns")) * 1e9
+                if value > published:
+                    raise Error(f"{name}: constraints ({pin}, {kind}) {edge} is {published:.4g} ns at the middle point, below its case with CLK low for {phase:g} ns of {value:.4g} ns")
 
     pulse = _entry(name, results, "pulse", "the results")
     figures["pulse"] = {key: float(_array(name, _entry(name, pulse, key, "pulse"), (), f"pulse {key}", positive=True)) * 1e9 for key in ((clock, "high"), (clock, "low"), (reset, "low"))}
