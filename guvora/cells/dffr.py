@@ -20,32 +20,41 @@ the gap between the rows and reach their terminals by Metal1 columns.
 from guvora import Error, sizing
 from guvora.cells.base import CellGenerator, check_lanes, pin_gates
 from guvora.placer import Break, Contact, Gate, Rows, Shared, Split, gate_net
-from guvora.rules import RULES
+from guvora.rules import GRID, RULES
 
 # the share of the CLK to Q delay given to the output inverter; the two clock
-# inverters and the slave's transmission gate share the rest
+# inverters and the slave's transmission gate, with the master's NAND before
+# it, take one of LATCH_STAGES equal shares of the rest each
 OUTPUT_SHARE = 0.4
 LATCH_STAGES = 3
+
+# Widths in nm (NMOS, PMOS) of the devices off the CLK to Q path: the input
+# inverter, the master's clocked inverter, both clocked feedbacks and the slave
+# node's inverter. Each of them loads a clock phase or a latch node, so they are
+# held small to keep the clock's energy down.
+HOLD = (360, 500)
 
 SUPPLY = ("VSS", "VDD")
 
 # groups of columns left to right, with a diffusion break between groups: a
-# tuple is a contact (NMOS net, PMOS net), a gate names its net, a split column
-# is ("split", NMOS gate, PMOS gate), and "shared" is diffusion between two
-# gates in series that no contact reaches
-CLOCK = [("clk_n", "clk_n"), "CLK", SUPPLY, "clk_n", ("clk_p", "clk_p")]
+# contact is (NMOS net, PMOS net), a gate (net, sizing group), a split column
+# ("split", NMOS gate, PMOS gate, sizing group), and "shared" is diffusion
+# between two gates in series that no contact reaches
+CLOCK = [("clk_n", "clk_n"), ("CLK", "clock"), SUPPLY, ("clk_n", "clock"), ("clk_p", "clk_p")]
 MASTER = [
-    ("d_n", "d_n"), "D", SUPPLY, "d_n", "shared", ("split", "clk_n", "clk_p"), ("master", "master"),
-    ("split", "clk_p", "clk_n"), "shared", "master_n", SUPPLY, "RESET_B", (None, "master_n"), "master", ("master_n", "VDD"),
+    ("d_n", "d_n"), ("D", "hold"), SUPPLY, ("d_n", "hold"), "shared", ("split", "clk_n", "clk_p", "hold"), ("master", "master"),
+    ("split", "clk_p", "clk_n", "hold"), "shared", ("master_n", "hold"), SUPPLY, ("RESET_B", "latch"), (None, "master_n"), ("master", "latch"), ("master_n", "VDD"),
 ]
 SLAVE = [
-    ("master_n", "master_n"), ("split", "clk_p", "clk_n"), ("slave_n", "slave_n"), ("split", "clk_n", "clk_p"), "shared",
-    "slave", (None, "VDD"), "RESET_B", ("VSS", "slave_n"),
+    ("master_n", "master_n"), ("split", "clk_p", "clk_n", "latch"), ("slave_n", "slave_n"), ("split", "clk_n", "clk_p", "hold"), "shared",
+    ("slave", "hold"), (None, "VDD"), ("RESET_B", "hold"), ("VSS", "slave_n"),
 ]
-OUTPUT = [("slave", "slave"), "slave_n", SUPPLY, ("slave_n", "out"), ("Q", "Q")]
+OUTPUT = [("slave", "slave"), ("slave_n", "hold"), SUPPLY, ("slave_n", "out"), ("Q", "Q")]
 # with feedback from an input, the slave's holding NAND takes FB and the slave
 # node's inverter goes; Q's inverter is then the slave's only output
 OUTPUT_FB = [SUPPLY, ("slave_n", "out"), ("Q", "Q")]
+
+GROUPS = ("out", "clock", "latch", "hold")
 
 # Metal2 lane of each net. A terminal that cannot reach the first lane (an
 # NMOS contact below a PMOS contact of another net, or a PMOS contact above an
@@ -91,15 +100,24 @@ class FlipFlop(CellGenerator):
     def groups_of_columns(self):
         if self.feedback == "keeper":
             return [CLOCK, MASTER, SLAVE, OUTPUT]
-        return [CLOCK, MASTER, [("FB" if entry == "slave" else entry) for entry in SLAVE], OUTPUT_FB]
+        return [CLOCK, MASTER, [(("FB",) + entry[1:] if entry[0] == "slave" else entry) for entry in SLAVE], OUTPUT_FB]
 
     # sizing
-    def latch_load(self, result):
-        """A latch stage drives two clocked gates or, at the slave, the two inverters on slave_n, by the square law's estimate, in F."""
+    def gate_load(self, result, *groups):
+        """Gate capacitance of one device pair of each group, by the square law's estimate, in F."""
         t = self.template
         n, p = self.session.device("MN33"), self.session.device("MP33")
-        gate = lambda group: n.gate_capacitance(result.total_nm(f"{group} pull-down"), t.nmos_length) + p.gate_capacitance(result.total_nm(f"{group} pull-up"), t.pmos_length)
-        return gate("latch") + gate("out")
+        widths = {group: (result.total_nm(f"{group} pull-down"), result.total_nm(f"{group} pull-up")) for group in ("out", "clock", "latch")}
+        widths["hold"] = HOLD
+        return sum(n.gate_capacitance(widths[group][0], t.nmos_length) + p.gate_capacitance(widths[group][1], t.pmos_length) for group in groups)
+
+    def clock_load(self, result):
+        """clk_n: the second clock inverter, the transmission gate and the three clocked hold devices."""
+        return self.gate_load(result, "clock", "latch", "hold", "hold", "hold")
+
+    def slave_load(self, result):
+        """slave_n: the output inverter and the slave node's inverter."""
+        return self.gate_load(result, "out", "hold")
 
     def groups(self):
         t = self.template
@@ -107,18 +125,21 @@ class FlipFlop(CellGenerator):
         return [
             sizing.Group("out pull-down", "MN33", t.nmos_length, "fall", finger_nm=t.nmos_width, share=OUTPUT_SHARE),
             sizing.Group("out pull-up", "MP33", t.pmos_length, "rise", finger_nm=t.pmos_width, share=OUTPUT_SHARE),
-            sizing.Group("latch pull-down", "MN33", t.nmos_length, "rise", series=2, finger_nm=t.nmos_width, share=share, load=self.latch_load),
-            sizing.Group("latch pull-up", "MP33", t.pmos_length, "fall", series=2, finger_nm=t.pmos_width, share=share, load=self.latch_load),
+            sizing.Group("clock pull-down", "MN33", t.nmos_length, "rise", finger_nm=t.nmos_width, share=share, load=self.clock_load),
+            sizing.Group("clock pull-up", "MP33", t.pmos_length, "fall", finger_nm=t.pmos_width, share=share, load=self.clock_load),
+            sizing.Group("latch pull-down", "MN33", t.nmos_length, "rise", series=2, finger_nm=t.nmos_width, share=share, load=self.slave_load),
+            sizing.Group("latch pull-up", "MP33", t.pmos_length, "fall", series=2, finger_nm=t.pmos_width, share=share, load=self.slave_load),
         ]
 
     def apply(self, sizes):
-        """The latch and output groups at their sizes. Returns MOS, resistor and capacitor area in um2."""
+        """The output, clock and latch groups at their sizes, and the hold devices at theirs. Returns MOS, resistor and capacitor area in um2."""
         for group, (_, fingers) in sizes.items():
             if fingers > 1:
                 raise Error(f"{self.name}: the {group} needs {fingers} fingers, and the flip-flop layout draws one")
         widths = {group: width for group, (width, _) in sizes.items()}
         self.drawn = {group: (width, 1) for group, width in widths.items()}
-        self.widths = {group: (widths[f"{group} pull-down"], widths[f"{group} pull-up"]) for group in ("latch", "out")}
+        self.widths = {group: (widths[f"{group} pull-down"], widths[f"{group} pull-up"]) for group in ("out", "clock", "latch")}
+        self.widths["hold"] = HOLD
         self.rows = Rows(self.name, self.template, self.columns())
         self.sites = self.rows.sites
         t = self.template
@@ -135,15 +156,12 @@ class FlipFlop(CellGenerator):
         return found
 
     def column(self, entry):
-        latch = self.widths["latch"]
         if entry == "shared":
             return Shared()
-        if isinstance(entry, str):
-            return Gate(entry, *latch)
         if entry[0] == "split":
-            return Split(entry[1], entry[2], *latch)
-        if entry[1] == "out":
-            return Gate(entry[0], *self.widths["out"])
+            return Split(entry[1], entry[2], *self.widths[entry[3]])
+        if entry[1] in GROUPS:
+            return Gate(entry[0], *self.widths[entry[1]])
         return Contact(*entry)
 
     # schematic
@@ -306,6 +324,10 @@ class FlipFlop(CellGenerator):
                 low, high = min(low, y - half_via - via_cap), max(high, y + half_via + via_cap)
                 canvas.box("Via1", at - half_via, y - half_via, at + half_via, y + half_via)
                 places.setdefault((net, lane), []).append(at)
+            # a short column is stretched away from the gap to the least Metal1 area
+            need = -(-r["M1.d"] // (wide * GRID)) * GRID
+            if high - low < need:
+                low, high = (high - need, high) if kind == "n" else (low, low + need)
             canvas.box("Metal1", at - half_wide, low, at + half_wide, high)
 
         # lanes
