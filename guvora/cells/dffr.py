@@ -42,7 +42,7 @@ SUPPLY = ("VSS", "VDD")
 # between two gates in series that no contact reaches
 CLOCK = [("clk_n", "clk_n"), ("CLK", "clock"), SUPPLY, ("clk_n", "clock"), ("clk_p", "clk_p")]
 MASTER = [
-    ("d_n", "d_n"), ("D", "hold"), SUPPLY, ("d_n", "hold"), "shared", ("split", "clk_n", "clk_p", "hold"), ("master", "master"),
+    ("d_n", "d_n"), ("D", "hold"), SUPPLY, ("d_n", "latch"), "shared", ("split", "clk_n", "clk_p", "hold"), ("master", "master"),
     ("split", "clk_p", "clk_n", "hold"), "shared", ("master_n", "hold"), SUPPLY, ("RESET_B", "latch"), (None, "master_n"), ("master", "latch"), ("master_n", "VDD"),
 ]
 SLAVE = [
