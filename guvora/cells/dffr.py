@@ -22,17 +22,18 @@ from guvora.cells.base import CellGenerator, check_lanes, pin_gates
 from guvora.placer import Break, Contact, Gate, Rows, Shared, Split, gate_net
 from guvora.rules import GRID, RULES
 
-# the share of the CLK to Q delay given to the output inverter; the two clock
-# inverters and the slave's transmission gate, with the master's NAND before
-# it, take one of LATCH_STAGES equal shares of the rest each
-OUTPUT_SHARE = 0.4
-LATCH_STAGES = 3
+# shares of the CLK to Q delay: the output inverter's, each clock inverter's,
+# and the rest for the transmission gate's stage, which the master's NAND drives
+OUTPUT_SHARE = 0.35
+CLOCK_SHARE = 0.23
+LATCH_SHARE = 1 - OUTPUT_SHARE - 2 * CLOCK_SHARE
 
 # Widths in nm (NMOS, PMOS) of the devices off the CLK to Q path: the input
 # inverter, the master's clocked inverter, both clocked feedbacks and the slave
 # node's inverter. Each of them loads a clock phase or a latch node, so they are
 # held small to keep the clock's energy down.
 HOLD = (360, 500)
+INPUT = (450, 800)
 
 SUPPLY = ("VSS", "VDD")
 
@@ -42,11 +43,11 @@ SUPPLY = ("VSS", "VDD")
 # between two gates in series that no contact reaches
 CLOCK = [("clk_n", "clk_n"), ("CLK", "clock"), SUPPLY, ("clk_n", "clock"), ("clk_p", "clk_p")]
 MASTER = [
-    ("d_n", "d_n"), ("D", "hold"), SUPPLY, ("d_n", "latch"), "shared", ("split", "clk_n", "clk_p", "hold"), ("master", "master"),
+    ("d_n", "d_n"), ("D", "hold"), SUPPLY, ("d_n", "input"), "shared", ("split", "clk_n", "clk_p", "input"), ("master", "master"),
     ("split", "clk_p", "clk_n", "hold"), "shared", ("master_n", "hold"), SUPPLY, ("RESET_B", "latch"), (None, "master_n"), ("master", "latch"), ("master_n", "VDD"),
 ]
 SLAVE = [
-    ("master_n", "master_n"), ("split", "clk_p", "clk_n", "latch"), ("slave_n", "slave_n"), ("split", "clk_n", "clk_p", "hold"), "shared",
+    ("master_n", "master_n"), ("split", "clk_p", "clk_n", "clock"), ("slave_n", "slave_n"), ("split", "clk_n", "clk_p", "hold"), "shared",
     ("slave", "hold"), (None, "VDD"), ("RESET_B", "hold"), ("VSS", "slave_n"),
 ]
 OUTPUT = [("slave", "slave"), ("slave_n", "hold"), SUPPLY, ("slave_n", "out"), ("Q", "Q")]
@@ -54,14 +55,14 @@ OUTPUT = [("slave", "slave"), ("slave_n", "hold"), SUPPLY, ("slave_n", "out"), (
 # node's inverter goes; Q's inverter is then the slave's only output
 OUTPUT_FB = [SUPPLY, ("slave_n", "out"), ("Q", "Q")]
 
-GROUPS = ("out", "clock", "latch", "hold")
+GROUPS = ("out", "clock", "latch", "input", "hold")
 
 # Metal2 lane of each net. A terminal that cannot reach the first lane (an
 # NMOS contact below a PMOS contact of another net, or a PMOS contact above an
 # NMOS one) takes the second, and the gate or crossing contact of the net
 # nearest to it joins both.
 LANES = {
-    "clk_n": (("high", 1), ("low", 0)),
+    "clk_n": (("high", 1), ("low", 1)),
     "clk_p": (("high", 2),),
     "master": (("high", 3),),
     "RESET_B": (("high", 4),),
@@ -99,8 +100,8 @@ class FlipFlop(CellGenerator):
 
     def groups_of_columns(self):
         if self.feedback == "keeper":
-            return [CLOCK, MASTER, SLAVE, OUTPUT]
-        return [CLOCK, MASTER, [(("FB",) + entry[1:] if entry[0] == "slave" else entry) for entry in SLAVE], OUTPUT_FB]
+            return [MASTER, CLOCK, SLAVE, OUTPUT]
+        return [MASTER, CLOCK, [(("FB",) + entry[1:] if entry[0] == "slave" else entry) for entry in SLAVE], OUTPUT_FB]
 
     # sizing
     def gate_load(self, result, *groups):
@@ -108,12 +109,12 @@ class FlipFlop(CellGenerator):
         t = self.template
         n, p = self.session.device("MN33"), self.session.device("MP33")
         widths = {group: (result.total_nm(f"{group} pull-down"), result.total_nm(f"{group} pull-up")) for group in ("out", "clock", "latch")}
-        widths["hold"] = HOLD
+        widths["hold"], widths["input"] = HOLD, INPUT
         return sum(n.gate_capacitance(widths[group][0], t.nmos_length) + p.gate_capacitance(widths[group][1], t.pmos_length) for group in groups)
 
     def clock_load(self, result):
-        """clk_n: the second clock inverter, the transmission gate and the three clocked hold devices."""
-        return self.gate_load(result, "clock", "latch", "hold", "hold", "hold")
+        """clk_n: the second clock inverter, the transmission gate and the clocked gates of the master's input and both feedbacks."""
+        return self.gate_load(result, "clock", "clock", "input", "hold", "hold")
 
     def slave_load(self, result):
         """slave_n: the output inverter and the slave node's inverter."""
@@ -121,14 +122,13 @@ class FlipFlop(CellGenerator):
 
     def groups(self):
         t = self.template
-        share = (1 - OUTPUT_SHARE) / LATCH_STAGES
         return [
             sizing.Group("out pull-down", "MN33", t.nmos_length, "fall", finger_nm=t.nmos_width, share=OUTPUT_SHARE),
             sizing.Group("out pull-up", "MP33", t.pmos_length, "rise", finger_nm=t.pmos_width, share=OUTPUT_SHARE),
-            sizing.Group("clock pull-down", "MN33", t.nmos_length, "rise", finger_nm=t.nmos_width, share=share, load=self.clock_load),
-            sizing.Group("clock pull-up", "MP33", t.pmos_length, "fall", finger_nm=t.pmos_width, share=share, load=self.clock_load),
-            sizing.Group("latch pull-down", "MN33", t.nmos_length, "rise", series=2, finger_nm=t.nmos_width, share=share, load=self.slave_load),
-            sizing.Group("latch pull-up", "MP33", t.pmos_length, "fall", series=2, finger_nm=t.pmos_width, share=share, load=self.slave_load),
+            sizing.Group("clock pull-down", "MN33", t.nmos_length, "rise", finger_nm=t.nmos_width, share=CLOCK_SHARE, load=self.clock_load),
+            sizing.Group("clock pull-up", "MP33", t.pmos_length, "fall", finger_nm=t.pmos_width, share=CLOCK_SHARE, load=self.clock_load),
+            sizing.Group("latch pull-down", "MN33", t.nmos_length, "rise", series=2, finger_nm=t.nmos_width, share=LATCH_SHARE, load=self.slave_load),
+            sizing.Group("latch pull-up", "MP33", t.pmos_length, "fall", series=2, finger_nm=t.pmos_width, share=LATCH_SHARE, load=self.slave_load),
         ]
 
     def apply(self, sizes):
@@ -140,6 +140,7 @@ class FlipFlop(CellGenerator):
         self.drawn = {group: (width, 1) for group, width in widths.items()}
         self.widths = {group: (widths[f"{group} pull-down"], widths[f"{group} pull-up"]) for group in ("out", "clock", "latch")}
         self.widths["hold"] = HOLD
+        self.widths["input"] = INPUT
         self.rows = Rows(self.name, self.template, self.columns())
         self.sites = self.rows.sites
         t = self.template
