@@ -333,93 +333,170 @@ DFFR_X1
 -------
 
 D flip-flop on the rising edge of CLK with an asynchronous clear while RESET_B
-is low, pins D, CLK, RESET_B and Q. The core is a static master-slave pair of
-gated SR latches built of NAND gates only (guvora/cells/dffr.py).
+is low, pins D, CLK, RESET_B and Q. The core is a master-slave pair of latches
+with static, clocked feedback, built of clocked inverters, one transmission
+gate and NANDs of RESET_B (guvora/cells/dffr.py).
 
 .. list-table::
    :header-rows: 1
 
    * - net
-     - gate
+     - driven by
      - role
-   * - clk_n
-     - !CLK
-     - clock of the master
-   * - sm, rm
-     - NAND3(D, clk_n, RESET_B), NAND2(sm, clk_n)
-     - set and clear of the master while CLK is low
-   * - master, master_n
-     - NAND2(sm, master_n), NAND3(master, rm, RESET_B)
-     - master storage nodes
-   * - ss, rs
-     - NAND2(master, CLK), NAND2(ss, CLK)
-     - set and clear of the slave while CLK is high
-   * - slave, slave_n
-     - NAND2(ss, slave_n), NAND3(slave, rs, RESET_B)
-     - slave storage nodes
+   * - clk_n, clk_p
+     - !CLK, !clk_n
+     - the two clock phases
+   * - d_n
+     - !D
+     - input inverter
+   * - master
+     - !d_n while CLK is low, !master_n while CLK is high (clocked inverters)
+     - master storage node
+   * - master_n
+     - NAND2(master, RESET_B)
+     - master storage node, the slave's input
+   * - slave_n
+     - master_n through the transmission gate while CLK is high, NAND2(slave, RESET_B) clocked while CLK is low
+     - slave storage node
+   * - slave
+     - !slave_n
+     - slave storage node
    * - Q
      - !slave_n
      - output inverter
 
-The topology was chosen over a transmission-gate core for three reasons. Every
-device column has one gate net in both rows, so the shared placer draws the
-cell as it draws MAJ3_X1, with no poly split in the gap. Each storage node is
-the output of a static gate with a full pull-up and pull-down, which the strike
-bench needs to find and to judge. RESET_B enters the master's set gate and the
-holding gates of both latches, so master, slave and Q go to 0 at either clock
-level, and a CLK rise during the clear finds the master already at 0 and cannot
-pass a 1 to Q. The clock overlap at each edge opens both latches for one
-inverter delay on the rising edge, which is the hold time of D, and closes both
-on the falling edge, which is harmless. The cost is area: 42 devices, against
-28 in sky130_fd_sc_hd__dfrtp_1 and 34 in sg13g2_dfrbp_1, which also drives
-Q_N, counted in the kits' SPICE netlists.
+CLK drives one local inverter only, so the pin sees the gates of one inverter
+and the clock energy does not depend on the stored value. D reaches the core
+on the gates of the input inverter, and RESET_B on gates only, so that no
+input pin touches a source or drain. TMRDFFR_X1 shares D, CLK and RESET_B
+between its copies, and a strike on a diffusion of a shared net would reach
+all three at once. The second inversion that D needs before the master is
+the master's clocked inverter, because the master's NAND must hold master_n
+at 1 during the clear.
+
+RESET_B low forces master_n to 1 at either clock level, and the slave's NAND
+forces slave_n to 1 while CLK is low, with its pull-up not clocked so that it
+also holds while CLK is high. Master, slave and Q are then at 0 at either
+clock level, and a CLK rise during the clear passes the 1 of master_n onto a
+slave_n that is already at 1, so there is no race. Q has its own inverter
+outside the slave's loop, so a load or a strike on Q is not a strike on a
+storage node. The clock overlap on the rising edge, while clk_n has fallen
+and clk_p has not yet risen, leaves the master's input and the transmission
+gate open through their PMOS for one inverter delay, which is the small
+positive hold of D rising.
 
 The four storage nodes keep their names in the netlist of ``signoff extract``,
 because it takes net names from the schematic. The generator lists them as
-``FlipFlop.storage``. With ``feedback="input"`` it draws the same core with a
-port FB in place of the slave node at the slave's holding gate, so that in
-hold the slave follows FB instead of its own state. This is the core of each
-copy of TMRDFFR_X1, which feeds FB from its filtered vote.
+``FlipFlop.storage``. With ``feedback="input"`` it draws the core with a port
+FB in place of the slave node on the slave's clocked NAND, so that in hold the
+slave follows FB instead of its own state, and without the slave node's
+inverter, so that Q's inverter is the slave's only output and the slave's
+storage nodes are slave_n and Q. This is the core of each copy of TMRDFFR_X1,
+which feeds FB from its filtered vote.
 
 Sizing
 ~~~~~~
 
-The generator sizes two pairs of groups from specs/dffr_x1.yaml at
-slow_3p0V_125C: the output inverter, which takes 0.4 of the CLK to Q delay at
-the spec's 52 fF, and the latch gates, which share the rest over the slave's
-three NAND stages (ss or rs, slave, slave_n). The latch pull-down is sized as
-three devices in series, the NAND3's stack. Every NAND and the clock inverter
-take the latch widths.
+The generator sizes three pairs of groups from specs/dffr_x1.yaml at
+slow_3p0V_125C by the square law on the path from CLK to Q: the output
+inverter takes 0.35 of the delay at the spec's 52 fF, each clock inverter
+0.23, and the transmission gate's stage, driven by the master's NAND, the
+rest. The transmission gate takes the clock inverters' widths, and the NAND's
+pull-down is sized as two devices in series. The devices off that path are
+held small, because each of them loads a clock phase or a storage node: the
+input inverter, the clocked feedbacks of both latches and the slave node's
+inverter at 0.36 and 0.50 um, and the master's clocked inverter at 0.45 and
+0.80 um, which is as wide as it must be for the master to settle within a CLK
+low phase of 0.8 ns at slow_3p0V_125C (0.36 and 0.50 um took 1.1 ns).
 
 .. list-table::
    :header-rows: 1
 
    * - devices
-     - W x L (um)
-   * - latch NMOS (20 devices)
-     - 0.835 x 0.60
-   * - latch PMOS (20 devices)
-     - 0.620 x 0.50
+     - NMOS, PMOS W (um)
    * - output inverter
-     - 0.625 x 0.60, 1.415 x 0.50
+     - 0.895, 2.070
+   * - clock inverters and the transmission gate
+     - 0.585, 1.320
+   * - the master's NAND
+     - 0.800, 1.820
+   * - the master's clocked inverter
+     - 0.450, 0.800
+   * - input inverter, clocked feedbacks, slave node's inverter
+     - 0.360, 0.500
+
+NMOS are 0.60 um long and PMOS 0.50 um.
+
+The core's targets are judged by ``make lib`` on the characterisation of the
+extracted cell (Sizing framework, section Flip-flop targets). The figures
+below are from ``make lib`` on the working tree of commit 2d4e2fa. The first
+core, ten NAND gates on unsplit columns, is given beside it from ``make lib``
+on commit 2c63bef, except its clock energy by stored value, which the bench of
+this core measured on that commit's extracted first core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - target
+     - typ_3p3V_25C
+     - slow_3p0V_125C
+     - first core, typ / slow
+   * - devices, sites, area
+     - 30, 36
+     - 30, 36 sites, 87.09 um²
+     -
+     - 42, 48 sites, 116.12 um²
+   * - CLK to Q rise / fall (ps), 0.2 ns and 13 fF
+     - mean 606
+     - 628.1 / 544.3
+     - 954.8 / 824.3
+     - 665.9 / 546.9, 1059.5 / 860.3
+   * - CLK capacitance (fF)
+     - 6
+     - 4.28
+     - 4.03
+     - 11.64 / 11.12
+   * - clock energy per cycle, 0 / 1 stored (fJ)
+     - 320
+     - 371.3 / 364.6
+     - 302.3 / 297.1
+     - 295 / 600 at typ
+   * - setup of D rising / falling (ps), 0.2 ns
+     - 350
+     - 237.5 / 342.8
+     - 375.2 / 535.6
+     - 424.1 / 557.3, 687.8 / 845.1
+
+Every target is met at typ_3p3V_25C except the clock energy, which is the
+row ``loop:DFFR_X1:clock_energy_fj`` of signoff/pending. The two clock phases
+run the length of the cell to four clocked columns on Metal2, and their wiring
+in the extracted netlist adds about a fifth to the energy of the schematic.
+Smaller clock inverters and a smaller transmission gate lower the energy but
+slow CLK to Q past its target first.
 
 Layout
 ~~~~~~
 
-The ten gates are drawn in five pairs that share their supply column, each
-gate's output at the outer end of its pair, with a break in the diffusion
-between pairs (Act.b, 0.21 um, between contact columns that end Cnt.c of
-DigiBnd past their contacts). A NAND's NMOS stack runs from the output column
-through its inputs to VSS with no contact between devices, and its PMOS
-contacts alternate between the output and VDD. From left to right the pairs
-are master_n and master, rm and sm, clk_n and ss, rs and slave, slave_n and Q,
-48 sites in all (23.04 um, 116.12 um²).
+The columns are drawn in four groups, with a diffusion break between groups
+(Act.b, 0.21 um, between contact columns that end Cnt.c of DigiBnd past their
+contacts). From left to right: the input inverter, the master's clocked
+inverter, its clocked feedback and its NAND; the two clock inverters; the
+transmission gate, the slave's clocked NAND; and the slave node's inverter
+with the output inverter. A clocked stack runs from its output through the
+clock device and the data device to the supply with no contact between them.
+The clocked devices and the transmission gate are split-poly columns of the
+placer (Sizing framework and placer, below), with clk_n on one row and clk_p
+on the other. The cell is 36 sites (17.28 um, 87.09 um²).
 
 Nets run on horizontal Metal2 lanes, each reached from its terminals by a
 Metal1 column 0.21 um wide and a Via1. Metal1 carries no horizontal wire
-except the pins, so no column crosses another net. An n-row contact whose
-column also holds a VDD contact can only reach a lane below the gap, so the
-nets with such a terminal run low.
+except the pins. A terminal that cannot reach its net's first lane, an NMOS
+contact below a PMOS contact of another net or the reverse, takes the second,
+and the net's nearest gate or crossing contact joins both. A contact column of
+one net on both rows crosses the gap unless a pin's bar lies over it. The
+generator refuses two nets whose boxes on one lane lie closer than M2.b, with
+one line naming both.
 
 .. list-table::
    :header-rows: 1
@@ -427,22 +504,24 @@ nets with such a terminal run low.
    * - lane centre (um)
      - nets
    * - 0.74
-     - master, rs
+     - clk_n, d_n, slave
    * - 1.15
-     - rm, ss
-   * - 1.56
-     - slave
+     - master_n
    * - 2.38
-     - RESET_B
+     - d_n, master_n, slave_n
    * - 2.79
-     - master_n, sm, CLK, slave_n
-   * - 3.20
      - clk_n
+   * - 3.20
+     - clk_p
+   * - 3.61
+     - master
+   * - 4.02
+     - RESET_B
 
-Nets that share a lane are at least two columns apart. All Metal2 is OBS in
-the LEF. The input pins are Metal1 bars in the gap over their gate contacts,
-where no lane lies within M2.b of the router's via landing. The neighbouring
-contact columns of a pin carry no Metal1 in the gap.
+All Metal2 is OBS in the LEF. The input pins are Metal1 bars in the gap over
+their gate contacts, reaching over the columns on either side to the next
+Metal1 in the gap or the cell's edge. The two gates of slave_n share one poly
+strip and one contact.
 
 .. list-table::
    :header-rows: 1
@@ -451,17 +530,39 @@ contact columns of a pin carry no Metal1 in the gap.
      - Metal1 (um)
      - Metal2 tracks reached (um)
    * - D
-     - 8.395 to 9.785, in the gap
-     - 8.88, 9.36
-   * - CLK
-     - 11.415 to 12.605, over both CLK gates
-     - 11.76, 12.24
+     - 0.09 to 1.53, in the gap
+     - 0.24, 0.72, 1.20
    * - RESET_B
-     - 20.585 to 21.975, in the gap
-     - 21.12, 21.60
+     - 5.17 to 6.56, in the gap
+     - 5.52, 6.00
+   * - CLK
+     - 7.62 to 8.99, in the gap
+     - 7.92, 8.40
    * - Q
-     - 22.03 to 22.95, over the NMOS row, and the output column
-     - 22.32, 22.80
+     - 16.21 to 17.19, over the NMOS row, and the output column
+     - 16.56, 17.04
 
 The generator stops on a pin that reaches fewer than the template's two
-tracks, and on sizes that need a second finger.
+tracks, on a pin whose gate is missing, and on sizes that need a second
+finger.
+
+Split-poly columns
+~~~~~~~~~~~~~~~~~~
+
+A split column is a gate column whose rows take different nets. The NMOS poly
+ends Gat.c past its diffusion, and the PMOS poly likewise, and each ends in a
+head in the gap that holds its own contact, the NMOS head on the left of the
+column and the PMOS head on the right. The heads keep Gat.b from each other
+and from the other row's poly, and their contacts Cnt.e from the diffusion,
+which the 0.80 um gap of the template allows. A Metal1 column from each head
+runs over its own gate to a lane, so the placer keeps a contact column off by
+the head's offset, the head's and the contact column's Metal1 and M1.b
+(0.63 um, against 0.49 um beside an unsplit gate), and a shared column off by
+the head's outer edge and half of Gat.b (0.48 um, against 0.425 um). Beside a
+contact column further off, the diffusion still runs Act.c past the contact
+column's centre as far as beside an unsplit gate.
+
+INV_X1, MAJ3_X1 and FILL have no split column, and the placer draws them
+byte for byte as before: with the GDS written without time stamps, the three
+files of ``guvora cell INV_X1 MAJ3_X1 FILL`` from the placer of commit 2c63bef
+and from this placer have the same MD5 sums.

@@ -1,4 +1,4 @@
-.. written by guvora qcrit (make qcrit) on the working tree of commit 903a2c7 with uncommitted changes, 2026-12-20
+.. written by guvora qcrit (make qcrit) on the working tree of commit 8c0402f with uncommitted changes, 2026-12-20
 
 Critical charge map
 ===================
@@ -23,7 +23,7 @@ A node that upsets at the bottom of the bracket, does not upset at its top, or
 sits between the rails at the strike time is a failed item and has no critical
 charge in this map. ``guvora qcrit`` writes the report and then exits with
 status 1, because a node without a value leaves the map incomplete. The
-figures are from ``make qcrit`` on the working tree of commit 903a2c7 with
+figures are from ``make qcrit`` on the working tree of commit 8c0402f with
 uncommitted changes, 2026-12-20.
 
 Least critical charge
@@ -34,10 +34,10 @@ cell    corner         least fC node  state       phase   failed items
 ======= ============== ======== ===== =========== ======= ============
 INV_X1  typ_3p3V_25C   162.7    Y     A=0         settled 0
 INV_X1  slow_3p0V_125C 113.9    Y     A=0         settled 0
-MAJ3_X1 typ_3p3V_25C   95.4     xn    A=1 B=0 C=0 settled 4
-MAJ3_X1 slow_3p0V_125C 70.9     xn    A=1 B=0 C=0 settled 4
-DFFR_X1 typ_3p3V_25C   55.9     slave stored 1    0.75 T  34
-DFFR_X1 slow_3p0V_125C 40.3     slave stored 1    0.75 T  31
+MAJ3_X1 typ_3p3V_25C   104.2    xn    A=1 B=0 C=0 settled 4
+MAJ3_X1 slow_3p0V_125C 75.2     xn    A=1 B=0 C=0 settled 4
+DFFR_X1 typ_3p3V_25C   44.1     slave stored 1    0.75 T  31
+DFFR_X1 slow_3p0V_125C 32.7     slave stored 1    0.75 T  31
 ======= ============== ======== ===== =========== ======= ============
 
 INV_X1 transient
@@ -50,8 +50,8 @@ VDD/2, and the figure of each corner is the larger of the two input states.
 ============== ====== ====== =========
 corner         A=0 ps A=1 ps larger ps
 ============== ====== ====== =========
-typ_3p3V_25C   720    675    720
-slow_3p0V_125C 942    874    942
+typ_3p3V_25C   720    676    720
+slow_3p0V_125C 943    875    943
 ============== ====== ====== =========
 
 Runs
@@ -63,10 +63,10 @@ build/qcrit.
 =========== ===== =====
 runs        count CPU s
 =========== ===== =====
-node levels 28    20
-bisections  116   1252
+node levels 28    9
+bisections  100   278
 transients  4     3
-total       148   1276
+total       132   290
 =========== ===== =====
 
 INV_X1 at typ_3p3V_25C
@@ -96,53 +96,53 @@ MAJ3_X1 at typ_3p3V_25C
 node state       phase   level V strike critical charge fC
 ==== =========== ======= ======= ====== =======================================
 X    A=0 B=0 C=0 settled 0.000   up     177.9
-n1   A=0 B=0 C=0 settled 0.085   none   no strike
-n2   A=0 B=0 C=0 settled 0.039   none   no strike
+n1   A=0 B=0 C=0 settled 0.079   none   no strike
+n2   A=0 B=0 C=0 settled 0.038   none   no strike
 p1   A=0 B=0 C=0 settled 3.300   none   no strike
 p2   A=0 B=0 C=0 settled 3.300   none   no strike
-xn   A=0 B=0 C=0 settled 3.300   down   162.7
-X    A=0 B=0 C=1 settled 0.000   up     177.9
-n1   A=0 B=0 C=1 settled 0.085   none   no strike
-n2   A=0 B=0 C=1 settled 2.677   none   failed, between the rails at the strike
+xn   A=0 B=0 C=0 settled 3.300   down   183.2
+X    A=0 B=0 C=1 settled 0.000   up     183.2
+n1   A=0 B=0 C=1 settled 0.079   none   no strike
+n2   A=0 B=0 C=1 settled 2.678   none   failed, between the rails at the strike
 p1   A=0 B=0 C=1 settled 3.300   none   no strike
 p2   A=0 B=0 C=1 settled 3.300   none   no strike
-xn   A=0 B=0 C=1 settled 3.300   down   98.2
-X    A=0 B=1 C=0 settled 0.000   up     177.9
+xn   A=0 B=0 C=1 settled 3.300   down   107.4
+X    A=0 B=1 C=0 settled 0.000   up     183.2
 n1   A=0 B=1 C=0 settled 0.000   none   no strike
 n2   A=0 B=1 C=0 settled 0.000   none   no strike
 p1   A=0 B=1 C=0 settled 3.300   none   no strike
 p2   A=0 B=1 C=0 settled 3.300   none   no strike
-xn   A=0 B=1 C=0 settled 3.300   down   101.2
-X    A=0 B=1 C=1 settled 3.300   down   162.7
+xn   A=0 B=1 C=0 settled 3.300   down   110.6
+X    A=0 B=1 C=1 settled 3.300   down   172.7
 n1   A=0 B=1 C=1 settled 0.000   none   no strike
 n2   A=0 B=1 C=1 settled 0.000   none   no strike
 p1   A=0 B=1 C=1 settled 0.910   none   failed, between the rails at the strike
 p2   A=0 B=1 C=1 settled 3.300   none   no strike
-xn   A=0 B=1 C=1 settled 0.000   up     104.2
-X    A=1 B=0 C=0 settled 0.000   up     177.9
+xn   A=0 B=1 C=1 settled 0.000   up     107.4
+X    A=1 B=0 C=0 settled 0.000   up     183.2
 n1   A=1 B=0 C=0 settled 2.696   none   failed, between the rails at the strike
 n2   A=1 B=0 C=0 settled 0.000   none   no strike
 p1   A=1 B=0 C=0 settled 3.300   none   no strike
 p2   A=1 B=0 C=0 settled 3.300   none   no strike
-xn   A=1 B=0 C=0 settled 3.300   down   95.4
-X    A=1 B=0 C=1 settled 3.300   down   162.7
+xn   A=1 B=0 C=0 settled 3.300   down   104.2
+X    A=1 B=0 C=1 settled 3.300   down   172.7
 n1   A=1 B=0 C=1 settled 0.000   none   no strike
 n2   A=1 B=0 C=1 settled 0.000   none   no strike
 p1   A=1 B=0 C=1 settled 3.300   none   no strike
 p2   A=1 B=0 C=1 settled 3.300   none   no strike
-xn   A=1 B=0 C=1 settled 0.000   up     104.2
-X    A=1 B=1 C=0 settled 3.300   down   162.7
+xn   A=1 B=0 C=1 settled 0.000   up     107.4
+X    A=1 B=1 C=0 settled 3.300   down   172.7
 n1   A=1 B=1 C=0 settled 0.000   none   no strike
 n2   A=1 B=1 C=0 settled 0.000   none   no strike
 p1   A=1 B=1 C=0 settled 3.276   none   no strike
-p2   A=1 B=1 C=0 settled 0.928   none   failed, between the rails at the strike
-xn   A=1 B=1 C=0 settled 0.000   up     107.4
-X    A=1 B=1 C=1 settled 3.300   down   162.7
+p2   A=1 B=1 C=0 settled 0.927   none   failed, between the rails at the strike
+xn   A=1 B=1 C=0 settled 0.000   up     110.6
+X    A=1 B=1 C=1 settled 3.300   down   172.7
 n1   A=1 B=1 C=1 settled 0.000   none   no strike
 n2   A=1 B=1 C=1 settled 0.000   none   no strike
 p1   A=1 B=1 C=1 settled 3.276   none   no strike
 p2   A=1 B=1 C=1 settled 3.286   none   no strike
-xn   A=1 B=1 C=1 settled 0.000   up     177.9
+xn   A=1 B=1 C=1 settled 0.000   up     183.2
 ==== =========== ======= ======= ====== =======================================
 
 MAJ3_X1 at slow_3p0V_125C
@@ -151,54 +151,54 @@ MAJ3_X1 at slow_3p0V_125C
 ==== =========== ======= ======= ====== =======================================
 node state       phase   level V strike critical charge fC
 ==== =========== ======= ======= ====== =======================================
-X    A=0 B=0 C=0 settled 0.000   up     120.9
+X    A=0 B=0 C=0 settled 0.000   up     124.6
 n1   A=0 B=0 C=0 settled 0.038   none   no strike
 n2   A=0 B=0 C=0 settled 0.024   none   no strike
 p1   A=0 B=0 C=0 settled 3.000   none   no strike
 p2   A=0 B=0 C=0 settled 3.000   none   no strike
-xn   A=0 B=0 C=0 settled 3.000   down   113.9
-X    A=0 B=0 C=1 settled 0.000   up     120.9
+xn   A=0 B=0 C=0 settled 3.000   down   124.6
+X    A=0 B=0 C=1 settled 0.000   up     124.6
 n1   A=0 B=0 C=1 settled 0.038   none   no strike
 n2   A=0 B=0 C=1 settled 2.365   none   failed, between the rails at the strike
 p1   A=0 B=0 C=1 settled 3.000   none   no strike
 p2   A=0 B=0 C=1 settled 3.000   none   no strike
-xn   A=0 B=0 C=1 settled 3.000   down   73.0
-X    A=0 B=1 C=0 settled 0.000   up     120.9
+xn   A=0 B=0 C=1 settled 3.000   down   77.5
+X    A=0 B=1 C=0 settled 0.000   up     124.6
 n1   A=0 B=1 C=0 settled 0.000   none   no strike
 n2   A=0 B=1 C=0 settled 0.000   none   no strike
 p1   A=0 B=1 C=0 settled 3.000   none   no strike
 p2   A=0 B=1 C=0 settled 3.000   none   no strike
-xn   A=0 B=1 C=0 settled 3.000   down   75.2
-X    A=0 B=1 C=1 settled 3.000   down   113.9
+xn   A=0 B=1 C=0 settled 3.000   down   82.2
+X    A=0 B=1 C=1 settled 3.000   down   120.9
 n1   A=0 B=1 C=1 settled 0.000   none   no strike
 n2   A=0 B=1 C=1 settled 0.000   none   no strike
 p1   A=0 B=1 C=1 settled 0.913   none   failed, between the rails at the strike
 p2   A=0 B=1 C=1 settled 3.000   none   no strike
-xn   A=0 B=1 C=1 settled 0.000   up     75.2
-X    A=1 B=0 C=0 settled 0.000   up     120.9
+xn   A=0 B=1 C=1 settled 0.000   up     77.5
+X    A=1 B=0 C=0 settled 0.000   up     124.6
 n1   A=1 B=0 C=0 settled 2.389   none   failed, between the rails at the strike
 n2   A=1 B=0 C=0 settled 0.000   none   no strike
 p1   A=1 B=0 C=0 settled 3.000   none   no strike
 p2   A=1 B=0 C=0 settled 3.000   none   no strike
-xn   A=1 B=0 C=0 settled 3.000   down   70.9
-X    A=1 B=0 C=1 settled 3.000   down   113.9
+xn   A=1 B=0 C=0 settled 3.000   down   75.2
+X    A=1 B=0 C=1 settled 3.000   down   120.9
 n1   A=1 B=0 C=1 settled 0.000   none   no strike
 n2   A=1 B=0 C=1 settled 0.000   none   no strike
 p1   A=1 B=0 C=1 settled 3.000   none   no strike
 p2   A=1 B=0 C=1 settled 3.000   none   no strike
-xn   A=1 B=0 C=1 settled 0.000   up     75.2
-X    A=1 B=1 C=0 settled 3.000   down   113.9
+xn   A=1 B=0 C=1 settled 0.000   up     77.5
+X    A=1 B=1 C=0 settled 3.000   down   120.9
 n1   A=1 B=1 C=0 settled 0.000   none   no strike
 n2   A=1 B=1 C=0 settled 0.000   none   no strike
 p1   A=1 B=1 C=0 settled 2.973   none   no strike
 p2   A=1 B=1 C=0 settled 0.932   none   failed, between the rails at the strike
-xn   A=1 B=1 C=0 settled 0.000   up     77.5
-X    A=1 B=1 C=1 settled 3.000   down   113.9
+xn   A=1 B=1 C=0 settled 0.000   up     79.8
+X    A=1 B=1 C=1 settled 3.000   down   120.9
 n1   A=1 B=1 C=1 settled 0.000   none   no strike
 n2   A=1 B=1 C=1 settled 0.000   none   no strike
 p1   A=1 B=1 C=1 settled 2.973   none   no strike
 p2   A=1 B=1 C=1 settled 2.984   none   no strike
-xn   A=1 B=1 C=1 settled 0.000   up     120.9
+xn   A=1 B=1 C=1 settled 0.000   up     124.6
 ==== =========== ======= ======= ====== =======================================
 
 DFFR_X1 at typ_3p3V_25C
@@ -209,88 +209,68 @@ node     state    phase  level V strike critical charge fC
 ======== ======== ====== ======= ====== ===================================================
 Q        stored 0 0.25 T 0.000   up     failed, no upset at the top of the bracket, 2000 fC
 clk_n    stored 0 0.25 T 0.000   up     failed, no upset at the top of the bracket, 2000 fC
-master   stored 0 0.25 T 0.000   up     92.6
-master_n stored 0 0.25 T 3.300   down   57.6
+clk_p    stored 0 0.25 T 3.300   down   failed, no upset at the top of the bracket, 2000 fC
+d_n      stored 0 0.25 T 3.300   down   failed, no upset at the top of the bracket, 2000 fC
+master   stored 0 0.25 T 0.000   up     68.8
+master_n stored 0 0.25 T 3.300   down   172.7
 n1       stored 0 0.25 T 0.000   none   no strike
-n10      stored 0 0.25 T -0.367  none   no strike
-n11      stored 0 0.25 T 0.000   none   no strike
 n2       stored 0 0.25 T 0.000   none   no strike
 n3       stored 0 0.25 T 0.000   none   no strike
-n4       stored 0 0.25 T 2.329   none   failed, between the rails at the strike
+n4       stored 0 0.25 T 1.649   none   failed, between the rails at the strike
 n5       stored 0 0.25 T 0.000   none   no strike
-n6       stored 0 0.25 T 1.721   none   failed, between the rails at the strike
-n7       stored 0 0.25 T 0.000   none   no strike
-n8       stored 0 0.25 T 0.000   none   no strike
-n9       stored 0 0.25 T 0.000   none   no strike
-rm       stored 0 0.25 T 3.300   down   failed, no upset at the top of the bracket, 2000 fC
-rs       stored 0 0.25 T 0.000   up     failed, no upset at the top of the bracket, 2000 fC
+p1       stored 0 0.25 T 1.242   none   failed, between the rails at the strike
+p2       stored 0 0.25 T 1.261   none   failed, between the rails at the strike
+p3       stored 0 0.25 T 3.300   none   no strike
 slave    stored 0 0.25 T 0.000   up     failed, no upset at the top of the bracket, 2000 fC
-slave_n  stored 0 0.25 T 3.300   down   1553.9
-sm       stored 0 0.25 T 3.300   down   128.3
-ss       stored 0 0.25 T 3.300   down   408.5
+slave_n  stored 0 0.25 T 3.300   down   200.3
 Q        stored 0 0.75 T 0.000   up     failed, no upset at the top of the bracket, 2000 fC
 clk_n    stored 0 0.75 T 3.300   down   failed, no upset at the top of the bracket, 2000 fC
+clk_p    stored 0 0.75 T 0.000   up     failed, no upset at the top of the bracket, 2000 fC
+d_n      stored 0 0.75 T 3.300   down   failed, no upset at the top of the bracket, 2000 fC
 master   stored 0 0.75 T 0.000   up     failed, no upset at the top of the bracket, 2000 fC
-master_n stored 0 0.75 T 3.300   down   failed, no upset at the top of the bracket, 2000 fC
-n1       stored 0 0.75 T -0.367  none   no strike
-n10      stored 0 0.75 T 0.000   none   no strike
-n11      stored 0 0.75 T 0.000   none   no strike
+master_n stored 0 0.75 T 3.300   down   473.8
+n1       stored 0 0.75 T 0.000   none   no strike
 n2       stored 0 0.75 T 0.000   none   no strike
 n3       stored 0 0.75 T 0.000   none   no strike
-n4       stored 0 0.75 T 0.000   none   no strike
+n4       stored 0 0.75 T 2.721   none   failed, between the rails at the strike
 n5       stored 0 0.75 T 0.000   none   no strike
-n6       stored 0 0.75 T 2.736   none   failed, between the rails at the strike
-n7       stored 0 0.75 T -0.369  none   no strike
-n8       stored 0 0.75 T 0.000   none   no strike
-n9       stored 0 0.75 T 0.000   none   no strike
-rm       stored 0 0.75 T 0.000   up     failed, no upset at the top of the bracket, 2000 fC
-rs       stored 0 0.75 T 3.300   down   failed, no upset at the top of the bracket, 2000 fC
-slave    stored 0 0.75 T 0.000   up     79.8
-slave_n  stored 0 0.75 T 3.300   down   68.8
-sm       stored 0 0.75 T 3.300   down   failed, no upset at the top of the bracket, 2000 fC
-ss       stored 0 0.75 T 3.300   down   120.9
+p1       stored 0 0.75 T 0.914   none   failed, between the rails at the strike
+p2       stored 0 0.75 T 1.760   none   failed, between the rails at the strike
+p3       stored 0 0.75 T 3.300   none   no strike
+slave    stored 0 0.75 T 0.000   up     61.1
+slave_n  stored 0 0.75 T 3.300   down   61.1
 Q        stored 1 0.25 T 3.300   down   failed, no upset at the top of the bracket, 2000 fC
 clk_n    stored 1 0.25 T 0.000   up     failed, no upset at the top of the bracket, 2000 fC
-master   stored 1 0.25 T 3.300   down   75.2
-master_n stored 1 0.25 T 0.000   up     62.9
-n1       stored 1 0.25 T 0.000   none   no strike
-n10      stored 1 0.25 T 0.001   none   no strike
-n11      stored 1 0.25 T 0.000   none   no strike
-n2       stored 1 0.25 T 0.000   none   no strike
-n3       stored 1 0.25 T 2.320   none   failed, between the rails at the strike
-n4       stored 1 0.25 T 2.320   none   failed, between the rails at the strike
+clk_p    stored 1 0.25 T 3.300   down   failed, no upset at the top of the bracket, 2000 fC
+d_n      stored 1 0.25 T 0.000   up     failed, no upset at the top of the bracket, 2000 fC
+master   stored 1 0.25 T 3.296   down   52.7
+master_n stored 1 0.25 T 0.004   up     120.9
+n1       stored 1 0.25 T 1.617   none   failed, between the rails at the strike
+n2       stored 1 0.25 T 2.307   none   failed, between the rails at the strike
+n3       stored 1 0.25 T 0.002   none   no strike
+n4       stored 1 0.25 T 0.000   none   no strike
 n5       stored 1 0.25 T 0.000   none   no strike
-n6       stored 1 0.25 T 0.000   none   no strike
-n7       stored 1 0.25 T 0.000   none   no strike
-n8       stored 1 0.25 T 2.327   none   failed, between the rails at the strike
-n9       stored 1 0.25 T 0.991   none   failed, between the rails at the strike
-rm       stored 1 0.25 T 3.300   down   70.9
-rs       stored 1 0.25 T 3.300   down   failed, no upset at the top of the bracket, 2000 fC
-slave    stored 1 0.25 T 3.300   down   failed, no upset at the top of the bracket, 2000 fC
-slave_n  stored 1 0.25 T 0.001   up     failed, no upset at the top of the bracket, 2000 fC
-sm       stored 1 0.25 T 3.300   down   failed, no upset at the top of the bracket, 2000 fC
-ss       stored 1 0.25 T 0.000   up     1970.5
+p1       stored 1 0.25 T 3.300   none   no strike
+p2       stored 1 0.25 T 3.298   none   no strike
+p3       stored 1 0.25 T 3.603   none   no strike
+slave    stored 1 0.25 T 3.299   down   failed, no upset at the top of the bracket, 2000 fC
+slave_n  stored 1 0.25 T 0.006   up     136.2
 Q        stored 1 0.75 T 3.300   down   failed, no upset at the top of the bracket, 2000 fC
-clk_n    stored 1 0.75 T 3.299   down   failed, no upset at the top of the bracket, 2000 fC
-master   stored 1 0.75 T 3.300   down   failed, no upset at the top of the bracket, 2000 fC
-master_n stored 1 0.75 T 0.000   up     failed, no upset at the top of the bracket, 2000 fC
-n1       stored 1 0.75 T 0.000   none   no strike
-n10      stored 1 0.75 T 0.000   none   no strike
-n11      stored 1 0.75 T 0.000   none   no strike
-n2       stored 1 0.75 T 0.000   none   no strike
-n3       stored 1 0.75 T 0.981   none   failed, between the rails at the strike
-n4       stored 1 0.75 T 0.000   none   no strike
+clk_n    stored 1 0.75 T 3.300   down   failed, no upset at the top of the bracket, 2000 fC
+clk_p    stored 1 0.75 T 0.000   up     failed, no upset at the top of the bracket, 2000 fC
+d_n      stored 1 0.75 T 0.000   up     failed, no upset at the top of the bracket, 2000 fC
+master   stored 1 0.75 T 3.299   down   failed, no upset at the top of the bracket, 2000 fC
+master_n stored 1 0.75 T 0.000   up     938.0
+n1       stored 1 0.75 T 2.694   none   failed, between the rails at the strike
+n2       stored 1 0.75 T 1.317   none   failed, between the rails at the strike
+n3       stored 1 0.75 T 0.000   none   no strike
+n4       stored 1 0.75 T 0.001   none   no strike
 n5       stored 1 0.75 T 0.000   none   no strike
-n6       stored 1 0.75 T 0.000   none   no strike
-n7       stored 1 0.75 T 2.332   none   failed, between the rails at the strike
-n8       stored 1 0.75 T 0.000   none   no strike
-n9       stored 1 0.75 T 0.000   none   no strike
-rm       stored 1 0.75 T 3.300   down   failed, no upset at the top of the bracket, 2000 fC
-rs       stored 1 0.75 T 3.300   down   68.8
-slave    stored 1 0.75 T 3.300   down   55.9
-slave_n  stored 1 0.75 T 0.000   up     70.9
-sm       stored 1 0.75 T 0.001   up     failed, no upset at the top of the bracket, 2000 fC
-ss       stored 1 0.75 T 3.300   down   failed, no upset at the top of the bracket, 2000 fC
+p1       stored 1 0.75 T 3.300   none   no strike
+p2       stored 1 0.75 T 3.300   none   no strike
+p3       stored 1 0.75 T 1.264   none   failed, between the rails at the strike
+slave    stored 1 0.75 T 3.300   down   44.1
+slave_n  stored 1 0.75 T 0.001   up     52.7
 ======== ======== ====== ======= ====== ===================================================
 
 DFFR_X1 at slow_3p0V_125C
@@ -300,87 +280,67 @@ DFFR_X1 at slow_3p0V_125C
 node     state    phase  level V strike critical charge fC
 ======== ======== ====== ======= ====== ===================================================
 Q        stored 0 0.25 T 0.000   up     failed, no upset at the top of the bracket, 2000 fC
-clk_n    stored 0 0.25 T 0.000   up     failed, no upset at the top of the bracket, 2000 fC
-master   stored 0 0.25 T 0.000   up     66.8
-master_n stored 0 0.25 T 3.000   down   41.5
+clk_n    stored 0 0.25 T 0.001   up     failed, no upset at the top of the bracket, 2000 fC
+clk_p    stored 0 0.25 T 2.998   down   failed, no upset at the top of the bracket, 2000 fC
+d_n      stored 0 0.25 T 3.000   down   failed, no upset at the top of the bracket, 2000 fC
+master   stored 0 0.25 T 0.008   up     51.1
+master_n stored 0 0.25 T 2.998   down   128.3
 n1       stored 0 0.25 T 0.000   none   no strike
-n10      stored 0 0.25 T -0.311  none   no strike
-n11      stored 0 0.25 T 0.000   none   no strike
-n2       stored 0 0.25 T 0.000   none   no strike
+n2       stored 0 0.25 T 0.004   none   no strike
 n3       stored 0 0.25 T 0.000   none   no strike
-n4       stored 0 0.25 T 2.058   none   failed, between the rails at the strike
+n4       stored 0 0.25 T 1.513   none   failed, between the rails at the strike
 n5       stored 0 0.25 T 0.000   none   no strike
-n6       stored 0 0.25 T 1.573   none   failed, between the rails at the strike
-n7       stored 0 0.25 T 0.000   none   no strike
-n8       stored 0 0.25 T 0.000   none   no strike
-n9       stored 0 0.25 T 0.000   none   no strike
-rm       stored 0 0.25 T 2.999   down   failed, no upset at the top of the bracket, 2000 fC
-rs       stored 0 0.25 T 0.000   up     failed, no upset at the top of the bracket, 2000 fC
+p1       stored 0 0.25 T 1.175   none   failed, between the rails at the strike
+p2       stored 0 0.25 T 1.206   none   failed, between the rails at the strike
+p3       stored 0 0.25 T 3.000   none   no strike
 slave    stored 0 0.25 T 0.000   up     failed, no upset at the top of the bracket, 2000 fC
-slave_n  stored 0 0.25 T 3.000   down   473.8
-sm       stored 0 0.25 T 3.000   down   95.4
-ss       stored 0 0.25 T 3.000   down   75.2
-Q        stored 0 0.75 T 0.000   up     1649.0
+slave_n  stored 0 0.25 T 2.997   down   162.7
+Q        stored 0 0.75 T 0.000   up     failed, no upset at the top of the bracket, 2000 fC
 clk_n    stored 0 0.75 T 2.999   down   failed, no upset at the top of the bracket, 2000 fC
-master   stored 0 0.75 T 0.000   up     failed, no upset at the top of the bracket, 2000 fC
-master_n stored 0 0.75 T 3.000   down   failed, no upset at the top of the bracket, 2000 fC
-n1       stored 0 0.75 T -0.316  none   no strike
-n10      stored 0 0.75 T 0.000   none   no strike
-n11      stored 0 0.75 T 0.000   none   no strike
+clk_p    stored 0 0.75 T 0.001   up     failed, no upset at the top of the bracket, 2000 fC
+d_n      stored 0 0.75 T 3.000   down   failed, no upset at the top of the bracket, 2000 fC
+master   stored 0 0.75 T -0.002  up     failed, no upset at the top of the bracket, 2000 fC
+master_n stored 0 0.75 T 3.000   down   420.8
+n1       stored 0 0.75 T -0.001  none   no strike
 n2       stored 0 0.75 T 0.000   none   no strike
 n3       stored 0 0.75 T 0.000   none   no strike
-n4       stored 0 0.75 T 0.000   none   no strike
+n4       stored 0 0.75 T 2.423   none   failed, between the rails at the strike
 n5       stored 0 0.75 T 0.000   none   no strike
-n6       stored 0 0.75 T 2.432   none   failed, between the rails at the strike
-n7       stored 0 0.75 T -0.314  none   no strike
-n8       stored 0 0.75 T 0.000   none   no strike
-n9       stored 0 0.75 T 0.000   none   no strike
-rm       stored 0 0.75 T 0.000   up     failed, no upset at the top of the bracket, 2000 fC
-rs       stored 0 0.75 T 3.000   down   failed, no upset at the top of the bracket, 2000 fC
-slave    stored 0 0.75 T 0.000   up     55.9
-slave_n  stored 0 0.75 T 3.000   down   51.1
-sm       stored 0 0.75 T 3.000   down   failed, no upset at the top of the bracket, 2000 fC
-ss       stored 0 0.75 T 3.000   down   87.2
+p1       stored 0 0.75 T 0.915   none   failed, between the rails at the strike
+p2       stored 0 0.75 T 1.580   none   failed, between the rails at the strike
+p3       stored 0 0.75 T 2.998   none   no strike
+slave    stored 0 0.75 T 0.000   up     46.8
+slave_n  stored 0 0.75 T 2.997   down   45.4
 Q        stored 1 0.25 T 2.992   down   failed, no upset at the top of the bracket, 2000 fC
-clk_n    stored 1 0.25 T 0.000   up     failed, no upset at the top of the bracket, 2000 fC
-master   stored 1 0.25 T 2.997   down   55.9
-master_n stored 1 0.25 T 0.001   up     46.8
-n1       stored 1 0.25 T 0.001   none   no strike
-n10      stored 1 0.25 T 0.074   none   no strike
-n11      stored 1 0.25 T 0.038   none   no strike
-n2       stored 1 0.25 T 0.000   none   no strike
-n3       stored 1 0.25 T 2.026   none   failed, between the rails at the strike
-n4       stored 1 0.25 T 2.026   none   failed, between the rails at the strike
-n5       stored 1 0.25 T 0.000   none   no strike
-n6       stored 1 0.25 T 0.000   none   no strike
-n7       stored 1 0.25 T 0.001   none   no strike
-n8       stored 1 0.25 T 2.048   none   failed, between the rails at the strike
-n9       stored 1 0.25 T 0.961   none   failed, between the rails at the strike
-rm       stored 1 0.25 T 2.998   down   167.6
-rs       stored 1 0.25 T 2.978   down   failed, no upset at the top of the bracket, 2000 fC
-slave    stored 1 0.25 T 2.981   down   1154.7
-slave_n  stored 1 0.25 T 0.103   up     failed, no upset at the top of the bracket, 2000 fC
-sm       stored 1 0.25 T 3.000   down   failed, no upset at the top of the bracket, 2000 fC
-ss       stored 1 0.25 T 0.002   up     488.1
-Q        stored 1 0.75 T 3.000   down   1649.0
-clk_n    stored 1 0.75 T 2.974   down   failed, no upset at the top of the bracket, 2000 fC
-master   stored 1 0.75 T 2.997   down   failed, no upset at the top of the bracket, 2000 fC
-master_n stored 1 0.75 T 0.018   up     failed, no upset at the top of the bracket, 2000 fC
-n1       stored 1 0.75 T 0.014   none   no strike
-n10      stored 1 0.75 T 0.000   none   no strike
-n11      stored 1 0.75 T 0.000   none   no strike
-n2       stored 1 0.75 T 0.008   none   no strike
-n3       stored 1 0.75 T 1.001   none   failed, between the rails at the strike
-n4       stored 1 0.75 T 0.000   none   no strike
-n5       stored 1 0.75 T 0.014   none   no strike
-n6       stored 1 0.75 T 0.027   none   no strike
-n7       stored 1 0.75 T 2.061   none   failed, between the rails at the strike
-n8       stored 1 0.75 T 0.000   none   no strike
-n9       stored 1 0.75 T 0.000   none   no strike
-rm       stored 1 0.75 T 2.972   down   failed, no upset at the top of the bracket, 2000 fC
-rs       stored 1 0.75 T 3.001   down   51.1
-slave    stored 1 0.75 T 3.000   down   40.3
-slave_n  stored 1 0.75 T 0.000   up     51.1
-sm       stored 1 0.75 T 0.038   up     failed, no upset at the top of the bracket, 2000 fC
-ss       stored 1 0.75 T 2.995   down   failed, no upset at the top of the bracket, 2000 fC
+clk_n    stored 1 0.25 T -0.010  up     failed, no upset at the top of the bracket, 2000 fC
+clk_p    stored 1 0.25 T 2.988   down   failed, no upset at the top of the bracket, 2000 fC
+d_n      stored 1 0.25 T 0.000   up     failed, no upset at the top of the bracket, 2000 fC
+master   stored 1 0.25 T 2.980   down   39.1
+master_n stored 1 0.25 T 0.121   up     84.7
+n1       stored 1 0.25 T 1.473   none   failed, between the rails at the strike
+n2       stored 1 0.25 T 1.997   none   failed, between the rails at the strike
+n3       stored 1 0.25 T 0.061   none   no strike
+n4       stored 1 0.25 T 0.019   none   no strike
+n5       stored 1 0.25 T 0.012   none   no strike
+p1       stored 1 0.25 T 3.000   none   no strike
+p2       stored 1 0.25 T 2.988   none   no strike
+p3       stored 1 0.25 T 3.253   none   no strike
+slave    stored 1 0.25 T 2.907   down   failed, no upset at the top of the bracket, 2000 fC
+slave_n  stored 1 0.25 T 0.175   up     104.2
+Q        stored 1 0.75 T 3.000   down   failed, no upset at the top of the bracket, 2000 fC
+clk_n    stored 1 0.75 T 2.998   down   failed, no upset at the top of the bracket, 2000 fC
+clk_p    stored 1 0.75 T 0.003   up     failed, no upset at the top of the bracket, 2000 fC
+d_n      stored 1 0.75 T 0.001   up     failed, no upset at the top of the bracket, 2000 fC
+master   stored 1 0.75 T 2.972   down   failed, no upset at the top of the bracket, 2000 fC
+master_n stored 1 0.75 T 0.003   up     1025.4
+n1       stored 1 0.75 T 2.389   none   failed, between the rails at the strike
+n2       stored 1 0.75 T 1.225   none   failed, between the rails at the strike
+n3       stored 1 0.75 T 0.002   none   no strike
+n4       stored 1 0.75 T 0.005   none   no strike
+n5       stored 1 0.75 T 0.003   none   no strike
+p1       stored 1 0.75 T 2.985   none   no strike
+p2       stored 1 0.75 T 3.000   none   no strike
+p3       stored 1 0.75 T 1.218   none   failed, between the rails at the strike
+slave    stored 1 0.75 T 2.999   down   32.7
+slave_n  stored 1 0.75 T 0.008   up     40.3
 ======== ======== ====== ======= ====== ===================================================

@@ -24,14 +24,16 @@ from guvora.rules import GRID, RULES
 
 # shares of the CLK to Q delay: the output inverter's, each clock inverter's,
 # and the rest for the transmission gate's stage, which the master's NAND drives
-OUTPUT_SHARE = 0.35
+OUTPUT_SHARE = 0.36
 CLOCK_SHARE = 0.23
 LATCH_SHARE = 1 - OUTPUT_SHARE - 2 * CLOCK_SHARE
 
-# Widths in nm (NMOS, PMOS) of the devices off the CLK to Q path: the input
-# inverter, the master's clocked inverter, both clocked feedbacks and the slave
-# node's inverter. Each of them loads a clock phase or a latch node, so they are
-# held small to keep the clock's energy down.
+# Widths in nm (NMOS, PMOS) of the devices off the CLK to Q path, which load a
+# clock phase or a storage node and are held small for the clock's energy: the
+# slave's clocked NAND and the slave node's inverter at HOLD, and the input
+# inverter and the master's two clocked inverters at INPUT, the least at which
+# the master settles within a CLK low phase of 0.8 ns at the slow corner and a
+# strike on master needs no less charge than one on slave_n.
 HOLD = (360, 500)
 INPUT = (450, 800)
 
@@ -43,8 +45,8 @@ SUPPLY = ("VSS", "VDD")
 # between two gates in series that no contact reaches
 CLOCK = [("clk_n", "clk_n"), ("CLK", "clock"), SUPPLY, ("clk_n", "clock"), ("clk_p", "clk_p")]
 MASTER = [
-    ("d_n", "d_n"), ("D", "hold"), SUPPLY, ("d_n", "input"), "shared", ("split", "clk_n", "clk_p", "input"), ("master", "master"),
-    ("split", "clk_p", "clk_n", "hold"), "shared", ("master_n", "hold"), SUPPLY, ("RESET_B", "latch"), (None, "master_n"), ("master", "latch"), ("master_n", "VDD"),
+    ("d_n", "d_n"), ("D", "input"), SUPPLY, ("d_n", "input"), "shared", ("split", "clk_n", "clk_p", "input"), ("master", "master"),
+    ("split", "clk_p", "clk_n", "input"), "shared", ("master_n", "input"), SUPPLY, ("RESET_B", "latch"), (None, "master_n"), ("master", "latch"), ("master_n", "VDD"),
 ]
 SLAVE = [
     ("master_n", "master_n"), ("split", "clk_p", "clk_n", "clock"), ("slave_n", "slave_n"), ("split", "clk_n", "clk_p", "hold"), "shared",
@@ -114,7 +116,7 @@ class FlipFlop(CellGenerator):
 
     def clock_load(self, result):
         """clk_n: the second clock inverter, the transmission gate and the clocked gates of the master's input and both feedbacks."""
-        return self.gate_load(result, "clock", "clock", "input", "hold", "hold")
+        return self.gate_load(result, "clock", "clock", "input", "input", "hold")
 
     def slave_load(self, result):
         """slave_n: the output inverter and the slave node's inverter."""
