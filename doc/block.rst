@@ -312,18 +312,18 @@ platform's Metal1 and Metal2 tracks then fall on every cell's own. The core
 holds one TopMetal1 strap of the kit's grid (pitch 75.6 um), and the rails
 reach the core ring on both sides. FILL fills every free site.
 
-Stage 2 keeps the die and the core. Each DFFR_X1 is 48 sites wide (23.04 um),
-so the nine registers add 432 sites to the 376 of stage 1. The 808 sites of
-cells fill 29% of the 2800 sites of the core (1954.7 um² of cells in
+Stage 2 keeps the die and the core. Each DFFR_X1 is 36 sites wide (17.28 um),
+so the nine registers add 324 sites to the 376 of stage 1. The 700 sites of
+cells fill 25% of the 2800 sites of the core (1693.4 um² of cells in
 6773.8 um²), below the placement density of 0.65.
 
 Figures
 -------
 
 The figures of stage 2 are those that ``make block`` printed on commit
-f24b2ab, after the resize of INV_X1 and MAJ3_X1, run on cores 2 to 7
-(``taskset -c 2-7``). The routed check is from ``signoff run
-signoff/guvora.toml --only routed`` on the database of that run.
+b0f30ee, with the DFFR_X1 of clocked inverters and a transmission gate, run on
+cores 0 to 3 (``taskset -c 0-3``). The routed check is from ``signoff run
+signoff/guvora.toml --only routed,spec`` on the database of that run.
 
 .. list-table::
    :header-rows: 1
@@ -331,25 +331,25 @@ signoff/guvora.toml --only routed`` on the database of that run.
    * - figure
      - value
    * - instances
-     - 49 (9 DFFR_X1, 24 MAJ3_X1, 16 INV_X1), and 1992 FILL
+     - 49 (9 DFFR_X1, 24 MAJ3_X1, 16 INV_X1), and 2100 FILL
    * - rows
      - 16
    * - core area
      - 6773.8 um²
    * - cell area
-     - 1954.7 um²
+     - 1693.4 um²
    * - utilisation
-     - 0.289
+     - 0.250
    * - wirelength
-     - 1746 um
+     - 1765 um
    * - cell pins
      - 164, every one with an access point
    * - detailed-route violations
-     - 15 after the first pass, 0 after the second (2 passes)
+     - 16 after the first pass, 0 after the 21st; one Metal3 spacing violation stayed from the 4th to the 20th
    * - routed drc
      - no violation in the kit's KLayout deck
    * - routed lvs
-     - 698 devices match
+     - 590 devices match
 
 The wirelength, the pin access and the violation counts are ORFS's own
 figures, read from its detailed-route log and compared with nothing else.
@@ -385,23 +385,23 @@ output.
      - typ_3p3V_25C
      - slow_3p0V_125C
    * - worst setup slack (ns)
-     - 11.939
-     - 9.667
+     - 11.928
+     - 9.635
    * - worst hold slack (ns)
-     - 1.618
-     - 2.523
+     - 1.239
+     - 1.868
    * - register to register hold slack (ns), at ``carry_state/D``
-     - 1.618
-     - 2.523
-   * - recovery slack (ns), at ``slice[5].state/RESET_B``
-     - 15.324
-     - 14.934
-   * - removal slack (ns), at ``slice[0].state/RESET_B``
-     - 4.484
-     - 4.794
+     - 1.239
+     - 1.868
+   * - recovery slack (ns), at ``carry_state/RESET_B``
+     - 15.902
+     - 15.826
+   * - removal slack (ns), at ``slice[1].state/RESET_B``
+     - 3.925
+     - 3.897
    * - clock skew (ps)
-     - 3.9
-     - 3.7
+     - 1.2
+     - 1.1
 
 The worst setup path at the slow corner runs from A[0] through the eight carry
 gates, the last carry-out inverter and the last sum gate to D of

@@ -399,15 +399,20 @@ Sizing
 
 The generator sizes three pairs of groups from specs/dffr_x1.yaml at
 slow_3p0V_125C by the square law on the path from CLK to Q: the output
-inverter takes 0.35 of the delay at the spec's 52 fF, each clock inverter
+inverter takes 0.36 of the spec's 1000 ps at its 52 fF, each clock inverter
 0.23, and the transmission gate's stage, driven by the master's NAND, the
 rest. The transmission gate takes the clock inverters' widths, and the NAND's
 pull-down is sized as two devices in series. The devices off that path are
-held small, because each of them loads a clock phase or a storage node: the
-input inverter, the clocked feedbacks of both latches and the slave node's
-inverter at 0.36 and 0.50 um, and the master's clocked inverter at 0.45 and
-0.80 um, which is as wide as it must be for the master to settle within a CLK
-low phase of 0.8 ns at slow_3p0V_125C (0.36 and 0.50 um took 1.1 ns).
+held small, because each of them loads a clock phase or a storage node. The
+slave's clocked NAND and the slave node's inverter are 0.36 and 0.50 um wide.
+The input inverter and the master's two clocked inverters are 0.45 and
+0.80 um, which the master needs to capture D after a CLK low phase of 0.8 ns
+at slow_3p0V_125C and to hold against a strike no worse than slave_n does.
+With the master's input at 0.36 and 0.50 um, ``make lib`` on commit df5bea5
+stopped because the search of D rising with CLK low for 0.8 ns found no
+capture at slow_3p0V_125C even with D far from the edge. With its feedback at
+those widths, ``make qcrit`` on commit 8c0402f gave master the least critical
+charge of the cell, 41.5 fC at typ_3p3V_25C and 30.9 fC at slow_3p0V_125C.
 
 .. list-table::
    :header-rows: 1
@@ -415,21 +420,21 @@ low phase of 0.8 ns at slow_3p0V_125C (0.36 and 0.50 um took 1.1 ns).
    * - devices
      - NMOS, PMOS W (um)
    * - output inverter
-     - 0.895, 2.070
+     - 0.835, 1.905
    * - clock inverters and the transmission gate
-     - 0.585, 1.320
+     - 0.590, 1.335
    * - the master's NAND
-     - 0.800, 1.820
-   * - the master's clocked inverter
+     - 0.755, 1.715
+   * - input inverter, the master's clocked inverters
      - 0.450, 0.800
-   * - input inverter, clocked feedbacks, slave node's inverter
+   * - the slave's clocked NAND, the slave node's inverter
      - 0.360, 0.500
 
 NMOS are 0.60 um long and PMOS 0.50 um.
 
 The core's targets are judged by ``make lib`` on the characterisation of the
 extracted cell (Sizing framework, section Flip-flop targets). The figures
-below are from ``make lib`` on the working tree of commit 2d4e2fa. The first
+below are from ``make lib`` on commit b0f30ee. The first
 core, ten NAND gates on unsplit columns, is given beside it from ``make lib``
 on commit 2c63bef, except its clock energy by stored value, which the bench of
 this core measured on that commit's extracted first core.
@@ -449,23 +454,23 @@ this core measured on that commit's extracted first core.
      - 42, 48 sites, 116.12 um²
    * - CLK to Q rise / fall (ps), 0.2 ns and 13 fF
      - mean 606
-     - 628.1 / 544.3
-     - 954.8 / 824.3
+     - 637.2 / 546.5
+     - 969.1 / 828.1
      - 665.9 / 546.9, 1059.5 / 860.3
    * - CLK capacitance (fF)
      - 6
-     - 4.28
-     - 4.03
+     - 4.32
+     - 4.06
      - 11.64 / 11.12
    * - clock energy per cycle, 0 / 1 stored (fJ)
      - 320
-     - 371.3 / 364.6
-     - 302.3 / 297.1
+     - 378.3 / 372.1
+     - 308.0 / 303.0
      - 295 / 600 at typ
    * - setup of D rising / falling (ps), 0.2 ns
      - 350
-     - 237.5 / 342.8
-     - 375.2 / 535.6
+     - 240.8 / 311.7
+     - 387.0 / 491.1
      - 424.1 / 557.3, 687.8 / 845.1
 
 Every target is met at typ_3p3V_25C except the clock energy, which is the
@@ -565,4 +570,4 @@ column's centre as far as beside an unsplit gate.
 INV_X1, MAJ3_X1 and FILL have no split column, and the placer draws them
 byte for byte as before: with the GDS written without time stamps, the three
 files of ``guvora cell INV_X1 MAJ3_X1 FILL`` from the placer of commit 2c63bef
-and from this placer have the same MD5 sums.
+and from this placer have the same MD5 sums, which ``tests/test_split.py`` holds.

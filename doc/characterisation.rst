@@ -281,8 +281,8 @@ section of pdk/characterisation.yaml.
      - RESET_B slew by Q load, 7 by 6
      - 1 deck of 42 transients
    * - setup and hold of D, each for D rising and falling
-     - CLK slew by D slew, 3 by 3
-     - 36 searches
+     - CLK slew by D slew, 3 by 3, and the middle point again with CLK low for 0.8 ns
+     - 40 searches
    * - recovery and removal of RESET_B
      - CLK slew by RESET_B slew, 3 by 3
      - 18 searches
@@ -331,17 +331,20 @@ typ_3p3V_25C on the trial schematic moved the setup of D rising from 366.9 to
 367.4 ps, left hold, removal and the RESET_B width unchanged, and moved CLK to
 Q delays by at most 1.3 ps and slews by 1.7 to 2.3 ps.
 
-The master closes one inverter delay after the CLK rise, while a change of D
-needs two NAND stages to reach it, so a D edge shortly before the CLK rise
-no longer reaches the master in time. Hold and removal are therefore
-negative. Both sums, setup plus hold and recovery plus removal, stay at or
-above zero at every point, and the Liberty writer refuses a table where they
-do not.
+The slave's transmission gate opens through its PMOS as soon as clk_n falls,
+one inverter delay before clk_p rises and the master's input closes, so a D
+rise just after the CLK rise can still pass and the hold of D rising is a few
+ps above zero. Hold of D falling and recovery of RESET_B are negative.
+Removal is positive, because RESET_B holds master_n and slave_n at 1 until
+it rises, and a release too soon after the CLK rise lets the slave take the
+master's new value. Both sums, setup plus hold and recovery plus removal, stay
+at or above zero at every point, and the Liberty writer refuses a table where
+they do not.
 
 Figures at the middle point of the constraint tables (CLK and constrained
 edges of 0.2 ns), from build/char/CORNER/DFFR_X1/figures.json of ``make lib``
-on commit f24b2ab. DFFR_X1 kept its sizes, and against the views of commit
-2aaea16, before the new input edge, no figure moved by more than 2.1 ps:
+on commit b0f30ee. Setup and hold are given with CLK low for 2 ns and for
+0.8 ns before the capture edge, and Liberty takes the larger:
 
 .. list-table::
    :header-rows: 1
@@ -349,21 +352,35 @@ on commit f24b2ab. DFFR_X1 kept its sizes, and against the views of commit
    * - figure (ps)
      - typ_3p3V_25C
      - slow_3p0V_125C
-   * - setup, D rising / falling
-     - 424.1 / 557.3
-     - 687.8 / 845.1
-   * - hold, D rising / falling
-     - -265.6 / -390.6
-     - -421.9 / -609.4
+   * - setup, D rising, 2 ns / 0.8 ns low
+     - 217.1 / 240.8
+     - 387.0 / 384.1
+   * - setup, D falling, 2 ns / 0.8 ns low
+     - 311.7 / 304.1
+     - 491.1 / 416.8
+   * - hold, D rising, 2 ns / 0.8 ns low
+     - 10.6 / 11.9
+     - -2.1 / 26.1
+   * - hold, D falling, 2 ns / 0.8 ns low
+     - -218.8 / -125.0
+     - -318.8 / 154.9
    * - recovery / removal of RESET_B
-     - 445.7 / -281.3
-     - 736.6 / -484.4
+     - -183.1 / 328.1
+     - -247.7 / 484.4
    * - minimum pulse width, CLK high / CLK low
-     - 252.2 / 619.4
-     - 401.4 / 1007.6
-   * - minimum pulse width of RESET_B, CLK low / CLK high (published)
-     - 296.3 / 465.2
-     - 465.2 / 736.9
+     - 310.9 / 548.8
+     - 487.2 / 894.6
+   * - minimum pulse width of RESET_B, CLK low (published) / CLK high
+     - 288.9 / 186.1
+     - 450.5 / 274.2
+
+At slow_3p0V_125C the 0.8 ns low phase is shorter than the published minimum
+width of CLK low (894.6 ps), so the master has not settled from the previous
+cycle when D moves. The falling-D hold then grows from -318.8 to 154.9 ps, and
+Liberty publishes the larger, as it does for every setup and hold at the
+middle point. On the first core at typ_3p3V_25C the two phases gave setups of
+424.1 and 412.6 ps for D rising and 557.3 and 383.9 ps for D falling, from
+the bench of commit ba468ea on the extracted first core of commit 2c63bef.
 
 sign-off re-simulates every setup, hold, recovery and removal at one grid
 point, expects the cell to work there and to fail 30% short of it, and leaves

@@ -209,6 +209,16 @@ S1 has not been simulated.
        and given once, in pdk/characterisation.yaml and as signoff's ``[models] waveform``.
      - ``tests/test_characterisation.py``: ``test_committed_waveform_is_that_of_signoff``, ``test_committed_waveform_is_that_of_guvora_edge``
        and the window test with both edges. signoff arcs passes on INV_X1 and MAJ3_X1 at both corners with the waveform.
+   * - F1
+     - The transmission-gate core took D into the master's transmission gate, so D touched a diffusion in every copy of TMRDFFR_X1. A 500 fC
+       strike on copy A's D-side diffusion just before a CLK rise pulls the shared D past VDD/2 for about 0.8 ns, and all three masters take it.
+     - high
+     - D reaches DFFR_X1 on the gates of an input inverter, and CLK and RESET_B on gates only, in both variants. The second inversion that D
+       then needs is the master's clocked inverter.
+     - ``tests/test_gate_inputs.py``: ``test_inputs_of_the_built_flip_flop_reach_gates_only`` (schematic and extracted netlist of the built
+       library), ``test_inputs_of_the_feedback_input_schematic_reach_gates_only``, and ``test_a_transmission_gate_on_d_is_refused`` on a planted
+       netlist. The extracted FB variant is an expected failure while its FB pad has no label. The copy-spacing measurement's own refusal
+       waits for TMRDFFR_X1.
    * - F2
      - With ``make lib`` at the front of ``make check``, one failed ngspice run or a new spec miss without its row would end the target
        at its first step, so neither the unit tests nor ``signoff run`` would report anything.
@@ -229,6 +239,13 @@ S1 has not been simulated.
      - ``tests/test_check.py``: ``test_write_into_the_build_fails_the_step``, ``test_reading_tests_pass_and_print_their_durations``,
        ``test_missing_build_fails_the_step`` and ``test_session_on_a_named_build_runs_no_make``. The first full run on a shared build
        caught the typical look-up tables that ``tests/test_lut.py`` built into build/lut, and that fixture now has a build of its own.
+   * - F4
+     - The core's targets were measured nowhere, so a core with a 360 ps setup against 350 ps would reach no step and no pending row.
+     - medium
+     - specs/dffr_x1.yaml holds each target with its corner, point and statistic, ``make lib`` measures them on the characterisation's
+       figures, and a miss needs its ``loop:DFFR_X1:FIGURE`` row with the measured value.
+     - ``tests/test_core_targets.py``: each limit just inside and just past, the worse stored value and edge in both orders, missing and garbled
+       figures, and the row rules of the judge. Pending: ``loop:DFFR_X1:clock_energy_fj``, 378.3 fJ against 320 fJ at typ_3p3V_25C.
    * - F5
      - A critical charge from 8 bisection steps is resolved only to a factor of about 1.03, so a rule of 1% on searched figures either
        keeps the 1 ps step or passes a hidden error of 3%.
@@ -362,3 +379,24 @@ Cases found while building
      - medium
      - The loop keeps a group's number of fingers where a new finger would take the cell past its area bound, and draws it at the widest finger of the row.
      - ``tests/test_loop.py``: ``test_a_finger_past_the_area_bound_is_not_added``.
+   * - B17
+     - The leakage deck of the new core held each state by nodesets, and after its 100 Newton iterations ngspice fell back to gmin stepping, which
+       dropped them: four of the twelve states with clocked feedback settled with Q at the other value, and ``make lib`` stopped on the check of Q.
+     - medium
+     - The leakage operating point gets 500 iterations (``itl1``), from which Newton converges on the nodesets. The check of Q's level in every
+       state stays.
+     - ``make lib``, whose leakage run checks Q in all twelve states at both corners.
+   * - B18
+     - Two gates in series through a shared column at different widths leave the wider diffusion ending in the middle of the shared column,
+       125 nm past its gate, under Act.c. The master's clocked inverter was drawn so on one run and failed signoff's drc there.
+     - medium
+     - Both devices of a stack through a shared column take one sizing group in DFFR_X1's column tables.
+     - The placer refuses two gates of different widths either side of a shared column, with one line.
+       ``tests/test_split.py``: ``test_unequal_widths_either_side_of_a_shared_column_are_refused`` (each row, both orders).
+   * - B19
+     - At slow_3p0V_125C a CLK low phase of 0.8 ns is shorter than DFFR_X1's published minimum width of CLK low (894.6 ps), so the setup and
+       hold searches at that phase measure a clock that the Liberty forbids, and the falling-D hold grows from -318.8 to 154.9 ps.
+     - low
+     - Liberty takes the larger of the two phases at the middle point, so the published hold is the pessimistic one. The master's input is wide
+       enough that the searches find a capture at that phase.
+     - ``make lib`` at slow_3p0V_125C and doc/characterisation.rst, which gives both phases.

@@ -1,4 +1,4 @@
-.. written by guvora qcrit (make qcrit) on the working tree of commit 8c0402f with uncommitted changes, 2026-12-20
+.. written by guvora qcrit (make qcrit) on commit b0f30ee, 2026-12-20
 
 Critical charge map
 ===================
@@ -23,22 +23,21 @@ A node that upsets at the bottom of the bracket, does not upset at its top, or
 sits between the rails at the strike time is a failed item and has no critical
 charge in this map. ``guvora qcrit`` writes the report and then exits with
 status 1, because a node without a value leaves the map incomplete. The
-figures are from ``make qcrit`` on the working tree of commit 8c0402f with
-uncommitted changes, 2026-12-20.
+figures are from ``make qcrit`` on commit b0f30ee, 2026-12-20.
 
 Least critical charge
 ---------------------
 
-======= ============== ======== ===== =========== ======= ============
-cell    corner         least fC node  state       phase   failed items
-======= ============== ======== ===== =========== ======= ============
-INV_X1  typ_3p3V_25C   162.7    Y     A=0         settled 0
-INV_X1  slow_3p0V_125C 113.9    Y     A=0         settled 0
-MAJ3_X1 typ_3p3V_25C   104.2    xn    A=1 B=0 C=0 settled 4
-MAJ3_X1 slow_3p0V_125C 75.2     xn    A=1 B=0 C=0 settled 4
-DFFR_X1 typ_3p3V_25C   44.1     slave stored 1    0.75 T  31
-DFFR_X1 slow_3p0V_125C 32.7     slave stored 1    0.75 T  31
-======= ============== ======== ===== =========== ======= ============
+======= ============== ======== ======= =========== ======= ============
+cell    corner         least fC node    state       phase   failed items
+======= ============== ======== ======= =========== ======= ============
+INV_X1  typ_3p3V_25C   162.7    Y       A=0         settled 0
+INV_X1  slow_3p0V_125C 113.9    Y       A=0         settled 0
+MAJ3_X1 typ_3p3V_25C   104.2    xn      A=1 B=0 C=0 settled 4
+MAJ3_X1 slow_3p0V_125C 75.2     xn      A=1 B=0 C=0 settled 4
+DFFR_X1 typ_3p3V_25C   45.4     slave   stored 1    0.75 T  31
+DFFR_X1 slow_3p0V_125C 34.7     slave_n stored 0    0.75 T  29
+======= ============== ======== ======= =========== ======= ============
 
 INV_X1 transient
 ----------------
@@ -64,9 +63,9 @@ build/qcrit.
 runs        count CPU s
 =========== ===== =====
 node levels 28    9
-bisections  100   278
-transients  4     3
-total       132   290
+bisections  100   244
+transients  4     2
+total       132   256
 =========== ===== =====
 
 INV_X1 at typ_3p3V_25C
@@ -212,65 +211,65 @@ clk_n    stored 0 0.25 T 0.000   up     failed, no upset at the top of the brack
 clk_p    stored 0 0.25 T 3.300   down   failed, no upset at the top of the bracket, 2000 fC
 d_n      stored 0 0.25 T 3.300   down   failed, no upset at the top of the bracket, 2000 fC
 master   stored 0 0.25 T 0.000   up     68.8
-master_n stored 0 0.25 T 3.300   down   172.7
+master_n stored 0 0.25 T 3.300   down   162.7
 n1       stored 0 0.25 T 0.000   none   no strike
 n2       stored 0 0.25 T 0.000   none   no strike
 n3       stored 0 0.25 T 0.000   none   no strike
-n4       stored 0 0.25 T 1.649   none   failed, between the rails at the strike
+n4       stored 0 0.25 T 1.668   none   failed, between the rails at the strike
 n5       stored 0 0.25 T 0.000   none   no strike
 p1       stored 0 0.25 T 1.242   none   failed, between the rails at the strike
 p2       stored 0 0.25 T 1.261   none   failed, between the rails at the strike
 p3       stored 0 0.25 T 3.300   none   no strike
 slave    stored 0 0.25 T 0.000   up     failed, no upset at the top of the bracket, 2000 fC
-slave_n  stored 0 0.25 T 3.300   down   200.3
+slave_n  stored 0 0.25 T 3.300   down   183.2
 Q        stored 0 0.75 T 0.000   up     failed, no upset at the top of the bracket, 2000 fC
 clk_n    stored 0 0.75 T 3.300   down   failed, no upset at the top of the bracket, 2000 fC
 clk_p    stored 0 0.75 T 0.000   up     failed, no upset at the top of the bracket, 2000 fC
 d_n      stored 0 0.75 T 3.300   down   failed, no upset at the top of the bracket, 2000 fC
 master   stored 0 0.75 T 0.000   up     failed, no upset at the top of the bracket, 2000 fC
-master_n stored 0 0.75 T 3.300   down   473.8
+master_n stored 0 0.75 T 3.300   down   396.5
 n1       stored 0 0.75 T 0.000   none   no strike
 n2       stored 0 0.75 T 0.000   none   no strike
 n3       stored 0 0.75 T 0.000   none   no strike
-n4       stored 0 0.75 T 2.721   none   failed, between the rails at the strike
+n4       stored 0 0.75 T 2.718   none   failed, between the rails at the strike
 n5       stored 0 0.75 T 0.000   none   no strike
 p1       stored 0 0.75 T 0.914   none   failed, between the rails at the strike
 p2       stored 0 0.75 T 1.760   none   failed, between the rails at the strike
 p3       stored 0 0.75 T 3.300   none   no strike
-slave    stored 0 0.75 T 0.000   up     61.1
-slave_n  stored 0 0.75 T 3.300   down   61.1
+slave    stored 0 0.75 T 0.000   up     59.3
+slave_n  stored 0 0.75 T 3.300   down   46.8
 Q        stored 1 0.25 T 3.300   down   failed, no upset at the top of the bracket, 2000 fC
 clk_n    stored 1 0.25 T 0.000   up     failed, no upset at the top of the bracket, 2000 fC
 clk_p    stored 1 0.25 T 3.300   down   failed, no upset at the top of the bracket, 2000 fC
 d_n      stored 1 0.25 T 0.000   up     failed, no upset at the top of the bracket, 2000 fC
-master   stored 1 0.25 T 3.296   down   52.7
-master_n stored 1 0.25 T 0.004   up     120.9
+master   stored 1 0.25 T 3.297   down   52.7
+master_n stored 1 0.25 T 0.003   up     113.9
 n1       stored 1 0.25 T 1.617   none   failed, between the rails at the strike
-n2       stored 1 0.25 T 2.307   none   failed, between the rails at the strike
+n2       stored 1 0.25 T 2.309   none   failed, between the rails at the strike
 n3       stored 1 0.25 T 0.002   none   no strike
 n4       stored 1 0.25 T 0.000   none   no strike
 n5       stored 1 0.25 T 0.000   none   no strike
 p1       stored 1 0.25 T 3.300   none   no strike
 p2       stored 1 0.25 T 3.298   none   no strike
-p3       stored 1 0.25 T 3.603   none   no strike
-slave    stored 1 0.25 T 3.299   down   failed, no upset at the top of the bracket, 2000 fC
-slave_n  stored 1 0.25 T 0.006   up     136.2
+p3       stored 1 0.25 T 3.600   none   no strike
+slave    stored 1 0.25 T 3.300   down   failed, no upset at the top of the bracket, 2000 fC
+slave_n  stored 1 0.25 T 0.005   up     128.3
 Q        stored 1 0.75 T 3.300   down   failed, no upset at the top of the bracket, 2000 fC
 clk_n    stored 1 0.75 T 3.300   down   failed, no upset at the top of the bracket, 2000 fC
 clk_p    stored 1 0.75 T 0.000   up     failed, no upset at the top of the bracket, 2000 fC
 d_n      stored 1 0.75 T 0.000   up     failed, no upset at the top of the bracket, 2000 fC
-master   stored 1 0.75 T 3.299   down   failed, no upset at the top of the bracket, 2000 fC
-master_n stored 1 0.75 T 0.000   up     938.0
+master   stored 1 0.75 T 3.300   down   failed, no upset at the top of the bracket, 2000 fC
+master_n stored 1 0.75 T 0.000   up     762.0
 n1       stored 1 0.75 T 2.694   none   failed, between the rails at the strike
-n2       stored 1 0.75 T 1.317   none   failed, between the rails at the strike
+n2       stored 1 0.75 T 1.318   none   failed, between the rails at the strike
 n3       stored 1 0.75 T 0.000   none   no strike
 n4       stored 1 0.75 T 0.001   none   no strike
 n5       stored 1 0.75 T 0.000   none   no strike
 p1       stored 1 0.75 T 3.300   none   no strike
 p2       stored 1 0.75 T 3.300   none   no strike
-p3       stored 1 0.75 T 1.264   none   failed, between the rails at the strike
-slave    stored 1 0.75 T 3.300   down   44.1
-slave_n  stored 1 0.75 T 0.001   up     52.7
+p3       stored 1 0.75 T 1.259   none   failed, between the rails at the strike
+slave    stored 1 0.75 T 3.300   down   45.4
+slave_n  stored 1 0.75 T 0.001   up     45.4
 ======== ======== ====== ======= ====== ===================================================
 
 DFFR_X1 at slow_3p0V_125C
@@ -283,64 +282,64 @@ Q        stored 0 0.25 T 0.000   up     failed, no upset at the top of the brack
 clk_n    stored 0 0.25 T 0.001   up     failed, no upset at the top of the bracket, 2000 fC
 clk_p    stored 0 0.25 T 2.998   down   failed, no upset at the top of the bracket, 2000 fC
 d_n      stored 0 0.25 T 3.000   down   failed, no upset at the top of the bracket, 2000 fC
-master   stored 0 0.25 T 0.008   up     51.1
-master_n stored 0 0.25 T 2.998   down   128.3
+master   stored 0 0.25 T 0.007   up     51.1
+master_n stored 0 0.25 T 2.998   down   124.6
 n1       stored 0 0.25 T 0.000   none   no strike
 n2       stored 0 0.25 T 0.004   none   no strike
 n3       stored 0 0.25 T 0.000   none   no strike
-n4       stored 0 0.25 T 1.513   none   failed, between the rails at the strike
+n4       stored 0 0.25 T 1.533   none   failed, between the rails at the strike
 n5       stored 0 0.25 T 0.000   none   no strike
 p1       stored 0 0.25 T 1.175   none   failed, between the rails at the strike
-p2       stored 0 0.25 T 1.206   none   failed, between the rails at the strike
+p2       stored 0 0.25 T 1.205   none   failed, between the rails at the strike
 p3       stored 0 0.25 T 3.000   none   no strike
 slave    stored 0 0.25 T 0.000   up     failed, no upset at the top of the bracket, 2000 fC
-slave_n  stored 0 0.25 T 2.997   down   162.7
-Q        stored 0 0.75 T 0.000   up     failed, no upset at the top of the bracket, 2000 fC
+slave_n  stored 0 0.25 T 2.997   down   144.5
+Q        stored 0 0.75 T 0.000   up     1802.6
 clk_n    stored 0 0.75 T 2.999   down   failed, no upset at the top of the bracket, 2000 fC
 clk_p    stored 0 0.75 T 0.001   up     failed, no upset at the top of the bracket, 2000 fC
 d_n      stored 0 0.75 T 3.000   down   failed, no upset at the top of the bracket, 2000 fC
 master   stored 0 0.75 T -0.002  up     failed, no upset at the top of the bracket, 2000 fC
-master_n stored 0 0.75 T 3.000   down   420.8
+master_n stored 0 0.75 T 3.000   down   352.1
 n1       stored 0 0.75 T -0.001  none   no strike
 n2       stored 0 0.75 T 0.000   none   no strike
 n3       stored 0 0.75 T 0.000   none   no strike
 n4       stored 0 0.75 T 2.423   none   failed, between the rails at the strike
 n5       stored 0 0.75 T 0.000   none   no strike
-p1       stored 0 0.75 T 0.915   none   failed, between the rails at the strike
-p2       stored 0 0.75 T 1.580   none   failed, between the rails at the strike
-p3       stored 0 0.75 T 2.998   none   no strike
-slave    stored 0 0.75 T 0.000   up     46.8
-slave_n  stored 0 0.75 T 2.997   down   45.4
-Q        stored 1 0.25 T 2.992   down   failed, no upset at the top of the bracket, 2000 fC
-clk_n    stored 1 0.25 T -0.010  up     failed, no upset at the top of the bracket, 2000 fC
+p1       stored 0 0.75 T 0.914   none   failed, between the rails at the strike
+p2       stored 0 0.75 T 1.579   none   failed, between the rails at the strike
+p3       stored 0 0.75 T 3.002   none   no strike
+slave    stored 0 0.75 T 0.000   up     45.4
+slave_n  stored 0 0.75 T 3.004   down   34.7
+Q        stored 1 0.25 T 2.993   down   failed, no upset at the top of the bracket, 2000 fC
+clk_n    stored 1 0.25 T -0.008  up     failed, no upset at the top of the bracket, 2000 fC
 clk_p    stored 1 0.25 T 2.988   down   failed, no upset at the top of the bracket, 2000 fC
 d_n      stored 1 0.25 T 0.000   up     failed, no upset at the top of the bracket, 2000 fC
-master   stored 1 0.25 T 2.980   down   39.1
-master_n stored 1 0.25 T 0.121   up     84.7
+master   stored 1 0.25 T 2.980   down   38.0
+master_n stored 1 0.25 T 0.102   up     82.2
 n1       stored 1 0.25 T 1.473   none   failed, between the rails at the strike
-n2       stored 1 0.25 T 1.997   none   failed, between the rails at the strike
-n3       stored 1 0.25 T 0.061   none   no strike
-n4       stored 1 0.25 T 0.019   none   no strike
-n5       stored 1 0.25 T 0.012   none   no strike
+n2       stored 1 0.25 T 2.000   none   failed, between the rails at the strike
+n3       stored 1 0.25 T 0.052   none   no strike
+n4       stored 1 0.25 T 0.003   none   no strike
+n5       stored 1 0.25 T 0.002   none   no strike
 p1       stored 1 0.25 T 3.000   none   no strike
 p2       stored 1 0.25 T 2.988   none   no strike
-p3       stored 1 0.25 T 3.253   none   no strike
-slave    stored 1 0.25 T 2.907   down   failed, no upset at the top of the bracket, 2000 fC
-slave_n  stored 1 0.25 T 0.175   up     104.2
-Q        stored 1 0.75 T 3.000   down   failed, no upset at the top of the bracket, 2000 fC
-clk_n    stored 1 0.75 T 2.998   down   failed, no upset at the top of the bracket, 2000 fC
+p3       stored 1 0.25 T 3.261   none   no strike
+slave    stored 1 0.25 T 2.978   down   failed, no upset at the top of the bracket, 2000 fC
+slave_n  stored 1 0.25 T 0.141   up     98.2
+Q        stored 1 0.75 T 3.000   down   1970.5
+clk_n    stored 1 0.75 T 2.999   down   failed, no upset at the top of the bracket, 2000 fC
 clk_p    stored 1 0.75 T 0.003   up     failed, no upset at the top of the bracket, 2000 fC
-d_n      stored 1 0.75 T 0.001   up     failed, no upset at the top of the bracket, 2000 fC
-master   stored 1 0.75 T 2.972   down   failed, no upset at the top of the bracket, 2000 fC
-master_n stored 1 0.75 T 0.003   up     1025.4
+d_n      stored 1 0.75 T 0.000   up     failed, no upset at the top of the bracket, 2000 fC
+master   stored 1 0.75 T 2.975   down   failed, no upset at the top of the bracket, 2000 fC
+master_n stored 1 0.75 T 0.003   up     833.0
 n1       stored 1 0.75 T 2.389   none   failed, between the rails at the strike
-n2       stored 1 0.75 T 1.225   none   failed, between the rails at the strike
+n2       stored 1 0.75 T 1.226   none   failed, between the rails at the strike
 n3       stored 1 0.75 T 0.002   none   no strike
-n4       stored 1 0.75 T 0.005   none   no strike
-n5       stored 1 0.75 T 0.003   none   no strike
-p1       stored 1 0.75 T 2.985   none   no strike
+n4       stored 1 0.75 T 0.003   none   no strike
+n5       stored 1 0.75 T 0.001   none   no strike
+p1       stored 1 0.75 T 2.987   none   no strike
 p2       stored 1 0.75 T 3.000   none   no strike
-p3       stored 1 0.75 T 1.218   none   failed, between the rails at the strike
-slave    stored 1 0.75 T 2.999   down   32.7
-slave_n  stored 1 0.75 T 0.008   up     40.3
+p3       stored 1 0.75 T 1.215   none   failed, between the rails at the strike
+slave    stored 1 0.75 T 3.000   down   36.9
+slave_n  stored 1 0.75 T 0.004   up     34.7
 ======== ======== ====== ======= ====== ===================================================

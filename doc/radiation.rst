@@ -60,59 +60,63 @@ bench's folder under build/signoff/guvora/spec/dffr_seu.
      - 0
      - 0.25 T
      - up
-     - 92.6
-     - 66.8
+     - 68.8
+     - 51.1
    * - master_n
      - 0
      - 0.25 T
      - down
-     - 57.6
-     - 41.5
+     - 162.7
+     - 124.6
    * - slave
      - 0
      - 0.75 T
      - up
-     - 79.8
-     - 55.9
+     - 59.3
+     - 45.4
    * - slave_n
      - 0
      - 0.75 T
      - down
-     - 68.8
-     - 51.1
+     - 46.8
+     - 34.7
    * - master
      - 1
      - 0.25 T
      - down
-     - 75.2
-     - 55.9
+     - 52.7
+     - 38.0
    * - master_n
      - 1
      - 0.25 T
      - up
-     - 62.9
-     - 46.8
+     - 113.9
+     - 82.2
    * - slave
      - 1
      - 0.75 T
      - down
-     - 55.9
-     - 40.3
+     - 45.4
+     - 36.9
    * - slave_n
      - 1
      - 0.75 T
      - up
-     - 70.9
-     - 51.1
+     - 45.4
+     - 34.7
 
-The figures are from ``signoff run signoff/guvora.toml --only spec`` on the
-working tree of 2026-12-20 with the DFFR_X1 of commit 903a2c7. The least is
-55.9 fC at typ_3p3V_25C and 40.3 fC at slow_3p0V_125C, on the slave node with
-1 stored, so the stretch row dffr_qcrit is missed at the slow corner and
-stays in signoff/pending with the measured value. The latch gates are sized
-for speed at the square law's minimum, and the node capacitance is what they
-leave. Each run takes 11 transients and about 12 s of CPU time, so the bench
-costs about 100 CPU s per corner.
+The figures are from ``signoff run signoff/guvora.toml --only routed,spec`` on
+commit b0f30ee, with the core of clocked inverters and a transmission gate.
+The least is 45.4 fC at typ_3p3V_25C, on the slave node and on slave_n with 1
+stored, and 34.7 fC at slow_3p0V_125C, on slave_n with either value, so the
+stretch row dffr_qcrit is missed at the slow corner and stays in
+signoff/pending with the measured value. The slave holds through its clocked
+NAND and the slave node's inverter, which are held at 0.36 and 0.50 um for
+the clock's energy. The first core of ten NAND gates gave 55.9 fC at
+typ_3p3V_25C and 40.3 fC at slow_3p0V_125C, on the slave node with 1 stored,
+from the same command on the working tree of 2026-12-20 with the DFFR_X1 of
+commit 903a2c7. Each run takes 11 transients and about 12 s of CPU time, so
+the bench costs about 100 CPU s per corner.
 
 Charge map
 ----------

@@ -162,6 +162,12 @@ class Rows:
                 for row, width, limit in (("n", column.n_nm, template.nmos_width), ("p", column.p_nm, template.pmos_width)):
                     if not RULES["Act.a"] <= width <= limit:
                         raise Error(f"{name}: the {row}-row gate {gate_net(column, row)} of column {index} is {width} nm wide, outside {RULES['Act.a']} to {limit} nm")
+            if isinstance(column, Shared):
+                left, right = self.columns[index - 1], self.columns[index + 1]
+                for row in ("n", "p"):
+                    if getattr(left, f"{row}_nm") != getattr(right, f"{row}_nm"):
+                        # the wider diffusion would end inside the shared column, short of Act.c past its gate
+                        raise Error(f"{name}: the {row}-row gates either side of the shared column {index} are {getattr(left, f'{row}_nm')} and {getattr(right, f'{row}_nm')} nm wide, not one width")
         if any(isinstance(column, Split) for column in self.columns):
             self.head_rows()
 

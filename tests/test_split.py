@@ -161,3 +161,36 @@ def test_a_gap_too_narrow_for_the_heads_is_refused():
     object.__setattr__(template, "np_gap", template.np_gap - 200)
     with pytest.raises(Error, match="holds no head of a split column"):
         Rows("X", template, [Contact("a", "a"), Split("g", "h", *WIDTHS), Contact("b", "b")])
+
+
+@pytest.mark.parametrize("row", ["n", "p"])
+@pytest.mark.parametrize("first", [True, False])
+def test_unequal_widths_either_side_of_a_shared_column_are_refused(row, first):
+    narrow = {"n": (600, 1000), "p": (800, 900)}[row]
+    gates = [Gate("g", *WIDTHS), Gate("h", *narrow)]
+    if not first:
+        gates.reverse()
+    with pytest.raises(Error, match=f"the {row}-row gates either side of the shared column 2 are"):
+        Rows("X", load_template(), [Contact("a", "a"), gates[0], Shared(), gates[1], Contact("b", "b")])
+
+
+def test_equal_widths_either_side_of_a_shared_column_pass():
+    Rows("X", load_template(), [Contact("a", "a"), Gate("g", *WIDTHS), Shared(), Split("h", "k", *WIDTHS), Contact("b", "b")])
+
+
+def test_cells_without_split_columns_draw_byte_for_byte_as_before(tmp_path):
+    import hashlib
+
+    from guvora import cells
+
+    wanted = {}
+    for line in (Path(__file__).parent / "cases" / "drawn_before_split.md5").read_text().splitlines():
+        if line.strip() and not line.startswith("#"):
+            digest, name = line.split()
+            wanted[name] = digest
+    assert set(wanted) == {"FILL.gds", "INV_X1.gds", "MAJ3_X1.gds"}
+    for name in wanted:
+        generator = cells.generator(name.removesuffix(".gds"))
+        generator.size_circuit()
+        generator.generate_layout(tmp_path / name)
+        assert hashlib.md5((tmp_path / name).read_bytes()).hexdigest() == wanted[name], name
