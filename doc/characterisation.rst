@@ -395,11 +395,11 @@ minimum pulse widths unsimulated. The tests add:
 - each pulse width at typ_3p3V_25C against a deck of the test's own that
   sweeps the width in 16 steps of 10 ps around the present value
   (tests/test_pulse_widths.py), to 17.3 ps, the sweep's step plus the
-  search's last bracket. On commit f24b2ab the four widths agreed within
-  5 ps (RESET_B with CLK high, 465.2 ps against 470 ps in the sweep, from the
-  test's sweep function run outside pytest), and the two RESET_B widths
-  differ by about 170 ps, so a swapped clock level fails. A width that moves out of
-  its window fails the test until the window is moved;
+  search's last bracket. The two RESET_B widths differ by about 100 ps on the
+  core of commit b0f30ee (288.9 ps with CLK low and 186.1 ps with CLK high),
+  so a swapped clock level fails. A width that moves out of its window fails
+  the test until the window is moved, and the windows of CLK low and of
+  RESET_B with CLK high were moved for that core;
 - the picking of the larger RESET_B width and of the constraint value, with
   unequal values in both orders, and a failed run, a missing measurement and a
   bracket that never flips, none of which writes a value.

@@ -79,7 +79,7 @@ def test_the_spec_holds_every_target_and_its_square_law_keys():
     assert list(TARGETS) == list(core.FIGURES)
     assert LIMITS == {"devices": 30, "sites": 36, "clk_to_q_ps": 606, "clk_capacitance_ff": 6, "clock_energy_fj": 320, "setup_rise_ps": 350, "setup_fall_ps": 350}
     assert {target.corner for target in TARGETS.values()} == {None, CORNER}
-    assert sizing.read_targets(SPEC, CELL).delay_s == pytest.approx(1.2e-9)
+    assert sizing.read_targets(SPEC, CELL).delay_s == pytest.approx(1.0e-9)
 
 
 def test_the_template_meets_every_target(tmp_path):

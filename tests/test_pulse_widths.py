@@ -51,9 +51,9 @@ class Kind:
 # coarse to tell. A sweep that no longer straddles its width fails, and its first width must then be moved.
 KINDS = {
     "clock_high": Kind((("RESET_B", 0), ("CLK", 0), ("D", 1)), ("RESET_B",), "CLK", 0, 1, 0, 0.18),
-    "clock_low": Kind((("RESET_B", 0), ("CLK", 1), ("D", 1)), ("RESET_B",), "CLK", 0, 1, 1, 0.55),
+    "clock_low": Kind((("RESET_B", 0), ("CLK", 1), ("D", 1)), ("RESET_B",), "CLK", 0, 1, 1, 0.47),
     "reset_clock_low": Kind((("RESET_B", 0), ("CLK", 0), ("D", 1)), ("RESET_B", "CLK", "CLK"), "RESET_B", 1, 0, None, 0.22),
-    "reset_clock_high": Kind((("RESET_B", 0), ("CLK", 0), ("D", 1)), ("RESET_B", "CLK"), "RESET_B", 1, 0, None, 0.39),
+    "reset_clock_high": Kind((("RESET_B", 0), ("CLK", 0), ("D", 1)), ("RESET_B", "CLK"), "RESET_B", 1, 0, None, 0.15),
 }
 
 

@@ -260,12 +260,19 @@ def struck(slave, corner, tmp_path_factory):
     return dict(zip(runs, found))
 
 
-# a Q struck while its latch is open flips and recovers, and one struck in the hold phase stays flipped
-@pytest.mark.parametrize("run, upset", [("slave_open", False), ("output", False), ("master_hold", True), ("slave_hold", True)])
+# a struck Q flips and recovers, and a latch struck in its hold phase stays flipped
+@pytest.mark.parametrize("run, upset", [("output", False), ("master_hold", True), ("slave_hold", True)])
 def test_simulated_q_is_judged_at_0p95_period(struck, run, upset):
     qout, qmin = struck[run]
     assert qmin < VDD / 2
     assert rad.upset(qout, 1, VDD) is upset
+
+
+def test_a_strike_on_the_slave_node_while_the_slave_is_open_leaves_q(struck):
+    # while CLK is high the slave node drives only the slave's clocked NAND, which is off, and Q follows slave_n
+    qout, qmin = struck["slave_open"]
+    assert qmin > VDD / 2
+    assert not rad.upset(qout, 1, VDD)
 
 
 def test_latch_node_upsets_at_strike_fc_and_not_at_1fc(struck):
