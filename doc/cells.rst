@@ -384,8 +384,8 @@ storage node. The clock overlap on the rising edge, while clk_n has fallen
 and clk_p has not yet risen, leaves the master's input and the transmission
 gate open through their PMOS for one inverter delay, which is the small
 positive hold of D rising. While CLK is high the transmission gate joins
-slave_n to master_n, so a strike on slave_n then acts on the master's node,
-and doc/qcrit.rst gives it the critical charge of master_n in that phase.
+slave_n to master_n, so a strike on slave_n then also moves the master's
+node and can upset the master (doc/qcrit.rst, slave_n at 0.25 T).
 
 The four storage nodes keep their names in the netlist of ``signoff extract``,
 because it takes net names from the schematic. The generator lists them as
