@@ -435,7 +435,7 @@ charge of the cell, 41.5 fC at typ_3p3V_25C and 30.9 fC at slow_3p0V_125C.
 NMOS are 0.60 um long and PMOS 0.50 um.
 
 The core's targets are judged by ``make lib`` on the characterisation of the
-extracted cell (Sizing framework, section Flip-flop targets). The figures
+extracted cell (Sizing framework, section Layout loop). The figures
 below are from ``make lib`` on commit b0f30ee. The first
 core, ten NAND gates on unsplit columns, is given beside it from ``make lib``
 on commit 2c63bef, except its clock energy by stored value, which the bench of
@@ -493,7 +493,7 @@ transmission gate, the slave's clocked NAND; and the slave node's inverter
 with the output inverter. A clocked stack runs from its output through the
 clock device and the data device to the supply with no contact between them.
 The clocked devices and the transmission gate are split-poly columns of the
-placer (Sizing framework and placer, below), with clk_n on one row and clk_p
+placer (section Split-poly columns, below), with clk_n on one row and clk_p
 on the other. The cell is 36 sites (17.28 um, 87.09 um²).
 
 Nets run on horizontal Metal2 lanes, each reached from its terminals by a

@@ -345,9 +345,8 @@ Cases found while building
      - DFFR_X1 is a NAND master-slave flip-flop of 42 devices on 48 sites (116.1 um²), 1.86 times sky130_fd_sc_hvl__dfrtp_1 (62.5 um² at 5 V)
        and 2.2 times sg13g2_dfrbp_1 (52.6 um² at 1.2 V). sky130_fd_sc_hd__dfrtp_1 has 28 devices and sg13g2_dfrbp_1 34 in the kits' SPICE netlists.
      - medium
-     - None yet. A core of transmission gates and clocked inverters needs columns whose NMOS and PMOS gates differ, with the poly split in the gap,
-       which the shared placer does not draw. The NAND core was kept because every column has one gate net and it passed drc and lvs as first drawn.
-     - The figure DFFR_X1.area_um2 of signoff lvs. Not covered by any bound: specs/dffr_x1.yaml asks 120 um².
+     - The core is now clocked inverters and a transmission gate on split-poly columns of the placer: 30 devices on 36 sites (87.09 um²).
+     - The targets ``devices`` and ``sites`` of specs/dffr_x1.yaml, which ``make lib`` judges (finding F4), and the figure DFFR_X1.area_um2 of signoff lvs.
    * - B12
      - DFFR_X1's CLK to Q at slow_3p0V_125C with a 30 ps clock edge at the spec's 52 fF is 1454.9 ps rising and 1211.9 ps falling in the Liberty,
        against the spec file's 1200 ps, which the square law met. The three NAND stages before the inverter are slower than their share.

@@ -79,7 +79,7 @@ its own, written here as `guvora` for `env PYTHONPATH=. .venv/bin/python3 -m guv
 | `guvora lut build MN33 MP33 --corner typ` | the vth and uCox tables `build/lut/sg13g2_MN33_typ.npz` and `build/lut/sg13g2_MP33_typ.npz` |
 | `guvora size INV_X1 specs/inv_x1.yaml` | square-law sizing from the tables, one log line for each device group and step |
 | `guvora size MAJ3_X1 specs/maj3.yaml` | the same for MAJ3_X1, whose majority stage drives its output inverter |
-| `guvora size DFFR_X1 specs/dffr_x1.yaml` | the same for DFFR_X1's output inverter and latch gates |
+| `guvora size DFFR_X1 specs/dffr_x1.yaml` | the same for DFFR_X1's output inverter, clock inverters and latch NAND |
 | `guvora loop MAJ3_X1 specs/maj3.yaml --max-iter 8` | sizes, draws, extracts and simulates the cell at the slow corner and resizes it until its spec is met (exit 0) or the loop ends with misses (exit 1, each printed); writes the best iteration to `build/` and its sizes to `cells/MAJ3_X1.sizes.yaml`. `--start square-law` begins from the square law in place of the record. Neither `make lib` nor CI runs it |
 
 In Python, `guvora.Session('sg13g2', corner='typ').lookup('MN33', 'vth', 10e-6, 0.45e-6)`
@@ -92,7 +92,7 @@ The state of each cell, from `signoff run signoff/guvora.toml` in `.ci/run`:
 | INV_X1 | Y = !A | closed against `specs/inv_x1.yaml` by `guvora loop` (every figure met), drawn by the column placer on 4 sites and characterised, signoff drc, abutment, lvs, pex, lef, original, logic, liberty, arcs and rebuilt pass |
 | MAJ3_X1 | X = AB + BC + CA | sized by `guvora loop` against `specs/maj3.yaml`, whose delay it misses by 4.4 ps (two `loop:` rows), drawn on 13 sites and characterised, signoff drc, abutment, lvs, pex, lef, original, logic, liberty, arcs and rebuilt pass |
 | FILL | none, one site | drawn, signoff drc, abutment, lvs, pex, lef and liberty pass, and its supply bench stands in for logic |
-| DFFR_X1 | D flip-flop on the rising edge of CLK, cleared while RESET_B is low | sized from `specs/dffr_x1.yaml`, drawn on 48 sites and characterised with sequential arcs, signoff drc, abutment, lvs, pex, lef, original, logic, liberty, arcs and rebuilt pass |
+| DFFR_X1 | D flip-flop on the rising edge of CLK, cleared while RESET_B is low | clocked inverters and a transmission gate on split-poly columns, sized from `specs/dffr_x1.yaml`, drawn on 36 sites and characterised with sequential arcs, signoff drc, abutment, lvs, pex, lef, original, logic, liberty, arcs and rebuilt pass |
 | INV_X4, BUF_X2, TIEHI, TIELO, TAP, TFILT_X1, TMRDFFR_X1 | see the architecture | not drawn yet |
 
 The block's stage 2, an 8-bit accumulator whose state is in DFFR_X1 and whose
