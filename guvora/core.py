@@ -7,6 +7,7 @@ from pathlib import Path
 
 from guvora import Error, corners
 from guvora.files import read_yaml
+from guvora.sizing import positive
 
 # keys of the point of each kind of figure in a spec's targets
 TABLE = ("slew_ns", "load_ff")
@@ -53,14 +54,6 @@ class Target:
 def shown(name, value):
     figure = FIGURES[name]
     return f"{value:.{figure.digits}f} {figure.unit}"
-
-
-def positive(value, what, whole=False):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or (whole and not isinstance(value, int)):
-        raise Error(f"{what} is {value!r}, not {'a whole number' if whole else 'a number'}")
-    if not value > 0:
-        raise Error(f"{what} must be above 0, not {value}")
-    return value
 
 
 def read(path, cell):
@@ -145,8 +138,10 @@ def count_devices(netlist, cell):
     return count
 
 
-def worst(pairs):
+def worst(pairs, what="value"):
     """The (value, label) of largest value; the first of equal ones."""
+    if not pairs:
+        raise Error(f"no {what} was measured")
     found = pairs[0]
     for pair in pairs[1:]:
         if pair[0] > found[0]:

@@ -43,13 +43,7 @@ def misses(figures, targets):
 
 def worst(pairs):
     """The (value, arc) of largest value; the first of equal ones."""
-    if not pairs:
-        raise Error("no arc was measured")
-    found = pairs[0]
-    for pair in pairs[1:]:
-        if pair[0] > found[0]:
-            found = pair
-    return found
+    return core.worst(pairs, "arc")
 
 
 class Point:

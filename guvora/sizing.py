@@ -90,13 +90,17 @@ class Result:
         return self.widths[group] * self.fingers[group]
 
 
-def number(data, key, where, integer=False):
-    value = data[key]
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or (integer and not isinstance(value, int)):
-        raise Error(f"{where}: {key} is {value!r}, not {'a whole number' if integer else 'a number'}")
+def positive(value, what, whole=False):
+    """A number above 0 (a whole one when whole is set), or one line naming what it is."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or (whole and not isinstance(value, int)):
+        raise Error(f"{what} is {value!r}, not {'a whole number' if whole else 'a number'}")
     if not value > 0:
-        raise Error(f"{where}: {key} must be above 0, not {value}")
+        raise Error(f"{what} must be above 0, not {value}")
     return value
+
+
+def number(data, key, where, integer=False):
+    return positive(data[key], f"{where}: {key}", integer)
 
 
 def read_targets(path, cell):
