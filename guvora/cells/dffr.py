@@ -31,9 +31,9 @@ LATCH_SHARE = 1 - OUTPUT_SHARE - 2 * CLOCK_SHARE
 # Widths in nm (NMOS, PMOS) of the devices off the CLK to Q path, which load a
 # clock phase or a storage node and are held small for the clock's energy: the
 # slave's clocked NAND and the slave node's inverter at HOLD, and the input
-# inverter and the master's two clocked inverters at INPUT, the least at which
-# the master settles within a CLK low phase of 0.8 ns at the slow corner and a
-# strike on master needs no less charge than one on slave_n.
+# inverter and the master's two clocked inverters at INPUT, which the master
+# needs to capture D after a CLK low phase of 0.8 ns at the slow corner and to
+# hold against a strike as well as slave_n does.
 HOLD = (360, 500)
 INPUT = (450, 800)
 
