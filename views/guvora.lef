@@ -90,7 +90,7 @@ MACRO DFFR_X1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN DFFR_X1 0 0 ;
-  SIZE 23.04 BY 5.04 ;
+  SIZE 17.28 BY 5.04 ;
   SYMMETRY X Y ;
   SITE guvora_site ;
   PIN D
@@ -98,9 +98,9 @@ MACRO DFFR_X1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 8.395 1.775 8.985 1.985 ;
-        RECT 8.985 1.75 9.195 2.01 ;
-        RECT 9.195 1.775 9.785 1.985 ;
+        RECT 0.09 1.775 0.73 1.985 ;
+        RECT 0.73 1.75 0.94 2.18 ;
+        RECT 0.94 1.775 1.53 1.985 ;
     END
   END D
   PIN CLK
@@ -108,10 +108,9 @@ MACRO DFFR_X1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 11.415 1.75 11.625 1.775 ;
-        RECT 11.415 1.775 12.395 1.985 ;
-        RECT 11.415 1.985 11.625 2.935 ;
-        RECT 12.395 1.75 12.605 2.935 ;
+        RECT 7.62 1.775 8.19 1.985 ;
+        RECT 8.19 1.75 8.4 2.18 ;
+        RECT 8.4 1.775 8.99 1.985 ;
     END
   END CLK
   PIN RESET_B
@@ -119,9 +118,9 @@ MACRO DFFR_X1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 20.585 1.775 21.175 1.985 ;
-        RECT 21.175 1.75 21.385 2.525 ;
-        RECT 21.385 1.775 21.975 1.985 ;
+        RECT 5.17 1.775 5.76 1.985 ;
+        RECT 5.76 1.75 5.97 4.165 ;
+        RECT 5.97 1.775 6.56 1.985 ;
     END
   END RESET_B
   PIN Q
@@ -129,9 +128,9 @@ MACRO DFFR_X1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 22.03 1.06 22.67 1.27 ;
-        RECT 22.67 0.865 22.83 3.625 ;
-        RECT 22.83 1.06 22.95 1.27 ;
+        RECT 16.21 0.955 16.825 1.165 ;
+        RECT 16.825 0.76 17.035 4.04 ;
+        RECT 17.035 0.955 17.19 1.165 ;
     END
   END Q
   PIN VDD
@@ -140,20 +139,13 @@ MACRO DFFR_X1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 4.82 23.04 5.26 ;
-        RECT 1.19 2.29 1.35 4.82 ;
-        RECT 3.15 2.29 3.31 4.82 ;
-        RECT 5.11 2.29 5.27 4.82 ;
-        RECT 5.58 2.29 5.74 4.82 ;
-        RECT 7.54 2.29 7.7 4.82 ;
-        RECT 9.5 2.29 9.66 4.82 ;
-        RECT 11.93 2.29 12.09 4.82 ;
-        RECT 13.89 2.29 14.05 4.82 ;
-        RECT 14.36 2.29 14.52 4.82 ;
-        RECT 16.32 2.29 16.48 4.82 ;
-        RECT 18.28 2.29 18.44 4.82 ;
-        RECT 19.73 2.29 19.89 4.82 ;
-        RECT 21.69 2.29 21.85 4.82 ;
+        RECT 0 4.82 17.28 5.26 ;
+        RECT 1.245 2.38 1.405 4.82 ;
+        RECT 5.295 2.38 5.455 4.82 ;
+        RECT 7.255 2.325 7.415 4.82 ;
+        RECT 8.705 2.305 8.865 4.82 ;
+        RECT 13.44 2.4 13.6 4.82 ;
+        RECT 15.87 2.4 16.03 4.82 ;
     END
   END VDD
   PIN VSS
@@ -162,62 +154,55 @@ MACRO DFFR_X1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 23.04 0.22 ;
-        RECT 3.15 0.22 3.31 1.36 ;
-        RECT 7.54 0.22 7.7 1.36 ;
-        RECT 11.93 0.22 12.09 1.36 ;
-        RECT 16.32 0.22 16.48 1.36 ;
-        RECT 21.69 0.22 21.85 1.465 ;
+        RECT 0 -0.22 17.28 0.22 ;
+        RECT 1.245 0.22 1.405 1.385 ;
+        RECT 5.295 0.22 5.455 1.385 ;
+        RECT 8.705 0.22 8.865 1.315 ;
+        RECT 14.42 0.22 14.58 1.43 ;
+        RECT 15.87 0.22 16.03 1.43 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.185 0.76 0.395 2.935 ;
-      RECT 0.675 0.595 0.885 2.01 ;
-      RECT 1.655 1.005 1.865 2.01 ;
-      RECT 2.145 2.29 2.355 2.935 ;
-      RECT 2.635 1.75 2.845 2.525 ;
-      RECT 3.615 1.75 3.825 2.935 ;
-      RECT 4.105 0.595 4.315 2.89 ;
-      RECT 4.595 1.75 4.805 2.935 ;
-      RECT 5.085 0.595 5.295 1.36 ;
-      RECT 5.555 0.76 5.765 1.36 ;
-      RECT 6.045 1.75 6.255 2.935 ;
-      RECT 6.535 1.005 6.745 2.89 ;
-      RECT 7.025 1.75 7.235 3.345 ;
-      RECT 8.005 1.75 8.215 2.525 ;
-      RECT 8.495 2.29 8.705 2.935 ;
-      RECT 9.965 1.75 10.175 3.345 ;
-      RECT 10.455 0.76 10.665 2.935 ;
-      RECT 10.925 0.76 11.135 3.345 ;
-      RECT 12.885 1.005 13.095 2.89 ;
-      RECT 13.375 0.595 13.585 2.01 ;
-      RECT 13.865 0.76 14.075 1.36 ;
-      RECT 14.335 0.595 14.545 1.36 ;
-      RECT 14.825 1.75 15.035 2.935 ;
-      RECT 15.315 0.595 15.525 2.89 ;
-      RECT 15.805 1.005 16.015 2.01 ;
-      RECT 16.785 1.005 16.995 2.01 ;
-      RECT 17.275 1.415 17.485 2.89 ;
-      RECT 17.765 1.75 17.975 2.935 ;
-      RECT 18.255 0.76 18.465 1.705 ;
-      RECT 18.725 0.76 18.935 2.935 ;
-      RECT 19.215 1.415 19.425 2.01 ;
-      RECT 20.195 0.595 20.405 2.01 ;
-      RECT 20.685 2.29 20.895 2.935 ;
-      RECT 22.155 1.75 22.365 2.935 ;
+      RECT 0.24 0.595 0.45 1.385 ;
+      RECT 0.24 2.235 0.45 2.98 ;
+      RECT 1.71 0.595 1.92 2.525 ;
+      RECT 2.375 1.64 2.585 2.935 ;
+      RECT 2.855 1.86 3.065 3.345 ;
+      RECT 3.245 1.125 3.455 3.755 ;
+      RECT 3.635 1.64 3.845 3.345 ;
+      RECT 4.115 1.86 4.325 2.935 ;
+      RECT 4.78 1.005 4.99 2.525 ;
+      RECT 6.25 2.235 6.46 3.945 ;
+      RECT 6.74 1.75 6.95 3.755 ;
+      RECT 7.23 0.8 7.44 1.4 ;
+      RECT 7.7 0.595 7.91 1.315 ;
+      RECT 7.7 2.305 7.91 3.585 ;
+      RECT 9.17 0.595 9.38 2.935 ;
+      RECT 9.66 1.055 9.87 3.585 ;
+      RECT 10.13 1.055 10.34 3.585 ;
+      RECT 10.52 1.64 10.73 3.345 ;
+      RECT 11 1.86 11.21 2.935 ;
+      RECT 11.39 1.17 11.6 2.66 ;
+      RECT 11.78 1.64 11.99 2.935 ;
+      RECT 12.26 1.86 12.47 3.345 ;
+      RECT 12.925 0.595 13.135 2.01 ;
+      RECT 13.905 1.75 14.115 4.165 ;
+      RECT 14.395 2.235 14.605 2.665 ;
+      RECT 14.865 0.595 15.075 2.66 ;
+      RECT 15.355 1.75 15.565 2.525 ;
     LAYER Metal2 ;
-      RECT 0.145 2.69 3.865 2.89 ;
-      RECT 0.635 0.64 13.625 0.84 ;
-      RECT 1.615 1.05 6.785 1.25 ;
-      RECT 2.595 2.28 21.425 2.48 ;
-      RECT 4.555 2.69 10.705 2.89 ;
-      RECT 6.985 3.1 11.175 3.3 ;
-      RECT 11.375 2.69 15.075 2.89 ;
-      RECT 12.845 1.05 17.035 1.25 ;
-      RECT 14.295 0.64 20.445 0.84 ;
-      RECT 17.235 1.46 19.465 1.66 ;
-      RECT 17.725 2.69 22.405 2.89 ;
+      RECT 0.2 0.64 1.96 0.84 ;
+      RECT 0.2 2.28 1.96 2.48 ;
+      RECT 2.335 2.69 12.03 2.89 ;
+      RECT 2.815 3.1 12.51 3.3 ;
+      RECT 3.205 3.51 6.99 3.71 ;
+      RECT 4.74 1.05 7.48 1.25 ;
+      RECT 4.74 2.28 10.38 2.48 ;
+      RECT 5.72 3.92 14.155 4.12 ;
+      RECT 7.66 0.64 9.42 0.84 ;
+      RECT 11.35 2.28 15.605 2.48 ;
+      RECT 12.885 0.64 15.115 0.84 ;
   END
 END DFFR_X1
 

@@ -25,15 +25,15 @@ module DFFR_X1 (D, CLK, RESET_B, Q);
     else IQ <= D;
   buf (Q, IQ);
   specify
-    (posedge CLK => (Q +: D)) = (0.665899, 0.546881);
-    (negedge RESET_B => (Q +: 1'b0)) = 0.538266;
+    (posedge CLK => (Q +: D)) = (0.637154, 0.546502);
+    (negedge RESET_B => (Q +: 1'b0)) = 0.493462;
     // limits at related slew index 2 and constrained slew index 2 of each constraint table
-    $setuphold(posedge CLK, posedge D, 0.424086, -0.265625);
-    $setuphold(posedge CLK, negedge D, 0.557252, -0.390625);
-    $recrem(posedge RESET_B, posedge CLK, 0.445693, -0.28125);
-    $width(posedge CLK, 0.252188);
-    $width(negedge CLK, 0.619365);
-    $width(negedge RESET_B, 0.465156);
+    $setuphold(posedge CLK, posedge D, 0.240827, 0.0119495);
+    $setuphold(posedge CLK, negedge D, 0.311679, -0.125);
+    $recrem(posedge RESET_B, posedge CLK, -0.18305, 0.328125);
+    $width(posedge CLK, 0.310938);
+    $width(negedge CLK, 0.548752);
+    $width(negedge RESET_B, 0.288906);
   endspecify
 endmodule
 `endcelldefine
