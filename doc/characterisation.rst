@@ -281,8 +281,8 @@ section of pdk/characterisation.yaml.
      - RESET_B slew by Q load, 7 by 6
      - 1 deck of 42 transients
    * - setup and hold of D, each for D rising and falling
-     - CLK slew by D slew, 3 by 3
-     - 36 searches
+     - CLK slew by D slew, 3 by 3, and the middle point again with CLK low for 0.8 ns
+     - 40 searches
    * - recovery and removal of RESET_B
      - CLK slew by RESET_B slew, 3 by 3
      - 18 searches
@@ -297,7 +297,12 @@ section of pdk/characterisation.yaml.
      - 1 deck
 
 The constraint tables take the first, middle and last slews of the index
-(0.03, 0.2 and 1.5 ns), so that OpenSTA interpolates inside them. A
+(0.03, 0.2 and 1.5 ns), so that OpenSTA interpolates inside them. In every
+setup and hold run CLK is high after the history and falls at the quick slew
+2 ns before the capture edge (both at 50%), and at the middle point each
+setup and hold is searched again with CLK low for 0.8 ns, the larger value
+being published in Liberty and both being kept in figures.json
+(``low_phases`` in pdk/characterisation.yaml). A
 constraint is the offset of the constrained edge to the CLK edge, both at
 50%, positive when the constrained edge comes first for setup and recovery
 and when it comes after CLK for hold and removal. The flop passes an offset
@@ -326,17 +331,20 @@ typ_3p3V_25C on the trial schematic moved the setup of D rising from 366.9 to
 367.4 ps, left hold, removal and the RESET_B width unchanged, and moved CLK to
 Q delays by at most 1.3 ps and slews by 1.7 to 2.3 ps.
 
-The master closes one inverter delay after the CLK rise, while a change of D
-needs two NAND stages to reach it, so a D edge shortly before the CLK rise
-no longer reaches the master in time. Hold and removal are therefore
-negative. Both sums, setup plus hold and recovery plus removal, stay at or
-above zero at every point, and the Liberty writer refuses a table where they
-do not.
+The slave's transmission gate opens through its PMOS as soon as clk_n falls,
+one inverter delay before clk_p rises and the master's input closes, so a D
+rise just after the CLK rise can still pass and the hold of D rising is a few
+ps above zero. Hold of D falling and recovery of RESET_B are negative.
+Removal is positive, because RESET_B holds master_n and slave_n at 1 until
+it rises, and a release too soon after the CLK rise lets the slave take the
+master's new value. Both sums, setup plus hold and recovery plus removal, stay
+at or above zero at every point, and the Liberty writer refuses a table where
+they do not.
 
 Figures at the middle point of the constraint tables (CLK and constrained
 edges of 0.2 ns), from build/char/CORNER/DFFR_X1/figures.json of ``make lib``
-on commit f24b2ab. DFFR_X1 kept its sizes, and against the views of commit
-2aaea16, before the new input edge, no figure moved by more than 2.1 ps:
+on commit b0f30ee. Setup and hold are given with CLK low for 2 ns and for
+0.8 ns before the capture edge, and Liberty takes the larger:
 
 .. list-table::
    :header-rows: 1
@@ -344,21 +352,35 @@ on commit f24b2ab. DFFR_X1 kept its sizes, and against the views of commit
    * - figure (ps)
      - typ_3p3V_25C
      - slow_3p0V_125C
-   * - setup, D rising / falling
-     - 424.1 / 557.3
-     - 687.8 / 845.1
-   * - hold, D rising / falling
-     - -265.6 / -390.6
-     - -421.9 / -609.4
+   * - setup, D rising, 2 ns / 0.8 ns low
+     - 217.1 / 240.8
+     - 387.0 / 384.1
+   * - setup, D falling, 2 ns / 0.8 ns low
+     - 311.7 / 304.1
+     - 491.1 / 416.8
+   * - hold, D rising, 2 ns / 0.8 ns low
+     - 10.6 / 11.9
+     - -2.1 / 26.1
+   * - hold, D falling, 2 ns / 0.8 ns low
+     - -218.8 / -125.0
+     - -318.8 / 154.9
    * - recovery / removal of RESET_B
-     - 445.7 / -281.3
-     - 736.6 / -484.4
+     - -183.1 / 328.1
+     - -247.7 / 484.4
    * - minimum pulse width, CLK high / CLK low
-     - 252.2 / 619.4
-     - 401.4 / 1007.6
-   * - minimum pulse width of RESET_B, CLK low / CLK high (published)
-     - 296.3 / 465.2
-     - 465.2 / 736.9
+     - 310.9 / 548.8
+     - 487.2 / 894.6
+   * - minimum pulse width of RESET_B, CLK low (published) / CLK high
+     - 288.9 / 186.1
+     - 450.5 / 274.2
+
+At slow_3p0V_125C the 0.8 ns low phase is shorter than the published minimum
+width of CLK low (894.6 ps), so the master has not settled from the previous
+cycle when D moves. The falling-D hold then grows from -318.8 to 154.9 ps, and
+Liberty publishes the larger, as it does for every setup and hold at the
+middle point. On the first core at typ_3p3V_25C the two phases gave setups of
+424.1 and 412.6 ps for D rising and 557.3 and 383.9 ps for D falling, from
+the bench of commit ba468ea on the extracted first core of commit 2c63bef.
 
 sign-off re-simulates every setup, hold, recovery and removal at one grid
 point, expects the cell to work there and to fail 30% short of it, and leaves
@@ -373,11 +395,11 @@ minimum pulse widths unsimulated. The tests add:
 - each pulse width at typ_3p3V_25C against a deck of the test's own that
   sweeps the width in 16 steps of 10 ps around the present value
   (tests/test_pulse_widths.py), to 17.3 ps, the sweep's step plus the
-  search's last bracket. On commit f24b2ab the four widths agreed within
-  5 ps (RESET_B with CLK high, 465.2 ps against 470 ps in the sweep, from the
-  test's sweep function run outside pytest), and the two RESET_B widths
-  differ by about 170 ps, so a swapped clock level fails. A width that moves out of
-  its window fails the test until the window is moved;
+  search's last bracket. The two RESET_B widths differ by about 100 ps on the
+  core of commit b0f30ee (288.9 ps with CLK low and 186.1 ps with CLK high),
+  so a swapped clock level fails. A width that moves out of its window fails
+  the test until the window is moved, and the windows of CLK low and of
+  RESET_B with CLK high were moved for that core;
 - the picking of the larger RESET_B width and of the constraint value, with
   unequal values in both orders, and a failed run, a missing measurement and a
   bracket that never flips, none of which writes a value.

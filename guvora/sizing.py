@@ -14,6 +14,8 @@ GRID_NM = 5
 
 REQUIRED = {"cell", "load_ff", "delay_ps", "balance", "area_um2", "energy_fj"}
 OPTIONAL = {"tolerance": 0.01, "iterations": 8, "start": 2}
+# a flip-flop's targets section, which guvora.core reads and the square law does not use
+SECTIONS = {"targets"}
 
 
 @dataclass(frozen=True)
@@ -88,13 +90,17 @@ class Result:
         return self.widths[group] * self.fingers[group]
 
 
-def number(data, key, where, integer=False):
-    value = data[key]
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or (integer and not isinstance(value, int)):
-        raise Error(f"{where}: {key} is {value!r}, not {'a whole number' if integer else 'a number'}")
+def positive(value, what, whole=False):
+    """A number above 0 (a whole one when whole is set), or one line naming what it is."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or (whole and not isinstance(value, int)):
+        raise Error(f"{what} is {value!r}, not {'a whole number' if whole else 'a number'}")
     if not value > 0:
-        raise Error(f"{where}: {key} must be above 0, not {value}")
+        raise Error(f"{what} must be above 0, not {value}")
     return value
+
+
+def number(data, key, where, integer=False):
+    return positive(data[key], f"{where}: {key}", integer)
 
 
 def read_targets(path, cell):
@@ -102,7 +108,7 @@ def read_targets(path, cell):
     path = Path(path)
     where = f"{cell} spec {path.name}"
     data = read_yaml(path, f"{cell} spec")
-    unknown = set(data) - REQUIRED - set(OPTIONAL)
+    unknown = set(data) - REQUIRED - set(OPTIONAL) - SECTIONS
     if unknown:
         raise Error(f"{where}: unknown key {sorted(unknown)[0]}; a spec file holds targets only")
     missing = REQUIRED - set(data)
