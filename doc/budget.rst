@@ -12,12 +12,10 @@ CPU time on two cores. The unit tests and the install run mostly on one core.
 
 The figures were measured on 2026-12-20 on a machine of this project's kind,
 with the work pinned to two cores. The steps are from ``.ci/run`` on a clean
-clone of commit f24b2ab (``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run``),
-which took 730 s and whose ``signoff run`` ended SIGNOFF OPEN. Its test step
-failed three cases of ``test_bad_grid_fails`` that still named the points of
-the input edge before it was regenerated, and a later commit mends them. The
-two batches of ``guvora lib`` are the wall and ngspice CPU times that it
-prints for each. The signoff checks named below were timed alone in a build of
+clone of commit 9fde463 (``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run``),
+with DFFR_X1 on its core of clocked inverters and a transmission gate, which
+took 732 s and whose ``signoff run`` ended SIGNOFF OPEN. The two batches of
+``guvora lib`` are the wall and ngspice CPU times that it prints for each. The signoff checks named below were timed alone in a build of
 commit 11d9af5 by ``taskset -c 0,1 bash .ci/step CHECK signoff run
 signoff/guvora.toml --only CHECK``.
 
@@ -34,69 +32,73 @@ Steps
      - two cores (s)
    * - install (venv and pip)
      - 1
-     - 10.4
-     - 10.4
-     - 11
+     - 12.2
+     - 12.2
+     - 13
    * - ``guvora cell``, ``signoff extract`` and the views
      - the tables of MN33 and MP33 at slow_3p0V_125C, 3 cells drawn (INV_X1 and MAJ3_X1 from their records), 1 extraction
-     - 12.3
-     - 12.3
-     - 11
+     - 11.1
+     - 11.1
+     - 10
    * - ``guvora lib``: INV_X1 and MAJ3_X1
      - 25 ngspice runs: 7 arc decks of 84 transients and 2 leakage decks at each corner, and the 7 arc decks of the
        spec's figures at slow_3p0V_125C (one point of 2 transients each, 3.6 CPU s together alone on one core)
-     - 3.4
-     - 85.2
-     - 43
+     - 3.8
+     - 93.8
+     - 48
    * - ``guvora lib``: DFFR_X1
-     - 126 ngspice runs: at each corner 3 arc decks of 42 transients, 54 constraint searches and
-       4 pulse searches of about 10 transients each, one pins deck and one leakage deck
-     - 3.6
-     - 453.1
-     - 228
+     - 134 ngspice runs: at each corner 3 arc decks of 42 transients, 54 constraint searches, 4 setup and
+       hold searches with CLK low for 0.8 ns and 4 pulse searches of about 10 transients each, one pins deck
+       and one leakage deck
+     - 2.6
+     - 353.4
+     - 177
    * - unit tests on the lib step's build
-     - 735 tests, with ngspice runs of their own (second simulations of the pulse widths, a setup, the FO4 chain,
+     - 916 tests, with ngspice runs of their own (second simulations of the pulse widths, a setup, the FO4 chain,
        an off-grid point, a hand-calculated energy and MAJ3_X1's spec point against the Liberty), 4 runs of
        ``guvora loop`` of up to eight iterations and 7 that stop on bad input or a failing tool, in copies of the
        project, three finger cases through signoff's
-       drc, lvs and lef, iverilog over the adder and the accumulator, OpenROAD's timer once, OpenSTA six times
-       and the path test's typical chain
-     - 0.31
-     - 231.5
-     - 189
+       drc, lvs and lef, one run of the kit's DRC deck over the split-poly cases, iverilog over the adder and the
+       accumulator, OpenROAD's timer once, OpenSTA six times and the path test's typical chain
+     - 0.30
+     - 275.8
+     - 236
    * - ``make paths``
      - 2 ngspice runs of the chain's 16 cells over 24 ns, 2 OpenSTA runs
-     - 4.6
-     - 9.2
-     - 5
+     - 7.3
+     - 14.6
+     - 8
    * - ``make block``
      - 1 ORFS run of stage 2 and the timer at both corners
-     - 38.7
-     - 38.7
-     - 35
+     - 64.8
+     - 64.8
+     - 53
    * - ``make shuttle``
-     - 5 KLayout and kit scripts (13.0 s) and 1 run of the kit's full deck with density on two processes (157.4 s)
-     - 170.9
-     - 170.9
-     - 95
+     - 5 KLayout and kit scripts (15.6 s) and 1 run of the kit's full deck with density on two processes (170.4 s)
+     - 186.7
+     - 186.7
+     - 105
    * - ``signoff run``
      - 1 run of every check, among them ``arcs`` (63.7 CPU s alone), ``logic`` (21.5 CPU s) and ``spec`` with the bench
        dffr_seu (74.2 CPU s, 16 bisections of 10 transients)
-     - 215.8
-     - 215.8
-     - 113
+     - 155.9
+     - 155.9
+     - 82
    * - total
      -
      -
-     - 1227
-     - 730
+     - 1168
+     - 732
 
 ``guvora loop`` itself is never part of CI. One iteration of it takes about
 2 s for INV_X1 and 4 s for MAJ3_X1 on six cores (an extraction and the
 iteration's 1 or 6 arc decks), so the 11 iterations that wrote MAJ3_X1's record
 took under a minute.
 
-The run of commit 11d9af5, before the layout loop, took 689 s: install 12 s,
+The run of commit f24b2ab, with the first core of DFFR_X1, took 730 s: install
+11 s, lib 282 s (453.1 CPU s for DFFR_X1's 126 runs), tests 189 s, paths 5 s,
+block 35 s, shuttle 95 s and signoff 113 s. The run of commit 11d9af5, before
+the layout loop, took 689 s: install 12 s,
 lib 263 s, tests 128 s, paths 7 s, block 53 s, shuttle 96 s and signoff 130 s.
 The same command on a clean clone of commit 70d226d, on the same machine and
 on the same day, took 1279 s: install 14 s, tests 552 s, lib 376 s, paths 8 s,
