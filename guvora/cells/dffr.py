@@ -19,7 +19,7 @@ the gap between the rows and reach their terminals by Metal1 columns.
 
 from guvora import Error, sizing
 from guvora.cells.base import CellGenerator, check_lanes, pin_gates
-from guvora.placer import Break, Contact, Gate, Rows, Shared, Split, gate_net
+from guvora.placer import Break, Contact, Gate, Rows, Shared, Split, gate_net, head_offset
 from guvora.rules import GRID, RULES
 
 # shares of the CLK to Q delay: the output inverter's, each clock inverter's,
@@ -213,7 +213,7 @@ class FlipFlop(CellGenerator):
         unless a pin's bar lies over it, when its rows are kinds n and p.
         """
         found, x = [], self.rows.x
-        offset = RULES["Cnt.a"] // 2 + RULES["Cnt.d"] + RULES["Gat.b"] // 2
+        offset = head_offset()
         for index, column in enumerate(self.rows.columns):
             if isinstance(column, Gate):
                 found.append((column.net, index, "gate", x[index]))
