@@ -10,9 +10,15 @@ import pytest
 
 from conftest import copy_project
 from guvora import Error
-from guvora.scripts.options_study import Result, Setting, candidates, change, excursion, judged, merged, pick, retuned
+from guvora.benches import grid as grids
+from guvora.scripts.options_study import ARC_LOADS, ARC_SLEWS, ARC_STEPS, Result, Setting, arc_points, candidates, change, excursion, judged, merged, pick, retuned
 
 TODAY = Setting("method=gear reltol=1e-4 noinit klu", 0.02)
+
+
+@pytest.fixture
+def grid():
+    return grids.load()
 
 
 def result(label_step, seconds=1.0, figures=None, decisions=None):
@@ -34,6 +40,17 @@ def test_candidates_of_a_20_ps_deck():
 def test_candidates_of_a_5_ps_deck_keep_today_and_add_both_steps():
     _, others = candidates(Setting("method=gear reltol=1e-4", 0.005))
     assert len(others) == 12 and {setting.max_step for setting in others} == {0.005, 0.02, 0.05}
+
+
+def test_candidates_of_an_arc_kind_add_the_steps_of_a_50_ps_edge():
+    _, others = candidates(TODAY, ARC_STEPS)
+    assert others[0] == TODAY and len(others) == len(set(others)) == 16
+    assert {setting.max_step for setting in others} == {0.005, 0.01, 0.02, 0.05}
+
+
+def test_arc_points_hold_the_middle_and_the_sharpest_lightest_point(grid):
+    points = {(ARC_SLEWS[i], ARC_LOADS[j]) for i, j, _ in arc_points()}
+    assert (0.2, 0.013) in points and (min(grid.slews), min(grid.loads)) in points and len(points) == 4
 
 
 def test_retuned_keeps_the_other_options():

@@ -26,6 +26,10 @@ CORNER = "typ_3p3V_25C"
 # the Liberty's middle point, in ns and pF
 SLEW = 0.2
 LOAD = 0.013
+# the arc kinds run at the corners of these slews and loads: the middle point, and the lightest load with the sharpest
+# input, where the output edge is the shortest of the table and a step too long for it shows first
+ARC_SLEWS = (0.03, SLEW)
+ARC_LOADS = (0.002, LOAD)
 # every constraint and pulse kind, since a setting can hold one kind and miss another (the hold of D rising
 # missed under gear with reltol 1e-3 where both setups held)
 CONSTRAINT_KINDS = CONSTRAINTS
@@ -37,6 +41,8 @@ TIGHT_STEP = 0.001
 METHODS = ("gear", "trap")
 RELTOLS = ("1e-4", "1e-3")
 STEPS = (0.02, 0.05)
+# the arc kinds' candidates also hold the steps that resolve an output edge of 50 ps
+ARC_STEPS = (0.005, 0.01) + STEPS
 
 # the rules: a continuous figure within SHARE of the tight run, or TIME for a time, and a searched figure
 # decided as the tight run decides it at each of FACTORS times the tight run's value
@@ -120,11 +126,11 @@ def retuned(options, method, reltol):
     return re.sub(r"(^|\s)reltol=\S+", rf"\g<1>reltol={reltol}", options)
 
 
-def candidates(today):
-    """The tight setting, and today's setting followed by the looser ones, each once."""
+def candidates(today, steps=STEPS):
+    """The tight setting, and today's setting followed by the others at today's step and at steps, each once."""
     tight = Setting(retuned(today.options, "gear", "1e-4"), TIGHT_STEP)
     found = [today]
-    for method, reltol, step in itertools.product(METHODS, RELTOLS, (today.max_step, *STEPS)):
+    for method, reltol, step in itertools.product(METHODS, RELTOLS, (today.max_step, *steps)):
         setting = Setting(retuned(today.options, method, reltol), step)
         if setting not in found:
             found.append(setting)
@@ -212,16 +218,26 @@ def with_deck(grid, kind, setting):
     return dataclasses.replace(grid, decks={**grid.decks, kind: grids.Deck(setting.options, setting.max_step)})
 
 
+def arc_points():
+    """The (slew index, load index, name) of each point of the arc kinds."""
+    return [(i, j, f"{slew:g} ns {load * 1e3:g} fF") for i, slew in enumerate(ARC_SLEWS) for j, load in enumerate(ARC_LOADS)]
+
+
+def arc_grid(grid):
+    return dataclasses.replace(grid, slews=ARC_SLEWS, loads=ARC_LOADS, capacitance_point=None)
+
+
 class CombinationalArc:
     name = "combinational_arc"
+    steps = ARC_STEPS
 
     def __init__(self, grid, generators, netlists, corner):
-        self.grid = dataclasses.replace(grid, slews=(SLEW,), loads=(LOAD,), capacitance_point=None)
+        self.grid = arc_grid(grid)
         self.generator, self.netlist, self.corner = generators["MAJ3_X1"], netlists["MAJ3_X1"], corner
         self.today = Setting(grid.decks[self.name].options, grid.decks[self.name].max_step)
         self.arc = self.test(self.today, FOLDER).arcs[0]
-        step = SLEW / (grid.slew_high - grid.slew_low) / grid.steps_per_edge
-        self.title = f"MAJ3_X1 arc {self.arc.name} at {SLEW:g} ns and {LOAD * 1e3:g} fF, both output edges (step held to {step * 1e3:.3g} ps by steps_per_edge)"
+        held = ", ".join(f"{slew / (grid.slew_high - grid.slew_low) / grid.steps_per_edge * 1e3:.3g} ps at {slew:g} ns" for slew in ARC_SLEWS)
+        self.title = f"MAJ3_X1 arc {self.arc.name} at {' and '.join(f'{slew:g}' for slew in ARC_SLEWS)} ns and {' and '.join(f'{load * 1e3:g}' for load in ARC_LOADS)} fF, both output edges (step held to {held} by steps_per_edge)"
 
     def test(self, setting, folder):
         return CombinationalTest(self.generator, self.netlist, self.corner, with_deck(self.grid, self.name, setting), folder=folder)
@@ -234,11 +250,11 @@ class CombinationalArc:
             _, seconds = tools.ngspice_timed(deck, test.folder / self.arc.name, outputs)
             result = Result(setting, seconds)
             names = [f"v({self.arc.pin.lower()})", f"v({self.arc.output.lower()})", "i(vin)", "i(vvdd)"]
-            for edge in EDGES:
-                wave = waveform.read(test.folder / self.arc.name / f"{edge}_0_0.txt", names)
-                point = measure(wave, self.arc, edge, self.corner.vdd, LOAD * 1e-12, test.grid)
+            for edge, (i, j, where) in itertools.product(EDGES, arc_points()):
+                wave = waveform.read(test.folder / self.arc.name / f"{edge}_{i}_{j}.txt", names)
+                point = measure(wave, self.arc, edge, self.corner.vdd, ARC_LOADS[j] * 1e-12, test.grid)
                 for key, unit in (("delay", "s"), ("slew", "s"), ("energy", "J"), ("charge", "C")):
-                    result.figures[f"{edge} {key}"] = (point[key], unit)
+                    result.figures[f"{edge} {key} at {where}"] = (point[key], unit)
             return result
 
         return [run]
@@ -250,12 +266,16 @@ class CombinationalArc:
 class FlipFlopArc:
     name = "flip_flop_arc"
     arcs = ("clock_rise", "clock_fall")
+    steps = ARC_STEPS
 
     def __init__(self, grid, generators, netlists, corner):
-        self.grid = dataclasses.replace(grid, slews=(SLEW,), loads=(LOAD,), capacitance_point=None)
+        self.grid = arc_grid(grid)
         self.generator, self.netlist, self.corner = generators["DFFR_X1"], netlists["DFFR_X1"], corner
         self.today = Setting(grid.decks[self.name].options, grid.decks[self.name].max_step)
-        self.title = f"DFFR_X1 CLK to Q rise and fall at {SLEW:g} ns and {LOAD * 1e3:g} fF, with the leakage run for the static power"
+        self.title = (
+            f"DFFR_X1 CLK to Q rise and fall at {' and '.join(f'{slew:g}' for slew in ARC_SLEWS)} ns and"
+            f" {' and '.join(f'{load * 1e3:g}' for load in ARC_LOADS)} fF, with the leakage run for the static power"
+        )
 
     def runs(self, setting, folder):
         test = FlipFlopTest(self.generator, self.netlist, self.corner, with_deck(self.grid, self.name, setting), folder=folder)
@@ -268,8 +288,8 @@ class FlipFlopArc:
                 result = Result(setting, tools.ngspice_timed(deck, test.folder / arc, outputs)[1])
                 figures = test.read_arc(arc, powers)
                 edge = test.ARCS[arc][1]
-                for key, unit in (("delay", "s"), ("slew", "s"), ("energy", "J")):
-                    result.figures[f"{edge} {key}"] = (float(figures[key][0, 0]), unit)
+                for (i, j, where), (key, unit) in itertools.product(arc_points(), (("delay", "s"), ("slew", "s"), ("energy", "J"))):
+                    result.figures[f"{edge} {key} at {where}"] = (float(figures[key][i, j]), unit)
                 return result
 
             return one
@@ -282,6 +302,8 @@ class FlipFlopArc:
 
 class Search:
     """A constraint or pulse search of DFFR_X1: the search itself for its cost, and single trials for the decisions."""
+
+    steps = STEPS
 
     def __init__(self, grid, generators, netlists, corner):
         self.grid, self.corner = grid, corner
@@ -354,6 +376,7 @@ class PulseSearch(Search):
 
 class CriticalCharge:
     name = "critical_charge"
+    steps = STEPS
 
     def __init__(self, grid, generators, netlists, corner):
         self.strike, self.direction = rad.latch_strikes(generators["DFFR_X1"], netlists["DFFR_X1"], corner)[0]
@@ -404,6 +427,7 @@ class CriticalCharge:
 
 class PathChain:
     name = "path_chain"
+    steps = STEPS
 
     def __init__(self, grid, generators, netlists, corner):
         self.grid, self.netlists, self.corner = grid, {cell: netlists[cell] for cell in path_test.CELLS}, corner
@@ -501,8 +525,9 @@ def main(argv=None):
         if not netlist.is_file():
             raise Error(f"no {netlist.relative_to(ROOT)}; run make lib first")
     grid = grids.load()
-    if SLEW not in grid.slews or LOAD not in grid.loads:
-        raise Error(f"the grid has no point at {SLEW:g} ns and {LOAD:g} pF")
+    for slew, load in itertools.product(ARC_SLEWS, ARC_LOADS):
+        if slew not in grid.slews or load not in grid.loads:
+            raise Error(f"the grid has no point at {slew:g} ns and {load:g} pF")
     corner = corners.select([CORNER])[0]
     generators = {generator.name: generator for generator in generators_of_library(template.load(), ROOT / "build")}
     kinds = [kind(grid, generators, netlists, corner) for kind in KINDS if not args.kind or kind.name in args.kind]
@@ -510,7 +535,7 @@ def main(argv=None):
     # the tight run and every candidate, each candidate's runs again for its cost
     plan = []
     for kind in kinds:
-        tight, others = candidates(kind.today)
+        tight, others = candidates(kind.today, kind.steps)
         plan += [(kind, setting, setting is tight) for setting in [tight] + others]
 
     def folder(kind, setting, tight, repeat=0):
