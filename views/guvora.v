@@ -8,7 +8,7 @@ module INV_X1 (A, Y);
   output Y;
   assign Y = ~A;
   specify
-    (A => Y) = (0.150235, 0.138229);
+    (A => Y) = (0.150263, 0.13826);
   endspecify
 endmodule
 `endcelldefine
@@ -25,8 +25,8 @@ module DFFR_X1 (D, CLK, RESET_B, Q);
     else IQ <= D;
   buf (Q, IQ);
   specify
-    (posedge CLK => (Q +: D)) = (0.637154, 0.546502);
-    (negedge RESET_B => (Q +: 1'b0)) = 0.493462;
+    (posedge CLK => (Q +: D)) = (0.636218, 0.545953);
+    (negedge RESET_B => (Q +: 1'b0)) = 0.494243;
     // limits at related slew index 2 and constrained slew index 2 of each constraint table
     $setuphold(posedge CLK, posedge D, 0.240827, 0.0119495);
     $setuphold(posedge CLK, negedge D, 0.311679, -0.125);
@@ -46,9 +46,9 @@ module MAJ3_X1 (A, B, C, X);
   output X;
   assign X = (((A & B) | (B & C)) | (C & A));
   specify
-    (A => X) = (0.37425, 0.370293);
-    (B => X) = (0.3389, 0.350901);
-    (C => X) = (0.337309, 0.337615);
+    (A => X) = (0.374094, 0.370241);
+    (B => X) = (0.338743, 0.350822);
+    (C => X) = (0.337149, 0.337539);
   endspecify
 endmodule
 `endcelldefine
