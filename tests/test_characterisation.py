@@ -223,7 +223,7 @@ def test_committed_waveform_is_that_of_signoff(root, grid):
         ("slew_low: 0.2", "slew_low: 0.6", "thresholds must lie"),
         ("settled_share: 0.01", "settled_share: 0.1", "not below 0.1"),
         ("loads:", "weights:", "has no 'loads'"),
-        ("max_step: 0.02", "max_step: [0.02", "not valid YAML"),
+        ("max_step: 0.01", "max_step: [0.01", "not valid YAML"),
     ],
 )
 def test_bad_grid_fails(root, tmp_path, old, new, message):
