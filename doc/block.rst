@@ -320,10 +320,10 @@ cells fill 25% of the 2800 sites of the core (1693.4 um² of cells in
 Figures
 -------
 
-The figures of stage 2 are those that ``make block`` printed on commit
-b0f30ee, with the DFFR_X1 of clocked inverters and a transmission gate, run on
-cores 0 to 3 (``taskset -c 0-3``). The routed check is from ``signoff run
-signoff/guvora.toml --only routed,spec`` on the database of that run.
+The figures of stage 2 are those that ``make block`` printed in ``make
+check`` on eight cores, with the lib step's build of commit 95dc418 and the
+DFFR_X1 of clocked inverters and a transmission gate. The routed check is
+from the ``signoff run signoff/guvora.toml`` of the same ``make check``.
 
 .. list-table::
    :header-rows: 1
@@ -385,14 +385,14 @@ output.
      - typ_3p3V_25C
      - slow_3p0V_125C
    * - worst setup slack (ns)
-     - 11.928
+     - 11.929
      - 9.635
    * - worst hold slack (ns)
-     - 1.239
-     - 1.868
+     - 1.238
+     - 1.869
    * - register to register hold slack (ns), at ``carry_state/D``
-     - 1.239
-     - 1.868
+     - 1.238
+     - 1.869
    * - recovery slack (ns), at ``carry_state/RESET_B``
      - 15.902
      - 15.826

@@ -10,11 +10,11 @@ seconds. A step that keeps both cores busy (the pool of ``guvora lib``, the
 kit's DRC deck of the shuttle tile and ``signoff run``) takes about half its
 CPU time on two cores. The unit tests and the install run mostly on one core.
 
-The figures were measured on 2026-12-20 on a machine of this project's kind,
+The figures were measured on 2026-12-21 on a machine of this project's kind,
 with the work pinned to two cores. The steps are from ``.ci/run`` on a clean
-clone of commit 9fde463 (``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run``),
-with DFFR_X1 on its core of clocked inverters and a transmission gate, which
-took 732 s and whose ``signoff run`` ended SIGNOFF OPEN. The two batches of
+clone of commit da32640 (``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run``),
+with the arc decks at a 10 ps maximum step, which took 1018 s and whose
+``signoff run`` ended SIGNOFF OPEN. The two batches of
 ``guvora lib`` are the wall and ngspice CPU times that it prints for each. The signoff checks named below were timed alone in a build of
 commit 11d9af5 by ``taskset -c 0,1 bash .ci/step CHECK signoff run
 signoff/guvora.toml --only CHECK``.
@@ -32,68 +32,78 @@ Steps
      - two cores (s)
    * - install (venv and pip)
      - 1
-     - 12.2
-     - 12.2
-     - 13
+     - 13.3
+     - 13.3
+     - 14
    * - ``guvora cell``, ``signoff extract`` and the views
      - the tables of MN33 and MP33 at slow_3p0V_125C, 3 cells drawn (INV_X1 and MAJ3_X1 from their records), 1 extraction
-     - 11.1
-     - 11.1
-     - 10
+     - 14.6
+     - 14.6
+     - 14
    * - ``guvora lib``: INV_X1 and MAJ3_X1
      - 25 ngspice runs: 7 arc decks of 84 transients and 2 leakage decks at each corner, and the 7 arc decks of the
        spec's figures at slow_3p0V_125C (one point of 2 transients each, 3.6 CPU s together alone on one core)
-     - 3.8
-     - 93.8
-     - 48
+     - 6.1
+     - 151.6
+     - 76
    * - ``guvora lib``: DFFR_X1
      - 134 ngspice runs: at each corner 3 arc decks of 42 transients, 54 constraint searches, 4 setup and
        hold searches with CLK low for 0.8 ns and 4 pulse searches of about 10 transients each, one pins deck
        and one leakage deck
-     - 2.6
-     - 353.4
-     - 177
+     - 3.5
+     - 466.4
+     - 234
    * - unit tests on the lib step's build
-     - 916 tests, with ngspice runs of their own (second simulations of the pulse widths, a setup, the FO4 chain,
-       an off-grid point, a hand-calculated energy and MAJ3_X1's spec point against the Liberty), 4 runs of
+     - 935 tests, with ngspice runs of their own (second simulations of the pulse widths, a setup, the FO4 chain,
+       an off-grid point, a hand-calculated energy, MAJ3_X1's spec point against the Liberty, and the lightest load's
+       column of every delay and transition table at typ_3p3V_25C under a 1 ps step, 71 s of it), 4 runs of
        ``guvora loop`` of up to eight iterations and 7 that stop on bad input or a failing tool, in copies of the
        project, three finger cases through signoff's
        drc, lvs and lef, one run of the kit's DRC deck over the split-poly cases, iverilog over the adder and the
        accumulator, OpenROAD's timer once, OpenSTA six times and the path test's typical chain
-     - 0.30
-     - 275.8
-     - 236
+     - 0.52
+     - 483.8
+     - 382
    * - ``make paths``
      - 2 ngspice runs of the chain's 16 cells over 24 ns, 2 OpenSTA runs
-     - 7.3
-     - 14.6
-     - 8
+     - 9.2
+     - 18.3
+     - 10
    * - ``make block``
      - 1 ORFS run of stage 2 and the timer at both corners
-     - 64.8
-     - 64.8
-     - 53
+     - 70.9
+     - 70.9
+     - 58
    * - ``make shuttle``
-     - 5 KLayout and kit scripts (15.6 s) and 1 run of the kit's full deck with density on two processes (170.4 s)
-     - 186.7
-     - 186.7
-     - 105
+     - 5 KLayout and kit scripts (16.4 s) and 1 run of the kit's full deck with density on two processes (183.4 s)
+     - 200.5
+     - 200.5
+     - 112
    * - ``signoff run``
      - 1 run of every check, among them ``arcs`` (63.7 CPU s alone), ``logic`` (21.5 CPU s) and ``spec`` with the bench
        dffr_seu (74.2 CPU s, 16 bisections of 10 transients)
-     - 155.9
-     - 155.9
-     - 82
+     - 222.8
+     - 222.8
+     - 118
    * - total
      -
      -
-     - 1168
-     - 732
+     - 1642
+     - 1018
 
 ``guvora loop`` itself is never part of CI. One iteration of it takes about
 2 s for INV_X1 and 4 s for MAJ3_X1 on six cores (an extraction and the
 iteration's 1 or 6 arc decks), so the 11 iterations that wrote MAJ3_X1's record
 took under a minute.
+
+Against the run of commit 9fde463 (732 s: lib 235 s, tests 236 s), whose arc
+decks ran at 20 ps, the 10 ps step added 57.8 CPU s to the batch of INV_X1
+and MAJ3_X1 (93.8 CPU s then), and the unit test of the lightest load 71 s to
+the tests. DFFR_X1's batch, 466.4 CPU s, lies between the 353.4 and 483.0 CPU s
+of the runs of commits 9fde463 and 0f2b275 under gear at 20 ps, since its CPU
+time varies by about a third from run to run on the same machine. The run of
+commit aa60eb8, the last at 20 ps, took 961 s: install 13 s, lib 320 s, tests
+308 s, paths 10 s, block 64 s, shuttle 134 s and signoff 111 s.
 
 The run of commit f24b2ab, with the first core of DFFR_X1, took 730 s: install
 11 s, lib 282 s (453.1 CPU s for DFFR_X1's 126 runs), tests 189 s, paths 5 s,
@@ -116,13 +126,18 @@ the documents, took 643 s in all, with the unit tests in 98 s and ``signoff run`
 Unit tests
 ----------
 
-No unit test took 20 s or more in the run above (``.ci/tests`` prints every
-such test with ``--durations-min=20``). The largest earlier cost, 376 s in the
-setup of the ``built`` fixture, is gone, because the fixture hands the tests
-the lib step's build. No unit test simulates a deck of the lib step. The
-ngspice runs that the tests make are second simulations by design (their own
-sweeps, chains and hand calculations), and the path test's typical chain is the
-one that ``make paths`` runs after the tests. ``make test`` alone still builds
+Four unit tests took 20 s or more in the run above (``.ci/tests`` prints
+every such test with ``--durations-min=20``):
+``test_lightest_load_tables_agree_with_a_1ps_run`` 71.1 s,
+``test_session_without_the_variable_builds_its_own_copy`` 23.0 s, the setup
+of the kit's DRC over the split-poly cases 22.2 s and
+``test_lib_that_cannot_measure_keeps_the_views`` 22.2 s. The largest earlier
+cost, 376 s in the setup of the ``built`` fixture, is gone, because the fixture
+hands the tests the lib step's build. The ngspice runs that the tests make are
+second simulations by design: their own sweeps, chains and hand calculations,
+and the lib step's arc decks cut to the lightest load under a 1 ps step, a
+tenth of the lib step's. The path test's typical chain is the one that ``make
+paths`` runs after the tests. ``make test`` alone still builds
 a library of its own, which takes as long as the lib step.
 
 ngspice settings
@@ -135,6 +150,10 @@ for the strike decks). They were chosen by ``env PYTHONPATH=.
 of each kind at typ_3p3V_25C under a tight setting (gear, reltol 1e-4, a 1 ps
 maximum step) and under every combination of gear or trapezoidal integration,
 reltol 1e-4 or 1e-3 and a maximum step of the earlier value, 20 ps or 50 ps.
+The two arc kinds run at four points, 0.03 and 0.2 ns by 2 and 13 fF, so that
+the lightest load with the sharpest input, where the output edge is the
+shortest of the table, is judged beside the middle point, and their
+candidates add maximum steps of 5 ps and 10 ps.
 A continuous figure (a delay, a slew, an energy, a charge, a struck node's
 peak excursion and its recovery at half the critical charge) holds when it
 lies within 1% or 2 ps of the tight run. A searched figure (a constraint, a
@@ -153,17 +172,17 @@ a setting's cost being the median of five runs of its point.
      - largest change of the chosen setting
      - CPU s, tight / earlier / chosen
    * - combinational arc
-     - MAJ3_X1, A to X with B low and C high, 0.2 ns and 13 fF, both edges
-     - gear, 1e-4, 20 ps (misses: rise energy +2.85%, rise slew +2.1 ps)
-     - trapezoidal, 1e-3, 20 ps
-     - rise slew +0.96% (+1.3 ps)
-     - 1.9 / 0.35 / 0.31
+     - MAJ3_X1, A to X with B low and C high, at 0.03 and 0.2 ns and at 2 and 13 fF, both edges
+     - trapezoidal, 1e-3, 20 ps (misses: rise slew at 0.2 ns and 2 fF +4.81%, +2.7 ps)
+     - trapezoidal, 1e-3, 10 ps
+     - fall slew at 0.2 ns and 2 fF +1.41% (+0.8 ps)
+     - 3.4 / 0.66 / 0.67
    * - flip-flop arc
-     - DFFR_X1, CLK to Q rise and fall, 0.2 ns and 13 fF
-     - gear, 1e-4, 20 ps
-     - gear, 1e-3, 20 ps
-     - fall slew +1.13% (+1.8 ps)
-     - 10.5 / 1.52 / 1.46
+     - DFFR_X1, CLK to Q rise and fall, at 0.03 and 0.2 ns and at 2 and 13 fF
+     - gear, 1e-3, 20 ps (misses: six slews, by up to +8.59%, +4.9 ps, on the fall at 0.03 ns and 2 fF)
+     - trapezoidal, 1e-3, 10 ps
+     - rise slew at 0.03 ns and 2 fF +1.30% (+0.8 ps)
+     - 17.6 / 2.13 / 2.80
    * - constraint search
      - DFFR_X1, every setup, hold, recovery and removal at the middle point (0.2 ns on both slews)
      - gear, 1e-4, 20 ps (misses: the hold of D rising passes at 1.03 times)
@@ -189,9 +208,11 @@ a setting's cost being the median of five runs of its point.
      - a slew +0.25% (+0.2 ps)
      - 27.1 / 6.9 / 5.6
 
-The four rows of the combinational arc, the flip-flop arc, the critical charge
-and the path chain are from one run of the study at commit 6500f11 with three
-workers. The two search rows are from a run of ``options_study --kind
+The rows of the combinational and the flip-flop arc are from a run of
+``options_study --kind combinational_arc --kind flip_flop_arc --workers 6``
+at commit edfe78e, on cores 2 to 7 (``taskset -c 2-7``). The rows of the
+critical charge and the path chain are from one run of the study at commit
+6500f11 with three workers. The two search rows are from a run of ``options_study --kind
 constraint_search --kind pulse_search --workers 5`` with the script of commit
 11d9af5, after
 the first run had judged only the two setups and picked gear with reltol 1e-3
@@ -204,13 +225,16 @@ ps, which is wider than 3% of these two, so the point at 1.03 times can lie on
 the passing side, and their decisions show less than the others.
 
 Every maximum step of 20 ps or 50 ps misses on the chain, by up to 30% on a
-slew, and gear at 50 ps misses on the flip-flop's slews by up to 5.4%. The
-costs of a kind's candidates lie within a few tens of percent of one another,
-and three runs of the study picked differently for four kinds among settings
-that all held, so the choice between two holding settings is a matter of
-noise. The path test's stage ratios and signoff's items were judged again on
-the library that these settings give (doc/characterisation.rst, section Path
-test, and the run above).
+slew, and on both arc kinds, by up to 35.4% on a slew at the lightest load
+(the flip-flop under gear, 1e-3 and 50 ps). Every candidate of 5 ps or 10 ps
+holds both arc kinds. The costs of a kind's candidates lie within a few tens
+of percent of one another, and three runs of the study picked differently for
+four kinds among settings that all held, so the choice between two holding
+settings is a matter of noise: at 10 ps the flip-flop arc costs 2.84 CPU s
+under gear and 2.80 s under trapezoidal integration, which lies closer to the
+tight run (1.30% against 2.48%). The path test's stage ratios and signoff's
+items were judged again on the library that these settings give
+(Characterisation, section Path test, and the run above).
 
 TMRDFFR_X1
 ----------

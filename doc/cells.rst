@@ -1,13 +1,13 @@
 Cells
 =====
 
-Every cell is drawn by its generator in guvora/cells/ on the template of
-doc/template.rst and characterised on its extracted netlist
-(doc/characterisation.rst). INV_X1 and MAJ3_X1 are sized by ``guvora loop``,
-which writes their widths to cells/CELL.sizes.yaml (Sizing framework, section
-Layout loop), and ``make lib`` builds them from that record without resizing.
-DFFR_X1 keeps no record and is sized by the square law from its spec file on
-every build. Figures are from views/ as ``guvora lib`` writes them.
+Every cell is drawn by its generator in guvora/cells/ on the Cell template and
+characterised on its extracted netlist (Characterisation). INV_X1 and MAJ3_X1
+are sized by ``guvora loop``, which writes their widths to
+cells/CELL.sizes.yaml (Sizing framework, section Layout loop), and ``make
+lib`` builds them from that record without resizing. DFFR_X1 keeps no record
+and is sized by the square law from its spec file on every build. Figures are
+from views/ as ``guvora lib`` writes them.
 
 INV_X1
 ------
@@ -108,7 +108,7 @@ gates. The output inverter takes 0.7 of the delay target and the stage the
 rest. The stage's groups have two devices in series (n = 2), and their load is
 the inverter's gate capacitance by the square law's estimate, W L Cox plus
 the overlap at both ends, from the gate oxide and Miller capacitance of the
-SG13G2 Process Specification (sections 2.4, 2.5 and 2.16). doc/sizing.rst
+SG13G2 Process Specification (sections 2.4, 2.5 and 2.16). Sizing framework
 gives the spec file's targets and the log. These square-law widths are where
 ``guvora loop`` can start, and the cell is built from the widths that the loop
 wrote to cells/MAJ3_X1.sizes.yaml after drawing, extracting and simulating it.
@@ -385,7 +385,7 @@ and clk_p has not yet risen, leaves the master's input and the transmission
 gate open through their PMOS for one inverter delay, which is the small
 positive hold of D rising. While CLK is high the transmission gate joins
 slave_n to master_n, so a strike on slave_n then also moves the master's
-node and can upset the master (doc/qcrit.rst, slave_n at 0.25 T).
+node and can upset the master (Critical charge map, slave_n at 0.25 T).
 
 The four storage nodes keep their names in the netlist of ``signoff extract``,
 because it takes net names from the schematic. The generator lists them as
@@ -436,7 +436,7 @@ NMOS are 0.60 um long and PMOS 0.50 um.
 
 The core's targets are judged by ``make lib`` on the characterisation of the
 extracted cell (Sizing framework, section Layout loop). The figures
-below are from ``make lib`` on commit b0f30ee. The first
+below are from ``make lib`` on commit 95dc418. The first
 core, ten NAND gates on unsplit columns, is given beside it from ``make lib``
 on commit 2c63bef, except its clock energy by stored value, which the bench of
 this core measured on that commit's extracted first core.
@@ -456,8 +456,8 @@ this core measured on that commit's extracted first core.
      - 42, 48 sites, 116.12 um²
    * - CLK to Q rise / fall (ps), 0.2 ns and 13 fF
      - mean 606
-     - 637.2 / 546.5
-     - 969.1 / 828.1
+     - 636.2 / 546.0
+     - 968.4 / 827.7
      - 665.9 / 546.9, 1059.5 / 860.3
    * - CLK capacitance (fF)
      - 6

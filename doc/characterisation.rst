@@ -30,6 +30,19 @@ devices of the extracted netlist carry ``pre_layout=0``, so the models add no
 layout estimate of their own. The transient settings are in
 pdk/characterisation.yaml.
 
+An arc transient runs with trapezoidal integration and a relative tolerance
+of 1e-3 under a maximum step of 10 ps, which is held further to a tenth of the
+input edge scaled to the full swing (``steps_per_edge``), 5 ps at 0.03 ns.
+The 20% and 80% crossings are interpolated between the solver's points, so
+the step must resolve the output edge as well as the input: with too few
+points on it an S-shaped edge reads long while its 50% point stays. The
+shortest output edges are at the lightest load: in views/guvora_typ_3p3V_25C.lib
+of commit 95dc418, 25.3 ps from 20 to 80% for INV_X1's falling output at
+0.03 ns, 52.7 ps for MAJ3_X1 and 57.8 ps for DFFR_X1's CLK to Q.
+A unit test holds that column against a 1 ps step (section Checks). The
+settings were chosen by the options study (CI time budget, section ngspice
+settings).
+
 .. list-table::
    :header-rows: 1
 
@@ -322,14 +335,11 @@ every step's waveform again in Python and stops on a verdict that differs
 from the one ngspice printed. The value lies between the last failing and
 the first passing offset, 16 ps apart for constraints and 7 ps for pulses,
 and is interpolated in delay where the failing offset only missed the
-push-out. The CLK and RESET_B arcs run with gear integration, a relative
-tolerance of 1e-3 and a maximum step of 20 ps, and the constraint and pulse
-searches with trapezoidal integration, the same tolerance and a maximum step
-of 50 ps (``decks`` in pdk/characterisation.yaml). Under the earlier setting of every flip-flop deck
-(gear, 1e-4 and 20 ps), a 1 ps maximum step at the middle point at
-typ_3p3V_25C on the trial schematic moved the setup of D rising from 366.9 to
-367.4 ps, left hold, removal and the RESET_B width unchanged, and moved CLK to
-Q delays by at most 1.3 ps and slews by 1.7 to 2.3 ps.
+push-out. The CLK and RESET_B arcs and the pins run use trapezoidal
+integration, a relative tolerance of 1e-3 and a maximum step of 10 ps, and the
+constraint and pulse searches the same integration and tolerance with a
+maximum step of 50 ps (``decks`` in pdk/characterisation.yaml, chosen as the
+CI time budget, section ngspice settings, describes).
 
 The slave's transmission gate opens through its PMOS as soon as clk_n falls,
 one inverter delay before clk_p rises and the master's input closes, so a D
@@ -451,12 +461,12 @@ with ``pre_layout=0``, is 1.158 (fall) and 1.149 (rise) at typ_3p3V_25C. The
 models' own estimate (the schematic column) is pessimistic for this layout. A
 test holds that the extracted FO4 delays lie within 3% of the Liberty tables at
 the chain's input slew and four times the pin capacitance. The ratios below
-were read from views/guvora_CORNER.lib of commit f24b2ab as the test reads
+were read from views/guvora_CORNER.lib of commit 95dc418 as the test reads
 them, at the chain's input slews of this run (197.6 ps at typ_3p3V_25C and
 296.5 ps at slow_3p0V_125C). At slow_3p0V_125C both edges lie within 3%
-(1.008 fall, 1.001 rise, table over chain). At typ_3p3V_25C the rise does too
-(1.016), but the fall table gives 201.1 ps against 193.9 ps in the chain
-(1.037), so that case stays in as a strict expected failure and a row of
+(1.009 fall, 1.001 rise, table over chain). At typ_3p3V_25C the rise does too
+(1.016), but the fall table gives 201.2 ps against 193.9 ps in the chain
+(1.038), so that case stays in as a strict expected failure and a row of
 signoff/pending.
 
 Path test
@@ -541,8 +551,8 @@ signoff/pending``, and ``make check`` runs it after the library.
 
 The ratios below are OpenSTA over ngspice, from ``make paths`` (``env
 PYTHONPATH=. .venv/bin/python3 -m guvora paths --pending signoff/pending``)
-after ``make lib`` on commit f24b2ab. The run passed, since every stage past
-its limit has its row.
+after ``make lib`` on commit 95dc418. The run passed with the rows of commit
+a225f15, since every stage past its limit has its row.
 
 .. list-table::
    :header-rows: 1
@@ -555,70 +565,70 @@ its limit has its row.
      - slow slew
    * - u0_fall
      - INV_X1
-     - 1.014
-     - 0.951
-     - 1.007
-     - 0.957
+     - 1.015
+     - 0.946
+     - 1.008
+     - 0.952
    * - u1_rise
      - INV_X1
-     - 1.063
+     - 1.062
      - 0.905
-     - 1.038
+     - 1.037
      - 0.882
    * - u2_rise
      - MAJ3_X1
      - 0.994
-     - 0.994
+     - 0.982
      - 0.985
-     - 0.980
+     - 0.977
    * - u3_fall
      - INV_X1
-     - 1.032
-     - 0.930
-     - 1.026
-     - 0.926
+     - 1.029
+     - 0.927
+     - 1.025
+     - 0.925
    * - u4_fall
      - MAJ3_X1
      - 1.009
-     - 0.891
+     - 0.890
      - 1.002
      - 0.897
    * - u5_rise
      - INV_X1
      - 0.992
-     - 0.926
-     - 0.978
-     - 0.919
+     - 0.923
+     - 0.979
+     - 0.918
    * - u6_rise
      - MAJ3_X1
      - 1.012
-     - 0.978
-     - 1.006
      - 0.967
+     - 1.006
+     - 0.962
    * - u7_rise
      - MAJ3_X1
-     - 1.023
-     - 0.998
-     - 1.019
-     - 0.996
+     - 1.022
+     - 0.994
+     - 1.018
+     - 0.992
    * - u8_fall
      - INV_X1
-     - 1.050
-     - 0.940
+     - 1.049
+     - 0.939
      - 1.044
-     - 0.935
+     - 0.934
    * - u9_fall
      - MAJ3_X1
      - 1.006
-     - 1.004
+     - 1.007
      - 1.002
-     - 1.024
+     - 1.026
    * - u10_rise
      - INV_X1
-     - 1.087
-     - 0.931
-     - 1.078
-     - 0.940
+     - 1.088
+     - 0.932
+     - 1.079
+     - 0.938
    * - path_rise
      -
      - 1.016
@@ -628,9 +638,9 @@ its limit has its row.
    * - u0_rise
      - INV_X1
      - 1.022
-     - 0.964
-     - 1.013
      - 0.961
+     - 1.013
+     - 0.959
    * - u1_fall
      - INV_X1
      - 1.067
@@ -640,72 +650,72 @@ its limit has its row.
    * - u2_fall
      - MAJ3_X1
      - 1.018
-     - 0.960
+     - 0.955
      - 1.010
-     - 0.959
+     - 0.955
    * - u3_rise
      - INV_X1
-     - 1.078
-     - 1.004
-     - 1.058
-     - 0.992
+     - 1.077
+     - 1.002
+     - 1.057
+     - 0.989
    * - u4_rise
      - MAJ3_X1
      - 1.013
-     - 0.877
+     - 0.875
      - 1.008
-     - 0.865
+     - 0.864
    * - u5_fall
      - INV_X1
      - 0.984
-     - 0.889
-     - 0.964
      - 0.885
+     - 0.964
+     - 0.882
    * - u6_fall
      - MAJ3_X1
      - 1.020
-     - 1.042
+     - 1.045
      - 1.013
-     - 1.061
+     - 1.065
    * - u7_fall
      - MAJ3_X1
-     - 1.040
-     - 0.960
-     - 1.036
-     - 0.960
+     - 1.041
+     - 0.957
+     - 1.037
+     - 0.955
    * - u8_rise
      - INV_X1
      - 1.074
-     - 0.971
-     - 1.059
-     - 0.965
+     - 0.969
+     - 1.058
+     - 0.963
    * - u9_rise
      - MAJ3_X1
      - 1.015
-     - 0.978
+     - 0.971
      - 1.009
-     - 0.972
+     - 0.973
    * - u10_fall
      - INV_X1
-     - 1.041
-     - 0.922
+     - 1.039
+     - 0.918
      - 1.038
-     - 0.916
+     - 0.914
    * - path_fall
      -
-     - 1.028
+     - 1.027
      -
      - 1.018
      -
 
-Every MAJ3_X1 stage's delay lies within 5% (0.985 to 1.040). The misses are
-of two kinds. INV_X1 stages run up to 8.7% slow on delay, and lie between
+Every MAJ3_X1 stage's delay lies within 5% (0.985 to 1.041). The misses are
+of two kinds. INV_X1 stages run up to 8.8% slow on delay, and lie between
 0.915 and 1.041 with the ramp, so the driver-shaped edge that brings MAJ3_X1
-within 5% costs them. Slews run up to 13.5% short, most on u4 (three inputs),
+within 5% costs them. Slews run up to 13.6% short, most on u4 (three inputs),
 u1 (two inputs) and u5 (MAJ3_X1's B), because the charge that the loads draw
 after the capacitance window still stretches these edges. Of the 44 stages,
-25 are past 5% and listed (9 on delay, 21 on slew). One of them is long
-rather than short: the slew of u6_fall at slow_3p0V_125C is 6.1% above
+26 are past 5% and listed (8 on delay, 22 on slew). One of them is long
+rather than short: the slew of u6_fall at slow_3p0V_125C is 6.5% above
 ngspice, and its cause has not been studied. The library of the
 previous method (5 by 5, linear ramp, charge to the end of the run, no
 conditional arcs), run with a linear ramp into the chain, put 27 stages past
@@ -743,6 +753,12 @@ add what signoff does not hold tightly:
 - each ``specify`` delay against its default table at the middle slew and the
   third load, and the conditional arcs against their states, their default
   and OpenSTA under case analysis (tests/test_conditional_arcs.py);
+- the lightest load's column of every delay and transition table of INV_X1,
+  MAJ3_X1 and DFFR_X1 at typ_3p3V_25C, default and conditional arcs, against
+  the same decks under a 1 ps step to 5% or 2 ps (tests/test_light_load.py),
+  where the output edge is the shortest and a step too long for it shows
+  first; the bound is held with a figure just inside and just past each side
+  of it, either way, and a garbled figure or a missing table fails;
 - MAJ3_X1's delay from C at typ_3p3V_25C, the last slew (1.5 ns) and the
   first load, against the lumped schematic to 5% (tests/test_maj3.py). The
   two edges differ there by a fifth, so a swapped edge or the faster side

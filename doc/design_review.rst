@@ -79,13 +79,13 @@ A finding is covered by a named test or signoff check that runs, or else by its 
      - high
      - The budget is two cores, and a fault builds one cell with ``make cell``.
      - .ci/run prints each step's wall and CPU time.
-       doc/budget.rst gives each step's count times the measured cost of one run, and the two-core time as CPU time divided by two.
+       The CI time budget gives each step's count times the measured cost of one run, and the two-core time as CPU time divided by two.
    * - 11
      - Bisection of 12 steps on every flip-flop node at two corners (about 4,200 runs) and 5 by 5 constraint tables (about 7,200 more) exceed the plan's 16 minutes by 2 to 8 times.
      - high
      - 8 bisection steps from a bracket around the node's C·VDD, critical charge in CI for the DFFR_X1 latch nodes only, the whole map as a separate study, 3 by 3 constraint tables and a scalar pulse width.
-     - doc/budget.rst counts the characterisation of INV_X1 and MAJ3_X1 (seven arc decks of 50 transients and two leakage decks at each corner).
-       The critical-charge bench, the charge map and the constraint tables are not built yet, and are added to doc/budget.rst as they arrive.
+     - The CI time budget counts the characterisation of every built cell at both corners, DFFR_X1's constraint tables among it, and the
+       bench dffr_seu under ``signoff run``. The whole charge map is ``make qcrit``, which CI does not run.
    * - 12
      - 500 fC on an X1 output with four loads stays past VDD/2 for 818 ps (typ) and 1052 ps (slow) at the rated lengths, and a 600 ps filter passes it.
      - high
@@ -167,7 +167,7 @@ S1 has not been simulated.
      - ``make shuttle`` sets PDK itself, adds the kit's seal ring and a tile-sized prBoundary, fails when the fillers add no shape,
        and keeps every finding on the pending list as a ``shuttle:RULE`` row.
      - ``make shuttle`` in ``make check``: the clean-clone CI run of 2026-12-20 saw the fillers add 7024 shapes to the tile, and the target passes only when
-       the rules that fire are exactly the ``shuttle:RULE`` rows of signoff/pending (nine density minimums, doc/block.rst).
+       the rules that fire are exactly the ``shuttle:RULE`` rows of signoff/pending (nine density minimums, Routed block).
        ``tests/test_shuttle.py`` covers a missing routed GDS, the report database and the comparison with the pending list.
        No test makes the fillers add nothing, so the refusal of an unfilled tile has not been run.
    * - R3
@@ -177,13 +177,13 @@ S1 has not been simulated.
      - INV_X1, MAJ3_X1 and DFFR_X1, the cells of stage 2, have Liberty at both corners (signoff liberty and arcs pass).
        ``guvora block`` stops with one line before ORFS starts when a cell that the RTL uses has no Liberty at a corner (``tests/test_block.py``).
        The Makefile's check target runs ``make block`` and then ``signoff run`` whatever the block's status, and fails if either failed.
-       Stages 3 and 4 wait for their cells (doc/block.rst).
+       Stages 3 and 4 wait for their cells (Routed block).
    * - R4
      - The extracted netlist holds only wiring capacitance, so a bracket scaled from it ends below the 50 fC of dffr_qcrit and no node upsets inside it.
      - medium
      - The bracket runs from 1 fC to 4 strike_fc (2000 fC) in 8 steps, and a node that upsets at the bottom or not at the top is a failed item.
      - ``tests/test_rad.py``: ``test_bisection_runs_eight_steps_in_one_run``, ``test_bisection_log_needs_exactly_eight_steps`` and
-       ``test_node_outside_the_bracket_fails``. The bench dffr_seu finds every latch node of DFFR_X1 inside the bracket at both corners (doc/radiation.rst).
+       ``test_node_outside_the_bracket_fails``. The bench dffr_seu finds every latch node of DFFR_X1 inside the bracket at both corners (Strike bench).
        Its least, 40.3 fC at slow_3p0V_125C, misses the 50 fC of ``stretch:spec:dffr_qcrit``, which stays pending with that value.
    * - C1
      - One edge-window capacitance cannot give both the driver's delay and its slew. The charge left out of the window still arrives
@@ -191,9 +191,9 @@ S1 has not been simulated.
      - high
      - Pin capacitance is the input charge up to the input's 65% crossing over 65% of the swing, at 0.15 ns and 6.5 fF, chosen on the path test.
        The path test holds each stage's slew as well as its delay, and a stage past 5% is a listed miss. A receiver capacitance split at the
-       50% crossing was tried and not kept, because OpenSTA 3.1.0 reads it but no delay calculator applies it (doc/characterisation.rst).
-     - ``make paths`` in ``make check`` (``guvora paths --pending signoff/pending``): 22 of 44 stages are past 5% and listed as
-       ``paths:CORNER:STAGE``, 17 of them on slews up to 13% short. ``tests/test_characterisation.py``: ``test_window_gives_the_first_capacitor_alone``
+       50% crossing was tried and not kept, because OpenSTA 3.1.0 reads it but no delay calculator applies it (Characterisation).
+     - ``make paths`` in ``make check`` (``guvora paths --pending signoff/pending``): 26 of 44 stages are past 5% and listed as
+       ``paths:CORNER:STAGE``, 22 of them on slews up to 13.6% short. ``tests/test_characterisation.py``: ``test_window_gives_the_first_capacitor_alone``
        with a ramp and with the driver-shaped edge. ``tests/test_paths.py`` holds the limits, the listing and a doubled MAJ3_X1 capacitance.
    * - C2
      - The 5 by 5 grid interpolates INV_X1's delay 4 to 6% fast at typ between 0.15 and 0.2 ns and 4 to 13 fF, where X1 paths run,
@@ -252,7 +252,7 @@ S1 has not been simulated.
      - low
      - The options study holds a continuous figure within 1% or 2 ps of a run at reltol 1e-4 with a 1 ps maximum step, and a searched
        figure by the tight run's own decisions at 0.97 and 1.03 times its value. The cheapest setting that holds every figure of a kind of
-       deck is kept (doc/budget.rst).
+       deck is kept (CI time budget).
      - ``tests/test_options_study.py`` holds the rules (0.9% and 1.1%, 1.5 ps and 2.5 ps, a decision that differs at either factor,
        unequal costs in both orders, a missing or garbled figure). The study itself is a script and is not run in CI.
    * - T3
@@ -338,7 +338,7 @@ Cases found while building
        but carried the larger slew of the disabled one to the next stage, in a two-arc library whose tables were scaled by 1.2 and 0.8.
      - low
      - None in the library. MAJ3_X1's side states differ in output slew by less than 2%, so the path test is hardly touched. The effect
-       is written down in doc/characterisation.rst.
+       is written down in Characterisation.
      - ``tests/test_conditional_arcs.py`` holds the delay of each conditional arc under case analysis and does not hold the slew.
        The path test's slew figures include the effect.
    * - B11
@@ -398,4 +398,9 @@ Cases found while building
      - low
      - Liberty takes the larger of the two phases at the middle point, so the published hold is the pessimistic one. The master's input is wide
        enough that the searches find a capture at that phase.
-     - ``make lib`` at slow_3p0V_125C and doc/characterisation.rst, which gives both phases.
+     - ``make lib`` at slow_3p0V_125C and Characterisation, which gives both phases.
+   * - B20
+     - At the lightest load Liberty slews ran up to 8.6% long: a 20 ps step left three points on the output edge.
+     - low
+     - Arc decks at 10 ps, judged by the options study at the lightest load.
+     - ``tests/test_light_load.py``, against 1 ps.

@@ -419,7 +419,7 @@ def interpolate(table, slews, loads, slew, load):
 
 
 # listed miss: on the driver-shaped edge the typical fall table is 3.8% slow of the chain
-FO4_MISS = pytest.mark.xfail(strict=True, reason="typ fall: table 201.1 ps against 193.9 ps in the chain, past 3%")
+FO4_MISS = pytest.mark.xfail(strict=True, reason="typ fall: table 201.2 ps against 193.9 ps in the chain, past 3%")
 
 
 @pytest.mark.parametrize("corner_name", [pytest.param("typ", marks=FO4_MISS), "slow"])
