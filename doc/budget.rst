@@ -12,8 +12,8 @@ CPU time on two cores. The unit tests and the install run mostly on one core.
 
 The figures were measured on 2026-12-21 on a machine of this project's kind,
 with the work pinned to two cores. The steps are from ``.ci/run`` on a clean
-clone of commit da32640 (``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run``),
-with the arc decks at a 10 ps maximum step, which took 1018 s and whose
+clone of commit 2684c2b (``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run``),
+with the arc decks at a 10 ps maximum step, which took 1039 s and whose
 ``signoff run`` ended SIGNOFF OPEN. The two batches of
 ``guvora lib`` are the wall and ngspice CPU times that it prints for each. The signoff checks named below were timed alone in a build of
 commit 11d9af5 by ``taskset -c 0,1 bash .ci/step CHECK signoff run
@@ -32,64 +32,64 @@ Steps
      - two cores (s)
    * - install (venv and pip)
      - 1
-     - 13.3
-     - 13.3
-     - 14
+     - 12.0
+     - 12.0
+     - 12
    * - ``guvora cell``, ``signoff extract`` and the views
      - the tables of MN33 and MP33 at slow_3p0V_125C, 3 cells drawn (INV_X1 and MAJ3_X1 from their records), 1 extraction
-     - 14.6
-     - 14.6
+     - 15.6
+     - 15.6
      - 14
    * - ``guvora lib``: INV_X1 and MAJ3_X1
      - 25 ngspice runs: 7 arc decks of 84 transients and 2 leakage decks at each corner, and the 7 arc decks of the
        spec's figures at slow_3p0V_125C (one point of 2 transients each, 3.6 CPU s together alone on one core)
-     - 6.1
-     - 151.6
-     - 76
+     - 5.9
+     - 146.5
+     - 73
    * - ``guvora lib``: DFFR_X1
      - 134 ngspice runs: at each corner 3 arc decks of 42 transients, 54 constraint searches, 4 setup and
        hold searches with CLK low for 0.8 ns and 4 pulse searches of about 10 transients each, one pins deck
        and one leakage deck
-     - 3.5
-     - 466.4
-     - 234
+     - 4.5
+     - 600.6
+     - 301
    * - unit tests on the lib step's build
      - 935 tests, with ngspice runs of their own (second simulations of the pulse widths, a setup, the FO4 chain,
        an off-grid point, a hand-calculated energy, MAJ3_X1's spec point against the Liberty, and the lightest load's
-       column of every delay and transition table at typ_3p3V_25C under a 1 ps step, 71 s of it), 4 runs of
+       column of every delay and transition table at typ_3p3V_25C under a 1 ps step, 72 s of it), 4 runs of
        ``guvora loop`` of up to eight iterations and 7 that stop on bad input or a failing tool, in copies of the
        project, three finger cases through signoff's
        drc, lvs and lef, one run of the kit's DRC deck over the split-poly cases, iverilog over the adder and the
        accumulator, OpenROAD's timer once, OpenSTA six times and the path test's typical chain
-     - 0.52
-     - 483.8
-     - 382
+     - 0.48
+     - 445.5
+     - 332
    * - ``make paths``
      - 2 ngspice runs of the chain's 16 cells over 24 ns, 2 OpenSTA runs
-     - 9.2
-     - 18.3
+     - 8.0
+     - 15.9
      - 10
    * - ``make block``
      - 1 ORFS run of stage 2 and the timer at both corners
-     - 70.9
-     - 70.9
-     - 58
+     - 69.8
+     - 69.8
+     - 57
    * - ``make shuttle``
-     - 5 KLayout and kit scripts (16.4 s) and 1 run of the kit's full deck with density on two processes (183.4 s)
-     - 200.5
-     - 200.5
-     - 112
+     - 5 KLayout and kit scripts (17.1 s) and 1 run of the kit's full deck with density on two processes (213.5 s)
+     - 231.3
+     - 231.3
+     - 129
    * - ``signoff run``
      - 1 run of every check, among them ``arcs`` (63.7 CPU s alone), ``logic`` (21.5 CPU s) and ``spec`` with the bench
        dffr_seu (74.2 CPU s, 16 bisections of 10 transients)
-     - 222.8
-     - 222.8
-     - 118
+     - 210.5
+     - 210.5
+     - 110
    * - total
      -
      -
-     - 1642
-     - 1018
+     - 1748
+     - 1039
 
 ``guvora loop`` itself is never part of CI. One iteration of it takes about
 2 s for INV_X1 and 4 s for MAJ3_X1 on six cores (an extraction and the
@@ -97,13 +97,14 @@ iteration's 1 or 6 arc decks), so the 11 iterations that wrote MAJ3_X1's record
 took under a minute.
 
 Against the run of commit 9fde463 (732 s: lib 235 s, tests 236 s), whose arc
-decks ran at 20 ps, the 10 ps step added 57.8 CPU s to the batch of INV_X1
-and MAJ3_X1 (93.8 CPU s then), and the unit test of the lightest load 71 s to
-the tests. DFFR_X1's batch, 466.4 CPU s, lies between the 353.4 and 483.0 CPU s
-of the runs of commits 9fde463 and 0f2b275 under gear at 20 ps, since its CPU
-time varies by about a third from run to run on the same machine. The run of
-commit aa60eb8, the last at 20 ps, took 961 s: install 13 s, lib 320 s, tests
-308 s, paths 10 s, block 64 s, shuttle 134 s and signoff 111 s.
+decks ran at 20 ps, the 10 ps step added 52.7 CPU s to the batch of INV_X1 and
+MAJ3_X1 (93.8 CPU s then), and the unit test of the lightest load 72 s to the
+tests. DFFR_X1's batch took 600.6 CPU s, against 353.4 and 483.0 CPU s in the
+runs of commits 9fde463 and 0f2b275 under gear at 20 ps. Its CPU time varies
+by about a third from run to run on the same machine, so what its arc decks'
+new setting costs is lost in that spread. The run of commit aa60eb8, the last
+at 20 ps, took 961 s: install 13 s, lib 320 s, tests 308 s, paths 10 s, block
+64 s, shuttle 134 s and signoff 111 s.
 
 The run of commit f24b2ab, with the first core of DFFR_X1, took 730 s: install
 11 s, lib 282 s (453.1 CPU s for DFFR_X1's 126 runs), tests 189 s, paths 5 s,
@@ -126,12 +127,10 @@ the documents, took 643 s in all, with the unit tests in 98 s and ``signoff run`
 Unit tests
 ----------
 
-Four unit tests took 20 s or more in the run above (``.ci/tests`` prints
+Two unit tests took 20 s or more in the run above (``.ci/tests`` prints
 every such test with ``--durations-min=20``):
-``test_lightest_load_tables_agree_with_a_1ps_run`` 71.1 s,
-``test_session_without_the_variable_builds_its_own_copy`` 23.0 s, the setup
-of the kit's DRC over the split-poly cases 22.2 s and
-``test_lib_that_cannot_measure_keeps_the_views`` 22.2 s. The largest earlier
+``test_lightest_load_tables_agree_with_a_1ps_run`` 72.5 s and
+``test_lib_that_cannot_measure_keeps_the_views`` 23.8 s. The largest earlier
 cost, 376 s in the setup of the ``built`` fixture, is gone, because the fixture
 hands the tests the lib step's build. The ngspice runs that the tests make are
 second simulations by design: their own sweeps, chains and hand calculations,
