@@ -14,7 +14,6 @@ the table, so a step too long for it shows here first.
 import dataclasses
 import math
 
-import numpy as np
 import pytest
 
 import libertyfile
